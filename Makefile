@@ -1,0 +1,63 @@
+# bharal-sizer: sized TIA, its views and its sign-off.
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
+BLOCKS := tia
+BENCHES := ac noise startup powerdown
+
+.PHONY: all netlist schematic layout benches tests check signoff pending clean
+
+all: netlist layout benches
+
+# SCHEMATIC AND NETLIST
+netlist: netlist/tia.spice
+
+schematic: netlist
+
+netlist/tia.spice xschem/tia.sch: xschem/templates/tia.sch designs/tia/params.tcl lib/bharal/schematic.tcl
+	bin/bharal schematic tia
+
+# Fresh views for the rebuilt check, written apart from the committed ones.
+build/views/netlist/tia.spice: xschem/templates/tia.sch designs/tia/params.tcl lib/bharal/schematic.tcl
+	bin/bharal schematic tia --out build/views
+
+# LAYOUT
+include layout/layout.mk
+
+layout: build/layout/tia.gds
+
+# TYPICAL BENCHES ON THE SCHEMATIC
+benches: netlist
+	@for bench in $(BENCHES); do \
+	    echo "== $$bench"; \
+	    signoff sim signoff/tia.toml $$bench --schematic --corner tt || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+tests:
+	@mkdir -p build
+	tclsh tests/all.tcl
+
+signoff: build/views/netlist/tia.spice build/layout/tia.gds
+	signoff run signoff/tia.toml
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check:
+	@mkdir -p build
+	@status=0; \
+	tclsh tests/all.tcl > build/tests.txt 2>&1 || status=1; \
+	cat build/tests.txt; \
+	$(MAKE) --no-print-directory build/views/netlist/tia.spice build/layout/tia.gds || status=1; \
+	signoff run signoff/tia.toml || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	awk '/^all.tcl:/ { total = $$3; passed = $$5; failed = $$9 } END { if (total == "") { print "0 passed, 1 failed (no test summary)"; exit 1 } print passed " passed, " failed " failed" }' build/tests.txt || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+TIA ac bench
+Xdut INP INN OUTP OUTN PD VDD VSS tia
+
+* SUPPLY AND POWER-DOWN
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VPD PDDRIVE VSS 0
+RPD PDDRIVE PD 1k
+
+* INPUT AND LOAD
+* IIN pushes its current into INP and out of INN, a photodiode between the inputs.
+* ISE, for the single-ended figure, draws its current from INP to VSS.
+IIN INN INP dc 0 ac 1
+ISE INP VSS dc 0 ac 0
+CINP INP VSS 0.5p
+CINN INN VSS 0.5p
+COUTP OUTP VSS 50f
+COUTN OUTN VSS 50f
+
+.control
+op
+let idd_ma = -i(VDD)*1e3
+print idd_ma
+
+* DIFFERENTIAL DRIVE
+ac dec 100 1k 10g
+let zt_mag = mag(v(OUTP)-v(OUTN))
+meas ac zt_10meg find zt_mag at=10meg
+let zt_kohm = zt_10meg/1e3
+let zt_ratio = zt_mag/zt_10meg
+* 0.7079458 is 3 dB below, 10^(-3/20).
+meas ac bw_hz when zt_ratio=0.7079458 fall=1 from=10meg
+let bw_mhz = bw_hz/1e6
+let ratio_max = vecmax(zt_ratio*(real(frequency) ge 10e6))
+let peak = db(ratio_max)
+let peaking_db = (peak + abs(peak))/2
+print zt_kohm
+print bw_mhz
+print peaking_db
+
+* SINGLE-ENDED DRIVE
+alter @IIN[acmag]=0
+alter @ISE[acmag]=1
+ac dec 100 1k 10g
+let zt_se_mag = mag(v(OUTP)-v(OUTN))
+meas ac zt_se_10meg find zt_se_mag at=10meg
+let zt_se_kohm = zt_se_10meg/1e3
+print zt_se_kohm
+.endc
+.end

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was given to three reviewers, who looked for failures of ordinary operation, of limits and mode changes, and of budgets. A second review read the plan and the specification for cases that the benches could miss. This table holds each finding, the fix that the project took, and the test or run that covers it now. A finding whose part is not built yet says so and names the row in signoff/pending that keeps it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - With i(INP) - i(INN) or a single-ended source as the input, the bench reads half the transimpedance and twice the noise of a photodiode between the inputs.
+     - high
+     - The stimulus is a floating current source from INN to INP with 0.5 pF per input, in every bench. The ac bench also prints the single-ended figure for the datasheet.
+     - ac and noise benches, and their stand-ins in tests/benches.test, which tell a differential figure from one of half the size. The predictor's hand case with both drives is planned, issue to come.
+   * - R2
+     - The budget's input capacitance left out the Miller part of Cgd1, so it promised 647 to 661 MHz where the circuit gives less.
+     - high
+     - CT includes Cgd1 (1 + A_X). The first cut was sized on ngspice runs of the whole circuit, which hold the Miller part.
+     - ac bench at ss, 85 C in every signoff run. The predictor's Miller test is planned, issue to come.
+   * - R3
+     - A core amplifier far faster than the loop needs overdamps it, so the bandwidth falls to (1 + A)/(2 pi RF CT) while the transimpedance limit still shows a wide margin.
+     - high
+     - The first cut raises the core gain to about 9 and keeps the active feedback light, so the closed loop is near its flattest response. The sizer's acceptance on the nodal solver at all 15 points is planned, issue to come.
+     - ac bench over 5 corners and 3 temperatures in every signoff run.
+   * - R4
+     - Supply current binds at ff, 85 C, not at ff, -40 C.
+     - medium
+     - The limit is judged at every corner and temperature. The sizer's pick of the worst point is planned, issue to come.
+     - ac bench at ff, 85 C in every signoff run.
+   * - R5
+     - Longer NMOS devices leak more at VGS = 0 on this kit, so long tails break the power-down limit.
+     - high
+     - Every tail, the bias diode and the pull-down use L = 0.13 um. The sizer's leakage sum is planned, issue to come.
+     - powerdown bench at ff, 85 C in every signoff run.
+   * - R6
+     - With MPD's gate on the PD port, the planted gate short joins PD and VSS, and the bench may crash or read 0 uA.
+     - medium
+     - PD enters through a buffer of two inverters. Its output PDI drives MPD and the VBN pull-down, and benches drive PD through 1 kOhm.
+     - Drawn in the schematic and the layout. The faults pd_gate_short_lvs and pd_gate_short_current are planned, issue to come.
+   * - R7
+     - Narrowing M5/M6 fourfold raises the core gain, so the closed loop gets faster and spec:bandwidth cannot fail.
+     - medium
+     - The narrowed case runs through the predictor and the ac bench before its fault entry is written, and stays listed if it is not caught.
+     - Planned, issue to come.
+   * - R8
+     - Exchanged W and L columns leave no row at L = 0.13 um, so the prediction check stops on a table error, which is no catch.
+     - medium
+     - The fault exchanges W and L where the table driver writes each instance.
+     - Planned, issue to come.
+   * - R9
+     - With a resistor-and-diode reference the post-amplifier's gain spans 18.7 to 21.4 dB and cannot fit 19 to 21 dB.
+     - high
+     - The post-amplifier takes a constant-gm reference built with rppd.
+     - Planned, issue to come (post-amplifier).
+   * - R10
+     - The hold bench read the offset after the loop had re-acquired, and without mismatch both hold nodes leak alike.
+     - medium
+     - drift_mv is read on the hold nodes, and a second row runs 20 mismatch samples at ff, 85 C.
+     - Planned, issue to come (post-amplifier).
+   * - R11
+     - A comparator of plain resistor-loaded pairs and inverters cannot meet delay and dispersion together.
+     - high
+     - Cherry-Hooper gain stages and a replica-biased CMOS converter, budgeted from AC fT at ss, 85 C.
+     - Planned, issue to come (comparator).
+   * - R12
+     - settle_ns read on the transient's own time axis carries the 10 ns before release.
+     - medium
+     - settle_ns counts from the release edge.
+     - startup bench, and its stand-in in tests/benches.test with a release away from t = 0.
+
+Second review
+-------------
+
+The second review read the plan and the specification. Its four cases all concern the post-amplifier and the comparator, which are not built yet, so none was simulated here. Each holds for the plan as written. The rule that answers it is written into the block's note (doc/postamp.rst, doc/comparator.rst), and the case stands in signoff/pending until the block's bench shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - #
+     - failing case
+     - rule
+     - pending row
+   * - S1
+     - The post-amplifier's startup bench starts from an operating point with PD high and no offset, so there is no correction to lose, and a final value taken 2 us after release sits inside the 2 % band of an output that has lost its correction.
+     - Start active with a 5 mV input offset and the loop settled, hold PD for 20 us, and take the final values from before power-down.
+     - bharal:postamp:startup_correction_held
+   * - S2
+     - The threshold pair and the signal pair have separate tails, so a difference between their common modes moves the trip point, by about 13 mV at a 200 mV threshold for a 50 mV difference.
+     - THP/THN have a stated common mode relative to the post-amplifier's output, with a tolerance, and the threshold bench runs at both ends of it.
+     - bharal:comparator:threshold_common_mode
+   * - S3
+     - STOP is undefined while PD is high and while the bias settles after release, so a power-down can send a false timing edge that no row watches.
+     - STOP is held low from PD assertion until the preamplifier and the replica have settled, and the startup and powerdown benches fail on any STOP edge with the input below threshold.
+     - bharal:comparator:stop_quiet_in_powerdown
+   * - S4
+     - drift_mv is signed and has only a maximum, so a large negative droop passes.
+     - drift_mv is the absolute value of the hold-node change times the gain, tested with changes just past 2 mV in both directions.
+     - bharal:postamp:drift_absolute

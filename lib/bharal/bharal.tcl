@@ -1,0 +1,9 @@
+package provide bharal 0.1
+
+namespace eval bharal {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+foreach part {params spice schematic} {
+    source [file join [file dirname [info script]] $part.tcl]
+}

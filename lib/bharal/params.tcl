@@ -1,0 +1,70 @@
+namespace eval bharal::params {}
+
+# READ A PARAMETER FILE
+# The file is evaluated in a safe interpreter, so it can only set variables.
+proc bharal::params::read {path} {
+    if {![file readable $path]} {
+        error "params: cannot read $path"
+    }
+    set text [bharal::params::slurp $path]
+    set safe [interp create -safe]
+    try {
+        if {[catch {$safe eval $text} message]} {
+            error "params: $path does not evaluate: $message"
+        }
+        foreach name {block instances} {
+            if {![$safe eval [list info exists $name]]} {
+                error "params: $path sets no $name"
+            }
+        }
+        set block [$safe eval {set block}]
+        set instances [$safe eval {set instances}]
+    } finally {
+        interp delete $safe
+    }
+    if {[catch {dict size $instances}] || [dict size $instances] == 0} {
+        error "params: instances in $path is not a list of names and values"
+    }
+    dict for {name values} $instances {
+        bharal::params::check $path $name $values
+    }
+    return [dict create block $block instances $instances]
+}
+
+proc bharal::params::slurp {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# CHECK ONE INSTANCE
+proc bharal::params::check {path name values} {
+    if {[catch {dict size $values}]} {
+        error "params: $name in $path is not a list of keys and values"
+    }
+    if {![dict exists $values model]} {
+        error "params: $name in $path has no model"
+    }
+    set model [dict get $values model]
+    switch -- $model {
+        sg13_lv_nmos - sg13_lv_pmos { set keys {w l ng} }
+        rppd { set keys {w l b m} }
+        cap_cmim { set keys {w l m} }
+        default { error "params: $name in $path has model $model, which is not one of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim" }
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "params: $name in $path has no $key"
+        }
+        set value [dict get $values $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "params: $name $key = $value in $path is not a number"
+        }
+    }
+    foreach key {ng m} {
+        if {[dict exists $values $key] && ![string is integer -strict [dict get $values $key]]} {
+            error "params: $name $key in $path is not a whole number"
+        }
+    }
+}

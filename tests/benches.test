@@ -1,0 +1,223 @@
+# The TIA's benches on stand-in circuits, and the ngspice runner.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval benches_test {
+    variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable benches [file join $bharal::root benches tia]
+    variable runs [dict create]
+}
+
+# RUN A BENCH ON A STAND-IN, ONCE
+proc benches_test::figure {bench standin name} {
+    variable cases
+    variable benches
+    variable runs
+    set key $bench/$standin
+    if {![dict exists $runs $key]} {
+        dict set runs $key [bharal::spice::run [file join $benches $bench.sp] \
+            [file join $cases tia_$standin.spice] -corner tt -temp 27]
+    }
+    return [dict get [dict get $runs $key] $name]
+}
+
+proc benches_test::run {deck args} {
+    variable cases
+    return [bharal::spice::run [file join $cases $deck] [file join $cases runner_divider.spice] {*}$args]
+}
+
+# MATCH WITHIN A TOLERANCE
+# The expected result is a value and a tolerance, absolute or in percent.
+proc benches_test::within {expected actual} {
+    lassign $expected value tolerance
+    if {![string is double -strict $actual]} {
+        return 0
+    }
+    if {[string match *% $tolerance]} {
+        set tolerance [expr {abs($value) * [string trimright $tolerance %] / 100.0}]
+    }
+    return [expr {abs($actual - $value) <= $tolerance}]
+}
+customMatch benches_within benches_test::within
+
+# AC BENCH
+# Resonance: each input current through 1.5 kOhm, then H = 1/(1 + s/(Q w0) + (s/w0)^2), f0 = 1 GHz, Q = 1.
+# At 10 MHz, x = 0.01 and |H|^-2 = (1 - x^2)^2 + x^2 = 0.99990001, so |H| = 1.0000500.
+test benches-ac-1.1 {resonance: differential transimpedance at 10 MHz} -body {
+    benches_test::figure ac ac_resonance zt_kohm
+} -match benches_within -result {3.00015 1%}
+# 2 x 1.5 kOhm x 1.0000500. A single-ended reading would be half.
+
+test benches-ac-1.2 {resonance: single-ended transimpedance at 10 MHz} -body {
+    benches_test::figure ac ac_resonance zt_se_kohm
+} -match benches_within -result {1.500075 1%}
+# 1.5 kOhm x 1.0000500, the INN side carries no current.
+
+test benches-ac-1.3 {resonance: bandwidth} -body {
+    benches_test::figure ac ac_resonance bw_mhz
+} -match benches_within -result {1271.15 1%}
+# With u = x^2, |H|^-2 = (1 - u)^2 + u = 10^0.3/1.0001 = 1.995063, so u = (1 + sqrt(4 x 1.995063 - 3))/2 = 1.615824
+# and f = 1 GHz x sqrt(u) = 1271.15 MHz.
+
+test benches-ac-1.4 {resonance: peaking is positive} -body {
+    benches_test::figure ac ac_resonance peaking_db
+} -match benches_within -result {1.2490 0.05}
+# |H|max = Q/sqrt(1 - 1/(4 Q^2)) = 1.1547005, over 1.0000500 at 10 MHz: 20 log10(1.1546428) = 1.2490 dB.
+
+test benches-ac-1.5 {resonance: supply current from VDD is positive} -body {
+    benches_test::figure ac ac_resonance idd_ma
+} -match benches_within -result {5.0 1%}
+# 1.2 V across 240 Ohm.
+
+# Pole: each input current through 2 kOhm and one pole at 500 MHz.
+test benches-ac-2.1 {pole: differential transimpedance at 10 MHz} -body {
+    benches_test::figure ac ac_pole zt_kohm
+} -match benches_within -result {3.9992 1%}
+# 4 kOhm/sqrt(1 + (10/500)^2) = 4 kOhm/1.0002 = 3.9992 kOhm.
+
+test benches-ac-2.2 {pole: single-ended transimpedance at 10 MHz} -body {
+    benches_test::figure ac ac_pole zt_se_kohm
+} -match benches_within -result {1.9996 1%}
+
+test benches-ac-2.3 {pole: bandwidth} -body {
+    benches_test::figure ac ac_pole bw_mhz
+} -match benches_within -result {499.014 1%}
+# 1 + (f/fp)^2 = 10^0.3 x (1 + 0.02^2) = 1.996060, so f = 500 MHz x 0.998028 = 499.014 MHz.
+
+test benches-ac-2.4 {pole: no peaking reads 0} -body {
+    benches_test::figure ac ac_pole peaking_db
+} -match benches_within -result {0 0.01}
+# The magnitude falls from 10 MHz on.
+
+test benches-ac-2.5 {pole: supply current} -body {
+    benches_test::figure ac ac_pole idd_ma
+} -match benches_within -result {2.0 1%}
+# 1.2 V across 600 Ohm.
+
+# Late bump: each input current through 1 kOhm into H = 1/(1 + jf/100 MHz) + 1.2 B, where B is a series RLC
+# band-pass of 3 GHz and Q = 3, B = j(x/Q)/(1 - x^2 + jx/Q) with x = f/3 GHz. |H| falls through the -3 dB
+# level at 98.24 MHz, rises through it again at 2424 MHz, peaks at 3.01 GHz and falls through it at 3810 MHz.
+# We solved |H(f)|/|H(10 MHz)| = 10^(-3/20) and its maximum numerically from this expression.
+test benches-ac-3.1 {late bump: transimpedance at 10 MHz} -body {
+    benches_test::figure ac ac_late_bump zt_kohm
+} -match benches_within -result {1.98981 1%}
+# 2 kOhm x |1/(1 + 0.1j) + 1.2 B(10 MHz)| = 2 kOhm x 0.994907.
+
+test benches-ac-3.2 {late bump: bandwidth is the first fall, not the last} -body {
+    benches_test::figure ac ac_late_bump bw_mhz
+} -match benches_within -result {98.238 1%}
+
+test benches-ac-3.3 {late bump: peaking is the maximum over the whole sweep} -body {
+    benches_test::figure ac ac_late_bump peaking_db
+} -match benches_within -result {1.6425 0.05}
+# |H| = 1.2022 at 3.01 GHz, over 0.994907 at 10 MHz.
+
+test benches-ac-4.1 {flat: a bandwidth beyond the sweep fails the run} -body {
+    benches_test::figure ac ac_flat bw_mhz
+} -returnCodes error -match glob -result {*ac.sp has a failed measure*bw_hz*}
+
+# NOISE BENCH
+# 1 kOhm from each input to VSS with the bench's 0.5 pF: fp = 1/(2 pi 1 kOhm 0.5 pF) = 318.31 MHz.
+# Output noise: 2 x 4kTR x fp x (atan(2 GHz/fp) - atan(1 kHz/fp)) at 300.15 K = (122.109 uV)^2.
+# Transimpedance: 2 kOhm/sqrt(1 + (10/318.31)^2) = 1999.01 Ohm. in = 122.109 uV/1999.01 Ohm = 61.084 nA.
+test benches-noise-1.1 {resistors: input noise against the differential transimpedance} -body {
+    benches_test::figure noise noise_resistors in_na
+} -match benches_within -result {61.084 1%}
+# Referred to the single-ended transimpedance it would read 122 nA.
+
+# STARTUP BENCH
+# OUTP steps from 0 to 0.9 V and OUTN from 1.2 to 0.6 V on release, each through its own RC.
+# A step of size A settles into 2 % of its final value F after tau ln(A/(0.02 F)) = tau ln 50 for both.
+test benches-startup-1.1 {OUTN slower: settling counts from release, the later output sets it} -body {
+    benches_test::figure startup startup_outn_slower settle_ns
+} -match benches_within -result {117.36 1%}
+# 30 ns x ln 50 = 117.36 ns. Counted from t = 0 it would read 127.36, and OUTP alone gives 78.24.
+
+test benches-startup-1.2 {OUTP slower: the later output sets it} -body {
+    benches_test::figure startup startup_outp_slower settle_ns
+} -match benches_within -result {117.36 1%}
+# 30 ns x ln 50 again, now on OUTP. OUTN alone gives 78.24.
+
+test benches-startup-2.1 {stuck: outputs that never leave the band fail the run} -body {
+    benches_test::figure startup startup_stuck settle_ns
+} -returnCodes error -match glob -result {*startup.sp has a failed measure*settled_s*}
+
+# POWERDOWN BENCH
+test benches-powerdown-1.1 {switch: only the leak is left, and it reads positive} -body {
+    benches_test::figure powerdown powerdown_switch ipd_ua
+} -match benches_within -result {1.0 1%}
+# 1.2 V across 1.2 MOhm. The 5 mA branch is off once PD is at VDD.
+
+test benches-powerdown-1.2 {decay: the average is taken 1.9 to 2 us after PD rises} -body {
+    benches_test::figure powerdown powerdown_decay ipd_ua
+} -match benches_within -result {1.7655 1%}
+# 1 uA + 100 uA x (400 ns/100 ns) x (exp(-1.9/0.4) - exp(-2.0/0.4)) = 1 uA + 0.7655 uA.
+# Taken 1.9 to 2 us after t = 0 it would read 2.262 uA.
+
+# RUNNER
+test benches-runner-1.1 {a good deck returns its figures} -body {
+    benches_test::run runner_good.sp
+} -result {mid_v 0.6}
+
+test benches-runner-1.2 {the header sets vdd} -body {
+    benches_test::run runner_good.sp -vdd 1.0
+} -result {mid_v 0.5}
+
+test benches-runner-2.1 {a failed measure fails the run} -body {
+    benches_test::run runner_failing_measure.sp
+} -returnCodes error -match glob -result {*runner_failing_measure.sp has a failed measure*}
+
+test benches-runner-2.2 {an error line fails the run} -body {
+    benches_test::run runner_error_line.sp
+} -returnCodes error -match glob -result {*runner_error_line.sp has an error*v(nowhere)*}
+
+test benches-runner-2.3 {a figure that is not a number fails the run} -body {
+    benches_test::run runner_not_a_number.sp
+} -returnCodes error -match glob -result {*runner_not_a_number.sp has an unexpected line "mid_v = nan"*}
+
+test benches-runner-2.4 {a non-zero exit code fails the run} -body {
+    benches_test::run runner_exit_code.sp
+} -returnCodes error -match glob -result {*runner_exit_code.sp exited with code 3*}
+
+test benches-runner-2.5 {a figure printed twice fails the run} -body {
+    benches_test::run runner_twice.sp
+} -returnCodes error -match glob -result {*runner_twice.sp has mid_v printed twice*}
+
+test benches-runner-2.6 {a deck with its own models fails} -body {
+    benches_test::run runner_own_models.sp
+} -returnCodes error -match glob -result {*runner_own_models.sp carries its own .lib*}
+
+test benches-runner-2.7 {a missing deck fails} -body {
+    benches_test::run runner_missing.sp
+} -returnCodes error -match glob -result {*cannot read the deck*runner_missing.sp}
+
+test benches-runner-2.8 {a missing netlist fails} -body {
+    bharal::spice::run [file join $benches_test::cases runner_good.sp] [file join $benches_test::cases missing.spice]
+} -returnCodes error -match glob -result {*cannot read the netlist*missing.spice*runner_good.sp*}
+
+test benches-runner-2.9 {an unknown corner fails} -body {
+    benches_test::run runner_good.sp -corner nocorner
+} -returnCodes error -match glob -result {*unknown corner nocorner*runner_good.sp*}
+
+test benches-runner-2.10 {a run past its time-out fails} -body {
+    benches_test::run runner_endless.sp -timeout 2
+} -returnCodes error -match glob -result {*runner_endless.sp timed out after 2 s*}
+
+# HEADER
+test benches-header-1.1 {ff pairs the fast devices with the least resistance} -body {
+    lrange [bharal::spice::header x.spice {-corner ff -temp -40 -seed 7 -vdd 1.2}] 1 end
+} -match glob -result {{.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff} {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs} {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs} {.temp -40} {.param vdd=1.2} {.option seed=7} {.include /*/x.spice}}
+
+test benches-header-1.2 {ss pairs the slow devices with the most resistance} -body {
+    lmap line [lrange [bharal::spice::header x.spice {-corner ss -temp 85 -seed 1 -vdd 1.2}] 1 3] {lindex $line end}
+} -result {mos_ss res_wcs cap_wcs}
+
+test benches-header-1.3 {fs and sf keep the typical passives} -body {
+    lmap corner {fs sf} {
+        lmap line [lrange [bharal::spice::header x.spice [list -corner $corner -temp 27 -seed 1 -vdd 1.2]] 1 3] {lindex $line end}
+    }
+} -result {{mos_fs res_typ cap_typ} {mos_sf res_typ cap_typ}}
+
+cleanupTests

@@ -1,0 +1,2 @@
+# Test input: a block with no instances variable.
+set block tia

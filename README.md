@@ -1,0 +1,33 @@
+# bharal-sizer
+
+bharal-sizer sizes wideband transimpedance amplifiers (TIAs) for pulsed time-of-flight laser receivers on the IHP SG13G2 open PDK, with its 1.2 V devices sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. It is written in Tcl (tclsh 8.6, tcllib, tcltest) and drives ngspice, xschem and Magic.
+
+The first block is a fully differential shunt-feedback TIA with a Cherry-Hooper core amplifier. In this first cut its sizes are chosen from the plan's budget and set in designs/tia/params.tcl. From that file the tool writes the schematic (xschem/tia.sch), the netlist (netlist/tia.spice) and the layout (build/layout/tia.gds, from the Magic generator layout/tia.tcl). The benches in benches/tia/ measure it in ngspice.
+
+## Set-up
+
+The project needs these tools on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk):
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the tool and its tests |
+| ngspice | benches |
+| xschem 3.4 | schematic and netlist |
+| Magic 8.3 | layout |
+| KLayout's Python module (`$PYTHON_EXE`) | adds EXTBlock over rppd bodies in the GDS |
+| `signoff` | sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlist |
+
+`.ci/run` installs what is missing with apt-get and runs the tests.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job: writes the TIA's schematic, netlist and layout, and runs the typical-corner benches on the schematic |
+| `make check` | the test command: the tcltest suite, the netlist and layout from source, and `signoff run signoff/tia.toml` whole; it prints signoff/pending and ends with a line `N passed, N failed` for the tests |
+
+`make netlist`, `make layout` and `make signoff` run one step each.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. It judges the extracted layout against the specification in signoff/tia.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met or not built yet.

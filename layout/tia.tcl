@@ -25,8 +25,8 @@ proc finger_width {name} {
 }
 
 # Wire widths follow from the tails' widths. We take 60 uA per um of tail
-# width (the first cut's M7 carried about 3 mA in 56 um) times the 1.35
-# spread to ff, 85 C, and allow 1 mA per um of width on Metal1 to Metal5.
+# width, above the 35 uA per um of M7 at tt, times the 1.35 spread to
+# ff, 85 C, and allow 1 mA per um of width on Metal1 to Metal5.
 set tail_current_per_um 0.081
 set metal_current_per_um 1.0
 

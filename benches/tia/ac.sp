@@ -22,6 +22,15 @@ op
 let idd_ma = -i(VDD)*1e3
 print idd_ma
 
+* HEADROOM
+* Output and core nodes, and the three tail drains, against the plan's headroom table.
+let out_dc_v = (v(OUTP)+v(OUTN))/2
+let x_dc_v = (v(xdut.XP)+v(xdut.XN))/2
+let tail1_v = v(xdut.TAIL1)
+let tail2_v = v(xdut.TAIL2)
+let tail3_v = v(xdut.TAIL3)
+print out_dc_v x_dc_v tail1_v tail2_v tail3_v
+
 * DIFFERENTIAL DRIVE
 ac dec 100 1k 10g
 let zt_mag = mag(v(OUTP)-v(OUTN))

@@ -1,4 +1,5 @@
-# Hand-sized for the first cut from the plan's budget, as the design review corrected it.
+# Hand-sized for the first cut: chosen from the plan's budget as the design review corrected it,
+# and checked with ngspice runs of the schematic at the 15 corner points, not written by the sizer.
 # The sizer replaces this file in a later issue. Lengths and widths in um, w is the total over ng fingers.
 
 set block tia

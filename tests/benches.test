@@ -71,6 +71,23 @@ test benches-ac-1.5 {resonance: supply current from VDD is positive} -body {
 } -match benches_within -result {5.0 1%}
 # 1.2 V across 240 Ohm.
 
+test benches-ac-1.6 {resonance: output DC level is the mean of both outputs} -body {
+    benches_test::figure ac ac_resonance out_dc_v
+} -match benches_within -result {0.85 0.1%}
+# (0.9 V + 0.8 V)/2.
+
+test benches-ac-1.7 {resonance: core DC level is the mean of XP and XN} -body {
+    benches_test::figure ac ac_resonance x_dc_v
+} -match benches_within -result {0.78 0.1%}
+# (0.7 + 0.6)/2 x 1.2 V. XP alone would read 0.84 V, XN alone 0.72 V.
+
+test benches-ac-1.8 {resonance: tail drains, each on its own node} -body {
+    list [benches_test::figure ac ac_resonance tail1_v] \
+        [benches_test::figure ac ac_resonance tail2_v] \
+        [benches_test::figure ac ac_resonance tail3_v]
+} -result {0.3 0.24 0.36}
+# 0.25, 0.2 and 0.3 of 1.2 V.
+
 # Pole: each input current through 2 kOhm and one pole at 500 MHz.
 test benches-ac-2.1 {pole: differential transimpedance at 10 MHz} -body {
     benches_test::figure ac ac_pole zt_kohm

@@ -28,4 +28,12 @@ EBANDP SUMP VSS BANDP VSS 1.2
 ELOWN OUTN SUMN LOWN VSS 1
 EBANDN SUMN VSS BANDN VSS 1.2
 RDD VDD VSS 1.2k
+
+* HEADROOM NODES
+* Fixed fractions of VDD, unequal on each side, for the headroom figures.
+EXP XP VSS VDD VSS 0.7
+EXN XN VSS VDD VSS 0.6
+ETAIL1 TAIL1 VSS VDD VSS 0.25
+ETAIL2 TAIL2 VSS VDD VSS 0.2
+ETAIL3 TAIL3 VSS VDD VSS 0.3
 .ends

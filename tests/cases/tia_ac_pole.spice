@@ -18,4 +18,12 @@ CN CN VSS 0.31831p
 EOUTP OUTP VSS CP VSS 1
 EOUTN OUTN VSS CN VSS 1
 RDD VDD VSS 600
+
+* HEADROOM NODES
+* Fixed fractions of VDD, unequal on each side, for the headroom figures.
+EXP XP VSS VDD VSS 0.7
+EXN XN VSS VDD VSS 0.6
+ETAIL1 TAIL1 VSS VDD VSS 0.25
+ETAIL2 TAIL2 VSS VDD VSS 0.2
+ETAIL3 TAIL3 VSS VDD VSS 0.3
 .ends

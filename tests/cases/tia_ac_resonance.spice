@@ -17,7 +17,18 @@ LN BN CN 25.3303n
 CN CN VSS 1p
 
 * OUTPUTS AND SUPPLY
-EOUTP OUTP VSS CP VSS 1
-EOUTN OUTN VSS CN VSS 1
+* Series sources give the outputs unequal DC levels, 0.9 V and 0.8 V, and leave the AC alone.
+EOUTP OUTPI VSS CP VSS 1
+EOUTN OUTNI VSS CN VSS 1
+VOUTP OUTP OUTPI 0.9
+VOUTN OUTN OUTNI 0.8
 RDD VDD VSS 240
+
+* HEADROOM NODES
+* Fixed fractions of VDD, unequal on each side, for the headroom figures.
+EXP XP VSS VDD VSS 0.7
+EXN XN VSS VDD VSS 0.6
+ETAIL1 TAIL1 VSS VDD VSS 0.25
+ETAIL2 TAIL2 VSS VDD VSS 0.2
+ETAIL3 TAIL3 VSS VDD VSS 0.3
 .ends

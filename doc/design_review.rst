@@ -28,7 +28,7 @@ First review
    * - R3
      - A core amplifier far faster than the loop needs overdamps it, so the bandwidth falls to (1 + A)/(2 pi RF CT) while the transimpedance limit still shows a wide margin.
      - high
-     - The first cut raises the core gain to about 9 and keeps the active feedback light, so the closed loop is near its flattest response. The sizer's acceptance on the nodal solver at all 15 points is planned, issue to come.
+     - The first cut raises the core gain to about 9 and keeps the active feedback light (local loop gain near 0.2), so the core gives gain rather than speed it cannot use. reports/tia/first_cut.md gives the sizes and the figures. The sizer's acceptance on the nodal solver at all 15 points is planned, issue to come.
      - ac bench over 5 corners and 3 temperatures in every signoff run.
    * - R4
      - Supply current binds at ff, 85 C, not at ff, -40 C.

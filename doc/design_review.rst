@@ -79,7 +79,7 @@ First review
 Second review
 -------------
 
-The second review read the plan and the specification. Its four cases all concern the post-amplifier and the comparator, which are not built yet, so none was simulated here. Each holds for the plan as written. The rule that answers it is written into the block's note (doc/postamp.rst, doc/comparator.rst), and the case stands in signoff/pending until the block's bench shows it.
+The second review read the plan and the specification. Its four cases all concern the post-amplifier and the comparator, which are not built yet, so none was simulated here. Read against the plan's text, each holds: the plan defines no held correction in the startup bench, no THP/THN common mode, no STOP level in power-down, and a signed drift_mv. The rule that answers it is written into the block's note (doc/postamp.rst, doc/comparator.rst), and the case stands in signoff/pending until the block's bench shows it.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The second review read the plan and the specification. Its four cases all concer
      - Start active with a 5 mV input offset and the loop settled, hold PD for 20 us, and take the final values from before power-down.
      - bharal:postamp:startup_correction_held
    * - S2
-     - The threshold pair and the signal pair have separate tails, so a difference between their common modes moves the trip point, by about 13 mV at a 200 mV threshold for a 50 mV difference.
+     - The threshold pair and the signal pair have separate tails, so a difference between their common modes moves the trip point. The review's square-law estimate, not repeated here, gives 13 mV at a 200 mV threshold for a 50 mV difference, against a 5 mV limit.
      - THP/THN have a stated common mode relative to the post-amplifier's output, with a tolerance, and the threshold bench runs at both ends of it.
      - bharal:comparator:threshold_common_mode
    * - S3

@@ -24,7 +24,15 @@ test report-3 {a missing value fails} -body {
     table values_no_number.csv
 } -returnCodes error -match glob -result {table: transimpedance at tt temp=27 has no number*}
 
-test report-4 {a missing file fails} -body {
+test report-4 {a row measured twice at one place fails} -body {
+    table values_twice.csv
+} -returnCodes error -match glob -result {table: transimpedance at tt temp=27 stands twice*}
+
+test report-5 {a figure from the schematic fails} -body {
+    table values_schematic.csv
+} -returnCodes error -match glob -result {table: transimpedance at tt temp=27 comes from the schematic netlist*}
+
+test report-6 {a missing file fails} -body {
     table no_such_values.csv
 } -returnCodes error -match glob -result {*no_such_values.csv*}
 

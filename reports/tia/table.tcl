@@ -21,6 +21,14 @@ while {[gets $channel line] >= 0} {
         puts stderr "table: $row at $where has no number"
         exit 1
     }
+    if {$netlist ne "layout"} {
+        puts stderr "table: $row at $where comes from the $netlist netlist, not the extracted layout"
+        exit 1
+    }
+    if {[info exists values($row,$where)]} {
+        puts stderr "table: $row at $where stands twice"
+        exit 1
+    }
     if {$row ni $rows} {
         lappend rows $row
         set units($row) $unit

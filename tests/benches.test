@@ -6,21 +6,33 @@ package require bharal
 
 namespace eval benches_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable fixtures [file normalize [file join [file dirname [info script]] fixtures]]
     variable benches [file join $bharal::root benches tia]
     variable runs [dict create]
 }
 
-# RUN A BENCH ON A STAND-IN, ONCE
-proc benches_test::figure {bench standin name} {
-    variable cases
+# RUN A BENCH ONCE
+proc benches_test::figures {bench netlist args} {
     variable benches
     variable runs
-    set key $bench/$standin
+    set key [list $bench $netlist {*}$args]
     if {![dict exists $runs $key]} {
-        dict set runs $key [bharal::spice::run [file join $benches $bench.sp] \
-            [file join $cases tia_$standin.spice] -corner tt -temp 27]
+        dict set runs $key [bharal::spice::run [file join $benches $bench.sp] $netlist {*}$args]
     }
-    return [dict get [dict get $runs $key] $name]
+    return [dict get $runs $key]
+}
+
+proc benches_test::standin {bench standin} {
+    variable cases
+    return [benches_test::figures $bench [file join $cases tia_$standin.spice] -corner tt -temp 27]
+}
+
+proc benches_test::figure {bench standin name} {
+    return [dict get [benches_test::standin $bench $standin] $name]
+}
+
+proc benches_test::tia {bench} {
+    return [benches_test::figures $bench [file join $bharal::root netlist tia.spice] -corner fs -temp 85]
 }
 
 proc benches_test::run {deck args} {
@@ -41,6 +53,43 @@ proc benches_test::within {expected actual} {
     return [expr {abs($actual - $value) <= $tolerance}]
 }
 customMatch benches_within benches_test::within
+
+# MATCH A LIST WITHIN TOLERANCES
+# The expected result holds a value and a tolerance for each value of the list.
+proc benches_test::each_within {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pair $expected value $actual {
+        if {![benches_test::within $pair $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch benches_each_within benches_test::each_within
+
+# MATCH BETWEEN TWO BOUNDS
+# The expected result is a lower and an upper bound, both excluded.
+proc benches_test::between {expected actual} {
+    lassign $expected low high
+    if {![string is double -strict $actual]} {
+        return 0
+    }
+    return [expr {$actual > $low && $actual < $high}]
+}
+customMatch benches_between benches_test::between
+
+# READ A LOG
+# The log goes into a fresh folder under build/ as run.log, beside an empty run.err.
+proc benches_test::read_log {log} {
+    set folder [file join $bharal::root build tests benches [file rootname [file tail $log]]]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $log [file join $folder run.log]
+    close [open [file join $folder run.err] w]
+    return [bharal::spice::figures $folder [file tail $log]]
+}
 
 # AC BENCH
 # Resonance: each input current through 1.5 kOhm, then H = 1/(1 + s/(Q w0) + (s/w0)^2), f0 = 1 GHz, Q = 1.
@@ -85,8 +134,12 @@ test benches-ac-1.8 {resonance: tail drains, each on its own node} -body {
     list [benches_test::figure ac ac_resonance tail1_v] \
         [benches_test::figure ac ac_resonance tail2_v] \
         [benches_test::figure ac ac_resonance tail3_v]
-} -result {0.3 0.24 0.36}
-# 0.25, 0.2 and 0.3 of 1.2 V.
+} -match benches_each_within -result {{0.3 0.001} {0.24 0.001} {0.36 0.001}}
+# 0.25, 0.2 and 0.3 of 1.2 V. The nodes lie 60 mV apart or more, so 1 mV tells them apart.
+
+test benches-ac-1.9 {resonance: the bench returns only its figures} -body {
+    lsort [dict keys [benches_test::standin ac ac_resonance]]
+} -result {bw_mhz idd_ma out_dc_v peaking_db tail1_v tail2_v tail3_v x_dc_v zt_kohm zt_se_kohm}
 
 # Pole: each input current through 2 kOhm and one pole at 500 MHz.
 test benches-ac-2.1 {pole: differential transimpedance at 10 MHz} -body {
@@ -144,6 +197,10 @@ test benches-noise-1.1 {resistors: input noise against the differential transimp
 } -match benches_within -result {61.084 1%}
 # Referred to the single-ended transimpedance it would read 122 nA.
 
+test benches-noise-1.2 {resistors: the bench returns only its figure} -body {
+    dict keys [benches_test::standin noise noise_resistors]
+} -result {in_na}
+
 # STARTUP BENCH
 # OUTP steps from 0 to 0.9 V and OUTN from 1.2 to 0.6 V on release, each through its own RC.
 # A step of size A settles into 2 % of its final value F after tau ln(A/(0.02 F)) = tau ln 50 for both.
@@ -156,6 +213,10 @@ test benches-startup-1.2 {OUTP slower: the later output sets it} -body {
     benches_test::figure startup startup_outp_slower settle_ns
 } -match benches_within -result {117.36 1%}
 # 30 ns x ln 50 again, now on OUTP. OUTN alone gives 78.24.
+
+test benches-startup-1.3 {OUTN slower: the bench returns only its figure} -body {
+    dict keys [benches_test::standin startup startup_outn_slower]
+} -result {settle_ns}
 
 test benches-startup-2.1 {stuck: outputs that never leave the band fail the run} -body {
     benches_test::figure startup startup_stuck settle_ns
@@ -172,6 +233,10 @@ test benches-powerdown-1.2 {decay: the average is taken 1.9 to 2 us after PD ris
 } -match benches_within -result {1.7655 1%}
 # 1 uA + 100 uA x (400 ns/100 ns) x (exp(-1.9/0.4) - exp(-2.0/0.4)) = 1 uA + 0.7655 uA.
 # Taken 1.9 to 2 us after t = 0 it would read 2.262 uA.
+
+test benches-powerdown-1.3 {switch: the bench returns only its figure} -body {
+    dict keys [benches_test::standin powerdown powerdown_switch]
+} -result {ipd_ua}
 
 # RUNNER
 test benches-runner-1.1 {a good deck returns its figures} -body {
@@ -221,6 +286,46 @@ test benches-runner-2.9 {an unknown corner fails} -body {
 test benches-runner-2.10 {a run past its time-out fails} -body {
     benches_test::run runner_endless.sp -timeout 2
 } -returnCodes error -match glob -result {*runner_endless.sp timed out after 2 s*}
+
+# RUNNER LOGS
+# The fixture is a real run's log of the ac bench on the TIA at fs, 85 C, trimmed.
+test benches-log-1.1 {the rppd vmax warnings of a real run are accepted} -body {
+    benches_test::read_log [file join $benches_test::fixtures ac_tia_fs_85C.txt]
+} -result {idd_ma 5.01172 out_dc_v 0.8021965 x_dc_v 0.8173446 tail1_v 0.3144127 tail2_v 0.3040887 tail3_v 0.3149653 zt_kohm 3.747255 bw_mhz 1173.97 peaking_db 0.0 zt_se_kohm 1.873627}
+
+test benches-log-1.2 {a jmax warning of the same device fails the run} -body {
+    benches_test::read_log [file join $benches_test::cases runner_jmax_warning.txt]
+} -returnCodes error -match glob -result {*runner_jmax_warning.txt has an unexpected line "OSDI(debug) n.xdut.xrl2n.nr1: WARNING: Ip1 current density is greater than specified by jmax"*}
+
+test benches-log-1.3 {a vmax warning of another device fails the run} -body {
+    benches_test::read_log [file join $benches_test::cases runner_vmax_other_device.txt]
+} -returnCodes error -match glob -result {*runner_vmax_other_device.txt has an unexpected line "OSDI(debug) n.xdut.xrl2n.nr2: WARNING: V(i2,c) voltage is greater than specified by vmax"*}
+
+# TIA AT FS, 85 C
+# The kit's rppd prints vmax warnings at this corner, which the runner must let through.
+test benches-tia-1.1 {ac returns its figures} -body {
+    lsort [dict keys [benches_test::tia ac]]
+} -result {bw_mhz idd_ma out_dc_v peaking_db tail1_v tail2_v tail3_v x_dc_v zt_kohm zt_se_kohm}
+
+test benches-tia-1.2 {ac: transimpedance near 3.8 kOhm} -body {
+    dict get [benches_test::tia ac] zt_kohm
+} -match benches_within -result {3.8 5%}
+
+test benches-tia-2.1 {noise returns its figure} -body {
+    dict keys [benches_test::tia noise]
+} -result {in_na}
+
+test benches-tia-2.2 {noise: input noise between 50 and 300 nA} -body {
+    dict get [benches_test::tia noise] in_na
+} -match benches_between -result {50 300}
+
+test benches-tia-3.1 {powerdown returns its figure} -body {
+    dict keys [benches_test::tia powerdown]
+} -result {ipd_ua}
+
+test benches-tia-3.2 {powerdown: current positive and below 5 uA} -body {
+    dict get [benches_test::tia powerdown] ipd_ua
+} -match benches_between -result {0 5}
 
 # HEADER
 test benches-header-1.1 {ff pairs the fast devices with the least resistance} -body {

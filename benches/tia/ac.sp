@@ -34,11 +34,12 @@ print out_dc_v x_dc_v tail1_v tail2_v tail3_v
 * DIFFERENTIAL DRIVE
 ac dec 100 1k 10g
 let zt_mag = mag(v(OUTP)-v(OUTN))
-meas ac zt_10meg find zt_mag at=10meg
+* Measures append their lines to measures.txt in the run folder, since sign-off takes every printed name = value line for a figure.
+meas ac zt_10meg find zt_mag at=10meg >> measures.txt
 let zt_kohm = zt_10meg/1e3
 let zt_ratio = zt_mag/zt_10meg
 * 0.7079458 is 3 dB below, 10^(-3/20).
-meas ac bw_hz when zt_ratio=0.7079458 fall=1 from=10meg
+meas ac bw_hz when zt_ratio=0.7079458 fall=1 from=10meg >> measures.txt
 let bw_mhz = bw_hz/1e6
 let ratio_max = vecmax(zt_ratio*(real(frequency) ge 10e6))
 let peak = db(ratio_max)
@@ -52,7 +53,7 @@ alter @IIN[acmag]=0
 alter @ISE[acmag]=1
 ac dec 100 1k 10g
 let zt_se_mag = mag(v(OUTP)-v(OUTN))
-meas ac zt_se_10meg find zt_se_mag at=10meg
+meas ac zt_se_10meg find zt_se_mag at=10meg >> measures.txt
 let zt_se_kohm = zt_se_10meg/1e3
 print zt_se_kohm
 .endc

@@ -21,7 +21,8 @@ set noinit
 tran 1n 2200n 0 1n
 
 * SUPPLY CURRENT 1.9 TO 2 US AFTER PD RISES
-meas tran idd_a avg i(VDD) from=2100n to=2200n
+* Measures append their lines to measures.txt in the run folder, since sign-off takes every printed name = value line for a figure.
+meas tran idd_a avg i(VDD) from=2100n to=2200n >> measures.txt
 let ipd_ua = -idd_a*1e6
 print ipd_ua
 .endc

@@ -21,8 +21,9 @@ set noinit
 tran 0.1n 2010n 0 0.2n
 
 * FINAL VALUES, 2 US AFTER RELEASE
-meas tran final_outp find v(OUTP) at=2010n
-meas tran final_outn find v(OUTN) at=2010n
+* Measures append their lines to measures.txt in the run folder, since sign-off takes every printed name = value line for a figure.
+meas tran final_outp find v(OUTP) at=2010n >> measures.txt
+meas tran final_outn find v(OUTN) at=2010n >> measures.txt
 
 * LAST EXIT FROM THE 2 % BANDS
 * outside is positive while either output is out of its own band. If neither leaves it after
@@ -30,7 +31,7 @@ meas tran final_outn find v(OUTN) at=2010n
 let outside_p = abs(v(OUTP)-final_outp) - 0.02*abs(final_outp)
 let outside_n = abs(v(OUTN)-final_outn) - 0.02*abs(final_outn)
 let outside = (outside_p + outside_n + abs(outside_p - outside_n))/2
-meas tran settled_s when outside=0 fall=last from=10n
+meas tran settled_s when outside=0 fall=last from=10n >> measures.txt
 let settle_ns = (settled_s - 10e-9)*1e9
 print settle_ns
 .endc

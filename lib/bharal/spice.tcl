@@ -12,7 +12,8 @@ namespace eval bharal::spice {
     }
 
     # Every line ngspice may write to a good run's log, besides figures.
-    # The last two are measures of a maximum or an average, which are not figures.
+    # The rppd resistor's vmax warning is harmless, since the r3_cmc model leaves vmax at its default
+    # of 9.9e9 V and only a diverging iterate of the operating-point search can pass it.
     variable expected {
         {^$}
         {^Note: No compatibility mode selected!$}
@@ -24,8 +25,7 @@ namespace eval bharal::spice {
         {^Note: Starting dynamic gmin stepping$}
         {^Note: Dynamic gmin stepping completed$}
         {^Reference value : +-?[0-9.]+e[-+][0-9]+$}
-        {^[A-Za-z_][A-Za-z0-9_]* += +-?[0-9.]+e[-+][0-9]+ at= +-?[0-9.]+e[-+][0-9]+$}
-        {^[A-Za-z_][A-Za-z0-9_]* += +-?[0-9.]+e[-+][0-9]+ from= +-?[0-9.]+e[-+][0-9]+ to= +-?[0-9.]+e[-+][0-9]+$}
+        {^OSDI\(debug\) n\.[^ :]+\.nr1: WARNING: V\(i[12],c\) voltage is greater than specified by vmax$}
     }
 }
 

@@ -8,7 +8,7 @@ export PYTHON_EXE
 BLOCKS := tia
 BENCHES := ac noise startup powerdown
 
-.PHONY: all netlist schematic layout benches tests check signoff pending clean
+.PHONY: all netlist schematic layout benches tables short-table figures tests check signoff pending clean
 
 all: netlist layout benches
 
@@ -28,6 +28,20 @@ build/views/netlist/tia.spice: xschem/templates/tia.sch designs/tia/params.tcl l
 include layout/layout.mk
 
 layout: build/layout/tia.gds
+
+# GM/ID TABLES
+tables:
+	bin/bharal tables
+
+# The unit tests' short table, written by the driver on a coarse grid.
+short-table:
+	bin/bharal tables --corner tt --lengths 0.13,0.5 --temps 27,85 --vgs-step 0.1 --out build/tables-short
+	cp build/tables-short/tt.tsv tests/cases/tables_short_tt.tsv
+
+# gm/ID charts of the tt table.
+figures:
+	bin/bharal tables --corner tt
+	gnuplot -e "table='build/tables/tt.tsv'" doc/figures/gmid.gp
 
 # TYPICAL BENCHES ON THE SCHEMATIC
 benches: netlist

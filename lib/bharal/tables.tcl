@@ -1,0 +1,864 @@
+# gm/ID tables of the kit's 1.2 V devices: the ngspice sweep driver, the table files and their lookup.
+namespace eval bharal::tables {
+    variable devices {sg13_lv_nmos sg13_lv_pmos}
+
+    # The grid that `bharal tables` sweeps. Lengths and the width are in um.
+    variable grid {
+        lengths {0.13 0.18 0.26 0.36 0.5 1.0}
+        width 2
+        temps {-40 27 85}
+        vgs_step 0.025
+        vgs_stop 1.2
+        vds {0.3 0.6 0.9}
+        vsb {0 0.3}
+    }
+    variable frequency 10e6
+    variable timeout 600
+
+    variable columns {corner temp device W L VGS VDS VSB ID gm gds gmb cgg cgd cdd fT gm/ID gm/gds ID/W vth}
+    variable units "temp in C, W and L in um, voltages in V, ID in A, gm gds gmb in S, cgg cgd cdd in F, fT in Hz, gm/ID in 1/V, ID/W in A/um"
+
+    # Operating-point values of the model that the DC sweep saves, in the order written.
+    variable opvalues {ids gm gds gmb vth}
+}
+
+# COMMAND
+proc bharal::tables::main {args} {
+    variable grid
+    set usage "usage: bharal tables ?--corner C?... ?--out DIR? ?--jobs N? ?--lengths L,L...? ?--temps T,T...? ?--vgs-step V? ?--baseline?"
+    set corners {}
+    set out [file join $::bharal::root build tables]
+    set jobs [bharal::tables::cores]
+    set baseline 0
+    set options $grid
+    set written {}
+    while {[llength $args] > 0} {
+        set args [lassign $args option]
+        if {$option eq "--baseline"} {
+            set baseline 1
+            continue
+        }
+        if {[llength $args] == 0} {
+            error $usage
+        }
+        set args [lassign $args value]
+        switch -- $option {
+            --corner { lappend corners $value }
+            --out { set out [file normalize $value] }
+            --jobs {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "tables: --jobs $value is not a whole number of at least 1"
+                }
+                set jobs $value
+            }
+            --lengths { dict set options lengths [split $value ,] }
+            --temps { dict set options temps [split $value ,] }
+            --vgs-step { dict set options vgs_step $value }
+            default { error $usage }
+        }
+        lappend written $option $value
+    }
+    if {[llength $corners] == 0} {
+        set corners [dict keys $::bharal::spice::corners]
+    }
+    bharal::tables::check_grid $options
+
+    set command [join [list bharal tables {*}$written] " "]
+    if {!$baseline} {
+        file mkdir $out
+    }
+    set start [clock milliseconds]
+    set counts [bharal::tables::build $corners $options $jobs $baseline $out $command]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set rows [tcl::mathop::+ {*}[dict values $counts]]
+    if {$baseline} {
+        puts [format "bharal tables: baseline nested dc sweep of %d corners, %d rows without capacitances, in %.2f s on %d jobs" \
+            [llength $corners] $rows $seconds $jobs]
+    } else {
+        puts [format "bharal tables: %d corners, %d rows in %.2f s on %d jobs" [llength $corners] $rows $seconds $jobs]
+    }
+}
+
+proc bharal::tables::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "tables: cannot count the cores with nproc ($count)"
+    }
+    return $count
+}
+
+# GRID CHECK
+proc bharal::tables::check_grid {options} {
+    foreach key {lengths temps vds vsb} {
+        set values [dict get $options $key]
+        if {[llength $values] == 0} {
+            error "tables: the grid has no $key"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "tables: $key value $value is not a number"
+            }
+        }
+    }
+    foreach value [dict get $options lengths] {
+        if {$value <= 0} {
+            error "tables: length $value is not positive"
+        }
+    }
+
+    # The dc sweep steps VDS evenly from the first value to the last.
+    set vds [dict get $options vds]
+    for {set index 2} {$index < [llength $vds]} {incr index} {
+        set step [expr {[lindex $vds 1] - [lindex $vds 0]}]
+        if {abs([lindex $vds $index] - [lindex $vds $index-1] - $step) > 1e-9 || $step <= 0} {
+            error "tables: the VDS values [join $vds {, }] do not rise in even steps"
+        }
+    }
+    set step [dict get $options vgs_step]
+    if {![string is double -strict $step] || $step <= 0} {
+        error "tables: the VGS step $step is not a positive number"
+    }
+    set count [expr {[dict get $options vgs_stop] / $step}]
+    if {abs($count - round($count)) > 1e-6} {
+        error "tables: the VGS step $step does not divide [dict get $options vgs_stop] V"
+    }
+}
+
+# VGS VALUES OF THE GRID
+proc bharal::tables::vgs_values {options} {
+    set step [dict get $options vgs_step]
+    set count [expr {round([dict get $options vgs_stop] / $step)}]
+    set values {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend values [bharal::tables::number [expr {$index * $step}]]
+    }
+    return $values
+}
+
+# A grid value written without floating-point noise.
+proc bharal::tables::number {value} {
+    set text [format %.6f $value]
+    set text [string trimright [string trimright $text 0] .]
+    if {$text eq "-0" || $text eq ""} {
+        set text 0
+    }
+    return $text
+}
+
+# NAMES IN THE DECK
+# Device types are n and p, and lengths count from 1.
+proc bharal::tables::type {device} {
+    return [dict get {sg13_lv_nmos n sg13_lv_pmos p} $device]
+}
+
+proc bharal::tables::opvector {device index name} {
+    return "@n.x_[bharal::tables::type $device]_$index.n$device\[$name\]"
+}
+
+# Branch currents that the ac runs read, in the order written: per length, the gate source,
+# then the drain source.
+proc bharal::tables::branches {device lengths} {
+    set type [bharal::tables::type $device]
+    set names {}
+    for {set index 1} {$index <= [llength $lengths]} {incr index} {
+        lappend names vg_${type}_$index#branch vd_${type}_$index#branch
+    }
+    return $names
+}
+
+# DECK
+# One deck per corner: the corner's model section is read once, and every temperature,
+# both devices and both analyses run in that one ngspice process.
+proc bharal::tables::deck {corner options {baseline 0}} {
+    variable devices
+    variable frequency
+    variable opvalues
+    set sections $::bharal::spice::corners
+    if {![dict exists $sections $corner]} {
+        error "tables: unknown corner $corner, expected one of [dict keys $sections]"
+    }
+    set mos [lindex [dict get $sections $corner] 0]
+    set kit $::bharal::spice::kit
+    set lengths [dict get $options lengths]
+    set width [dict get $options width]
+    set vgsValues [bharal::tables::vgs_values $options]
+    set vdsValues [dict get $options vds]
+    set vdsStep [expr {[llength $vdsValues] > 1 ? [lindex $vdsValues 1] - [lindex $vdsValues 0] : 1}]
+
+    set lines [list "bharal gm/ID tables, corner $corner"]
+    lappend lines "* Written by bharal tables."
+    lappend lines ".lib \$PDK_ROOT/$kit/libs.tech/ngspice/models/cornerMOSlv.lib $mos"
+    lappend lines ""
+
+    # BIAS
+    lappend lines "* BIAS"
+    lappend lines "* VG, VD and VB bias the NMOS devices, whose sources are at 0 V. The PMOS nodes follow"
+    lappend lines "* them with the signs turned, so that the table reads in magnitudes."
+    lappend lines "VG gate_n 0 dc 0"
+    lappend lines "VD drain_n 0 dc [lindex $vdsValues 0]"
+    lappend lines "VB bulk_n 0 dc 0"
+    lappend lines "EG gate_p 0 gate_n 0 -1"
+    lappend lines "ED drain_p 0 drain_n 0 -1"
+    lappend lines "EB bulk_p 0 bulk_n 0 -1"
+    lappend lines ""
+
+    # DEVICES
+    lappend lines "* DEVICES"
+    lappend lines "* Each device has sources of its own at its gate and drain, whose currents the ac runs read."
+    lappend lines "* The drain is driven 90 degrees after the gate, so the imaginary part of the gate current"
+    lappend lines "* holds cgg and its real part cgd."
+    foreach device $devices {
+        set type [bharal::tables::type $device]
+        set index 0
+        foreach length $lengths {
+            incr index
+            set suffix ${type}_$index
+            lappend lines "vg_$suffix g_$suffix gate_$type dc 0 ac 1"
+            lappend lines "vd_$suffix d_$suffix drain_$type dc 0 ac 1 90"
+            lappend lines "x_$suffix d_$suffix g_$suffix 0 bulk_$type $device w=${width}u l=${length}u ng=1"
+        }
+    }
+    lappend lines ""
+
+    # CONTROL
+    set opvectors {}
+    set currents {}
+    foreach device $devices {
+        for {set index 1} {$index <= [llength $lengths]} {incr index} {
+            foreach name $opvalues {
+                lappend opvectors [bharal::tables::opvector $device $index $name]
+            }
+        }
+        lappend currents {*}[bharal::tables::branches $device $lengths]
+    }
+
+    lappend lines ".control"
+    lappend lines "set wr_singlescale"
+    lappend lines "set appendwrite"
+
+    # The loop variable is not called temp, because a variable of that name sets the option.
+    lappend lines "foreach celsius [join [dict get $options temps]]"
+    lappend lines "option temp = \$celsius"
+    lappend lines "foreach vsb [join [dict get $options vsb]]"
+    lappend lines "alter VB dc = -\$vsb"
+
+    # Saving the model's values costs time in every analysis, so each analysis saves only what it reads.
+    lappend lines "* NESTED DC SWEEP"
+    lappend lines "delete all"
+    lappend lines "save [join $opvectors]"
+    lappend lines "dc VG 0 [lindex $vgsValues end] [dict get $options vgs_step] VD [lindex $vdsValues 0] [lindex $vdsValues end] [bharal::tables::number $vdsStep]"
+    lappend lines "wrdata dc_{\$celsius}_{\$vsb}.txt [join $opvectors]"
+    lappend lines "destroy"
+
+    if {!$baseline} {
+        # A two-point linear sweep gives one point in ngspice 45, so the sweep has three.
+        lappend lines "* AC POINTS AT 1, 1.5 AND 2 TIMES $frequency HZ"
+        lappend lines "delete all"
+        lappend lines "save [join $currents]"
+        lappend lines "foreach vds [join $vdsValues]"
+        lappend lines "alter VD dc = \$vds"
+        lappend lines "foreach vgs [join $vgsValues]"
+        lappend lines "alter VG dc = \$vgs"
+        lappend lines "ac lin 3 $frequency [expr {2 * $frequency}]"
+        lappend lines "wrdata ac_{\$celsius}_{\$vsb}.txt [join $currents]"
+        lappend lines "destroy"
+        lappend lines "end"
+        lappend lines "end"
+    }
+
+    lappend lines "end"
+    lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# BUILD
+# Runs one ngspice process per corner, up to JOBS at once, and writes each corner's table to OUT
+# as soon as its run ends, while the others run. Returns a dict of corner to row count.
+proc bharal::tables::build {corners options jobs baseline out command} {
+    variable timeout
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "tables: PDK_ROOT is not set"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "tables: ngspice is not on the path"
+    }
+    set folders [dict create]
+    foreach corner $corners {
+        set folder [file join $::bharal::root build runs tables-$corner-[pid]]
+        file delete -force $folder
+        file mkdir $folder
+        bharal::spice::write_init $folder tables-$corner
+        set channel [open [file join $folder deck.sp] w]
+        puts -nonewline $channel [bharal::tables::deck $corner $options $baseline]
+        close $channel
+        dict set folders $corner $folder
+    }
+
+    # RUN SIDE BY SIDE
+    variable running [dict create]
+    variable failures {}
+    variable counts [dict create]
+    variable job [dict create options $options baseline $baseline out $out command $command \
+        folders $folders jobs $jobs]
+    variable waiting $corners
+    bharal::tables::launch
+    while {[dict size $running] > 0} {
+        vwait bharal::tables::running
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $counts
+}
+
+proc bharal::tables::launch {} {
+    variable waiting
+    variable running
+    variable job
+    while {[llength $waiting] > 0 && [dict size $running] < [dict get $job jobs]} {
+        set waiting [lassign $waiting corner]
+        bharal::tables::start $corner [dict get $job folders $corner]
+    }
+}
+
+proc bharal::tables::start {corner folder} {
+    variable running
+    variable timeout
+    variable output
+    set kit $::bharal::spice::kit
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open |[list env PDK=$kit timeout $timeout ngspice -b deck.sp 2> run.err] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0
+    set output($corner) ""
+    fileevent $channel readable [list bharal::tables::finish $corner $folder $channel]
+    dict set running $corner $channel
+}
+
+# The run's standard output becomes its run.log.
+proc bharal::tables::finish {corner folder channel} {
+    variable running
+    variable failures
+    variable timeout
+    variable output
+    append output($corner) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    set log [open [file join $folder run.log] w]
+    puts -nonewline $log $output($corner)
+    close $log
+    unset output($corner)
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel} message options]
+    dict unset running $corner
+
+    # The next run starts before this one's table is read, so that it does not wait.
+    bharal::tables::launch
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set log [file join $folder run.log]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            lappend failures "tables: corner $corner timed out after $timeout s, see $log"
+        } elseif {[lindex $code 0] eq "CHILDSTATUS"} {
+            lappend failures "tables: corner $corner exited with code [lindex $code 2], see $log"
+        } else {
+            lappend failures "tables: corner $corner did not run ($message), see $log"
+        }
+    } elseif {[catch {bharal::tables::collect $corner $folder} message]} {
+        lappend failures $message
+    }
+}
+
+# READ AND WRITE ONE CORNER
+proc bharal::tables::collect {corner folder} {
+    variable job
+    variable counts
+    bharal::tables::check_log $folder
+    set rows [bharal::tables::rows $folder $corner [dict get $job options] [dict get $job baseline]]
+    dict set counts $corner [llength $rows]
+    if {![dict get $job baseline]} {
+        set path [file join [dict get $job out] $corner.tsv]
+        bharal::tables::write $path $corner $rows [dict get $job command]
+        puts "bharal tables: wrote $path, [llength $rows] rows"
+    }
+}
+
+# LOG CHECK
+# The log may hold only the lines that every good run prints.
+proc bharal::tables::check_log {folder} {
+    foreach file {run.err run.log} {
+        set log [file join $folder $file]
+        foreach line [split [bharal::params::slurp $log] \n\r] {
+            set line [string trim $line]
+            if {![bharal::spice::expected $line]} {
+                error "tables: an unexpected line \"$line\" in $log"
+            }
+        }
+    }
+}
+
+# NUMBERS OF A DATA FILE
+# Returns the rows of a wrdata file, each a list of doubles, after checking their count and width.
+proc bharal::tables::data {path count width} {
+    if {![file readable $path]} {
+        error "tables: ngspice wrote no $path"
+    }
+    set rows {}
+    set number 0
+    foreach line [split [string trim [bharal::params::slurp $path]] \n] {
+        incr number
+        if {[catch {llength $line}]} {
+            error "tables: $path line $number is not a list of numbers"
+        }
+        set values $line
+        if {[llength $values] != $width} {
+            error "tables: $path line $number has [llength $values] values, expected $width"
+        }
+        # One sum checks the whole line, and the loop below names the culprit.
+        if {[catch {tcl::mathop::+ {*}$values} sum] || ![bharal::tables::finite $sum]} {
+            foreach value $values {
+                if {![bharal::tables::finite $value]} {
+                    error "tables: $path line $number holds $value, which is not a number"
+                }
+            }
+            error "tables: $path line $number does not add up to a number"
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] != $count} {
+        error "tables: $path has [llength $rows] rows, expected $count"
+    }
+    return $rows
+}
+
+# Tcl reads nan and inf as doubles, and nan fails any comparison with an error.
+proc bharal::tables::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < 1e300}} small] && $small}]
+}
+
+# TABLE ROWS OF ONE CORNER
+# The baseline run has no ac data, and its rows hold the DC columns alone.
+proc bharal::tables::rows {folder corner options {baseline 0}} {
+    variable devices
+    variable frequency
+    variable opvalues
+    set pi [expr {acos(-1)}]
+    set lengths [dict get $options lengths]
+    set width [dict get $options width]
+    set vgsValues [bharal::tables::vgs_values $options]
+    set vdsValues [dict get $options vds]
+    set points [expr {[llength $vgsValues] * [llength $vdsValues]}]
+    set perDevice [llength $lengths]
+    set frequencies [list $frequency [expr {1.5 * $frequency}] [expr {2 * $frequency}]]
+    set omega [expr {2 * $pi * $frequency}]
+    set twoPi [expr {2 * $pi}]
+    set widthText [bharal::tables::number $width]
+    set lengthTexts [lmap length $lengths {bharal::tables::number $length}]
+    set vdsValues [lmap vds $vdsValues {bharal::tables::number $vds}]
+
+    set rows {}
+    foreach celsius [dict get $options temps] {
+        set celsiusText [bharal::tables::number $celsius]
+        foreach vsb [dict get $options vsb] {
+            set vsbText [bharal::tables::number $vsb]
+            set suffix ${celsiusText}_$vsbText
+            set dc [bharal::tables::data [file join $folder dc_$suffix.txt] $points \
+                [expr {1 + [llength $devices] * $perDevice * [llength $opvalues]}]]
+            if {$baseline} {
+                foreach dcRow $dc {
+                    foreach device $devices {
+                        foreach length $lengths {
+                            lappend rows [list $corner $celsius $device $length [lindex $dcRow 0]]
+                        }
+                    }
+                }
+                continue
+            }
+            set ac [bharal::tables::data [file join $folder ac_$suffix.txt] [expr {3 * $points}] \
+                [expr {1 + [llength $devices] * $perDevice * 4}]]
+            for {set point 0} {$point < $points} {incr point} {
+                set vgs [lindex $vgsValues [expr {$point % [llength $vgsValues]}]]
+                set vds [lindex $vdsValues [expr {$point / [llength $vgsValues]}]]
+                set dcRow [lindex $dc $point]
+                set acRows [lrange $ac [expr {3 * $point}] [expr {3 * $point + 2}]]
+
+                # The sweep's own values must land on the grid in the expected order.
+                set swept [lindex $dcRow 0]
+                if {abs(abs($swept) - $vgs) > 1e-6} {
+                    error "tables: [file join $folder dc_$suffix.txt] row [expr {$point + 1}] is at VGS $swept, expected $vgs"
+                }
+                foreach acRow $acRows wanted $frequencies {
+                    if {abs([lindex $acRow 0] - $wanted) > 1e-6 * $wanted} {
+                        error "tables: [file join $folder ac_$suffix.txt] has a row at [lindex $acRow 0] Hz, expected $wanted"
+                    }
+                }
+
+                set column 0
+                foreach device $devices {
+                    foreach length $lengths lengthText $lengthTexts {
+                        set first [expr {1 + $column * [llength $opvalues]}]
+                        lassign [lrange $dcRow $first [expr {$first + [llength $opvalues] - 1}]] id gm gds gmb vth
+                        lassign [lrange [lindex $acRows 0] [expr {1 + 4 * $column}] [expr {3 + 4 * $column}]] gateReal gateImaginary drainReal
+                        set drainRealLast [lindex $acRows 2 [expr {3 + 4 * $column}]]
+                        incr column
+
+                        # CAPACITANCES
+                        # The source currents flow out of the device, hence the signs. The drain current's
+                        # real part is omega cdd - gm, so cdd is its rise from omega to twice omega.
+                        set cgg [expr {-$gateImaginary / $omega}]
+                        set cgd [expr {-$gateReal / $omega}]
+                        set cdd [expr {($drainRealLast - $drainReal) / $omega}]
+
+                        # gm itself may be a little negative in an off PMOS, where the drain leakage falls as VGS rises.
+                        if {$id <= 0 || $gds <= 0 || $cgg <= 0 || $cgd <= 0 || $cdd <= 0} {
+                            error "tables: ID $id, gds $gds, cgg $cgg, cgd $cgd and cdd $cdd are not all positive\
+                                at corner $corner, $celsius C, $device L $length, VGS $vgs, VDS $vds, VSB $vsb"
+                        }
+
+                        # The ac runs' own gm, from the drain current's real part, ties each ac row to its dc row.
+                        set gmAc [expr {$omega * $cdd - $drainReal}]
+                        if {abs($gmAc - $gm) > 0.01 * abs($gm) + 1e-9} {
+                            error "tables: the ac gm $gmAc and the dc gm $gm disagree\
+                                at corner $corner, $celsius C, $device L $length, VGS $vgs, VDS $vds, VSB $vsb"
+                        }
+
+                        lappend rows [list $corner $celsiusText $device $widthText $lengthText $vgs $vds $vsbText \
+                            $id $gm $gds $gmb $cgg $cgd $cdd [expr {$gm / ($twoPi * $cgg)}] [expr {$gm / $id}] \
+                            [expr {$gm / $gds}] [expr {$id / $width}] $vth]
+                    }
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+# WRITE A TABLE
+proc bharal::tables::write {path corner rows command} {
+    variable columns
+    variable units
+    set mos [lindex [dict get $::bharal::spice::corners $corner] 0]
+    set channel [open $path.part w]
+    puts $channel "# Generated by $command, from ngspice runs of cornerMOSlv.lib section $mos. Do not edit."
+    puts $channel "# kit: $::bharal::spice::kit"
+    puts $channel "# corner: $corner"
+    puts $channel "# units: $units"
+    puts $channel [join $columns \t]
+    set pattern [join [concat [lrepeat 8 %s] [lrepeat [expr {[llength $columns] - 8}] %.7g]] \t]
+    foreach row $rows {
+        puts $channel [format $pattern {*}$row]
+    }
+    close $channel
+    file rename -force $path.part $path
+}
+
+# LOAD A TABLE
+# Returns a dict with the file's path, corner and grid, and its curves: a dict from
+# {device temp VDS VSB} to a dict from L to rows of the curve columns, sorted by VGS.
+proc bharal::tables::load {path} {
+    variable columns
+    variable devices
+    if {![file readable $path]} {
+        error "tables: cannot read the table $path"
+    }
+    set keys [dict create]
+    set header {}
+    set number 0
+    set curves [dict create]
+    set curveColumns [bharal::tables::curve_columns]
+    foreach line [split [bharal::params::slurp $path] \n] {
+        incr number
+        if {[string match "#*" $line]} {
+            if {[regexp {^# ([a-z]+): (.*)$} $line -> key value]} {
+                dict set keys $key $value
+            }
+            continue
+        }
+        if {$line eq "" && $number > 1} {
+            continue
+        }
+
+        # HEADER
+        if {[llength $header] == 0} {
+            bharal::tables::check_keys $path $keys
+            set header [split $line \t]
+            foreach column $columns {
+                if {$column ni $header} {
+                    error "tables: $path has no column $column"
+                }
+            }
+            foreach column $header {
+                if {$column ni $columns} {
+                    error "tables: $path has an unknown column \"$column\""
+                }
+            }
+            continue
+        }
+
+        # ROW
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} {
+            error "tables: $path line $number is garbled: [llength $fields] fields where the header has [llength $header]"
+        }
+        set row [dict create]
+        foreach column $header field $fields {
+            dict set row $column $field
+        }
+        if {[dict get $row corner] ne [dict get $keys corner]} {
+            error "tables: $path line $number is of corner [dict get $row corner], the file of corner [dict get $keys corner]"
+        }
+        if {[dict get $row device] ni $devices} {
+            error "tables: $path line $number is of device [dict get $row device], not one of $devices"
+        }
+        foreach column [lrange $columns 3 end] {
+            if {![bharal::tables::finite [dict get $row $column]]} {
+                error "tables: $path line $number is garbled: $column is \"[dict get $row $column]\", not a number"
+            }
+        }
+        foreach column [bharal::tables::log_columns] {
+            if {[dict get $row $column] <= 0} {
+                error "tables: $path line $number has $column [dict get $row $column], not positive"
+            }
+        }
+        set key [list [dict get $row device] [dict get $row temp] [dict get $row VDS] [dict get $row VSB]]
+        set values {}
+        foreach column $curveColumns {
+            lappend values [dict get $row $column]
+        }
+        dict lappend curves $key [list [dict get $row L] $values [dict get $row W]]
+    }
+    if {[llength $header] == 0} {
+        error "tables: $path has no header line"
+    }
+    if {[dict size $curves] == 0} {
+        error "tables: $path has no rows"
+    }
+
+    # CURVES BY LENGTH, SORTED BY VGS
+    set sorted [dict create]
+    set widths {}
+    dict for {key entries} $curves {
+        set byLength [dict create]
+        foreach entry $entries {
+            lassign $entry length values width
+            dict lappend byLength $length $values
+            if {$width ni $widths} {
+                lappend widths $width
+            }
+        }
+        set curve [dict create]
+        foreach length [lsort -real [dict keys $byLength]] {
+            set points [lsort -real -index 0 [dict get $byLength $length]]
+            if {[llength $points] < 2} {
+                error "tables: $path has a single VGS point for [lindex $key 0] at L $length"
+            }
+            for {set index 1} {$index < [llength $points]} {incr index} {
+                if {[lindex $points $index 0] == [lindex $points $index-1 0]} {
+                    error "tables: $path repeats VGS [lindex $points $index 0] for [lindex $key 0] at L $length"
+                }
+            }
+            dict set curve $length $points
+        }
+        dict set sorted $key $curve
+    }
+    if {[llength $widths] != 1} {
+        error "tables: $path mixes widths [join $widths {, }]"
+    }
+    return [dict create path $path corner [dict get $keys corner] width [lindex $widths 0] curves $sorted]
+}
+
+proc bharal::tables::check_keys {path keys} {
+    foreach key {kit corner} {
+        if {![dict exists $keys $key]} {
+            error "tables: $path names no $key"
+        }
+    }
+    if {[dict get $keys kit] ne $::bharal::spice::kit} {
+        error "tables: $path is a table of kit [dict get $keys kit], not $::bharal::spice::kit"
+    }
+}
+
+# Columns that each curve point holds, VGS first.
+proc bharal::tables::curve_columns {} {
+    variable columns
+    return [concat [lrange $columns 5 5] [lrange $columns 8 end]]
+}
+
+# The current interpolates on a log scale, because it changes by a factor at each VGS step in
+# weak inversion.
+proc bharal::tables::log_columns {} {
+    return {ID ID/W}
+}
+
+# LOOKUP
+# Returns every column at a bias point, interpolated in VGS, gm/ID or ID/W and in L between grid
+# lengths. Temperature, VDS and VSB must lie on the grid. A point off the grid fails.
+proc bharal::tables::lookup {table args} {
+    set usage "usage: lookup TABLE -device D -temp T -l L -vds V -vsb V (-vgs V | -gmid G | -idw A_PER_UM)"
+    if {[llength $args] % 2 != 0} {
+        error "tables: $usage"
+    }
+    set request [dict create]
+    foreach {option value} $args {
+        if {$option ni {-device -temp -l -vds -vsb -vgs -gmid -idw}} {
+            error "tables: unknown option $option, $usage"
+        }
+        dict set request [string range $option 1 end] $value
+    }
+    foreach name {device temp l vds vsb} {
+        if {![dict exists $request $name]} {
+            error "tables: the lookup gives no -$name, $usage"
+        }
+    }
+    set modes [lmap mode {vgs gmid idw} {expr {[dict exists $request $mode] ? $mode : [continue]}}]
+    if {[llength $modes] != 1} {
+        error "tables: the lookup needs one of -vgs, -gmid and -idw, $usage"
+    }
+    set mode [lindex $modes 0]
+    dict for {name value} $request {
+        if {$name ne "device" && ![string is double -strict $value]} {
+            error "tables: -$name $value is not a number"
+        }
+    }
+    set path [dict get $table path]
+    set device [dict get $request device]
+    set curves [dict get $table curves]
+
+    # EXACT AXES
+    set key [list $device]
+    foreach {name label unit position} {temp temp C 1 vds VDS V 2 vsb VSB V 3} {
+        set grid {}
+        dict for {curveKey curve} $curves {
+            if {[lindex $curveKey 0] eq $device && [lrange $curveKey 1 $position-1] eq [lrange $key 1 end]} {
+                lappend grid [lindex $curveKey $position]
+            }
+        }
+        set grid [lsort -unique -real $grid]
+        if {[llength $grid] == 0} {
+            error "tables: $path has no $device curves"
+        }
+        set wanted [dict get $request $name]
+        set found ""
+        foreach value $grid {
+            if {abs($value - $wanted) <= 1e-9} {
+                set found $value
+            }
+        }
+        if {$found eq ""} {
+            error "tables: $label $wanted $unit is not on the grid of $path, which has [join $grid {, }] $unit"
+        }
+        lappend key $found
+    }
+    set curve [dict get $curves $key]
+
+    # BRACKETING LENGTHS
+    # The greatest grid length at or below L and the least at or above it.
+    set length [dict get $request l]
+    set lengths [dict keys $curve]
+    set low ""
+    set high ""
+    foreach value $lengths {
+        if {$value <= $length + 1e-9 && ($low eq "" || $value > $low)} {
+            set low $value
+        }
+        if {$value >= $length - 1e-9 && ($high eq "" || $value < $high)} {
+            set high $value
+        }
+    }
+    if {$low eq "" || $high eq ""} {
+        set sorted [lsort -real $lengths]
+        error "tables: L $length um is off the grid of $path, which spans [lindex $sorted 0] to [lindex $sorted end] um"
+    }
+
+    # POINTS AT BOTH LENGTHS
+    if {[dict exists $request vgs]} {
+        set lowPoint [bharal::tables::at_vgs [dict get $curve $low] [dict get $request vgs] $path]
+        set highPoint [bharal::tables::at_vgs [dict get $curve $high] [dict get $request vgs] $path]
+    } else {
+        set column [dict get {gmid gm/ID idw ID/W} $mode]
+        set target [dict get $request $mode]
+        set lowPoint [bharal::tables::at_value [dict get $curve $low] $column $target $path "$device at L $low um"]
+        set highPoint [bharal::tables::at_value [dict get $curve $high] $column $target $path "$device at L $high um"]
+    }
+    if {$high == $low} {
+        set point $lowPoint
+    } else {
+        set point [bharal::tables::between $lowPoint $highPoint [expr {($length - $low) / ($high - $low)}]]
+    }
+
+    set result [dict create corner [dict get $table corner] temp [lindex $key 1] device $device \
+        W [dict get $table width] L $length VDS [lindex $key 2] VSB [lindex $key 3]]
+    foreach column [bharal::tables::curve_columns] value $point {
+        dict set result $column $value
+    }
+    return $result
+}
+
+# POINT AT A VGS
+proc bharal::tables::at_vgs {points vgs path} {
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
+        error "tables: VGS $vgs V is off the grid of $path, which spans $first to $last V"
+    }
+    for {set index 0} {$index < [llength $points] - 2} {incr index} {
+        if {$vgs < [lindex $points $index+1 0]} {
+            break
+        }
+    }
+    set below [lindex $points $index]
+    set above [lindex $points $index+1]
+    set fraction [expr {($vgs - [lindex $below 0]) / double([lindex $above 0] - [lindex $below 0])}]
+    return [bharal::tables::between $below $above $fraction]
+}
+
+# POINT AT A VALUE OF A COLUMN
+# Used for gm/ID and ID/W. Where the curve turns and crosses the value twice, the crossing at
+# the highest VGS counts.
+proc bharal::tables::at_value {points column target path where} {
+    set position [lsearch [bharal::tables::curve_columns] $column]
+    set logarithmic [expr {$column in [bharal::tables::log_columns]}]
+    set values [lmap point $points {lindex $point $position}]
+    set least [tcl::mathfunc::min {*}$values]
+    set greatest [tcl::mathfunc::max {*}$values]
+    if {$target < $least || $target > $greatest} {
+        error "tables: $column $target is out of range in $path for $where, which spans [format %.4g $least] to [format %.4g $greatest]"
+    }
+    for {set index [expr {[llength $points] - 2}]} {$index >= 0} {incr index -1} {
+        set below [lindex $values $index]
+        set above [lindex $values $index+1]
+        if {($target - $below) * ($target - $above) > 0} {
+            continue
+        }
+        if {$above == $below} {
+            set fraction 0.0
+        } elseif {$logarithmic} {
+            set fraction [expr {log($target / $below) / log($above / $below)}]
+        } else {
+            set fraction [expr {($target - $below) / ($above - $below)}]
+        }
+        return [bharal::tables::between [lindex $points $index] [lindex $points $index+1] $fraction]
+    }
+    error "tables: $column $target has no crossing in $path for $where"
+}
+
+# INTERPOLATION BETWEEN TWO POINTS
+proc bharal::tables::between {below above fraction} {
+    set logColumns [bharal::tables::log_columns]
+    set point {}
+    foreach column [bharal::tables::curve_columns] low $below high $above {
+        if {$column in $logColumns} {
+            lappend point [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
+        } else {
+            lappend point [expr {$low + $fraction * ($high - $low)}]
+        }
+    }
+    return $point
+}

@@ -1,0 +1,444 @@
+# The gm/ID table driver's deck and reader, the table reader and the lookup, without ngspice.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval tables_test {
+    variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable scratch [file join $bharal::root build tests tables]
+    variable short [file join $cases tables_short_tt.tsv]
+    variable table [bharal::tables::load $short]
+}
+
+proc tables_test::load {name} {
+    variable cases
+    return [bharal::tables::load [file join $cases $name]]
+}
+
+proc tables_test::lookup {args} {
+    variable table
+    return [bharal::tables::lookup $table {*}$args]
+}
+
+# A row of the short table, as the file writes it.
+proc tables_test::row {device temp length vgs vds vsb} {
+    variable short
+    set header {}
+    foreach line [split [bharal::params::slurp $short] \n] {
+        if {[string match "#*" $line] || $line eq ""} continue
+        set fields [split $line \t]
+        if {[llength $header] == 0} {
+            set header $fields
+            continue
+        }
+        lassign $fields corner rowTemp rowDevice width rowLength rowVgs rowVds rowVsb
+        if {$rowDevice eq $device && $rowTemp == $temp && $rowLength == $length && $rowVgs == $vgs
+                && $rowVds == $vds && $rowVsb == $vsb} {
+            set row [dict create]
+            foreach column $header field $fields {
+                dict set row $column $field
+            }
+            return $row
+        }
+    }
+    error "no row for $device $temp $length $vgs $vds $vsb"
+}
+
+proc tables_test::near {expected actual} {
+    lassign $expected value tolerance
+    return [expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance * abs($value)}]
+}
+customMatch tables_near tables_test::near
+
+set nmos {-device sg13_lv_nmos -temp 27 -vds 0.6 -vsb 0}
+
+# DECK
+test tables-deck-1 {the deck reads the corner's model section once and nothing else of the kit} -body {
+    set deck [bharal::tables::deck ss $bharal::tables::grid]
+    lsearch -all -inline -regexp [split $deck \n] {^\.(lib|include|inc)}
+} -result {{.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss}}
+
+test tables-deck-2 {each length of each device once, 2 um in one finger, drain gate source bulk} -body {
+    set deck [bharal::tables::deck tt $bharal::tables::grid]
+    set devices [lsearch -all -inline -regexp [split $deck \n] {^x_}]
+    list [llength $devices] [lindex $devices 0] [lindex $devices end]
+} -result {12 {x_n_1 d_n_1 g_n_1 0 bulk_n sg13_lv_nmos w=2u l=0.13u ng=1} {x_p_6 d_p_6 g_p_6 0 bulk_p sg13_lv_pmos w=2u l=1.0u ng=1}}
+
+test tables-deck-3 {the lengths in deck order} -body {
+    set deck [bharal::tables::deck tt $bharal::tables::grid]
+    lmap line [lsearch -all -inline -regexp [split $deck \n] {^x_n_}] {lindex [regexp -inline {l=(\S+)u} $line] 1}
+} -result {0.13 0.18 0.26 0.36 0.5 1.0}
+
+test tables-deck-4 {the gate is driven at 0 degrees and the drain at 90 degrees, through sources of its own} -body {
+    set deck [split [bharal::tables::deck tt $bharal::tables::grid] \n]
+    list [lsearch -inline $deck {vg_n_1 *}] [lsearch -inline $deck {vd_n_1 *}] [lsearch -inline $deck {vd_p_3 *}]
+} -result {{vg_n_1 g_n_1 gate_n dc 0 ac 1} {vd_n_1 d_n_1 drain_n dc 0 ac 1 90} {vd_p_3 d_p_3 drain_p dc 0 ac 1 90}}
+
+test tables-deck-5 {PMOS nodes follow the NMOS bias with the signs turned} -body {
+    set deck [split [bharal::tables::deck tt $bharal::tables::grid] \n]
+    list [lsearch -all -inline $deck {E*}] [lsearch -inline $deck {alter VB *}]
+} -result {{{EG gate_p 0 gate_n 0 -1} {ED drain_p 0 drain_n 0 -1} {EB bulk_p 0 bulk_n 0 -1}} {alter VB dc = -$vsb}}
+
+test tables-deck-6 {the sweeps cover the grid} -body {
+    set deck [split [bharal::tables::deck tt $bharal::tables::grid] \n]
+    set vgs [lsearch -inline $deck {foreach vgs *}]
+    list [lsearch -inline $deck {foreach celsius *}] [lsearch -inline $deck {foreach vsb *}] \
+        [lsearch -inline $deck {foreach vds *}] [llength $vgs] [lindex $vgs 2] [lindex $vgs 3] [lindex $vgs end] \
+        [lsearch -inline $deck {dc *}] [lsearch -inline $deck {ac *}]
+} -result {{foreach celsius -40 27 85} {foreach vsb 0 0.3} {foreach vds 0.3 0.6 0.9} 51 0 0.025 1.2 {dc VG 0 1.2 0.025 VD 0.3 0.9 0.3} {ac lin 3 10e6 20000000.0}}
+
+test tables-deck-7 {the temperature loop does not use the name temp, which would set the option} -body {
+    set deck [split [bharal::tables::deck tt $bharal::tables::grid] \n]
+    list [lsearch -inline $deck {option temp*}] [lsearch -all -inline -regexp $deck {foreach temp }]
+} -result {{option temp = $celsius} {}}
+
+test tables-deck-8 {the baseline deck has the nested dc sweep and no ac runs} -body {
+    set deck [split [bharal::tables::deck tt $bharal::tables::grid 1] \n]
+    list [llength [lsearch -all $deck {dc *}]] [llength [lsearch -all $deck {ac *}]]
+} -result {1 0}
+
+test tables-deck-9 {an unknown corner fails} -body {
+    bharal::tables::deck nocorner $bharal::tables::grid
+} -returnCodes error -result {tables: unknown corner nocorner, expected one of tt ff ss fs sf}
+
+test tables-deck-10 {a written deck reads back unchanged} -body {
+    file mkdir $tables_test::scratch
+    set path [file join $tables_test::scratch deck.sp]
+    set deck [bharal::tables::deck fs $bharal::tables::grid]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    expr {[bharal::params::slurp $path] eq $deck}
+} -result 1
+
+# GRID
+test tables-grid-1 {a VGS step that does not divide 1.2 V fails} -body {
+    bharal::tables::check_grid [dict replace $bharal::tables::grid vgs_step 0.07]
+} -returnCodes error -result {tables: the VGS step 0.07 does not divide 1.2 V}
+
+test tables-grid-2 {a length that is not a number fails} -body {
+    bharal::tables::check_grid [dict replace $bharal::tables::grid lengths {0.13 0.5u}]
+} -returnCodes error -result {tables: lengths value 0.5u is not a number}
+
+test tables-grid-2.1 {VDS values in uneven steps fail} -body {
+    bharal::tables::check_grid [dict replace $bharal::tables::grid vds {0.3 0.6 1.0}]
+} -returnCodes error -result {tables: the VDS values 0.3, 0.6, 1.0 do not rise in even steps}
+
+test tables-grid-3 {the grid has 49 VGS points from 0 to 1.2 V} -body {
+    set values [bharal::tables::vgs_values $bharal::tables::grid]
+    list [llength $values] [lindex $values 0] [lindex $values 1] [lindex $values 24] [lindex $values end]
+} -result {49 0 0.025 0.6 1.2}
+
+# READING A RUN
+# A run folder written here with chosen values: one length, 27 C, VSB 0, VDS 0.6 and VGS 0, 0.6, 1.2.
+# At VGS 0.6 the NMOS has ID 40 uA, gm 0.4 mS, gds 20 uS, cgg 3.2 fF, cgd 1.2 fF and cdd 1.9 fF. The ac
+# currents are those the deck's sources carry at 10, 15 and 20 MHz: the gate source -w cgd - j w cgg,
+# the drain source w cdd - gm in its real part. By hand, gm/ID = 10, gm/gds = 20, ID/W = 20 uA/um and
+# fT = 0.4 mS/(2 pi 3.2 fF) = 19.894 GHz.
+namespace eval tables_test {
+    variable runOptions [dict replace $bharal::tables::grid lengths 0.13 temps 27 vsb 0 vds 0.6 vgs_step 0.6]
+    variable runValues {
+        sg13_lv_nmos {
+            {2e-11 5e-10 4e-11 1e-10 0.45 2.5e-15 1.2e-15 1.9e-15}
+            {4e-5 4e-4 2e-5 5e-5 0.45 3.2e-15 1.2e-15 1.9e-15}
+            {7.5e-4 1.6e-3 1e-4 2e-4 0.45 3.8e-15 1.2e-15 1.9e-15}
+        }
+        sg13_lv_pmos {
+            {3e-11 8e-10 3e-11 2e-10 0.42 2.1e-15 0.9e-15 1.6e-15}
+            {1.7e-5 1.8e-4 1.2e-5 2.4e-5 0.42 2.7e-15 0.9e-15 1.6e-15}
+            {3e-4 7e-4 5e-5 9e-5 0.42 3.1e-15 0.9e-15 1.6e-15}
+        }
+    }
+}
+
+proc tables_test::write_run {name {edit {}}} {
+    variable scratch
+    variable runValues
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set pi [expr {acos(-1)}]
+    set dc {}
+    set ac {}
+    foreach vgs {0 0.6 1.2} index {0 1 2} {
+        set dcRow [list $vgs]
+        foreach device {sg13_lv_nmos sg13_lv_pmos} {
+            lappend dcRow {*}[lrange [lindex [dict get $runValues $device] $index] 0 4]
+        }
+        lappend dc [join $dcRow "  "]
+        foreach factor {1 1.5 2} {
+            set omega [expr {2 * $pi * 1e7 * $factor}]
+            set acRow [list [expr {1e7 * $factor}]]
+            foreach device {sg13_lv_nmos sg13_lv_pmos} {
+                lassign [lindex [dict get $runValues $device] $index] id gm gds gmb vth cgg cgd cdd
+                lappend acRow [expr {-$omega * $cgd}] [expr {-$omega * $cgg}] [expr {$omega * $cdd - $gm}] 0
+            }
+            lappend ac [join $acRow "  "]
+        }
+    }
+    foreach {file lines} [list dc_27_0.txt $dc ac_27_0.txt $ac] {
+        if {[dict exists $edit $file:lines]} {
+            set lines [lrange $lines 0 [dict get $edit $file:lines]-1]
+        }
+        set text [join $lines \n]\n
+        if {[dict exists $edit $file]} {
+            set text [string map [dict get $edit $file] $text]
+        }
+        set channel [open [file join $folder $file] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+proc tables_test::read_run {name {edit {}}} {
+    variable runOptions
+    set folder [tables_test::write_run $name $edit]
+    return [bharal::tables::rows $folder tt $runOptions]
+}
+
+test tables-run-1 {rows come out per VGS, then device, then length} -body {
+    lmap row [tables_test::read_run good] {lrange $row 0 7}
+} -result {{tt 27 sg13_lv_nmos 2 0.13 0 0.6 0} {tt 27 sg13_lv_pmos 2 0.13 0 0.6 0} {tt 27 sg13_lv_nmos 2 0.13 0.6 0.6 0} {tt 27 sg13_lv_pmos 2 0.13 0.6 0.6 0} {tt 27 sg13_lv_nmos 2 0.13 1.2 0.6 0} {tt 27 sg13_lv_pmos 2 0.13 1.2 0.6 0}}
+
+test tables-run-2 {the NMOS at VGS 0.6 against the hand figures} -body {
+    set row [lindex [tables_test::read_run good] 2]
+    lmap value [lrange $row 8 end] {format %.5g $value}
+} -result {4e-05 0.0004 2e-05 5e-05 3.2e-15 1.2e-15 1.9e-15 1.9894e+10 10 20 2e-05 0.45}
+
+test tables-run-3 {the PMOS capacitances do not mix with the NMOS ones} -body {
+    set row [lindex [tables_test::read_run good] 3]
+    lmap value [lrange $row 12 14] {format %.5g $value}
+} -result {2.7e-15 9e-16 1.6e-15}
+
+test tables-run-4 {a dc row that lost a value fails} -body {
+    tables_test::read_run short_dc {dc_27_0.txt {"\n1.2  " "\n"}}
+} -returnCodes error -match glob -result {tables: */dc_27_0.txt line 3 has 10 values, expected 11}
+
+test tables-run-4.1 {an ac row broken over two lines fails} -body {
+    tables_test::read_run short_ac {ac_27_0.txt {"20000000.0  " "\n"}}
+} -returnCodes error -match glob -result {tables: */ac_27_0.txt line 3 has 0 values, expected 9}
+
+test tables-run-4.2 {a dc file one row short fails} -body {
+    tables_test::read_run two_rows {dc_27_0.txt:lines 2}
+} -returnCodes error -match glob -result {tables: */dc_27_0.txt has 2 rows, expected 3}
+
+test tables-run-5 {a value that is not a number fails} -body {
+    tables_test::read_run nan {ac_27_0.txt {"20000000.0  " "nan  "}}
+} -returnCodes error -match glob -result {tables: */ac_27_0.txt line 3 holds nan, which is not a number}
+
+test tables-run-6 {a dc row off its VGS fails} -body {
+    tables_test::read_run shifted {dc_27_0.txt {"0.6  " "0.625  "}}
+} -returnCodes error -match glob -result {tables: */dc_27_0.txt row 2 is at VGS 0.625, expected 0.6}
+
+test tables-run-7 {an ac row at another frequency fails} -body {
+    tables_test::read_run frequency {ac_27_0.txt {"15000000.0  " "14000000.0  "}}
+} -returnCodes error -match glob -result {tables: */ac_27_0.txt has a row at 14000000.0 Hz, expected 15000000.0}
+
+test tables-run-8 {a dc gm that the ac run does not show fails} -body {
+    tables_test::read_run gm {dc_27_0.txt {"4e-4  " "4.05e-4  "}}
+} -returnCodes error -match glob -result {tables: the ac gm * and the dc gm 4.05e-4 disagree at corner tt, 27 C, sg13_lv_nmos L 0.13, VGS 0.6, VDS 0.6, VSB 0}
+
+test tables-run-9 {a missing file fails} -body {
+    variable runOptions
+    set folder [tables_test::write_run missing]
+    file delete [file join $folder ac_27_0.txt]
+    bharal::tables::rows $folder tt $tables_test::runOptions
+} -returnCodes error -match glob -result {tables: ngspice wrote no */ac_27_0.txt}
+
+# LOADING A TABLE
+test tables-load-1 {the short table loads with its corner and width} -body {
+    list [dict get $tables_test::table corner] [dict get $tables_test::table width] [dict size [dict get $tables_test::table curves]]
+} -result {tt 2 24}
+
+test tables-load-2 {a missing table fails} -body {
+    tables_test::load tables_absent.tsv
+} -returnCodes error -match glob -result {tables: cannot read the table */tables_absent.tsv}
+
+test tables-load-3 {a row that lost a field fails and names its line} -body {
+    tables_test::load tables_garbled.tsv
+} -returnCodes error -match glob -result {tables: */tables_garbled.tsv line 8 is garbled: 19 fields where the header has 20}
+
+test tables-load-4 {a field that is not a number fails} -body {
+    tables_test::load tables_not_number.tsv
+} -returnCodes error -match glob -result {tables: */tables_not_number.tsv line 7 is garbled: gm is "4.5e-1O", not a number}
+
+test tables-load-5 {a missing column fails and names it} -body {
+    tables_test::load tables_no_cgd.tsv
+} -returnCodes error -match glob -result {tables: */tables_no_cgd.tsv has no column cgd}
+
+test tables-load-6 {a table of another kit fails} -body {
+    tables_test::load tables_nokit.tsv
+} -returnCodes error -match glob -result {tables: */tables_nokit.tsv is a table of kit nokit, not ihp-sg13g2}
+
+test tables-load-7 {a row of another corner fails} -body {
+    tables_test::load tables_other_corner.tsv
+} -returnCodes error -match glob -result {tables: */tables_other_corner.tsv line 9 is of corner ss, the file of corner tt}
+
+# LOOKUP ON THE GRID
+test tables-lookup-1 {a grid point returns its own row} -body {
+    set row [tables_test::row sg13_lv_nmos 27 0.13 0.6 0.6 0]
+    set found [tables_test::lookup {*}$nmos -l 0.13 -vgs 0.6]
+    lmap column {ID gm gds gmb cgg cgd cdd fT gm/ID gm/gds ID/W vth} {
+        expr {abs([dict get $found $column] - [dict get $row $column]) <= 1e-12 * abs([dict get $row $column])}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test tables-lookup-2 {the result names its point} -body {
+    dict remove [tables_test::lookup {*}$nmos -l 0.13 -vgs 0.6] ID gm gds gmb cgg cgd cdd fT gm/ID gm/gds ID/W vth
+} -result {corner tt temp 27 device sg13_lv_nmos W 2 L 0.13 VDS 0.6 VSB 0 VGS 0.6}
+
+# Between VGS 0.6 and 0.7 at L 0.13: ID 42.22131 and 100.1246 uA, so the geometric mean is 65.0184 uA.
+# cgg 3.214322 and 3.358165 fF, so the arithmetic mean is 3.2862435 fF.
+test tables-lookup-3 {midway in VGS the current is the geometric mean, a capacitance the plain one} -body {
+    set found [tables_test::lookup {*}$nmos -l 0.13 -vgs 0.65]
+    list [format %.6g [dict get $found ID]] [format %.6g [dict get $found cgg]]
+} -result {6.50184e-05 3.28624e-15}
+
+test tables-lookup-4 {midway in L the values are the means of the two lengths} -body {
+    set low [tables_test::row sg13_lv_nmos 27 0.13 0.6 0.6 0]
+    set high [tables_test::row sg13_lv_nmos 27 0.5 0.6 0.6 0]
+    set found [tables_test::lookup {*}$nmos -l 0.315 -vgs 0.6]
+    list [expr {abs([dict get $found cgg] - ([dict get $low cgg] + [dict get $high cgg]) / 2) < 1e-21}] \
+        [expr {abs([dict get $found ID] - sqrt([dict get $low ID] * [dict get $high ID])) < 1e-12}]
+} -result {1 1}
+
+test tables-lookup-5 {a gm/ID on the grid finds its VGS} -body {
+    set row [tables_test::row sg13_lv_nmos 27 0.13 0.6 0.6 0]
+    dict get [tables_test::lookup {*}$nmos -l 0.13 -gmid [dict get $row gm/ID]] VGS
+} -match tables_near -result {0.6 1e-9}
+
+test tables-lookup-6 {a gm/ID lookup returns that gm/ID} -body {
+    dict get [tables_test::lookup {*}$nmos -l 0.4 -gmid 12] gm/ID
+} -match tables_near -result {12 1e-9}
+
+# Between VGS 0.5 and 0.6 at L 0.13, ID is 12.6497 and 42.22131 uA, ID/W half that. At ID/W 10 uA/um the log
+# fraction is ln(20/12.6497)/ln(42.22131/12.6497) = 0.380073, so VGS is 0.538007.
+test tables-lookup-6.1 {an ID/W lookup finds its VGS on the log scale} -body {
+    set found [tables_test::lookup {*}$nmos -l 0.13 -idw 10e-6]
+    list [format %.6f [dict get $found VGS]] [format %.6g [dict get $found ID/W]]
+} -result {0.538007 1e-05}
+
+# gm/ID at L 0.13 rises from 27.13204 at VGS 0 to 27.69383 at 0.2, then falls through 27.4939 at 0.3 and 23.27288 at
+# 0.4. 27.3 lies in the first and the last of those steps, and the higher crossing is at 0.3 + 0.1 x 0.1939/4.22102.
+test tables-lookup-7 {where gm/ID crosses twice, the crossing at the higher VGS counts} -body {
+    dict get [tables_test::lookup {*}$nmos -l 0.13 -gmid 27.3] VGS
+} -match tables_near -result {0.304594 1e-5}
+
+# LOOKUP AT THE ENDS OF EACH AXIS
+test tables-ends-1 {VGS at both ends and just inside} -body {
+    lmap vgs {0 0.001 1.199 1.2} {expr {[dict get [tables_test::lookup {*}$nmos -l 0.13 -vgs $vgs] ID] > 0}}
+} -result {1 1 1 1}
+
+test tables-ends-2 {VGS just below 0 fails} -body {
+    tables_test::lookup {*}$nmos -l 0.13 -vgs -0.001
+} -returnCodes error -match glob -result {tables: VGS -0.001 V is off the grid of */tables_short_tt.tsv, which spans 0 to 1.2 V}
+
+test tables-ends-3 {VGS just above 1.2 V fails} -body {
+    tables_test::lookup {*}$nmos -l 0.13 -vgs 1.201
+} -returnCodes error -match glob -result {tables: VGS 1.201 V is off the grid of *, which spans 0 to 1.2 V}
+
+test tables-ends-4 {L at both ends and just inside} -body {
+    lmap length {0.13 0.131 0.499 0.5} {dict get [tables_test::lookup {*}$nmos -l $length -vgs 0.6] L}
+} -result {0.13 0.131 0.499 0.5}
+
+test tables-ends-5 {L just below the shortest fails} -body {
+    tables_test::lookup {*}$nmos -l 0.129 -vgs 0.6
+} -returnCodes error -match glob -result {tables: L 0.129 um is off the grid of *, which spans 0.13 to 0.5 um}
+
+test tables-ends-6 {L just above the longest fails} -body {
+    tables_test::lookup {*}$nmos -l 0.501 -vgs 0.6
+} -returnCodes error -match glob -result {tables: L 0.501 um is off the grid of *, which spans 0.13 to 0.5 um}
+
+test tables-ends-7 {temperature, VDS and VSB at their ends} -body {
+    list [dict get [tables_test::lookup -device sg13_lv_nmos -temp 85 -vds 0.9 -vsb 0.3 -l 0.13 -vgs 0.6] temp] \
+        [dict get [tables_test::lookup -device sg13_lv_nmos -temp 27 -vds 0.3 -vsb 0 -l 0.13 -vgs 0.6] VDS]
+} -result {85 0.3}
+
+test tables-ends-8 {a temperature just past either end fails} -body {
+    lmap temp {26.9 85.1} {catch {tables_test::lookup -device sg13_lv_nmos -temp $temp -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6} message; set message}
+} -match glob -result {{tables: temp 26.9 C is not on the grid of *, which has 27, 85 C} {tables: temp 85.1 C is not on the grid of *, which has 27, 85 C}}
+
+test tables-ends-9 {a VDS just past either end fails} -body {
+    lmap vds {0.29 0.91} {catch {tables_test::lookup -device sg13_lv_nmos -temp 27 -vds $vds -vsb 0 -l 0.13 -vgs 0.6} message; set message}
+} -match glob -result {{tables: VDS 0.29 V is not on the grid of *, which has 0.3, 0.6, 0.9 V} {tables: VDS 0.91 V is not on the grid of *, which has 0.3, 0.6, 0.9 V}}
+
+test tables-ends-10 {a VSB just past either end fails} -body {
+    lmap vsb {-0.01 0.31} {catch {tables_test::lookup -device sg13_lv_nmos -temp 27 -vds 0.6 -vsb $vsb -l 0.13 -vgs 0.6} message; set message}
+} -match glob -result {{tables: VSB -0.01 V is not on the grid of *, which has 0, 0.3 V} {tables: VSB 0.31 V is not on the grid of *, which has 0, 0.3 V}}
+
+# gm/ID at L 0.13, 27 C, VDS 0.6, VSB 0 spans 2.091136 at VGS 1.2 to 27.69383 at VGS 0.2.
+test tables-ends-11 {gm/ID just inside both ends} -body {
+    lmap gmid {2.0912 27.6938} {expr {[dict get [tables_test::lookup {*}$nmos -l 0.13 -gmid $gmid] VGS] > 0}}
+} -result {1 1}
+
+test tables-ends-12 {gm/ID just past either end fails} -body {
+    lmap gmid {2.091 27.694} {catch {tables_test::lookup {*}$nmos -l 0.13 -gmid $gmid} message; set message}
+} -match glob -result {{tables: gm/ID 2.091 is out of range in * for sg13_lv_nmos at L 0.13 um, which spans 2.091 to 27.69} {tables: gm/ID 27.694 is out of range in *, which spans 2.091 to 27.69}}
+
+# BOTH ORDERS
+# The same table with its rows in reverse order must give the same answers wherever the reader
+# picks the lengths below and above, the VGS step, or the higher gm/ID crossing.
+test tables-order-1 {reversed rows give the same lookups} -body {
+    set lines [split [string trimright [bharal::params::slurp $tables_test::short] \n] \n]
+    set comments [lsearch -all -inline $lines "#*"]
+    set body [lrange $lines [llength $comments] end]
+    file mkdir $tables_test::scratch
+    set path [file join $tables_test::scratch reversed_tt.tsv]
+    set channel [open $path w]
+    puts $channel [join [concat $comments [lrange $body 0 0] [lreverse [lrange $body 1 end]]] \n]
+    close $channel
+    set reversed [bharal::tables::load $path]
+    set same {}
+    foreach request {{-l 0.315 -vgs 0.65} {-l 0.2 -gmid 12} {-l 0.13 -gmid 27.3} {-l 0.5 -vgs 1.15}} {
+        set forward [dict remove [tables_test::lookup {*}$nmos {*}$request] corner]
+        set backward [dict remove [bharal::tables::lookup $reversed {*}$nmos {*}$request] corner]
+        lappend same [expr {$forward eq $backward}]
+    }
+    set same
+} -result {1 1 1 1}
+
+# REQUESTS
+test tables-request-1 {a lookup without its length fails} -body {
+    tables_test::lookup -device sg13_lv_nmos -temp 27 -vds 0.6 -vsb 0 -vgs 0.6
+} -returnCodes error -match glob -result {tables: the lookup gives no -l, *}
+
+test tables-request-2 {both VGS and gm/ID fail} -body {
+    tables_test::lookup {*}$nmos -l 0.13 -vgs 0.6 -gmid 12
+} -returnCodes error -match glob -result {tables: the lookup needs one of -vgs, -gmid and -idw, *}
+
+test tables-request-3 {a length that is not a number fails} -body {
+    tables_test::lookup {*}$nmos -l 0.13u -vgs 0.6
+} -returnCodes error -result {tables: -l 0.13u is not a number}
+
+test tables-request-4 {an unknown device fails} -body {
+    tables_test::lookup -device sg13_hv_nmos -temp 27 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6
+} -returnCodes error -match glob -result {tables: * has no sg13_hv_nmos curves}
+
+# CROSS-CHECK VERDICT
+proc tables_test::result {errors} {
+    set result [dict create]
+    foreach figure [bharal::crosscheck::figures] error $errors {
+        dict set result $figure [list 1 1 $error]
+    }
+    return $result
+}
+
+test tables-agree-1 {errors just inside 5 % in both directions pass} -body {
+    bharal::crosscheck::misses [tables_test::result {0.049 -0.049 0 0.0499 -0.0499 0.01 -0.01}]
+} -result {}
+
+test tables-agree-2 {errors just past 5 % in either direction miss} -body {
+    bharal::crosscheck::misses [tables_test::result {0.051 -0.051 0 0 0 0 0.0501}]
+} -result {ID/W gm/ID cdd}
+
+test tables-agree-3 {an error that is not a number misses} -body {
+    bharal::crosscheck::misses [tables_test::result {0 0 nan 0 0 0 0}]
+} -result gm/gds
+
+test tables-agree-4 {a result without a figure fails} -body {
+    bharal::crosscheck::misses [dict remove [tables_test::result {0 0 0 0 0 0 0}] fT]
+} -returnCodes error -result {crosscheck: the result has no fT}
+
+cleanupTests

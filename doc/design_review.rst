@@ -54,7 +54,7 @@ First review
      - Exchanged W and L columns leave no row at L = 0.13 um, so the prediction check stops on a table error, which is no catch.
      - medium
      - The fault exchanges W and L where the table driver writes each instance.
-     - Planned, issue to come.
+     - The table driver writes W 2 um in one finger in every row. A copy of the driver with W and L exchanged, run once, wrote a table that read cleanly and missed the second simulation on every figure (reports/tables.md). The fault entry is planned, issue to come.
    * - R9
      - With a resistor-and-diode reference the post-amplifier's gain spans 18.7 to 21.4 dB and cannot fit 19 to 21 dB.
      - high

@@ -426,19 +426,19 @@ proc tables_test::result {errors} {
 }
 
 test tables-agree-1 {errors just inside 5 % in both directions pass} -body {
-    bharal::crosscheck::misses [tables_test::result {0.049 -0.049 0 0.0499 -0.0499 0.01 -0.01}]
+    bharal::crosscheck::misses [tables_test::result {0.049 -0.049 0 0.0499 -0.0499 0.01 -0.01 0 0}]
 } -result {}
 
 test tables-agree-2 {errors just past 5 % in either direction miss} -body {
-    bharal::crosscheck::misses [tables_test::result {0.051 -0.051 0 0 0 0 0.0501}]
+    bharal::crosscheck::misses [tables_test::result {0.051 -0.051 0 0 0 0 0 0.0501 0}]
 } -result {ID/W gm/ID cdd}
 
 test tables-agree-3 {an error that is not a number misses} -body {
-    bharal::crosscheck::misses [tables_test::result {0 0 nan 0 0 0 0}]
+    bharal::crosscheck::misses [tables_test::result {0 0 nan 0 0 0 0 0 0}]
 } -result gm/gds
 
 test tables-agree-4 {a result without a figure fails} -body {
-    bharal::crosscheck::misses [dict remove [tables_test::result {0 0 0 0 0 0 0}] fT]
+    bharal::crosscheck::misses [dict remove [tables_test::result {0 0 0 0 0 0 0 0 0}] fT]
 } -returnCodes error -result {crosscheck: the result has no fT}
 
 cleanupTests

@@ -30,7 +30,7 @@ proc bharal::crosscheck::device {table device} {
 }
 
 proc bharal::crosscheck::figures {} {
-    return {ID/W gm/ID gm/gds fT cgg cgd cdd}
+    return {ID/W gm/ID gm/gds gmb fT cgg cgd cdd vth}
 }
 
 # AGREEMENT
@@ -51,14 +51,16 @@ proc bharal::crosscheck::misses {result} {
 }
 
 # SINGLE-TRANSISTOR DECK
-# XM gives ID and gm from the operating point, gds from a 20 mV step of VDS, and fT from h21
-# with its gate fed by an ac current through a 1 H choke and its drain shorted by its source.
+# XM gives ID, gm and vth from the operating point, gds and gmb from 20 mV steps of VDS and VSB,
+# and fT from h21 with its gate fed by an ac current through a 1 H choke and its drain shorted
+# by its source. vth is the model's own value in both, so it checks only the table's bookkeeping.
 # XG and XD give the capacitances the plain way, one with its gate driven and one with its
 # drain driven, each at 10 MHz with every other terminal held by its source.
 proc bharal::crosscheck::deck {device vgs width length vds} {
     variable extrapolation
     set kit $::bharal::spice::kit
     set sign [dict get {sg13_lv_nmos "" sg13_lv_pmos -} $device]
+    set bulkSign [dict get {sg13_lv_nmos - sg13_lv_pmos ""} $device]
     set high [bharal::tables::number [expr {$vds + 0.01}]]
     set low [bharal::tables::number [expr {$vds - 0.01}]]
     set lines [list \
@@ -69,7 +71,8 @@ proc bharal::crosscheck::deck {device vgs width length vds} {
         "LG gate_bias gate 1" \
         "IG 0 gate dc 0 ac 1" \
         "VD drain 0 dc $sign$vds" \
-        "XM drain gate 0 0 $device w=${width}u l=${length}u ng=1" \
+        "VB bulk 0 dc 0" \
+        "XM drain gate 0 bulk $device w=${width}u l=${length}u ng=1" \
         "VGG gate_g 0 dc $sign$vgs ac 1" \
         "VDG drain_g 0 dc $sign$vds" \
         "XG drain_g gate_g 0 0 $device w=${width}u l=${length}u ng=1" \
@@ -82,7 +85,8 @@ proc bharal::crosscheck::deck {device vgs width length vds} {
         "op" \
         "let id_a = abs(i(VD))" \
         "let gm_s = @n.xm.n$device\[gm\]" \
-        "print id_a gm_s" \
+        "let vth_v = @n.xm.n$device\[vth\]" \
+        "print id_a gm_s vth_v" \
         "" \
         "* VDS STEP" \
         "alter VD dc = $sign$high" \
@@ -93,10 +97,21 @@ proc bharal::crosscheck::deck {device vgs width length vds} {
         "op" \
         "let id_low_a = abs(i(VD))" \
         "print id_low_a" \
+        "alter VD dc = $sign$vds" \
+        "" \
+        "* VSB STEP" \
+        "alter VB dc = ${bulkSign}0.01" \
+        "op" \
+        "let id_reverse_a = abs(i(VD))" \
+        "print id_reverse_a" \
+        "alter VB dc = [expr {$bulkSign eq "-" ? "" : "-"}]0.01" \
+        "op" \
+        "let id_forward_a = abs(i(VD))" \
+        "print id_forward_a" \
+        "alter VB dc = 0" \
         "" \
         "* CURRENT GAIN" \
         "* The measures write their lines to measures.txt, and only the figures below are printed." \
-        "alter VD dc = $sign$vds" \
         "ac dec 100 100meg 1t" \
         "let h21 = mag(i(VD))" \
         "meas ac ft_direct when h21=1 >> measures.txt" \
@@ -129,7 +144,7 @@ proc bharal::crosscheck::simulate {device vgs width length vds} {
     close $channel
     bharal::spice::simulate $folder $name 300
     set figures [bharal::spice::figures $folder $name]
-    foreach name {id_a gm_s id_high_a id_low_a ft_direct_hz ft_extrapolated_hz cgg_f cgd_f cdd_f} {
+    foreach name {id_a gm_s vth_v id_high_a id_low_a id_reverse_a id_forward_a ft_direct_hz ft_extrapolated_hz cgg_f cgd_f cdd_f} {
         if {![dict exists $figures $name]} {
             error "crosscheck: the $device run printed no $name, see [file join $folder run.log]"
         }
@@ -138,7 +153,9 @@ proc bharal::crosscheck::simulate {device vgs width length vds} {
     set id [dict get $figures id_a]
     set gm [dict get $figures gm_s]
     set gds [expr {([dict get $figures id_high_a] - [dict get $figures id_low_a]) / 0.02}]
+    set gmb [expr {([dict get $figures id_forward_a] - [dict get $figures id_reverse_a]) / 0.02}]
     return [dict create ID/W [expr {$id / $width}] gm/ID [expr {$gm / $id}] gm/gds [expr {$gm / $gds}] \
+        gmb $gmb vth [dict get $figures vth_v] \
         fT [dict get $figures ft_extrapolated_hz] ft_direct_hz [dict get $figures ft_direct_hz] \
         cgg [dict get $figures cgg_f] cgd [dict get $figures cgd_f] cdd [dict get $figures cdd_f]]
 }

@@ -237,9 +237,9 @@ proc bharal::tables::deck {corner options {baseline 0}} {
     lappend lines "set appendwrite"
 
     # The loop variable is not called temp, because a variable of that name sets the option.
-    lappend lines "foreach celsius [join [dict get $options temps]]"
+    lappend lines "foreach celsius [join [lmap value [dict get $options temps] {bharal::tables::number $value}]]"
     lappend lines "option temp = \$celsius"
-    lappend lines "foreach vsb [join [dict get $options vsb]]"
+    lappend lines "foreach vsb [join [lmap value [dict get $options vsb] {bharal::tables::number $value}]]"
     lappend lines "alter VB dc = -\$vsb"
 
     # Saving the model's values costs time in every analysis, so each analysis saves only what it reads.
@@ -444,7 +444,7 @@ proc bharal::tables::finite {value} {
 }
 
 # TABLE ROWS OF ONE CORNER
-# The baseline run has no ac data, and its rows hold the DC columns alone.
+# The baseline run has no ac data, so its rows name only their point, for the count.
 proc bharal::tables::rows {folder corner options {baseline 0}} {
     variable devices
     variable frequency

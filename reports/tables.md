@@ -2,7 +2,7 @@
 
 `bharal tables` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice and writes one table per corner, build/tables/CORNER.tsv. The sizer looks devices up in these tables by VGS, gm/ID or current density. This note says how the tables are made, how long they take, how they compare with a second simulation, and the first figures a designer reads off them.
 
-Unless a section names another, the figures below come from runs of the tool at commit 05e0dbd on an 8-core machine, with ngspice 45 and the kit ihp-sg13g2 0.3.0.
+The tables, times and first figures below come from runs of the tool at commit 05e0dbd, and the second simulation and the planted bugs from runs at commit 6c9246f, whose driver writes the same tt table to the last digit. All ran on an 8-core machine with ngspice 45 and the kit ihp-sg13g2 0.3.0.
 
 ## The grid and the columns
 
@@ -74,24 +74,28 @@ Each table is 1.9 MB, 9.2 MB for the five corners. Loading one table into the lo
 
 ## Second simulation
 
-`bin/bharal crosscheck` compares the tt table with a separate single-transistor deck at L 0.13 um, VDS 0.6 V, VSB 0 and the VGS where the table gives gm/ID 12 at 27 C. The deck gives ID and gm from the operating point, gds from a 20 mV step of VDS, and fT from the current gain h21 with the gate fed by an ac current through a 1 H choke and the drain shorted by its source. Two more instances give cgg, cgd and cdd the plain way, one with its gate driven and one with its drain driven, at 10 MHz. `make check` runs the same comparison, with a 5 % limit on every figure, on a tt table that its test builds (tests/tables_simulation.test).
+`bin/bharal crosscheck` compares the tt table with a separate single-transistor deck at L 0.13 um, VDS 0.6 V, VSB 0 and the VGS where the table gives gm/ID 12 at 27 C. The deck gives ID, gm and vth from the operating point, gds and gmb from 20 mV steps of VDS and VSB, and fT from the current gain h21 with the gate fed by an ac current through a 1 H choke and the drain shorted by its source. vth is the model's own value in both, so its row checks only that the table puts each value in its place. Two more instances give cgg, cgd and cdd the plain way, one with its gate driven and one with its drain driven, at 10 MHz. `make check` runs the same comparison, with a 5 % limit on every figure, on a tt table that its test builds (tests/tables_simulation.test).
 
 | device | VGS (V) | figure | table | single transistor | error |
 |---|---|---|---|---|---|
 | sg13_lv_nmos | 0.5488 | ID/W (A/um) | 1.2011e-05 | 1.2019e-05 | -0.06 % |
 | sg13_lv_nmos | 0.5488 | gm/ID (1/V) | 12 | 11.996 | +0.03 % |
 | sg13_lv_nmos | 0.5488 | gm/gds | 17.086 | 17.086 | +0.00 % |
+| sg13_lv_nmos | 0.5488 | gmb (S) | 3.3914e-05 | 3.3893e-05 | +0.06 % |
 | sg13_lv_nmos | 0.5488 | fT (Hz) | 1.4745e+10 | 1.4745e+10 | -0.00 % |
 | sg13_lv_nmos | 0.5488 | cgg (F) | 3.1137e-15 | 3.1139e-15 | -0.01 % |
 | sg13_lv_nmos | 0.5488 | cgd (F) | 1.2083e-15 | 1.2082e-15 | +0.01 % |
 | sg13_lv_nmos | 0.5488 | cdd (F) | 1.8898e-15 | 1.8898e-15 | +0.00 % |
+| sg13_lv_nmos | 0.5488 | vth (V) | 0.44998 | 0.44998 | +0.00 % |
 | sg13_lv_pmos | 0.5329 | ID/W (A/um) | 6.4979e-06 | 6.5211e-06 | -0.36 % |
 | sg13_lv_pmos | 0.5329 | gm/ID (1/V) | 12 | 11.975 | +0.21 % |
 | sg13_lv_pmos | 0.5329 | gm/gds | 17.955 | 17.946 | +0.05 % |
+| sg13_lv_pmos | 0.5329 | gmb (S) | 2.4015e-05 | 2.399e-05 | +0.11 % |
 | sg13_lv_pmos | 0.5329 | fT (Hz) | 9.2079e+09 | 9.2125e+09 | -0.05 % |
 | sg13_lv_pmos | 0.5329 | cgg (F) | 2.7006e-15 | 2.7013e-15 | -0.03 % |
 | sg13_lv_pmos | 0.5329 | cgd (F) | 9.3396e-16 | 9.338e-16 | +0.02 % |
 | sg13_lv_pmos | 0.5329 | cdd (F) | 1.5564e-15 | 1.5564e-15 | +0.00 % |
+| sg13_lv_pmos | 0.5329 | vth (V) | 0.41442 | 0.41442 | +0.00 % |
 
 The deck's fT is |h21| times frequency at 1 GHz, where h21 falls at 20 dB per decade. h21 itself crosses 1 higher, at 16.5 GHz for the NMOS and 10.2 GHz for the PMOS, 12 % and 11 % above gm/(2 pi cgg). Near fT the drain current holds the feed-through j omega cdg beside gm, which lifts |h21|, and so the unity crossing is not the figure that gm/(2 pi cgg) estimates.
 
@@ -99,7 +103,7 @@ We planted three bugs in copies of the library taken during this work, built the
 
 | planted bug | seen |
 |---|---|
-| W and L exchanged in each device line | the table read cleanly, and every figure of both devices missed, by 16 % to over 3000 % |
+| W and L exchanged in each device line | the table read cleanly, and every figure of both devices missed, by 13 % to over 3000 % |
 | ID/W from half the width | ID/W missed by +99.9 % (NMOS) and +99.3 % (PMOS), every other figure within 0.4 % |
 | drain and source exchanged in each device line | the same table to the printed digits, so the check passed |
 

@@ -276,6 +276,10 @@ test tables-load-7 {a row of another corner fails} -body {
     tables_test::load tables_other_corner.tsv
 } -returnCodes error -match glob -result {tables: */tables_other_corner.tsv line 9 is of corner ss, the file of corner tt}
 
+test tables-load-8 {a comment line below the header fails} -body {
+    tables_test::load tables_late_comment.tsv
+} -returnCodes error -match glob -result {tables: */tables_late_comment.tsv line 8 is garbled: 1 fields where the header has 20}
+
 # LOOKUP ON THE GRID
 test tables-lookup-1 {a grid point returns its own row} -body {
     set row [tables_test::row sg13_lv_nmos 27 0.13 0.6 0.6 0]

@@ -560,8 +560,9 @@ proc bharal::tables::write {path corner rows command} {
 }
 
 # LOAD A TABLE
-# Returns a dict with the file's path, corner and grid, and its curves: a dict from
+# Returns a dict with the file's path, corner and width, and its curves: a dict from
 # {device temp VDS VSB} to a dict from L to rows of the curve columns, sorted by VGS.
+# Comment lines stand only above the header.
 proc bharal::tables::load {path} {
     variable columns
     variable devices
@@ -575,7 +576,7 @@ proc bharal::tables::load {path} {
     set curveColumns [bharal::tables::curve_columns]
     foreach line [split [bharal::params::slurp $path] \n] {
         incr number
-        if {[string match "#*" $line]} {
+        if {[string match "#*" $line] && [llength $header] == 0} {
             if {[regexp {^# ([a-z]+): (.*)$} $line -> key value]} {
                 dict set keys $key $value
             }

@@ -381,6 +381,13 @@ test tables-ends-12 {gm/ID just past either end fails} -body {
     lmap gmid {2.091 27.694} {catch {tables_test::lookup {*}$nmos -l 0.13 -gmid $gmid} message; set message}
 } -match glob -result {{tables: gm/ID 2.091 is out of range in * for sg13_lv_nmos at L 0.13 um, which spans 2.091 to 27.69} {tables: gm/ID 27.694 is out of range in *, which spans 2.091 to 27.69}}
 
+# ID/W at L 0.13, 27 C, VDS 0.6, VSB 0 spans 1.886453e-11 A/um at VGS 0 to 3.756174e-4 A/um at VGS 1.2.
+test tables-ends-13 {ID/W just inside both ends, and just past either end} -body {
+    set inside [lmap density {1.8865e-11 3.7561e-4} {expr {[dict get [tables_test::lookup {*}$nmos -l 0.13 -idw $density] VGS] >= 0}}]
+    set past [lmap density {1.8864e-11 3.7563e-4} {catch {tables_test::lookup {*}$nmos -l 0.13 -idw $density}}]
+    list $inside $past
+} -result {{1 1} {1 1}}
+
 # BOTH ORDERS
 # The same table with its rows in reverse order must give the same answers wherever the reader
 # picks the lengths below and above, the VGS step, or the higher gm/ID crossing.

@@ -152,9 +152,11 @@ namespace eval tables_test {
     }
 }
 
-proc tables_test::write_run {name {edit {}}} {
+# VALUES replaces the chosen values where given, EDIT maps text in a file or cuts it to some lines.
+proc tables_test::write_run {name {edit {}} {values {}}} {
     variable scratch
     variable runValues
+    set chosen [dict merge $runValues $values]
     set folder [file join $scratch $name]
     file delete -force $folder
     file mkdir $folder
@@ -164,14 +166,14 @@ proc tables_test::write_run {name {edit {}}} {
     foreach vgs {0 0.6 1.2} index {0 1 2} {
         set dcRow [list $vgs]
         foreach device {sg13_lv_nmos sg13_lv_pmos} {
-            lappend dcRow {*}[lrange [lindex [dict get $runValues $device] $index] 0 4]
+            lappend dcRow {*}[lrange [lindex [dict get $chosen $device] $index] 0 4]
         }
         lappend dc [join $dcRow "  "]
         foreach factor {1 1.5 2} {
             set omega [expr {2 * $pi * 1e7 * $factor}]
             set acRow [list [expr {1e7 * $factor}]]
             foreach device {sg13_lv_nmos sg13_lv_pmos} {
-                lassign [lindex [dict get $runValues $device] $index] id gm gds gmb vth cgg cgd cdd
+                lassign [lindex [dict get $chosen $device] $index] id gm gds gmb vth cgg cgd cdd
                 lappend acRow [expr {-$omega * $cgd}] [expr {-$omega * $cgg}] [expr {$omega * $cdd - $gm}] 0
             }
             lappend ac [join $acRow "  "]
@@ -192,9 +194,9 @@ proc tables_test::write_run {name {edit {}}} {
     return $folder
 }
 
-proc tables_test::read_run {name {edit {}}} {
+proc tables_test::read_run {name {edit {}} {values {}}} {
     variable runOptions
-    set folder [tables_test::write_run $name $edit]
+    set folder [tables_test::write_run $name $edit $values]
     return [bharal::tables::rows $folder tt $runOptions]
 }
 
@@ -240,12 +242,59 @@ test tables-run-8 {a dc gm that the ac run does not show fails} -body {
     tables_test::read_run gm {dc_27_0.txt {"4e-4  " "4.05e-4  "}}
 } -returnCodes error -match glob -result {tables: the ac gm * and the dc gm 4.05e-4 disagree at corner tt, 27 C, sg13_lv_nmos L 0.13, VGS 0.6, VDS 0.6, VSB 0}
 
+test tables-run-8.1 {a dc gm just inside 1 % of the ac gm passes} -body {
+    set row [lindex [tables_test::read_run gm_inside {dc_27_0.txt {"4e-4  " "4.039e-4  "}}] 2]
+    lindex $row 9
+} -result 4.039e-4
+
+test tables-run-8.2 {a cgd that comes out negative fails} -body {
+    set values [dict get $tables_test::runValues sg13_lv_pmos]
+    lset values 1 6 -0.9e-15
+    tables_test::read_run negative [dict create] [dict create sg13_lv_pmos $values]
+} -returnCodes error -match glob -result {tables: ID *, gds *, cgg *, cgd -9e-16 and cdd * are not all positive at corner tt, 27 C, sg13_lv_pmos L 0.13, VGS 0.6, VDS 0.6, VSB 0}
+
+test tables-run-8.3 {an ID of zero fails} -body {
+    set values [dict get $tables_test::runValues sg13_lv_nmos]
+    lset values 0 0 0
+    tables_test::read_run zero [dict create] [dict create sg13_lv_nmos $values]
+} -returnCodes error -match glob -result {tables: ID 0, * are not all positive at corner tt, 27 C, sg13_lv_nmos L 0.13, VGS 0, VDS 0.6, VSB 0}
+
 test tables-run-9 {a missing file fails} -body {
     variable runOptions
     set folder [tables_test::write_run missing]
     file delete [file join $folder ac_27_0.txt]
     bharal::tables::rows $folder tt $tables_test::runOptions
 } -returnCodes error -match glob -result {tables: ngspice wrote no */ac_27_0.txt}
+
+# LOG OF A RUN
+test tables-log-1 {a run log with an unexpected line fails} -body {
+    set folder [tables_test::write_run log]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Circuit: bharal gm/id tables, corner tt"
+    puts $channel "Warning: singular matrix:  check node d_n_1"
+    close $channel
+    close [open [file join $folder run.err] w]
+    bharal::tables::check_log $folder
+} -returnCodes error -match glob -result {tables: an unexpected line "Warning: singular matrix:  check node d_n_1" in */run.log}
+
+test tables-log-2 {a missing run log fails} -body {
+    set folder [tables_test::write_run log_missing]
+    close [open [file join $folder run.err] w]
+    bharal::tables::check_log $folder
+} -returnCodes error -match glob -result {*run.log*}
+
+# COMMAND LINE
+test tables-command-1 {a job count of 0 fails before any run} -body {
+    bharal::tables::main --jobs 0
+} -returnCodes error -result {tables: --jobs 0 is not a whole number of at least 1}
+
+test tables-command-2 {an unknown option fails before any run} -body {
+    bharal::tables::main --corners tt
+} -returnCodes error -match glob -result {usage: bharal tables *}
+
+test tables-command-3 {a VGS step that does not divide 1.2 V fails before any run} -body {
+    bharal::tables::main --corner tt --vgs-step 0.07
+} -returnCodes error -result {tables: the VGS step 0.07 does not divide 1.2 V}
 
 # LOADING A TABLE
 test tables-load-1 {the short table loads with its corner and width} -body {
@@ -279,6 +328,16 @@ test tables-load-7 {a row of another corner fails} -body {
 test tables-load-8 {a comment line below the header fails} -body {
     tables_test::load tables_late_comment.tsv
 } -returnCodes error -match glob -result {tables: */tables_late_comment.tsv line 8 is garbled: 1 fields where the header has 20}
+
+test tables-load-9 {a VGS given twice on one curve fails} -body {
+    set lines [split [string trimright [bharal::params::slurp $tables_test::short] \n] \n]
+    file mkdir $tables_test::scratch
+    set path [file join $tables_test::scratch repeated_tt.tsv]
+    set channel [open $path w]
+    puts $channel [join [concat $lines [lrange $lines 5 5]] \n]
+    close $channel
+    bharal::tables::load $path
+} -returnCodes error -match glob -result {tables: * repeats VGS 0 for sg13_lv_nmos at L 0.13}
 
 # LOOKUP ON THE GRID
 test tables-lookup-1 {a grid point returns its own row} -body {

@@ -2,7 +2,7 @@
 
 `bharal tables` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice and writes one table per corner, build/tables/CORNER.tsv. The sizer looks devices up in these tables by VGS, gm/ID or current density. This note says how the tables are made, how long they take, how they compare with a second simulation, and the first figures a designer reads off them.
 
-The tables, times and first figures below come from runs of the tool at commit 05e0dbd, and the second simulation and the planted bugs from runs at commit 6c9246f, whose driver writes the same tt table to the last digit. All ran on an 8-core machine with ngspice 45 and the kit ihp-sg13g2 0.3.0.
+The tables and times below come from runs of the tool at commit 05e0dbd. The first figures were read off the tt table of those runs by reports/tables_figures.tcl as committed in 2034aa6. The second simulation and the planted bugs are runs at commit 6c9246f, whose driver writes the same tt table to the last digit. All ran on an 8-core machine with ngspice 45 and the kit ihp-sg13g2 0.3.0.
 
 ## The grid and the columns
 
@@ -70,7 +70,7 @@ Saving the model's operating-point values costs time in every analysis that foll
 
 The whole set meets the target of 10 s on two cores. One corner's ngspice run takes 2.5 s (ngspice's `rusage` on the tt deck): 0.26 s to read the netlist and models, 1.5 s of analysis, and about 0.7 s in the control script's loops and writes. Reading the results and writing the table takes about 0.5 s of Tcl per corner. Five corners on two cores run in three waves, so the two-core time is about three corner runs and one table write. On eight cores all five corners run at once, and the tables are written one after another.
 
-Each table is 1.9 MB, 9.2 MB for the five corners. Loading one table into the lookup takes about 0.4 s.
+Each table is 1.9 MB, 9.2 MB for the five corners. Loading one table into the lookup takes about 0.55 s (three timed loads of the tt table with the reader at commit 7854068).
 
 ## Second simulation
 

@@ -1,0 +1,237 @@
+# The small-signal half-circuit solver against hand cases, without ngspice.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval smallsignal_test {
+    variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable fixtures [file normalize [file join [file dirname [info script]] fixtures]]
+
+    # By hand at DC, with i into in:
+    #   x: vx = -gm1 R1 vin = -10 vin
+    #   y: vy (1/R2 + 1/RF) = -gm3 vx - vin/RF, so vy = 0.0995 vin / 0.0015 = 66.333 vin
+    #   in: i = (vin + vy)/RF, so vy/i = 2000 x 66.333 / 67.333 = 1970.297 Ohm
+    # The floating source gives twice that and a source into one input gives it once.
+    variable resistive {
+        {resistor RF in -y 2000}
+        {conductance RL1 x 0 2e-3}
+        {conductance RL2 y 0 1e-3}
+        {transconductance M1 x in 0.02}
+        {transconductance M3 y x 0.01}
+    }
+}
+
+proc smallsignal_test::circuit {elements} {
+    return [dict create temp 300 nodes {in x y} input in output y elements $elements]
+}
+
+proc smallsignal_test::near {expected actual} {
+    lassign $expected value tolerance
+    return [expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance * abs($value)}]
+}
+customMatch smallsignal_near smallsignal_test::near
+
+proc smallsignal_test::magnitudes {response} {
+    set result {}
+    foreach key {zt zt_single} {
+        lappend result [format %.3f [::math::complexnumbers::mod [dict get $response $key]]]
+    }
+    return $result
+}
+
+# HAND CASES
+test smallsignal-hand-1 {a resistive half circuit gives twice the single-ended transimpedance for the floating source} -body {
+    smallsignal_test::magnitudes [bharal::smallsignal::response [smallsignal_test::circuit $smallsignal_test::resistive] 1.0]
+} -result {3940.594 1970.297}
+
+# The resistive case with gm3 2 mS, RF 100 kOhm, Cs 60 fF and cgd 2 fF from in to x. By hand,
+# A = vy/vin = 0.01999 / 0.00101 = 19.792 and the gain to x is 10, so the Miller capacitance
+# is 2 fF x 11 and CT = 60 + 22 = 82 fF. The loop gives one pole at
+# (1 + A)/(2 pi RF CT) = 20.792 / (2 pi 1e5 82e-15) = 403.6 MHz. Without the Miller term
+# CT would be 62 fF and the pole 533.7 MHz. The Miller form holds within 0.1 % here because
+# A R1 is small against A_X RF. With RF 20 kOhm and gm3 10 mS, the lag of the gain through cgd
+# would lower the input capacitance by about 6 % and the form would no longer hold.
+test smallsignal-miller-1 {the bandwidth holds the Miller capacitance of cgd} -body {
+    set elements [lreplace $smallsignal_test::resistive 0 0 {resistor RF in -y 100000}]
+    set elements [lreplace $elements 4 4 {transconductance M3 y x 0.002}]
+    lappend elements {capacitor CS in 0 60e-15} {capacitor CGD in x 2e-15}
+    dict get [bharal::smallsignal::solve [smallsignal_test::circuit $elements]] bandwidth_hz
+} -match smallsignal_near -result {403.6e6 0.01}
+
+# Only RF is noisy. By hand, a current into y sees vin = -vy, vx = 10 vy and
+# vy (1e-3 + 0.1) = j, so T(y) = 9.901 Ohm, and RF's source reaches the output through
+# T(in) + T(y) = 1980.198 Ohm. Referred to the floating source (3940.594 Ohm) on both sides:
+# in^2 = 2 x 4kT/RF x (1980.198 / 3940.594)^2 x B, with B = 10^9.3 - 10^3 Hz, the last point
+# of the 1 kHz to 2 GHz grid at 100 points a decade.
+test smallsignal-noise-1 {RF's noise referred to the floating source, by hand} -body {
+    set noise [bharal::smallsignal::noise [smallsignal_test::circuit $smallsignal_test::resistive]]
+    list [dict keys [dict get $noise sources]] [format %.4g [dict get $noise input_a]]
+} -result [list RF [format %.4g [expr {sqrt(2 * 4 * 1.380649e-23 * 300 / 2000 * (1980.198 / 3940.594) ** 2 * (10 ** 9.3 - 1e3))}]]]
+
+test smallsignal-noise-2 {a channel noise source adds in power to RF's} -body {
+    set elements $smallsignal_test::resistive
+    lappend elements {noise M1.channel x 0 1e-22}
+    set noise [bharal::smallsignal::noise [smallsignal_test::circuit $elements]]
+    set rf [bharal::smallsignal::noise [smallsignal_test::circuit $smallsignal_test::resistive]]
+    set channel [dict get $noise sources M1.channel]
+    expr {abs([dict get $noise output_v] ** 2 - [dict get $rf output_v] ** 2 - $channel ** 2) < 1e-9 * [dict get $noise output_v] ** 2}
+} -result 1
+
+test smallsignal-noise-3 {a circuit without noise sources fails} -body {
+    bharal::smallsignal::noise [smallsignal_test::circuit {{conductance RF in -y 5e-4} {transconductance M1 y in 0.02} {conductance RL y 0 1e-3}}]
+} -returnCodes error -result {smallsignal: the circuit has no noise source}
+
+test smallsignal-bandwidth-1 {a response that does not fall below 10 GHz fails} -body {
+    bharal::smallsignal::solve [smallsignal_test::circuit $smallsignal_test::resistive]
+} -returnCodes error -match glob -result {smallsignal: the transimpedance does not fall 3 dB below 1e+10 Hz}
+
+# PICKING THE GREATEST AND THE FIRST FALL
+test smallsignal-peak-1 {the greater of two peaks, the greater one last} -body {
+    bharal::smallsignal::peak {1e6 1e7 1e8 1e9 1e10} {1.0 1.2 1.0 1.5 0.5} 1e7
+} -result {3 1.5}
+
+test smallsignal-peak-2 {the greater of two peaks, the greater one first} -body {
+    bharal::smallsignal::peak {1e6 1e7 1e8 1e9 1e10} {1.0 1.5 1.0 1.2 0.5} 1e7
+} -result {1 1.5}
+
+test smallsignal-peak-3 {a peak below the reference is not counted} -body {
+    bharal::smallsignal::peak {1e6 1e7 1e8 1e9 1e10} {2.0 1.0 1.1 0.9 0.5} 1e7
+} -result {2 1.1}
+
+test smallsignal-crossing-1 {the first fall through the level, the deeper fall last} -body {
+    bharal::smallsignal::crossing {1e6 1e7 1e8 1e9 1e10} {1.0 0.6 0.9 0.3 0.1} 0.7 1e6
+} -result {1e6 1e7}
+
+test smallsignal-crossing-2 {the first fall through the level, the deeper fall first} -body {
+    bharal::smallsignal::crossing {1e6 1e7 1e8 1e9 1e10} {1.0 0.3 0.9 0.6 0.1} 0.7 1e6
+} -result {1e6 1e7}
+
+test smallsignal-crossing-3 {a fall below the reference is not counted} -body {
+    bharal::smallsignal::crossing {1e6 1e7 1e8 1e9 1e10} {1.0 0.6 0.9 0.8 0.5} 0.7 1e7
+} -result {1e9 1e10}
+
+test smallsignal-crossing-4 {no fall gives nothing} -body {
+    bharal::smallsignal::crossing {1e6 1e7 1e8} {1.0 0.9 0.8} 0.7 1e6
+} -result {}
+
+test smallsignal-grid-1 {the grid steps as an ngspice dec sweep and ends inside the band} -body {
+    set grid [bharal::smallsignal::grid {1e3 2e9 100}]
+    list [llength $grid] [lindex $grid 0] [format %.6g [lindex $grid end]]
+} -result {631 1000.0 1.99526e+09}
+
+# BAD CIRCUITS
+foreach {name change message} {
+    temp {dict unset circuit temp} {smallsignal: the circuit has no temp}
+    elements {dict unset circuit elements} {smallsignal: the circuit has no elements}
+    negative-temp {dict set circuit temp -1} {smallsignal: -temp must be positive, got -1}
+    input {dict set circuit input z} {smallsignal: the input z is not a node}
+    repeated-node {dict set circuit nodes {in x x y}} {smallsignal: the nodes must be distinct names, got in x x y}
+    kind {dict lappend circuit elements {inductor L1 x 0 1e-9}} {smallsignal: L1 has the unknown kind inductor, expected one of resistor conductance capacitor transconductance noise}
+    short-element {dict lappend circuit elements {capacitor C1 x 0}} {smallsignal: an element must be {kind name a b value}, got {capacitor C1 x 0}}
+    repeated-name {dict lappend circuit elements {capacitor RF x 0 1e-15}} {smallsignal: RF stands twice}
+    start {dict lappend circuit elements {capacitor C1 z 0 1e-15}} {smallsignal: C1 starts at z, which is not a node}
+    end {dict lappend circuit elements {capacitor C1 x -z 1e-15}} {smallsignal: C1 ends at -z, which is not a node, 0 or a mirror}
+    own-mirror {dict lappend circuit elements {capacitor C1 x -x 1e-15}} {smallsignal: C1 joins x to its own mirror}
+    itself {dict lappend circuit elements {capacitor C1 x x 1e-15}} {smallsignal: C1 joins x to itself}
+    ground-control {dict lappend circuit elements {transconductance G1 x 0 1e-3}} {smallsignal: G1 is controlled by ground}
+    zero-resistor {dict lappend circuit elements {resistor R1 x 0 0}} {smallsignal: -R1 must be positive, got 0}
+    negative-capacitor {dict lappend circuit elements {capacitor C1 x 0 -1e-15}} {smallsignal: -C1 must be zero or positive, got -1e-15}
+    text-value {dict lappend circuit elements {capacitor C1 x 0 1fF}} {smallsignal: -C1 is not a number: 1fF}
+} {
+    test smallsignal-check-$name "a circuit with a bad $name fails" -body {
+        set circuit [smallsignal_test::circuit $smallsignal_test::resistive]
+        eval $change
+        bharal::smallsignal::check $circuit
+    } -returnCodes error -result $message
+}
+
+# TIA HALF CIRCUIT
+namespace eval smallsignal_test {
+    variable device {gm 0.02 gds 1e-3 cgg 180e-15 cgd 65e-15 cdd 93e-15 sid 2.5e-22}
+    variable passives {-rf 2074 -rl1 262.5 -rl2 406.3 -cs 0.5e-12 -cl 50e-15 -temp 300.15}
+}
+
+test smallsignal-tia-1 {the TIA half circuit crosses RF and the feedback device to the other output} -body {
+    set circuit [bharal::smallsignal::tia -m1 $smallsignal_test::device -m3 $smallsignal_test::device \
+        -m5 $smallsignal_test::device {*}$smallsignal_test::passives]
+    lsearch -all -inline -regexp [dict get $circuit elements] {-y}
+} -result {{resistor RF in -y 2074} {transconductance M6.gm x -y 0.02} {capacitor M6.cgd x -y 65e-15}}
+
+test smallsignal-tia-2 {the gate and drain capacitances to ground leave out cgd} -body {
+    set circuit [bharal::smallsignal::tia -m1 $smallsignal_test::device -m3 $smallsignal_test::device \
+        -m5 $smallsignal_test::device {*}$smallsignal_test::passives]
+    set result {}
+    foreach element [dict get $circuit elements] {
+        if {[lindex $element 1] in {M1.cgs M1.cdb M6.cgs}} {
+            lappend result [lrange $element 1 3] [format %.4g [lindex $element 4]]
+        }
+    }
+    set result
+} -result {{M1.cgs in 0} 1.15e-13 {M1.cdb x 0} 2.8e-14 {M6.cgs y 0} 1.15e-13}
+
+foreach {name arguments message} {
+    missing-device {-m1 $device -m3 $device {*}$passives} {tia: -m5 is missing}
+    missing-figure {-m1 {gm 0.02 gds 1e-3 cgg 180e-15 cgd 65e-15 cdd 93e-15} -m3 $device -m5 $device {*}$passives} {tia: -m1 has no sid}
+    not-a-dict {-m1 {gm 0.02 gds} -m3 $device -m5 $device {*}$passives} {tia: -m1 must be a dict of gm gds cgg cgd cdd sid, got gm 0.02 gds}
+    zero-gm {-m1 {gm 0 gds 1e-3 cgg 180e-15 cgd 65e-15 cdd 93e-15 sid 1e-22} -m3 $device -m5 $device {*}$passives} {tia: -m1 gm must be positive, got 0}
+    cgg-below-cgd {-m1 {gm 0.02 gds 1e-3 cgg 60e-15 cgd 65e-15 cdd 93e-15 sid 1e-22} -m3 $device -m5 $device {*}$passives} {tia: -m1 has cgg 60e-15 below its cgd 65e-15}
+    missing-rf {-m1 $device -m3 $device -m5 $device -rl1 262.5 -rl2 406.3 -cs 0.5e-12 -cl 50e-15 -temp 300.15} {tia: -rf is missing}
+    text-rf {-m1 $device -m3 $device -m5 $device -rf 2k -rl1 262.5 -rl2 406.3 -cs 0.5e-12 -cl 50e-15 -temp 300.15} {tia: -rf is not a number: 2k}
+} {
+    test smallsignal-tia-$name "the TIA half circuit with a bad $name fails" -body "
+        namespace eval smallsignal_test {bharal::smallsignal::tia $arguments}
+    " -returnCodes error -result $message
+}
+
+# STAND-IN DECK
+test smallsignal-deck-1 {the stand-in deck puts each element on both sides and crosses RF} -body {
+    set deck [bharal::smallsignal::deck [smallsignal_test::circuit $smallsignal_test::resistive] "Hand case"]
+    lsearch -all -inline -regexp [split $deck \n] {^(RRF|GM1|IIN)}
+} -result {{RRF_a in_a y_b 2000} {GM1_a x_a 0 in_a 0 0.02} {RRF_b in_b y_a 2000} {GM1_b x_b 0 in_b 0 0.02} {IIN in_b in_a dc 0 ac 1}}
+
+test smallsignal-deck-2 {a noise source is a G source on 1 Ohm with the density's gain} -body {
+    set elements $smallsignal_test::resistive
+    lappend elements {noise M1.channel x 0 1e-22}
+    set deck [bharal::smallsignal::deck [smallsignal_test::circuit $elements] "Hand case"]
+    set line [lsearch -inline -regexp [split $deck \n] {^GM1_channel_a }]
+    list [lrange $line 0 4] [format %.5g [lindex $line 5]]
+} -result [list {GM1_channel_a x_a 0 unit_M1_channel_a 0} [format %.5g [expr {sqrt(1e-22 / (4 * 1.380649e-23 * 300))}]]]
+
+# SIGN-OFF FIGURES
+test smallsignal-values-1 {signoff's figures at one corner and temperature} -body {
+    set values [bharal::smallsignal::signoff_values [file join $smallsignal_test::fixtures signoff_values_tia.csv] tt 27]
+    list [dict get $values transimpedance] [dict get $values bandwidth] [dict get $values input_noise]
+} -result {{3.771701 kOhm layout} {1195.372 MHz layout} {135.46099194 nA layout}}
+
+foreach {name file message} {
+    garbled signoff_values_garbled.csv {smallsignal: * has an unparsed line: bandwidth,tt temp=27,fast,MHz,layout}
+    header signoff_values_no_header.csv {smallsignal: * does not begin with signoff's values header}
+    missing-row signoff_values_no_noise.csv {smallsignal: * has no input_noise at tt temp=27}
+} {
+    test smallsignal-values-$name "signoff's figures with a $name fail" -body {
+        bharal::smallsignal::signoff_values [file join $smallsignal_test::cases $file] tt 27
+    } -returnCodes error -match glob -result $message
+}
+
+test smallsignal-values-missing {a missing values file fails} -body {
+    bharal::smallsignal::signoff_values [file join $smallsignal_test::cases no_such_values.csv] tt 27
+} -returnCodes error -match glob -result {*no_such_values.csv*}
+
+# COMMAND
+foreach {name arguments} {
+    block {postamp}
+    odd {tia --corner}
+    option {tia --seed 1}
+    empty {tia --values {}}
+} {
+    test smallsignal-command-$name "bharal solve with a bad $name fails before any run" -body {
+        bharal::smallsignal::main {*}$arguments
+    } -returnCodes error -result {usage: bharal solve tia ?--corner C? ?--temp T? ?--values FILE?}
+}
+
+test smallsignal-command-values {bharal solve with a garbled values file fails before any run} -body {
+    bharal::smallsignal::main tia --values [file join $smallsignal_test::cases signoff_values_garbled.csv]
+} -returnCodes error -match glob -result {smallsignal: * has an unparsed line: *}
+
+cleanupTests

@@ -1,0 +1,85 @@
+# The small-signal solver against ngspice: linear stand-in decks, the rppd resistance it reads, and the first-cut TIA.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval smallsignal_simulation_test {
+    variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable netlist [file join $bharal::root netlist tia.spice]
+    variable tolerance 0.02
+
+    # Peaking is held to 2 % of the stand-in's figure, and to 0.01 dB where that is smaller,
+    # since a flat response reads 0 dB in both and 2 % of nothing is no tolerance.
+    variable peaking_floor 0.01
+}
+
+# Solver against the stand-in deck. Returns the figures outside the tolerance.
+proc smallsignal_simulation_test::compare {circuit name} {
+    variable tolerance
+    variable peaking_floor
+    set solved [bharal::smallsignal::solve $circuit]
+    set simulated [bharal::smallsignal::simulate $circuit $name]
+    set misses {}
+    foreach {figure key} {zt_ohm zt_ohm bandwidth_hz bandwidth_hz peaking_db peaking_db output_noise_v output_noise_v} {
+        set ours [dict get $solved $key]
+        set theirs [dict get $simulated $figure]
+        set allowed [expr {$tolerance * abs($theirs)}]
+        if {$figure eq "peaking_db"} {
+            set allowed [expr {max($allowed, $peaking_floor)}]
+        }
+        puts [format "%s %s: solver %.6g, stand-in %.6g" $name $figure $ours $theirs]
+        if {!([bharal::tables::finite $ours] && abs($ours - $theirs) <= $allowed)} {
+            lappend misses $figure
+        }
+    }
+    return $misses
+}
+
+# LINEAR STAND-IN
+test smallsignal-simulation-peaking {a half circuit with about 2 dB of peaking agrees with its stand-in within 2 %} -body {
+    set arguments [bharal::params::slurp [file join $smallsignal_simulation_test::cases smallsignal_peaking.tcl]]
+    set arguments [join [lsearch -all -inline -not -regexp [split $arguments \n] {^#}] " "]
+    smallsignal_simulation_test::compare [bharal::smallsignal::tia {*}$arguments] peaking
+} -result {}
+
+test smallsignal-simulation-first-cut {the first cut's half circuit at tt, 27 C agrees with its stand-in within 2 %} -body {
+    set circuit [bharal::smallsignal::operating_point $smallsignal_simulation_test::netlist tt 27]
+    smallsignal_simulation_test::compare $circuit first-cut
+} -result {}
+
+# RPPD RESISTANCE
+# The operating-point deck reads r_dc. It must be the resistance that an AC run sees, with no
+# current and with 0.3 V across, while the model's r_ac leaves out the contacts.
+test smallsignal-simulation-rppd {r_dc is the rppd's AC resistance and r_ac is not} -body {
+    set figures [bharal::spice::run [file join $smallsignal_simulation_test::cases rppd_resistance.sp] \
+        [file join $smallsignal_simulation_test::cases rppd_resistance.spice] -corner tt -temp 27]
+    set result {}
+    foreach case {zero bias} {
+        set ac [dict get $figures ${case}_ac_ohm]
+        puts [format "rppd 1 x 7.8 um, %s: AC %.6g, r_dc %.6g, r_ac %.6g Ohm" $case $ac \
+            [dict get $figures ${case}_dc_ohm] [dict get $figures ${case}_model_ac_ohm]]
+        lappend result [expr {abs([dict get $figures ${case}_dc_ohm] / $ac - 1) < 0.001}] \
+            [expr {abs([dict get $figures ${case}_model_ac_ohm] / $ac - 1) > 0.02}]
+    }
+    set result
+} -result {1 1 1 1}
+
+# FIRST CUT AGAINST THE BENCHES
+# The first prediction, held to the prediction check's 30 %. Peaking is printed only, since
+# the bench reads 0 dB for a flat response.
+test smallsignal-simulation-benches {the solver on the first cut is within 30 % of the ac and noise benches at tt, 27 C} -body {
+    set comparison [bharal::smallsignal::compare $smallsignal_simulation_test::netlist tt 27]
+    set misses {}
+    foreach row [dict get $comparison rows] {
+        lassign $row label predicted simulated key
+        puts [format "first cut at tt, 27 C, %s: solver %.5g, bench %.5g" $label $predicted $simulated]
+        if {$key eq "peaking"} continue
+        if {!([bharal::tables::finite $predicted] && abs($predicted - $simulated) <= 0.3 * abs($simulated))} {
+            lappend misses $key
+        }
+    }
+    list [llength [dict get $comparison rows]] $misses
+} -result {4 {}}
+
+cleanupTests

@@ -199,6 +199,8 @@ test smallsignal-deck-2 {a noise source is a G source on 1 Ohm with the density'
 } -result [list {GM1_channel_a x_a 0 unit_M1_channel_a 0} [format %.5g [expr {sqrt(1e-22 / (4 * 1.380649e-23 * 300))}]]]
 
 # SIGN-OFF FIGURES
+# The fixture is signoff 1.6c's spec/values.csv from the CI run of commit 136b688, unchanged,
+# with its CRLF line ends. The cases are copies with one change each.
 test smallsignal-values-1 {signoff's figures at one corner and temperature} -body {
     set values [bharal::smallsignal::signoff_values [file join $smallsignal_test::fixtures signoff_values_tia.csv] tt 27]
     list [dict get $values transimpedance] [dict get $values bandwidth] [dict get $values input_noise]

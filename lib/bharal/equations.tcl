@@ -253,7 +253,9 @@ proc bharal::equations::roots {coefficients} {
 proc bharal::equations::by_magnitude {a b} {
     set ma [expr {hypot([lindex $a 0], [lindex $a 1])}]
     set mb [expr {hypot([lindex $b 0], [lindex $b 1])}]
-    if {$ma != $mb} {
+
+    # Take magnitudes within 1e-9 as equal, since the two poles of a conjugate pair differ in rounding.
+    if {abs($ma - $mb) > 1e-9 * max($ma, $mb)} {
         return [expr {$ma < $mb ? -1 : 1}]
     }
     return [expr {[lindex $a 1] < [lindex $b 1] ? -1 : ([lindex $a 1] > [lindex $b 1] ? 1 : 0)}]

@@ -4,6 +4,8 @@ bharal-sizer sizes wideband transimpedance amplifiers (TIAs) for pulsed time-of-
 
 The tool's first part builds gm/ID tables of sg13_lv_nmos and sg13_lv_pmos with ngspice, one file per corner under build/tables/, and looks devices up in them by VGS, gm/ID or current density (lib/bharal/tables.tcl). reports/tables.md says how the tables are made and what they show.
 
+Its second part holds the sizing equations (lib/bharal/equations.tcl) and a small-signal solver of the TIA's differential half circuit (lib/bharal/smallsignal.tcl). reports/equations.md gives each equation with its source and the ngspice runs that check it.
+
 The first block is a fully differential shunt-feedback TIA with a Cherry-Hooper core amplifier. In this first cut its sizes are chosen from the plan's budget and set in designs/tia/params.tcl. From that file the tool writes the schematic (xschem/tia.sch), the netlist (netlist/tia.spice) and the layout (build/layout/tia.gds, from the Magic generator layout/tia.tcl). The benches in benches/tia/ measure it in ngspice.
 
 ## Set-up
@@ -31,6 +33,7 @@ The project needs these tools on the PATH, with the IHP SG13G2 kit under `$PDK_R
 | `make tables` | gm/ID tables of both devices for the five corners and three temperatures, in build/tables/ |
 | `make figures` | the tt table and its gm/ID charts in doc/figures/ |
 | `bin/bharal crosscheck` | the tt table in build/tables/ against a second simulation of a single transistor. `make check` runs the same check on a tt table that its test builds |
+| `bin/bharal solve tia [--corner C] [--temp T] [--values FILE]` | the half-circuit solver on the schematic's operating point (benches/tia/op.sp), beside the ac and noise benches on the same netlist, and beside signoff's spec/values.csv when given |
 
 `make netlist`, `make layout` and `make signoff` run one step each. `make short-table` writes the unit tests' short table, tests/cases/tables_short_tt.tsv.
 

@@ -220,10 +220,19 @@ test equations-roots-7 {a zero constant coefficient fails} -body {
     bharal::equations::roots {1 2 0}
 } -returnCodes error -result {equations: no roots for the coefficients 1 2 0}
 
-# A triple root is resolved only to the cube root of the rounding, so the iteration never settles.
-test equations-roots-8 {a triple root does not settle and fails} -body {
+# A triple root is defined only to the cube root of the rounding, about 5e-6.
+test equations-roots-8 {a triple root, (s + 1)^3} -body {
     bharal::equations::roots {1 3 3 1}
-} -returnCodes error -result {equations: the roots of 1 3 3 1 did not settle in 500 iterations}
+} -match equations_poles -result {{{-1 0} {-1 0} {-1 0}} 2e-5}
+
+# (s + 1)(s + 1 + 1e-6)(s + 1 - 1e-6) = (s + 1)^3 - 1e-12 (s + 1)
+test equations-roots-9 {a near-triple root} -body {
+    bharal::equations::roots [list 1 3 [expr {3 - 1e-12}] [expr {1 - 1e-12}]]
+} -match equations_poles -result {{{-1 0} {-1 0} {-1 0}} 2e-5}
+
+test equations-roots-10 {a quartic fails} -body {
+    bharal::equations::roots {1 4 6 4 1}
+} -returnCodes error -result {equations: roots are solved for degrees 1 to 3, not 4 (1 4 6 4 1)}
 
 # START-UP
 # C dV / I = 2 pF 0.5 V / 100 uA = 10 ns, then ln(50) 3 ns = 11.736069 ns for the slowest node.

@@ -1,5 +1,4 @@
 # Sizing equations of the shunt-feedback TIA with a Cherry-Hooper core, in SI units.
-package require math::complexnumbers
 
 namespace eval bharal::equations {
     variable boltzmann 1.380649e-23
@@ -7,9 +6,8 @@ namespace eval bharal::equations {
     # Settling to 2 % of a single-pole node takes ln(50) time constants.
     variable settling [expr {log(50.0)}]
 
-    # Root finder limits, by count.
-    variable root_iterations 500
-    variable root_tolerance 1e-12
+    # Bisection of a cubic's real root, by count: 200 halvings reach the last bit of a double.
+    variable bisection_steps 200
 }
 
 # ARGUMENTS
@@ -187,15 +185,17 @@ proc bharal::equations::jitter {args} {
 }
 
 # POLYNOMIAL ROOTS
-# Roots of c0 s^n + ... + cn, highest power first, by the Durand-Kerner iteration on the
-# polynomial in s / scale, where scale makes the constant and leading terms alike.
-# Fails when the iteration has not settled within its count.
+# Roots of c0 s^n + ... + cn, highest power first, for degrees 1 to 3, in s / scale, where scale
+# makes the constant and leading terms alike. A cubic's real root is found by bisection, which
+# holds for repeated roots too, and the quotient is solved as a quadratic.
 proc bharal::equations::roots {coefficients} {
-    variable root_iterations
-    variable root_tolerance
+    variable bisection_steps
     set degree [expr {[llength $coefficients] - 1}]
     if {$degree < 1 || [lindex $coefficients 0] == 0 || [lindex $coefficients end] == 0} {
         error "equations: no roots for the coefficients $coefficients"
+    }
+    if {$degree > 3} {
+        error "equations: roots are solved for degrees 1 to 3, not $degree ($coefficients)"
     }
     set scale [expr {(double(abs([lindex $coefficients end])) / abs([lindex $coefficients 0])) ** (1.0 / $degree)}]
     set monic {}
@@ -205,49 +205,48 @@ proc bharal::equations::roots {coefficients} {
         incr power -1
     }
 
-    # Start on a spiral, which no real polynomial holds symmetric.
-    set z {}
-    for {set k 0} {$k < $degree} {incr k} {
-        lappend z [::math::complexnumbers::complex [expr {0.4 ** $k * cos(0.9 * $k)}] [expr {0.9 ** $k * sin(0.9 * $k + 0.3)}]]
-    }
-    set settled 0
-    for {set step 0} {$step < $root_iterations && !$settled} {incr step} {
-        set settled 1
-        set next {}
-        for {set k 0} {$k < $degree} {incr k} {
-            set zk [lindex $z $k]
-            set value [::math::complexnumbers::complex 1.0 0.0]
-            foreach c [lrange $monic 1 end] {
-                set value [::math::complexnumbers::+ [::math::complexnumbers::* $value $zk] [::math::complexnumbers::complex $c 0.0]]
+    switch -- $degree {
+        1 { set found [list [list [expr {-[lindex $monic 1]}] 0.0]] }
+        2 { set found [bharal::equations::quadratic [lindex $monic 1] [lindex $monic 2]] }
+        3 {
+            lassign $monic one a b c
+            set bound [expr {1 + max(abs($a), abs($b), abs($c))}]
+            set low [expr {-$bound}]
+            set high $bound
+            for {set step 0} {$step < $bisection_steps} {incr step} {
+                set middle [expr {($low + $high) / 2}]
+                if {((($middle + $a) * $middle + $b) * $middle + $c) < 0} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
             }
-            set product [::math::complexnumbers::complex 1.0 0.0]
-            for {set j 0} {$j < $degree} {incr j} {
-                if {$j == $k} continue
-                set product [::math::complexnumbers::* $product [::math::complexnumbers::- $zk [lindex $z $j]]]
-            }
-            set change [::math::complexnumbers::/ $value $product]
-            set updated [::math::complexnumbers::- $zk $change]
-            if {[::math::complexnumbers::mod $change] > $root_tolerance * max(1.0, [::math::complexnumbers::mod $updated])} {
-                set settled 0
-            }
-            lappend next $updated
+            set real [expr {($low + $high) / 2}]
+            set found [list [list $real 0.0] {*}[bharal::equations::quadratic [expr {$a + $real}] [expr {$b + ($a + $real) * $real}]]]
         }
-        set z $next
-    }
-    if {!$settled} {
-        error "equations: the roots of $coefficients did not settle in $root_iterations iterations"
     }
 
-    # Clear the rounding left on real roots.
     set roots {}
-    foreach root $z {
+    foreach root $found {
         lassign $root re im
-        if {abs($im) <= 1e-9 * hypot($re, $im)} {
-            set im 0.0
-        }
         lappend roots [list [expr {$re * $scale}] [expr {$im * $scale}]]
     }
     return [lsort -command bharal::equations::by_magnitude $roots]
+}
+
+# Roots of s^2 + b s + c, the larger real root first computed to keep the smaller one exact.
+proc bharal::equations::quadratic {b c} {
+    set discriminant [expr {$b * $b - 4 * $c}]
+    if {$discriminant < 0} {
+        set re [expr {-$b / 2}]
+        set im [expr {sqrt(-$discriminant) / 2}]
+        return [list [list $re [expr {-$im}]] [list $re $im]]
+    }
+    set q [expr {-($b + ($b < 0 ? -1 : 1) * sqrt($discriminant)) / 2}]
+    if {$q == 0} {
+        return {{0.0 0.0} {0.0 0.0}}
+    }
+    return [list [list $q 0.0] [list [expr {$c / $q}] 0.0]]
 }
 
 proc bharal::equations::by_magnitude {a b} {

@@ -14,6 +14,10 @@ namespace eval bharal::smallsignal {
     variable refine_steps 60
 
     variable kinds {resistor conductance capacitor transconductance noise}
+
+    # The benches' source capacitance per input and load per output.
+    variable source_capacitance 0.5e-12
+    variable load_capacitance 50e-15
 }
 
 # CIRCUIT
@@ -536,11 +540,6 @@ proc bharal::smallsignal::simulate {circuit name} {
 # OPERATING POINT
 # The half circuit of a TIA netlist from its operating point (benches/tia/op.sp), with the
 # benches' source and load capacitances.
-namespace eval bharal::smallsignal {
-    variable source_capacitance 0.5e-12
-    variable load_capacitance 50e-15
-}
-
 proc bharal::smallsignal::operating_point {netlist corner temp} {
     variable source_capacitance
     variable load_capacitance

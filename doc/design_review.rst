@@ -19,12 +19,12 @@ First review
      - With i(INP) - i(INN) or a single-ended source as the input, the bench reads half the transimpedance and twice the noise of a photodiode between the inputs.
      - high
      - The stimulus is a floating current source from INN to INP with 0.5 pF per input, in every bench. The ac bench also prints the single-ended figure for the datasheet.
-     - ac and noise benches, and their stand-ins in tests/benches.test, which tell a differential figure from one of half the size. The predictor's hand case with both drives is planned, issue to come.
+     - ac and noise benches, and their stand-ins in tests/benches.test, which tell a differential figure from one of half the size. The solver's hand case in tests/smallsignal.test reads 3940.6 Ohm for the floating source and 1970.3 Ohm for one input driven.
    * - R2
      - The budget's input capacitance left out the Miller part of Cgd1, so it promised 647 to 661 MHz where the circuit gives less.
      - high
      - CT includes Cgd1 (1 + A_X). The first cut was sized on ngspice runs of the whole circuit, which hold the Miller part.
-     - ac bench at ss, 85 C in every signoff run. The predictor's Miller test is planned, issue to come.
+     - ac bench at ss, 85 C in every signoff run. The solver's Miller test in tests/smallsignal.test gives 403.6 MHz for a hand case, where CT without the Miller part would give 533.7 MHz.
    * - R3
      - A core amplifier far faster than the loop needs overdamps it, so the bandwidth falls to (1 + A)/(2 pi RF CT) while the transimpedance limit still shows a wide margin.
      - high

@@ -99,7 +99,7 @@ The figures below are the output of `tclsh tests/equations_simulation.test` and 
 | solver, bandwidth | the same | 1290.57 MHz | 1290.57 MHz | 0.00 % |
 | solver, output noise | the same | 505.51 uV | 505.51 uV | 0.00 % |
 
-The start-up deck tapers the charging current over the last millivolt, because a hard switch at dV stalled ngspice's time step. The taper accounts for the 0.06 %. The noise decks sweep linearly, because a `dec` sweep stops at its last whole step below the stop frequency, which cost 3 % in a first try. The first cut's peaking is 0 dB in ngspice and 7e-6 dB in the solver. A flat response reads 0 dB in both, so peaking is held to 2 % or 0.01 dB, whichever is larger.
+The start-up deck tapers the charging current over the last millivolt, because a hard switch at dV stalled ngspice's time step. The taper accounts for the 0.06 %. The noise decks sweep linearly, because a `dec` sweep stops at its last whole step below the stop frequency, which cost 3 % of the noise current in a first try. The first cut's peaking is 0 dB in ngspice and 7e-6 dB in the solver. A flat response reads 0 dB in both, so peaking is held to 2 % or 0.01 dB, whichever is larger.
 
 Each check was tried against planted slips, each applied once to a copy of the tool outside the repository, and none is kept:
 

@@ -36,4 +36,8 @@ test report-6 {a missing file fails} -body {
     table no_such_values.csv
 } -returnCodes error -match glob -result {*no_such_values.csv*}
 
+test report-7 {a line of four fields fails} -body {
+    table values_short_line.csv
+} -returnCodes error -match glob -result {table: line 3 has 4 fields, expected 5*}
+
 cleanupTests

@@ -207,8 +207,10 @@ test smallsignal-values-1 {signoff's figures at one corner and temperature} -bod
 } -result {{3.771701 kOhm layout} {1195.372 MHz layout} {135.46099194 nA layout}}
 
 foreach {name file message} {
-    garbled signoff_values_garbled.csv {smallsignal: * has an unparsed line: bandwidth,tt temp=27,fast,MHz,layout}
-    header signoff_values_no_header.csv {smallsignal: * does not begin with signoff's values header}
+    garbled signoff_values_garbled.csv {smallsignal: *signoff_values_garbled.csv: bandwidth at tt temp=27 has no number}
+    header signoff_values_no_header.csv {smallsignal: *signoff_values_no_header.csv: unexpected header transimpedance {tt temp=-40} 3.788353 kOhm layout}
+    twice values_twice.csv {smallsignal: *values_twice.csv: transimpedance at tt temp=27 stands twice}
+    short-line values_short_line.csv {smallsignal: *values_short_line.csv: line 3 has 4 fields, expected 5: bandwidth,tt temp=27,1195.372,MHz}
     missing-row signoff_values_no_noise.csv {smallsignal: * has no input_noise at tt temp=27}
 } {
     test smallsignal-values-$name "signoff's figures with a $name fail" -body {
@@ -234,6 +236,6 @@ foreach {name arguments} {
 
 test smallsignal-command-values {bharal solve with a garbled values file fails before any run} -body {
     bharal::smallsignal::main tia --values [file join $smallsignal_test::cases signoff_values_garbled.csv]
-} -returnCodes error -match glob -result {smallsignal: * has an unparsed line: *}
+} -returnCodes error -match glob -result {smallsignal: *signoff_values_garbled.csv: bandwidth at tt temp=27 has no number}
 
 cleanupTests

@@ -4,6 +4,6 @@ namespace eval bharal {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {params spice schematic tables crosscheck equations smallsignal} {
+foreach part {params spice schematic tables crosscheck equations smallsignal values} {
     source [file join [file dirname [info script]] $part.tcl]
 }

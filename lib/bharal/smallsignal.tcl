@@ -568,17 +568,12 @@ proc bharal::smallsignal::operating_point {netlist corner temp} {
 # The rows of signoff's spec/values.csv at one corner and temperature.
 proc bharal::smallsignal::signoff_values {path corner temp} {
     set where "$corner temp=$temp"
-    set values [dict create]
-    set lines [split [string trim [bharal::params::slurp $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "smallsignal: $path does not begin with signoff's values header"
+    if {[catch {bharal::values::read $path} records]} {
+        error "smallsignal: $path: $records"
     }
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
-            error "smallsignal: $path has an unparsed line: $line"
-        }
-        lassign $fields row place value unit netlist
+    set values [dict create]
+    foreach record $records {
+        lassign $record row place value unit netlist
         if {$place eq $where} {
             dict set values $row [list $value $unit $netlist]
         }

@@ -1,32 +1,23 @@
 # Prints signoff's spec/values.csv as one row per corner and temperature, a column per figure.
-package require csv
+lappend auto_path [file normalize [file join [file dirname [info script]] .. .. lib]]
+package require bharal
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh reports/tia/table.tcl build/signoff/tia/spec/values.csv"
     exit 2
 }
-set channel [open [lindex $argv 0] r]
-set header [csv::split [gets $channel]]
-if {$header ne {row where value unit netlist}} {
-    puts stderr "table: unexpected header $header"
-    exit 1
-}
 
 # READ VALUES
+if {[catch {bharal::values::read [lindex $argv 0]} records]} {
+    puts stderr "table: $records"
+    exit 1
+}
 set rows {}
 set places {}
-while {[gets $channel line] >= 0} {
-    lassign [csv::split $line] row where value unit netlist
-    if {![string is double -strict $value]} {
-        puts stderr "table: $row at $where has no number"
-        exit 1
-    }
+foreach record $records {
+    lassign $record row where value unit netlist
     if {$netlist ne "layout"} {
         puts stderr "table: $row at $where comes from the $netlist netlist, not the extracted layout"
-        exit 1
-    }
-    if {[info exists values($row,$where)]} {
-        puts stderr "table: $row at $where stands twice"
         exit 1
     }
     if {$row ni $rows} {
@@ -38,7 +29,6 @@ while {[gets $channel line] >= 0} {
     }
     set values($row,$where) $value
 }
-close $channel
 
 # PRINT TABLE
 set head "| corner, temperature |"

@@ -140,6 +140,33 @@ proc equations_simulation_test::compare_poles {equation simulated} {
     return $misses
 }
 
+# TOLERANCE
+foreach {name equation result} {
+    inside 1.019 {}
+    past 1.021 label
+    below 0.979 label
+} {
+    test equations-simulation-tolerance-$name "2 % between equation and ngspice, $name" -body {
+        equations_simulation_test::compare label $equation 1.0
+    } -result $result
+}
+
+test equations-simulation-tolerance-not-a-number {an equation that is not a number fails} -body {
+    equations_simulation_test::compare label NaN 1.0
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test equations-simulation-poles-order {poles match whatever order ngspice gives them in} -body {
+    equations_simulation_test::compare_poles {{-1.0 0.0} {-2.0 -3.0} {-2.0 3.0}} {{-2.0 3.0} {-1.0 0.0} {-2.0 -3.0}}
+} -result {}
+
+test equations-simulation-poles-past {a pole 2.1 % of its magnitude away misses} -body {
+    equations_simulation_test::compare_poles {{-1.0 0.0} {-2.0 -3.0} {-2.0 3.0}} {{-1.021 0.0} {-2.0 -3.0} {-2.0 3.0}}
+} -result {{pole 1}}
+
+test equations-simulation-poles-count {a missing pole misses} -body {
+    equations_simulation_test::compare_poles {{-1.0 0.0} {-2.0 -3.0} {-2.0 3.0}} {{-1.0 0.0} {-2.0 -3.0}}
+} -result {{3 poles against 2}}
+
 # DECK READER
 test equations-simulation-parameters-1 {scales read as ngspice reads them} -body {
     equations_simulation_test::parameters ".param a=1.3k b=20m c=1meg d=0.9p e=1.5g f=2e3 g=.5\n" {a b c d e f g} text

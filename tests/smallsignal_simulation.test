@@ -16,24 +16,83 @@ namespace eval smallsignal_simulation_test {
 
 # Solver against the stand-in deck. Returns the figures outside the tolerance.
 proc smallsignal_simulation_test::compare {circuit name} {
-    variable tolerance
-    variable peaking_floor
     set solved [bharal::smallsignal::solve $circuit]
     set simulated [bharal::smallsignal::simulate $circuit $name]
+    foreach figure {zt_ohm bandwidth_hz peaking_db output_noise_v} {
+        puts [format "%s %s: solver %.6g, stand-in %.6g" $name $figure [dict get $solved $figure] [dict get $simulated $figure]]
+    }
+    return [smallsignal_simulation_test::misses $solved $simulated]
+}
+
+proc smallsignal_simulation_test::misses {solved simulated} {
+    variable tolerance
+    variable peaking_floor
     set misses {}
-    foreach {figure key} {zt_ohm zt_ohm bandwidth_hz bandwidth_hz peaking_db peaking_db output_noise_v output_noise_v} {
-        set ours [dict get $solved $key]
+    foreach figure {zt_ohm bandwidth_hz peaking_db output_noise_v} {
+        set ours [dict get $solved $figure]
         set theirs [dict get $simulated $figure]
         set allowed [expr {$tolerance * abs($theirs)}]
         if {$figure eq "peaking_db"} {
             set allowed [expr {max($allowed, $peaking_floor)}]
         }
-        puts [format "%s %s: solver %.6g, stand-in %.6g" $name $figure $ours $theirs]
         if {!([bharal::tables::finite $ours] && abs($ours - $theirs) <= $allowed)} {
             lappend misses $figure
         }
     }
     return $misses
+}
+
+# The bench rows outside the prediction check's 30 %, peaking left out.
+proc smallsignal_simulation_test::bench_misses {rows} {
+    set misses {}
+    foreach row $rows {
+        lassign $row label predicted simulated key
+        if {$key eq "peaking"} continue
+        if {!([bharal::tables::finite $predicted] && abs($predicted - $simulated) <= 0.3 * abs($simulated))} {
+            lappend misses $key
+        }
+    }
+    return $misses
+}
+
+# TOLERANCES
+namespace eval smallsignal_simulation_test {
+    variable standin {zt_ohm 1000.0 bandwidth_hz 1e9 peaking_db 2.0 output_noise_v 1e-3}
+}
+
+foreach {name figure value result} {
+    inside-zt zt_ohm 1019.0 {}
+    past-zt zt_ohm 1021.0 zt_ohm
+    below-bandwidth bandwidth_hz 0.979e9 bandwidth_hz
+    past-peaking peaking_db 2.041 peaking_db
+    past-noise output_noise_v 1.021e-3 output_noise_v
+    not-a-number zt_ohm NaN zt_ohm
+} {
+    test smallsignal-simulation-tolerance-$name "2 % between solver and stand-in, $name" -body {
+        smallsignal_simulation_test::misses [dict replace $smallsignal_simulation_test::standin $figure $value] \
+            $smallsignal_simulation_test::standin
+    } -result $result
+}
+
+foreach {name solver standin result} {
+    inside {0.009} {0.0} {}
+    past {0.011} {0.0} peaking_db
+} {
+    test smallsignal-simulation-tolerance-flat-$name "a flat response's peaking within 0.01 dB, $name" -body {
+        smallsignal_simulation_test::misses [dict replace $smallsignal_simulation_test::standin peaking_db $solver] \
+            [dict replace $smallsignal_simulation_test::standin peaking_db $standin]
+    } -result $result
+}
+
+foreach {name rows result} {
+    inside {{t 1.29 1.0 transimpedance} {b 0.71 1.0 bandwidth}} {}
+    past-high {{t 1.31 1.0 transimpedance} {b 1.0 1.0 bandwidth}} transimpedance
+    past-low {{t 1.0 1.0 transimpedance} {b 0.69 1.0 bandwidth}} bandwidth
+    peaking {{p 5.0 0.0 peaking} {n 1.0 1.0 input_noise}} {}
+} {
+    test smallsignal-simulation-bench-gate-$name "30 % between solver and bench, $name" -body {
+        smallsignal_simulation_test::bench_misses $rows
+    } -result $result
 }
 
 # LINEAR STAND-IN
@@ -70,16 +129,11 @@ test smallsignal-simulation-rppd {r_dc is the rppd's AC resistance and r_ac is n
 # the bench reads 0 dB for a flat response.
 test smallsignal-simulation-benches {the solver on the first cut is within 30 % of the ac and noise benches at tt, 27 C} -body {
     set comparison [bharal::smallsignal::compare $smallsignal_simulation_test::netlist tt 27]
-    set misses {}
     foreach row [dict get $comparison rows] {
         lassign $row label predicted simulated key
         puts [format "first cut at tt, 27 C, %s: solver %.5g, bench %.5g" $label $predicted $simulated]
-        if {$key eq "peaking"} continue
-        if {!([bharal::tables::finite $predicted] && abs($predicted - $simulated) <= 0.3 * abs($simulated))} {
-            lappend misses $key
-        }
     }
-    list [llength [dict get $comparison rows]] $misses
+    list [llength [dict get $comparison rows]] [smallsignal_simulation_test::bench_misses [dict get $comparison rows]]
 } -result {4 {}}
 
 cleanupTests

@@ -112,7 +112,7 @@ Each check was tried against planted slips, each applied once to a copy of the t
 - RF joined to the same side's output, a slip in the TIA builder, reaches the stand-in deck as well, so the stand-in check passes it. The unit test of the builder's crossed elements fails on it, and so does the comparison with the benches below (bandwidth -58 %, noise -38 %).
 - cgd counted twice at the drain raises the solver's bandwidth for the first cut by 5.5 %. Only the unit test of the builder's capacitances catches it.
 
-The operating-point deck reads each rppd's r_dc. An AC run at 10 MHz of a lone 1 x 7.8 um rppd (tests/cases/rppd_resistance.sp, printed by `tclsh tests/smallsignal_simulation.test` with the tool at commit e6f483a) measures 2073.96 Ohm with no current and 2073.97 Ohm with 0.3 V across. r_dc agrees within 0.001 %. The model's r_ac reads 2004 Ohm in both cases, because it leaves out the two contact resistances.
+The operating-point deck reads each rppd's r_dc. An AC run at 10 MHz of a lone 1 x 7.8 um rppd (tests/cases/rppd_resistance.sp, printed by `tclsh tests/smallsignal_simulation.test` with the tool at commit 5a46487) measures 2073.96 Ohm with no current and 2073.97 Ohm with 0.3 V across. r_dc agrees within 0.001 %. The model's r_ac reads 2004 Ohm in both cases, because it leaves out the two contact resistances.
 
 ## The first cut through the solver
 

@@ -147,12 +147,12 @@ foreach {name equation result} {
     below 0.979 label
 } {
     test equations-simulation-tolerance-$name "2 % between equation and ngspice, $name" -body {
-        equations_simulation_test::compare label $equation 1.0
+        equations_simulation_test::compare label $equation 1.0 {equation given}
     } -result $result
 }
 
 test equations-simulation-tolerance-not-a-number {an equation that is not a number fails} -body {
-    equations_simulation_test::compare label NaN 1.0
+    equations_simulation_test::compare label NaN 1.0 {equation given}
 } -returnCodes error -match glob -result {*non-numeric*}
 
 test equations-simulation-poles-order {poles match whatever order ngspice gives them in} -body {

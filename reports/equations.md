@@ -75,7 +75,7 @@ What the solver leaves out:
 
 Each equation and each figure of the solver is checked against an ngspice run of linear elements holding the same values. The equation decks are plain ngspice decks in tests/cases/equations_*.sp, and the tests read each deck's values from its `.param` lines. The solver's stand-in deck is written by `bharal::smallsignal::deck` from the solver's own input. It holds the whole differential circuit, each element on both sides, a conductance as a noiseless self-controlled G source, and each noise source as a G source driven by the thermal noise of 1 Ohm. Each check must agree within 2 %.
 
-The figures below are the output of `tclsh tests/equations_simulation.test` and `tclsh tests/smallsignal_simulation.test` with the tool at commit e6f483a. `make check` runs both.
+The figures below are the output of `tclsh tests/equations_simulation.test` and `tclsh tests/smallsignal_simulation.test` with the tool at commit 5a46487. `make check` runs both.
 
 | check | values | equation or solver | ngspice | error |
 |---|---|---|---|---|

@@ -339,6 +339,118 @@ test tables-load-9 {a VGS given twice on one curve fails} -body {
     bharal::tables::load $path
 } -returnCodes error -match glob -result {tables: * repeats VGS 0 for sg13_lv_nmos at L 0.13}
 
+# Writes the short table's lines, passed through the command EDIT, to the scratch folder as NAME.
+# The lines are four comment lines, the header and then the rows.
+proc tables_test::variant {name edit} {
+    variable short
+    variable scratch
+    set lines [split [string trimright [bharal::params::slurp $short] \n] \n]
+    file mkdir $scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts $channel [join [{*}$edit $lines] \n]
+    close $channel
+    return $path
+}
+
+# Sets field POSITION of row ROW, counted from 0 below the header.
+proc tables_test::field {lines row position value} {
+    set index [expr {5 + $row}]
+    return [lreplace $lines $index $index [join [lreplace [split [lindex $lines $index] \t] $position $position $value] \t]]
+}
+
+test tables-load-10 {a curve with one VGS point fails} -body {
+    bharal::tables::load [tables_test::variant single_tt.tsv {apply {{lines} {lrange $lines 0 5}}}]
+} -returnCodes error -match glob -result {tables: * has a single VGS point for sg13_lv_nmos at L 0.13}
+
+test tables-load-11 {rows of two widths fail and name the widths in the order of the curves, in both orders} -body {
+    set wide {apply {{lines} {
+        concat [lrange $lines 0 304] [lmap line [lrange $lines 305 end] {join [lreplace [split $line \t] 3 3 3] \t}]
+    }}}
+    set forward [tables_test::variant widths_tt.tsv $wide]
+    set backward [tables_test::variant widths_reversed_tt.tsv [list apply {{wide lines} {
+        set lines [{*}$wide $lines]
+        concat [lrange $lines 0 4] [lreverse [lrange $lines 5 end]]
+    }} $wide]]
+    lmap path [list $forward $backward] {catch {bharal::tables::load $path} message; lrange $message end-2 end}
+} -result {{widths 2, 3} {widths 3, 2}}
+
+# READING ROWS
+# Rows as `write` makes them are read through one pattern. Any other form goes through the row by
+# row checks, which must give the same table.
+test tables-rows-1 {the pattern matches every row of the short table} -body {
+    set lines [split [bharal::params::slurp $tables_test::short] \n]
+    regexp [bharal::tables::plain_pattern tt 2] [join [lrange $lines 5 end] \n]
+} -result 1
+
+test tables-rows-2 {columns in another order, blank lines, a missing last newline and CR LF ends give the same curves} -body {
+    set swapped [tables_test::variant swapped_tt.tsv {apply {{lines} {
+        concat [lrange $lines 0 3] [lmap line [lrange $lines 4 end] {
+            set fields [split $line \t]
+            join [concat [lrange $fields end end] [lrange $fields 1 end-1] [lrange $fields 0 0]] \t
+        }]
+    }}}]
+    set blank [tables_test::variant blank_tt.tsv {apply {{lines} {linsert $lines 7 "" ""}}}]
+    set text [bharal::params::slurp $tables_test::short]
+    set unended [file join $tables_test::scratch unended_tt.tsv]
+    set channel [open $unended w]
+    puts -nonewline $channel [string trimright $text \n]
+    close $channel
+    set crlf [file join $tables_test::scratch crlf_tt.tsv]
+    set channel [open $crlf w]
+    fconfigure $channel -translation crlf
+    puts -nonewline $channel $text
+    close $channel
+    set expected [dict get $tables_test::table curves]
+    lmap path [list $swapped $blank $unended $crlf] {expr {[dict get [bharal::tables::load $path] curves] eq $expected}}
+} -result {1 1 1 1}
+
+# The pattern takes up to 20 digits before the point and two in the exponent, and for ID and
+# ID/W up to 20 zeros after the point before a digit that is not zero, and no minus sign.
+test tables-rows-3 {the pattern's bounds, each just inside and just past} -body {
+    set pattern [bharal::tables::plain_pattern tt 2]
+    set row [split [lindex [split [bharal::params::slurp $tables_test::short] \n] 5] \t]
+    set result {}
+    foreach {position inside past} [list \
+            9 [string repeat 9 20] 1[string repeat 0 20] \
+            9 1e-99 1e-100 \
+            8 0.[string repeat 0 20]1 0.[string repeat 0 21]1 \
+            18 1e-99 0.0 \
+            8 +2e-11 -2e-11] {
+        foreach value [list $inside $past] {
+            lappend result [regexp $pattern [join [lreplace $row $position $position $value] \t]\n]
+        }
+    }
+    set result
+} -result {1 0 1 0 1 0 1 0 1 0}
+
+test tables-rows-4 {numbers just past the pattern's bounds still load as written} -body {
+    set path [tables_test::variant bounds_tt.tsv {apply {{lines} {
+        set lines [tables_test::field $lines 0 8 0.[string repeat 0 21]1]
+        set lines [tables_test::field $lines 0 9 1[string repeat 0 20]]
+        tables_test::field $lines 0 10 1e-100
+    }}}]
+    lrange [lindex [dict get [bharal::tables::load $path] curves {sg13_lv_nmos 27 0.3 0} 0.13] 0] 0 3
+} -result [list 0 0.[string repeat 0 21]1 1[string repeat 0 20] 1e-100]
+
+test tables-rows-5 {a number too large for a double, an ID that rounds to zero and NaN fail and name their line} -body {
+    set result {}
+    foreach {name position value} [list huge 9 1[string repeat 0 400] tiny 8 0.[string repeat 0 400]1 nan 13 NaN] {
+        set path [tables_test::variant ${name}_tt.tsv [list apply {{position value lines} {
+            tables_test::field $lines 1 $position $value
+        }} $position $value]]
+        catch {bharal::tables::load $path} message
+        lappend result [string range $message [string first line $message] end]
+    }
+    set result
+} -match glob -result {{line 7 is garbled: gm is "10000*", not a number} {line 7 has ID 0.000*1, not positive} {line 7 is garbled: cgd is "NaN", not a number}}
+
+test tables-rows-6 {a corner named with a dot matches only itself} -body {
+    bharal::tables::load [tables_test::variant dot_tt.tsv {apply {{lines} {
+        lmap line $lines {string map {"# corner: tt" "# corner: t.t" tt\t tat\t} $line}
+    }}}]
+} -returnCodes error -match glob -result {tables: */dot_tt.tsv line 6 is of corner tat, the file of corner t.t}
+
 # LOOKUP ON THE GRID
 test tables-lookup-1 {a grid point returns its own row} -body {
     set row [tables_test::row sg13_lv_nmos 27 0.13 0.6 0.6 0]
@@ -468,6 +580,77 @@ test tables-order-1 {reversed rows give the same lookups} -body {
     }
     set same
 } -result {1 1 1 1}
+
+# CACHES
+# A loaded table holds the grids of its axes and whether they are spaced, so that a lookup need
+# not scan every curve key. Without them every lookup scans, as the reader did before.
+test tables-cache-1 {the short table's axes are spaced} -body {
+    dict get $tables_test::table spaced
+} -result 1
+
+test tables-cache-2 {lookups with and without the caches agree, and so do their errors} -body {
+    set bare [dict replace $tables_test::table grids {} spaced 0]
+    set found 0
+    set differ {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        foreach temp {27 85 27.0 26.9} {
+            foreach vds {0.3 0.60 0.9} {
+                foreach vsb {0 0.3} {
+                    foreach length {0.13 0.2 0.5 0.130 0.501} {
+                        foreach mode {{-vgs 0.65} {-gmid 12} {-idw 1e-5}} {
+                            set request [list -device $device -temp $temp -vds $vds -vsb $vsb -l $length {*}$mode]
+                            set cached [list [catch {bharal::tables::lookup $tables_test::table {*}$request} result] $result]
+                            set scanned [list [catch {bharal::tables::lookup $bare {*}$request} result] $result]
+                            if {$cached ne $scanned} {
+                                lappend differ $request
+                            }
+                            incr found [expr {[lindex $cached 0] == 0}]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list $found $differ
+} -result {432 {}}
+
+test tables-cache-3 {temperatures 2.1e-9 apart are spaced and 1.9e-9 apart are not, in both orders} -body {
+    set result {}
+    foreach gap {2.1e-9 1.9e-9} {
+        set other [expr {27 + $gap}]
+        foreach order [list [list 27 $other] [list $other 27]] {
+            set curves [dict create]
+            foreach temp $order {
+                dict set curves [list sg13_lv_nmos $temp 0.6 0] {0.13 {}}
+            }
+            lappend result [bharal::tables::spaced $curves]
+        }
+    }
+    set result
+} -result {1 1 0 0}
+
+test tables-cache-4 {lengths 1.9e-9 apart, a value written two ways and a temperature that is not a number are not spaced} -body {
+    list [bharal::tables::spaced {{sg13_lv_nmos 27 0.6 0} {0.13 {} 0.1300000019 {}}}] \
+        [bharal::tables::spaced {{sg13_lv_nmos 27 0.6 0} {0.13 {}} {sg13_lv_nmos 27.0 0.6 0} {0.13 {}}}] \
+        [bharal::tables::spaced {{sg13_lv_nmos hot 0.6 0} {0.13 {}}}]
+} -result {0 0 0}
+
+test tables-cache-5 {where two temperatures lie within 1e-9 of the request, the higher one counts} -body {
+    set table [bharal::tables::load [tables_test::variant close_tt.tsv {apply {{lines} {
+        lmap line $lines {string map {tt\t85\tsg13_lv_pmos tt\t27.0000000005\tsg13_lv_pmos} $line}
+    }}}]]
+    list [dict get $table spaced] \
+        [dict get [bharal::tables::lookup $table -device sg13_lv_pmos -temp 27 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6] temp]
+} -result {0 27.0000000005}
+
+# The loader has never checked that temperatures are numbers.
+test tables-cache-6 {a temperature that is not a number fails the lookups of its device only} -body {
+    set table [bharal::tables::load [tables_test::variant hot_tt.tsv {apply {{lines} {
+        lmap line $lines {string map {tt\t85\tsg13_lv_pmos tt\thot\tsg13_lv_pmos} $line}
+    }}}]]
+    list [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 85 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6] temp] \
+        [catch {bharal::tables::lookup $table -device sg13_lv_pmos -temp 27 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6} message] $message
+} -result {85 1 {expected floating-point number but got "hot"}}
 
 # REQUESTS
 test tables-request-1 {a lookup without its length fails} -body {

@@ -560,23 +560,23 @@ proc bharal::tables::write {path corner rows command} {
 }
 
 # LOAD A TABLE
-# Returns a dict with the file's path, corner and width, and its curves: a dict from
-# {device temp VDS VSB} to a dict from L to rows of the curve columns, sorted by VGS.
-# Comment lines stand only above the header.
+# Returns a dict with the file's path, corner and width, its curves, the grids of their axes and
+# whether those are spaced. The curves are a dict from {device temp VDS VSB} to a dict from L to
+# rows of the curve columns, sorted by VGS. Comment lines stand only above the header.
 proc bharal::tables::load {path} {
     variable columns
-    variable devices
     if {![file readable $path]} {
         error "tables: cannot read the table $path"
     }
+    set lines [split [bharal::params::slurp $path] \n]
+
+    # COMMENTS AND HEADER
     set keys [dict create]
-    set header {}
     set number 0
-    set curves [dict create]
-    set curveColumns [bharal::tables::curve_columns]
-    foreach line [split [bharal::params::slurp $path] \n] {
+    set found 0
+    foreach line $lines {
         incr number
-        if {[string match "#*" $line] && [llength $header] == 0} {
+        if {[string match "#*" $line]} {
             if {[regexp {^# ([a-z]+): (.*)$} $line -> key value]} {
                 dict set keys $key $value
             }
@@ -585,94 +585,236 @@ proc bharal::tables::load {path} {
         if {$line eq "" && $number > 1} {
             continue
         }
-
-        # HEADER
-        if {[llength $header] == 0} {
-            bharal::tables::check_keys $path $keys
-            set header [split $line \t]
-            foreach column $columns {
-                if {$column ni $header} {
-                    error "tables: $path has no column $column"
-                }
-            }
-            foreach column $header {
-                if {$column ni $columns} {
-                    error "tables: $path has an unknown column \"$column\""
-                }
-            }
-            continue
-        }
-
-        # ROW
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $header]} {
-            error "tables: $path line $number is garbled: [llength $fields] fields where the header has [llength $header]"
-        }
-        set row [dict create]
-        foreach column $header field $fields {
-            dict set row $column $field
-        }
-        if {[dict get $row corner] ne [dict get $keys corner]} {
-            error "tables: $path line $number is of corner [dict get $row corner], the file of corner [dict get $keys corner]"
-        }
-        if {[dict get $row device] ni $devices} {
-            error "tables: $path line $number is of device [dict get $row device], not one of $devices"
-        }
-        foreach column [lrange $columns 3 end] {
-            if {![bharal::tables::finite [dict get $row $column]]} {
-                error "tables: $path line $number is garbled: $column is \"[dict get $row $column]\", not a number"
-            }
-        }
-        foreach column [bharal::tables::log_columns] {
-            if {[dict get $row $column] <= 0} {
-                error "tables: $path line $number has $column [dict get $row $column], not positive"
-            }
-        }
-        set key [list [dict get $row device] [dict get $row temp] [dict get $row VDS] [dict get $row VSB]]
-        set values {}
-        foreach column $curveColumns {
-            lappend values [dict get $row $column]
-        }
-        dict lappend curves $key [list [dict get $row L] $values [dict get $row W]]
+        set found 1
+        break
     }
-    if {[llength $header] == 0} {
+    if {!$found} {
         error "tables: $path has no header line"
     }
-    if {[dict size $curves] == 0} {
+    bharal::tables::check_keys $path $keys
+    set header [split $line \t]
+    foreach column $columns {
+        if {$column ni $header} {
+            error "tables: $path has no column $column"
+        }
+    }
+    foreach column $header {
+        if {$column ni $columns} {
+            error "tables: $path has an unknown column \"$column\""
+        }
+    }
+    set corner [dict get $keys corner]
+
+    # ROWS
+    # Points are gathered by device, temp, VDS, VSB and L joined with tabs, which no field holds.
+    # Rows as `write` makes them pass one pattern and are read in one loop, whose names follow the
+    # variable columns. Any other file goes through the row by row checks, which name the line at fault.
+    set rows [lrange $lines $number end]
+    set text [join $rows \n]
+    set width [lindex [split [lindex $rows 0] \t] 3]
+    set pattern [bharal::tables::plain_pattern $corner $width]
+    if {$header eq $columns && $pattern ne "" && [regexp $pattern $text]} {
+        set points [dict create]
+        foreach line [lrange $rows 0 end-1] {
+            lassign [split $line \t] unused temp device unused length vgs vds vsb id gm gds gmb cgg cgd cdd fT gmid gmgds idw vth
+            dict lappend points $device\t$temp\t$vds\t$vsb\t$length \
+                [list $vgs $id $gm $gds $gmb $cgg $cgd $cdd $fT $gmid $gmgds $idw $vth]
+        }
+        set widths [list $width]
+    } else {
+        lassign [bharal::tables::read_rows $path $header $corner $rows $number] points widths
+    }
+    if {[dict size $points] == 0} {
         error "tables: $path has no rows"
     }
 
     # CURVES BY LENGTH, SORTED BY VGS
+    # A curve's keys keep the order in which the file first names them.
+    set lengths [dict create]
+    foreach group [dict keys $points] {
+        set fields [split $group \t]
+        dict lappend lengths [lrange $fields 0 3] [lindex $fields 4]
+    }
     set sorted [dict create]
-    set widths {}
-    dict for {key entries} $curves {
-        set byLength [dict create]
-        foreach entry $entries {
-            lassign $entry length values width
-            dict lappend byLength $length $values
-            if {$width ni $widths} {
-                lappend widths $width
-            }
-        }
+    dict for {key curveLengths} $lengths {
         set curve [dict create]
-        foreach length [lsort -real [dict keys $byLength]] {
-            set points [lsort -real -index 0 [dict get $byLength $length]]
-            if {[llength $points] < 2} {
+        foreach length [lsort -real $curveLengths] {
+            # Without a repeated VGS, the sort that drops repeats is the whole sort.
+            set unsorted [dict get $points [join $key \t]\t$length]
+            set curvePoints [lsort -real -index 0 -unique $unsorted]
+            if {[llength $unsorted] < 2} {
                 error "tables: $path has a single VGS point for [lindex $key 0] at L $length"
             }
-            for {set index 1} {$index < [llength $points]} {incr index} {
-                if {[lindex $points $index 0] == [lindex $points $index-1 0]} {
-                    error "tables: $path repeats VGS [lindex $points $index 0] for [lindex $key 0] at L $length"
+            if {[llength $curvePoints] < [llength $unsorted]} {
+                set curvePoints [lsort -real -index 0 $unsorted]
+                for {set index 1} {$index < [llength $curvePoints]} {incr index} {
+                    if {[lindex $curvePoints $index 0] == [lindex $curvePoints $index-1 0]} {
+                        error "tables: $path repeats VGS [lindex $curvePoints $index 0] for [lindex $key 0] at L $length"
+                    }
                 }
             }
-            dict set curve $length $points
+            dict set curve $length $curvePoints
         }
         dict set sorted $key $curve
     }
     if {[llength $widths] != 1} {
         error "tables: $path mixes widths [join $widths {, }]"
     }
-    return [dict create path $path corner [dict get $keys corner] width [lindex $widths 0] curves $sorted]
+    return [dict create path $path corner $corner width [lindex $widths 0] curves $sorted \
+        grids [bharal::tables::grids $sorted] spaced [bharal::tables::spaced $sorted]]
+}
+
+# PLAIN ROWS
+# A pattern that matches the rows of a table in the column order of `write`, each ended by a
+# newline: the file's corner and width, a known device, and numbers in plain notation. Their
+# digits and exponents are bounded, so that each is finite, and ID and ID/W hold a digit that is
+# not zero, so that each is positive. Returns an empty pattern for a width that is not such a
+# number or a corner that holds a tab.
+proc bharal::tables::plain_pattern {corner width} {
+    variable columns
+    variable devices
+    set exponent {(?:[eE][-+]?[0-9]{1,2})?}
+    set number "\[-+\]?(?:(?:0|\[1-9\]\[0-9\]{0,19})(?:\\.\[0-9\]*)?|\\.\[0-9\]+)$exponent"
+    set positive "\\+?(?:\[1-9\]\[0-9\]{0,19}(?:\\.\[0-9\]*)?|0?\\.0{0,20}\[1-9\]\[0-9\]*)$exponent"
+    if {![regexp "^$number\$" $width] || [string first \t $corner] >= 0} {
+        return ""
+    }
+    set fields {}
+    foreach column $columns {
+        switch -- $column {
+            corner { lappend fields [regsub -all {\W} $corner {\\&}] }
+            device { lappend fields "(?:[join [lmap device $devices {regsub -all {\W} $device {\\&}}] |])" }
+            W { lappend fields [regsub -all {\W} $width {\\&}] }
+            ID - ID/W { lappend fields $positive }
+            default { lappend fields $number }
+        }
+    }
+    return "^(?:[join $fields \t]\n)+\$"
+}
+
+# ROWS CHECKED ONE BY ONE
+# Returns the points by device, temp, VDS, VSB and L, and the widths in the order of the curves
+# and then of the rows. NUMBER is the line number of the header.
+proc bharal::tables::read_rows {path header corner lines number} {
+    variable columns
+    variable devices
+    set numberColumns [lrange $columns 3 end]
+    set logColumns [bharal::tables::log_columns]
+
+    # Fields are read by position. Where the header names a column twice, the later one counts.
+    set at [dict create]
+    set index 0
+    foreach column $header {
+        dict set at $column $index
+        incr index
+    }
+    lassign [lmap column {device temp VDS VSB L W} {dict get $at $column}] \
+        deviceAt temperatureAt vdsAt vsbAt lengthAt widthAt
+    set numberPositions [lmap column $numberColumns {dict get $at $column}]
+    set logPositions [lmap column $logColumns {dict get $at $column}]
+    set curvePositions [lmap column [bharal::tables::curve_columns] {dict get $at $column}]
+
+    set points [dict create]
+    set curveWidths [dict create]
+    foreach line $lines {
+        incr number
+        if {$line eq ""} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} {
+            error "tables: $path line $number is garbled: [llength $fields] fields where the header has [llength $header]"
+        }
+        if {[lindex $fields [dict get $at corner]] ne $corner} {
+            error "tables: $path line $number is of corner [lindex $fields [dict get $at corner]], the file of corner $corner"
+        }
+        set device [lindex $fields $deviceAt]
+        if {$device ni $devices} {
+            error "tables: $path line $number is of device $device, not one of $devices"
+        }
+        foreach column $numberColumns position $numberPositions {
+            if {![bharal::tables::finite [lindex $fields $position]]} {
+                error "tables: $path line $number is garbled: $column is \"[lindex $fields $position]\", not a number"
+            }
+        }
+        foreach column $logColumns position $logPositions {
+            if {[lindex $fields $position] <= 0} {
+                error "tables: $path line $number has $column [lindex $fields $position], not positive"
+            }
+        }
+        set curve $device\t[lindex $fields $temperatureAt]\t[lindex $fields $vdsAt]\t[lindex $fields $vsbAt]
+        dict lappend points $curve\t[lindex $fields $lengthAt] [lmap position $curvePositions {lindex $fields $position}]
+        dict lappend curveWidths $curve [lindex $fields $widthAt]
+    }
+
+    set widths {}
+    dict for {curve values} $curveWidths {
+        foreach width $values {
+            if {$width ni $widths} {
+                lappend widths $width
+            }
+        }
+    }
+    return [list $points $widths]
+}
+
+# GRIDS OF THE AXES
+# Returns a dict from the start of a curve key to the sorted grid of the axis that follows it:
+# from {device} to its temperatures, from {device temp} to its VDS values and from
+# {device temp VDS} to its VSB values. Lookups read these instead of scanning every curve key.
+# The loader does not check that temperatures are numbers, so a grid that cannot be sorted is
+# left out, and the lookups that need it sort it again and fail as they always have.
+proc bharal::tables::grids {curves} {
+    set grids [dict create]
+    set starts [lsort -unique [lmap key [dict keys $curves] {list [lindex $key 0]}]]
+    foreach position {1 2 3} {
+        set next {}
+        foreach start $starts {
+            if {[catch {bharal::tables::axis $curves $start $position} grid]} {
+                continue
+            }
+            dict set grids $start $grid
+            foreach value $grid {
+                lappend next [list {*}$start $value]
+            }
+        }
+        set starts $next
+    }
+    return $grids
+}
+
+# SPACED AXES
+# Returns 1 where no two temperatures, VDS values, VSB values or lengths that the table writes
+# differently lie within 2e-9 of each other. A value as the table writes it is then the only one
+# within 1e-9 of itself.
+proc bharal::tables::spaced {curves} {
+    set axes {}
+    foreach position {1 2 3} {
+        lappend axes [lmap key [dict keys $curves] {lindex $key $position}]
+    }
+    lappend axes [concat {*}[lmap curve [dict values $curves] {dict keys $curve}]]
+    foreach axis $axes {
+        if {[catch {lsort -real $axis} sorted]} {
+            return 0
+        }
+        foreach below [lrange $sorted 0 end-1] above [lrange $sorted 1 end] {
+            if {$above ne $below && $above <= $below + 2e-9} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# The sorted values at POSITION of the curve keys that begin with START.
+proc bharal::tables::axis {curves start position} {
+    set grid {}
+    foreach key [dict keys $curves] {
+        if {[lindex $key 0] eq [lindex $start 0] && [lrange $key 1 $position-1] eq [lrange $start 1 end]} {
+            lappend grid [lindex $key $position]
+        }
+    }
+    return [lsort -unique -real $grid]
 }
 
 proc bharal::tables::check_keys {path keys} {
@@ -702,6 +844,7 @@ proc bharal::tables::log_columns {} {
 # Returns every column at a bias point, interpolated in VGS, gm/ID or ID/W and in L between grid
 # lengths. Temperature, VDS and VSB must lie on the grid. A point off the grid fails.
 proc bharal::tables::lookup {table args} {
+    variable point_columns
     set usage "usage: lookup TABLE -device D -temp T -l L -vds V -vsb V (-vgs V | -gmid G | -idw A_PER_UM)"
     if {[llength $args] % 2 != 0} {
         error "tables: $usage"
@@ -730,18 +873,70 @@ proc bharal::tables::lookup {table args} {
     }
     set path [dict get $table path]
     set device [dict get $request device]
-    set curves [dict get $table curves]
 
     # EXACT AXES
+    # In a table whose axes are spaced, a request that writes its temperature, VDS and VSB as the
+    # table does finds its curve at once.
+    set key [list $device [dict get $request temp] [dict get $request vds] [dict get $request vsb]]
+    if {![dict get $table spaced] || ![dict exists $table curves $key]} {
+        set key [bharal::tables::curve_key $table $request]
+    }
+    set curve [dict get $table curves $key]
+
+    # BRACKETING LENGTHS
+    # The greatest grid length at or below L and the least at or above it.
+    set length [dict get $request l]
+    if {[dict get $table spaced] && [dict exists $curve $length]} {
+        set low $length
+        set high $length
+    } else {
+        lassign [bharal::tables::bracket $curve $length $path] low high
+    }
+
+    # POINTS AT BOTH LENGTHS
+    # On a grid length both are the same curve, whose point is found once.
+    set bounds [list $low]
+    if {$high != $low} {
+        lappend bounds $high
+    }
+    set points {}
+    foreach bound $bounds {
+        if {$mode eq "vgs"} {
+            lappend points [bharal::tables::at_vgs [dict get $curve $bound] [dict get $request vgs] $path]
+        } else {
+            lappend points [bharal::tables::at_value [dict get $curve $bound] [dict get {gmid gm/ID idw ID/W} $mode] \
+                [dict get $request $mode] $path "$device at L $bound um"]
+        }
+    }
+    if {[llength $points] == 1} {
+        set point [lindex $points 0]
+    } else {
+        set point [bharal::tables::between {*}$points [expr {($length - $low) / ($high - $low)}]]
+    }
+
+    # The result is a dict, written as its list of keys and values.
+    set result [list corner [dict get $table corner] temp [lindex $key 1] device $device \
+        W [dict get $table width] L $length VDS [lindex $key 2] VSB [lindex $key 3]]
+    foreach column $point_columns value $point {
+        lappend result $column $value
+    }
+    return $result
+}
+
+# CURVE OF A REQUEST
+# Each of temperature, VDS and VSB takes the grid value within 1e-9 of the request, the highest
+# where there are several.
+proc bharal::tables::curve_key {table request} {
+    set path [dict get $table path]
+    set device [dict get $request device]
+    set grids [dict get $table grids]
     set key [list $device]
     foreach {name label unit position} {temp temp C 1 vds VDS V 2 vsb VSB V 3} {
-        set grid {}
-        dict for {curveKey curve} $curves {
-            if {[lindex $curveKey 0] eq $device && [lrange $curveKey 1 $position-1] eq [lrange $key 1 end]} {
-                lappend grid [lindex $curveKey $position]
-            }
+        if {[dict exists $grids $key]} {
+            set grid [dict get $grids $key]
+        } else {
+            set grid [bharal::tables::axis [dict get $table curves] $key $position]
         }
-        set grid [lsort -unique -real $grid]
         if {[llength $grid] == 0} {
             error "tables: $path has no $device curves"
         }
@@ -757,15 +952,15 @@ proc bharal::tables::lookup {table args} {
         }
         lappend key $found
     }
-    set curve [dict get $curves $key]
+    return $key
+}
 
-    # BRACKETING LENGTHS
-    # The greatest grid length at or below L and the least at or above it.
-    set length [dict get $request l]
-    set lengths [dict keys $curve]
+# BRACKETING LENGTHS
+# The greatest grid length at or below L and the least at or above it, the first of equal ones.
+proc bharal::tables::bracket {curve length path} {
     set low ""
     set high ""
-    foreach value $lengths {
+    foreach value [dict keys $curve] {
         if {$value <= $length + 1e-9 && ($low eq "" || $value > $low)} {
             set low $value
         }
@@ -774,32 +969,10 @@ proc bharal::tables::lookup {table args} {
         }
     }
     if {$low eq "" || $high eq ""} {
-        set sorted [lsort -real $lengths]
+        set sorted [lsort -real [dict keys $curve]]
         error "tables: L $length um is off the grid of $path, which spans [lindex $sorted 0] to [lindex $sorted end] um"
     }
-
-    # POINTS AT BOTH LENGTHS
-    if {[dict exists $request vgs]} {
-        set lowPoint [bharal::tables::at_vgs [dict get $curve $low] [dict get $request vgs] $path]
-        set highPoint [bharal::tables::at_vgs [dict get $curve $high] [dict get $request vgs] $path]
-    } else {
-        set column [dict get {gmid gm/ID idw ID/W} $mode]
-        set target [dict get $request $mode]
-        set lowPoint [bharal::tables::at_value [dict get $curve $low] $column $target $path "$device at L $low um"]
-        set highPoint [bharal::tables::at_value [dict get $curve $high] $column $target $path "$device at L $high um"]
-    }
-    if {$high == $low} {
-        set point $lowPoint
-    } else {
-        set point [bharal::tables::between $lowPoint $highPoint [expr {($length - $low) / ($high - $low)}]]
-    }
-
-    set result [dict create corner [dict get $table corner] temp [lindex $key 1] device $device \
-        W [dict get $table width] L $length VDS [lindex $key 2] VSB [lindex $key 3]]
-    foreach column [bharal::tables::curve_columns] value $point {
-        dict set result $column $value
-    }
-    return $result
+    return [list $low $high]
 }
 
 # POINT AT A VGS
@@ -809,10 +982,13 @@ proc bharal::tables::at_vgs {points vgs path} {
     if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
         error "tables: VGS $vgs V is off the grid of $path, which spans $first to $last V"
     }
-    for {set index 0} {$index < [llength $points] - 2} {incr index} {
-        if {$vgs < [lindex $points $index+1 0]} {
-            break
-        }
+
+    # The step from the last point at or below VGS, kept within the curve's steps.
+    set index [lsearch -sorted -bisect -real -index 0 $points $vgs]
+    if {$index < 0} {
+        set index 0
+    } elseif {$index > [llength $points] - 2} {
+        set index [expr {[llength $points] - 2}]
     }
     set below [lindex $points $index]
     set above [lindex $points $index+1]
@@ -824,42 +1000,53 @@ proc bharal::tables::at_vgs {points vgs path} {
 # Used for gm/ID and ID/W. Where the curve turns and crosses the value twice, the crossing at
 # the highest VGS counts.
 proc bharal::tables::at_value {points column target path where} {
-    set position [lsearch [bharal::tables::curve_columns] $column]
-    set logarithmic [expr {$column in [bharal::tables::log_columns]}]
+    variable point_columns
+    variable log_flags
+    set position [lsearch -exact $point_columns $column]
+    set logarithmic [lindex $log_flags $position]
     set values [lmap point $points {lindex $point $position}]
-    set least [tcl::mathfunc::min {*}$values]
-    set greatest [tcl::mathfunc::max {*}$values]
+    set sorted [lsort -real $values]
+    set least [lindex $sorted 0]
+    set greatest [lindex $sorted end]
     if {$target < $least || $target > $greatest} {
         error "tables: $column $target is out of range in $path for $where, which spans [format %.4g $least] to [format %.4g $greatest]"
     }
-    for {set index [expr {[llength $points] - 2}]} {$index >= 0} {incr index -1} {
-        set below [lindex $values $index]
-        set above [lindex $values $index+1]
-        if {($target - $below) * ($target - $above) > 0} {
-            continue
+
+    # STEPS FROM THE TOP DOWN
+    set index [expr {[llength $values] - 1}]
+    set above [lindex $values end]
+    foreach below [lreverse [lrange $values 0 end-1]] {
+        incr index -1
+        if {($target - $below) * ($target - $above) <= 0} {
+            if {$above == $below} {
+                set fraction 0.0
+            } elseif {$logarithmic} {
+                set fraction [expr {log($target / $below) / log($above / $below)}]
+            } else {
+                set fraction [expr {($target - $below) / ($above - $below)}]
+            }
+            return [bharal::tables::between [lindex $points $index] [lindex $points $index+1] $fraction]
         }
-        if {$above == $below} {
-            set fraction 0.0
-        } elseif {$logarithmic} {
-            set fraction [expr {log($target / $below) / log($above / $below)}]
-        } else {
-            set fraction [expr {($target - $below) / ($above - $below)}]
-        }
-        return [bharal::tables::between [lindex $points $index] [lindex $points $index+1] $fraction]
+        set above $below
     }
     error "tables: $column $target has no crossing in $path for $where"
 }
 
 # INTERPOLATION BETWEEN TWO POINTS
 proc bharal::tables::between {below above fraction} {
-    set logColumns [bharal::tables::log_columns]
-    set point {}
-    foreach column [bharal::tables::curve_columns] low $below high $above {
-        if {$column in $logColumns} {
-            lappend point [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
+    variable log_flags
+    lmap low $below high $above logarithmic $log_flags {
+        if {$logarithmic} {
+            expr {exp(log($low) + $fraction * (log($high) - log($low)))}
         } else {
-            lappend point [expr {$low + $fraction * ($high - $low)}]
+            expr {$low + $fraction * ($high - $low)}
         }
     }
-    return $point
+}
+
+# CURVE POINTS
+# The columns of a curve point, and a flag for each that is 1 where it interpolates on a log scale.
+namespace eval bharal::tables {
+    variable point_columns [bharal::tables::curve_columns]
+    variable log_flags [lmap column $point_columns {expr {$column in [bharal::tables::log_columns]}}]
 }

@@ -120,6 +120,185 @@ test smallsignal-grid-1 {the grid steps as an ngspice dec sweep and ends inside 
     list [llength $grid] [lindex $grid 0] [format %.6g [lindex $grid end]]
 } -result {631 1000.0 1.99526e+09}
 
+# REAL DETERMINANT AND POLYNOMIALS IN S
+test smallsignal-determinant-1 {a real determinant, the greater pivot last} -body {
+    format %.12g [bharal::smallsignal::determinant {{1 2} {3 4}}]
+} -result -2
+
+test smallsignal-determinant-2 {a real determinant, the greater pivot first} -body {
+    format %.12g [bharal::smallsignal::determinant {{3 4} {1 2}}]
+} -result 2
+
+test smallsignal-determinant-3 {a zero on the diagonal needs a row swap} -body {
+    format %.12g [bharal::smallsignal::determinant {{0 1 2} {1 0 3} {4 -3 8}}]
+} -result -2
+
+test smallsignal-determinant-4 {a singular matrix gives zero} -body {
+    bharal::smallsignal::determinant {{1 2} {2 4}}
+} -result 0.0
+
+# By hand, det(G + sC) = (1 + 5s)(4 + 8s) - (2 + 6s)(3 + 7s) = -2 - 4s - 2s^2.
+test smallsignal-polynomial-1 {the determinant of G + sC as a polynomial in s} -body {
+    lmap coefficient [bharal::smallsignal::polynomial {{1 2} {3 4}} {{5 6} {7 8}}] {format %.12g $coefficient}
+} -result {-2 -4 -2}
+
+# By hand, P(j omega) = 1 - 3 omega^2 + 2j omega, so |P|^2 = 1 - 2 omega^2 + 9 omega^4.
+test smallsignal-squared-1 {the squared magnitude on j omega as a polynomial in omega^2} -body {
+    bharal::smallsignal::squared {1.0 2.0 3.0}
+} -result {1.0 -2.0 9.0}
+
+test smallsignal-evaluate-1 {a polynomial at one point, lowest coefficient first} -body {
+    bharal::smallsignal::evaluate {1.0 -2.0 9.0} 2.0
+} -result 33.0
+
+# SINGULAR MATRIX
+# A node with nothing on it, and a pair of nodes joined only to each other.
+foreach {name nodes extra} {
+    empty-node {in x y z} {}
+    floating-pair {in x y a b} {{resistor RA a b 100} {capacitor CA a b 1e-12}}
+} {
+    test smallsignal-singular-$name "solve fails on a singular matrix, $name" -body {
+        set elements [concat $smallsignal_test::resistive {{capacitor CS in 0 60e-15}} $extra]
+        bharal::smallsignal::solve [dict create temp 300 nodes $nodes input in output y elements $elements]
+    } -returnCodes error -result {smallsignal: the nodal matrix is singular}
+
+    test smallsignal-singular-$name-general "the general solver fails on the same matrix, $name" -body {
+        set elements [concat $smallsignal_test::resistive {{capacitor CS in 0 60e-15}} $extra]
+        bharal::smallsignal::transfers [dict create temp 300 nodes $nodes input in output y elements $elements] 1e6
+    } -returnCodes error -result {smallsignal: the nodal matrix is singular}
+}
+
+# POLYNOMIALS AGAINST THE GENERAL SOLVER
+namespace eval smallsignal_test {
+    variable miller [lreplace $resistive 0 0 {resistor RF in -y 100000}]
+    set miller [lreplace $miller 4 4 {transconductance M3 y x 0.002}]
+    lappend miller {capacitor CS in 0 60e-15} {capacitor CGD in x 2e-15}
+
+    # The Miller case with noise between two plain nodes.
+    variable across [concat $miller {{resistor RX in x 50000} {noise NX x y 1e-22}}]
+}
+
+proc smallsignal_test::load {name} {
+    variable cases
+    set text [bharal::params::slurp [file join $cases $name]]
+    return [join [lsearch -all -inline -not -regexp [split $text \n] {^#}] " "]
+}
+
+proc smallsignal_test::circuits {} {
+    variable miller
+    variable across
+    return [dict create \
+        first-cut [dict create {*}[smallsignal_test::load smallsignal_first_cut.tcl]] \
+        peaking [bharal::smallsignal::tia {*}[smallsignal_test::load smallsignal_peaking.tcl]] \
+        miller [smallsignal_test::circuit $miller] \
+        across [smallsignal_test::circuit $across]]
+}
+
+# The frequencies of the ac band at 10 points a decade where the polynomials and the general
+# solver differ by more than 1e-9 in the floating-source transimpedance or in a node's transfer.
+proc smallsignal_test::general_misses {circuit} {
+    set expansion [bharal::smallsignal::expansion $circuit]
+    set squares [lmap numerator [dict get $expansion numerators] {bharal::smallsignal::squared $numerator}]
+    set misses {}
+    foreach frequency [bharal::smallsignal::grid {1e3 10e9 10}] {
+        set x [expr {(2 * acos(-1) * $frequency) ** 2}]
+        set divisor [bharal::smallsignal::divisor [dict get $expansion denominator] $x]
+        set ours [lmap square $squares {expr {sqrt([bharal::smallsignal::evaluate $square $x] / $divisor)}}]
+        lappend ours [bharal::smallsignal::transimpedance $expansion $frequency]
+        set theirs [lmap transfer [bharal::smallsignal::transfers $circuit $frequency] {::math::complexnumbers::mod $transfer}]
+        lappend theirs [bharal::smallsignal::magnitude $circuit $frequency]
+        foreach one $ours other $theirs {
+            if {!(abs($one - $other) <= 1e-9 * $other)} {
+                lappend misses $frequency
+                break
+            }
+        }
+    }
+    return $misses
+}
+
+foreach name {first-cut peaking miller} {
+    test smallsignal-general-$name "the polynomials agree with the general solver on every node, $name" -body {
+        smallsignal_test::general_misses [dict get [smallsignal_test::circuits] $name]
+    } -result {}
+}
+
+# FIGURES AS BEFORE THE POLYNOMIALS
+# The figures of bharal::smallsignal::solve with lib/bharal/smallsignal.tcl as at commit 57b42c4,
+# which solved the complex matrix at every frequency, printed to 10 digits.
+namespace eval smallsignal_test {
+    variable before {
+        first-cut {zt_ohm 3746.690607 zt_single_ohm 1873.345303 bandwidth_hz 1290573381 peaking_db 7.233345418e-06 noise_sources {RF 0.0002679731749 RL1 0.0001724673125 RL2 8.716103001e-05 M1.channel 0.0003415648766 M3.channel 0.0001688186802 M6.channel 3.501710469e-05} output_noise_v 0.0005055137494 input_noise_a 1.349227365e-07}
+        peaking {zt_ohm 3747.036509 zt_single_ohm 1873.518255 bandwidth_hz 1098854272 peaking_db 1.954074887 noise_sources {RF 0.0002840063159 RL1 0.000141828359 RL2 7.079336987e-05 M1.channel 0.000281068879 M3.channel 0.0001370947745 M6.channel 2.877886057e-05} output_noise_v 0.000452116674 input_noise_a 1.206597995e-07}
+        miller {zt_ohm 190322.76 zt_single_ohm 95161.38 bandwidth_hz 403643739 peaking_db 0.0001194759771 noise_sources {RF 0.001290870336} output_noise_v 0.001290870336 input_noise_a 6.782532664e-09}
+        across {zt_ohm 92425.09683 zt_single_ohm 46212.54841 bandwidth_hz 825704948.5 peaking_db 2.853744926e-05 noise_sources {RF 0.0008402033351 RX 0.001176445995 NX 0.0008294473831} output_noise_v 0.001666718268 input_noise_a 1.803317849e-08}
+    }
+}
+
+# The figures, and the noise sources by name, that differ from the expected ones by more than
+# 1e-6 of their value, or peaking by more than 1e-6 dB, or are missing or not numbers.
+proc smallsignal_test::figure_misses {solved expected} {
+    set misses {}
+    dict for {figure value} $expected {
+        if {$figure eq "noise_sources"} {
+            set sources [expr {[dict exists $solved noise_sources] ? [dict get $solved noise_sources] : {}}]
+            if {[lsort [dict keys $sources]] ne [lsort [dict keys $value]]} {
+                lappend misses noise_sources
+            }
+            dict for {name power} $value {
+                if {![smallsignal_test::agrees $sources $name $power 1e-6 0.0]} {
+                    lappend misses $name
+                }
+            }
+        } elseif {$figure eq "peaking_db"} {
+            if {![smallsignal_test::agrees $solved $figure $value 0.0 1e-6]} {
+                lappend misses $figure
+            }
+        } elseif {![smallsignal_test::agrees $solved $figure $value 1e-6 0.0]} {
+            lappend misses $figure
+        }
+    }
+    return $misses
+}
+
+proc smallsignal_test::agrees {figures name expected relative absolute} {
+    if {![dict exists $figures $name] || ![bharal::tables::finite [dict get $figures $name]]} {
+        return 0
+    }
+    return [expr {abs([dict get $figures $name] - $expected) <= max($relative * abs($expected), $absolute)}]
+}
+
+namespace eval smallsignal_test {
+    variable expected {zt_ohm 1000.0 bandwidth_hz 1e9 peaking_db 2.0 noise_sources {RF 1e-4 M1.channel 2e-4} output_noise_v 3e-4}
+}
+
+foreach {name change result} {
+    inside {dict set solved zt_ohm 1000.0009} {}
+    past {dict set solved zt_ohm 1000.0011} zt_ohm
+    past-low {dict set solved bandwidth_hz 0.9999989e9} bandwidth_hz
+    peaking-inside {dict set solved peaking_db 2.0000009} {}
+    peaking-past {dict set solved peaking_db 1.9999989} peaking_db
+    source-past {dict set solved noise_sources M1.channel 2.000003e-4} M1.channel
+    missing {dict unset solved output_noise_v} output_noise_v
+    missing-source {dict unset solved noise_sources RF} {noise_sources RF}
+    extra-source {dict set solved noise_sources RL1 1e-5} noise_sources
+    garbled {dict set solved zt_ohm 1.0k} zt_ohm
+    not-a-number {dict set solved zt_ohm NaN} zt_ohm
+} {
+    test smallsignal-figures-tolerance-$name "1e-6 between the solver and the figures before, $name" -body {
+        set solved $smallsignal_test::expected
+        eval $change
+        smallsignal_test::figure_misses $solved $smallsignal_test::expected
+    } -result $result
+}
+
+foreach name {first-cut peaking miller across} {
+    test smallsignal-figures-$name "solve gives the figures of the complex solver within 1e-6, $name" -body {
+        smallsignal_test::figure_misses [bharal::smallsignal::solve [dict get [smallsignal_test::circuits] $name]] \
+            [dict get $smallsignal_test::before $name]
+    } -result {}
+}
+
 # BAD CIRCUITS
 foreach {name change message} {
     temp {dict unset circuit temp} {smallsignal: the circuit has no temp}

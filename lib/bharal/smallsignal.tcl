@@ -91,13 +91,17 @@ proc bharal::smallsignal::place {nodes reference} {
 
 # NODAL MATRIX
 # The admittance matrix at one frequency, as a list of rows of complex numbers.
-# A two-terminal element to a mirror node couples the two nodes with the same sign.
 proc bharal::smallsignal::matrix {circuit frequency} {
+    return [bharal::smallsignal::stamp $circuit [expr {2 * acos(-1) * $frequency}]]
+}
+
+# The admittance matrix at one angular frequency.
+# A two-terminal element to a mirror node couples the two nodes with the same sign.
+proc bharal::smallsignal::stamp {circuit omega} {
     set nodes [dict get $circuit nodes]
     set size [llength $nodes]
     set zero [::math::complexnumbers::complex 0.0 0.0]
     set matrix [lrepeat $size [lrepeat $size $zero]]
-    set omega [expr {2 * acos(-1) * $frequency}]
     foreach element [dict get $circuit elements] {
         lassign $element kind name a b value
         set i [lsearch -exact $nodes $a]
@@ -172,7 +176,8 @@ proc bharal::smallsignal::solve_linear {matrix vector} {
 
 # TRANSFERS TO THE OUTPUT
 # The output node's row of the inverse matrix, from one solve of the transposed matrix:
-# element k is the output voltage per ampere injected into node k.
+# element k is the output voltage per ampere injected into node k. This general solver is
+# the reference that the tests hold the polynomials below to.
 proc bharal::smallsignal::transfers {circuit frequency} {
     set nodes [dict get $circuit nodes]
     set matrix [bharal::smallsignal::matrix $circuit $frequency]
@@ -204,6 +209,147 @@ proc bharal::smallsignal::response {circuit frequency} {
         zt_single $half]
 }
 
+# REAL DETERMINANT
+# Gaussian elimination with partial pivoting. A singular matrix gives 0.0.
+proc bharal::smallsignal::determinant {rows} {
+    set size [llength $rows]
+    set result 1.0
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
+            if {abs([lindex $rows $r $k]) > abs([lindex $rows $pivot $k])} {
+                set pivot $r
+            }
+        }
+        set head [expr {double([lindex $rows $pivot $k])}]
+        if {$head == 0} {
+            return 0.0
+        }
+        if {$pivot != $k} {
+            set row [lindex $rows $k]
+            lset rows $k [lindex $rows $pivot]
+            lset rows $pivot $row
+            set result [expr {-$result}]
+        }
+        set result [expr {$result * $head}]
+        for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
+            set factor [expr {[lindex $rows $r $k] / $head}]
+            for {set c [expr {$k + 1}]} {$c < $size} {incr c} {
+                lset rows $r $c [expr {[lindex $rows $r $c] - $factor * [lindex $rows $k $c]}]
+            }
+        }
+    }
+    return $result
+}
+
+# POLYNOMIALS IN S
+# det(G + sC) is linear in each column, so each subset of columns taken from C, with the rest
+# from G, adds one real determinant to the coefficient of s to the power of the subset's size.
+# Coefficients come lowest first. The cost is 2^n determinants for n nodes, which suits a
+# half circuit of a few nodes and no more.
+proc bharal::smallsignal::polynomial {conductances capacitances} {
+    set size [llength $conductances]
+    set coefficients [lrepeat [expr {$size + 1}] 0.0]
+    for {set subset 0} {$subset < 1 << $size} {incr subset} {
+        set rows {}
+        foreach conductance $conductances capacitance $capacitances {
+            set row {}
+            set column 0
+            foreach g $conductance c $capacitance {
+                lappend row [expr {$subset >> $column & 1 ? $c : $g}]
+                incr column
+            }
+            lappend rows $row
+        }
+        set degree [llength [lsearch -all [split [format %b $subset] ""] 1]]
+        lset coefficients $degree [expr {[lindex $coefficients $degree] + [bharal::smallsignal::determinant $rows]}]
+    }
+    return $coefficients
+}
+
+# |P(j omega)|^2 of a real polynomial P, as a polynomial in omega^2. Its coefficient of
+# omega^2m sums (-1)^(k-m) p_k p_l over k + l = 2m.
+proc bharal::smallsignal::squared {coefficients} {
+    set degree [expr {[llength $coefficients] - 1}]
+    set result {}
+    for {set m 0} {$m <= $degree} {incr m} {
+        set sum 0.0
+        for {set k [expr {max(0, 2 * $m - $degree)}]} {$k <= min(2 * $m, $degree)} {incr k} {
+            set sign [expr {($k - $m) % 2 == 0 ? 1.0 : -1.0}]
+            set sum [expr {$sum + $sign * [lindex $coefficients $k] * [lindex $coefficients [expr {2 * $m - $k}]]}]
+        }
+        lappend result $sum
+    }
+    return $result
+}
+
+# Horner's rule, lowest coefficient first.
+proc bharal::smallsignal::evaluate {coefficients x} {
+    set sum 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set sum [expr {$sum * $x + $coefficient}]
+    }
+    return $sum
+}
+
+# EXPANSION OF A CIRCUIT
+# The stamps at omega 1 give G as the real and C as the imaginary parts. By Cramer's rule the
+# output voltage per ampere into node k is N_k/D, with D = det(G + sC) and N_k the determinant
+# with the output's column replaced by a unit current into k. Returns |D|^2 and the input's
+# |N|^2 as polynomials in omega^2, and each node's N as a polynomial in s, for noise sources
+# to combine.
+proc bharal::smallsignal::expansion {circuit} {
+    set nodes [dict get $circuit nodes]
+    set size [llength $nodes]
+    set output [lsearch -exact $nodes [dict get $circuit output]]
+    set conductances {}
+    set capacitances {}
+    foreach row [bharal::smallsignal::stamp $circuit 1.0] {
+        lappend conductances [lmap entry $row {::math::complexnumbers::real $entry}]
+        lappend capacitances [lmap entry $row {::math::complexnumbers::imag $entry}]
+    }
+    set numerators {}
+    for {set k 0} {$k < $size} {incr k} {
+        set g $conductances
+        set c $capacitances
+        for {set r 0} {$r < $size} {incr r} {
+            lset g $r $output [expr {$r == $k ? 1.0 : 0.0}]
+            lset c $r $output 0.0
+        }
+        lappend numerators [bharal::smallsignal::polynomial $g $c]
+    }
+    set input [lsearch -exact $nodes [dict get $circuit input]]
+    return [dict create \
+        denominator [bharal::smallsignal::squared [bharal::smallsignal::polynomial $conductances $capacitances]] \
+        input [bharal::smallsignal::squared [lindex $numerators $input]] \
+        numerators $numerators]
+}
+
+# |D(j omega)|^2 at x = omega^2. Fails where the determinant vanishes, as the general solver does.
+proc bharal::smallsignal::divisor {denominator x} {
+    set value [bharal::smallsignal::evaluate $denominator $x]
+    if {$value <= 0} {
+        error "smallsignal: the nodal matrix is singular"
+    }
+    return $value
+}
+
+# Magnitudes of the floating-source transimpedance from the expansion, in real arithmetic.
+# Rounding can leave a vanishing numerator a little below zero, so it is held at zero.
+proc bharal::smallsignal::transimpedances {expansion frequencies} {
+    set input [dict get $expansion input]
+    set denominator [dict get $expansion denominator]
+    return [lmap frequency $frequencies {
+        set x [expr {(2 * acos(-1) * $frequency) ** 2}]
+        set ratio [expr {max(0.0, [bharal::smallsignal::evaluate $input $x]) / [bharal::smallsignal::divisor $denominator $x]}]
+        expr {2 * sqrt($ratio)}
+    }]
+}
+
+proc bharal::smallsignal::transimpedance {expansion frequency} {
+    return [lindex [bharal::smallsignal::transimpedances $expansion [list $frequency]] 0]
+}
+
 # FREQUENCY GRID
 # Points at 10^(k/per_decade) from start to stop, as an ngspice dec sweep steps.
 proc bharal::smallsignal::grid {sweep} {
@@ -217,14 +363,15 @@ proc bharal::smallsignal::grid {sweep} {
     return $points
 }
 
-# Magnitude of the floating-source transimpedance.
+# Magnitude of the floating-source transimpedance, by the general solver.
 proc bharal::smallsignal::magnitude {circuit frequency} {
     return [::math::complexnumbers::mod [dict get [bharal::smallsignal::response $circuit $frequency] zt]]
 }
 
 # -3 DB POINT
 # The first frequency above the reference where ratio falls to the corner ratio, found on the
-# grid and refined by bisection in log frequency. Fails when the grid holds no fall.
+# grid and refined by bisection in log frequency. Fails when the grid holds no fall. The
+# refinement reads the magnitude from a command prefix that takes the frequency.
 proc bharal::smallsignal::crossing {frequencies ratios level from} {
     set previous {}
     foreach frequency $frequencies ratio $ratios {
@@ -238,9 +385,14 @@ proc bharal::smallsignal::crossing {frequencies ratios level from} {
 }
 
 proc bharal::smallsignal::bandwidth {circuit frequencies magnitudes reference} {
+    set measure [list bharal::smallsignal::transimpedance [bharal::smallsignal::expansion $circuit]]
+    return [bharal::smallsignal::refine_bandwidth $measure $frequencies $magnitudes $reference]
+}
+
+proc bharal::smallsignal::refine_bandwidth {measure frequencies magnitudes reference} {
     variable corner_ratio
     variable refine_steps
-    set low [bharal::smallsignal::magnitude $circuit $reference]
+    set low [{*}$measure $reference]
     set ratios {}
     foreach magnitude $magnitudes {
         lappend ratios [expr {$magnitude / $low}]
@@ -252,7 +404,7 @@ proc bharal::smallsignal::bandwidth {circuit frequencies magnitudes reference} {
     lassign $bracket below above
     for {set step 0} {$step < $refine_steps} {incr step} {
         set middle [expr {sqrt($below * $above)}]
-        if {[bharal::smallsignal::magnitude $circuit $middle] / $low > $corner_ratio} {
+        if {[{*}$measure $middle] / $low > $corner_ratio} {
             set below $middle
         } else {
             set above $middle
@@ -281,8 +433,13 @@ proc bharal::smallsignal::peak {frequencies ratios from} {
 }
 
 proc bharal::smallsignal::peaking {circuit frequencies magnitudes reference} {
+    set measure [list bharal::smallsignal::transimpedance [bharal::smallsignal::expansion $circuit]]
+    return [bharal::smallsignal::refine_peaking $measure $frequencies $magnitudes $reference]
+}
+
+proc bharal::smallsignal::refine_peaking {measure frequencies magnitudes reference} {
     variable refine_steps
-    set low [bharal::smallsignal::magnitude $circuit $reference]
+    set low [{*}$measure $reference]
     set ratios {}
     foreach magnitude $magnitudes {
         lappend ratios [expr {$magnitude / $low}]
@@ -295,13 +452,13 @@ proc bharal::smallsignal::peaking {circuit frequencies magnitudes reference} {
     for {set step 0} {$step < $refine_steps} {incr step} {
         set left [expr {$b - $golden * ($b - $a)}]
         set right [expr {$a + $golden * ($b - $a)}]
-        if {[bharal::smallsignal::magnitude $circuit [expr {exp($left)}]] > [bharal::smallsignal::magnitude $circuit [expr {exp($right)}]]} {
+        if {[{*}$measure [expr {exp($left)}]] > [{*}$measure [expr {exp($right)}]]} {
             set b $right
         } else {
             set a $left
         }
     }
-    set ratio [expr {max($ratio, [bharal::smallsignal::magnitude $circuit [expr {exp(($a + $b) / 2)}]] / $low)}]
+    set ratio [expr {max($ratio, [{*}$measure [expr {exp(($a + $b) / 2)}]] / $low)}]
     return [expr {max(0.0, 20 * log10($ratio))}]
 }
 
@@ -311,6 +468,14 @@ proc bharal::smallsignal::peaking {circuit frequencies magnitudes reference} {
 # Integrated by the trapezoid rule over the noise bench's band. Returns the rms output noise of
 # each source in V, their total, and the total over the floating-source transimpedance at the reference.
 proc bharal::smallsignal::noise {circuit} {
+    return [bharal::smallsignal::integrate_noise $circuit [bharal::smallsignal::expansion $circuit]]
+}
+
+# T(a) - sign T(b) is Q(s)/D(s) with Q = N_a - sign N_b, and |Q|^2 is a polynomial in omega^2
+# with coefficients q_m. The trapezoid sum is linear in them, so the band's moments, the
+# trapezoid sums of omega^2m / |D|^2, are summed once and each source's power is
+# 2 S times the sum over m of q_m times moment m.
+proc bharal::smallsignal::integrate_noise {circuit expansion} {
     variable noise_sweep
     variable reference
     set boltzmann $bharal::equations::boltzmann
@@ -330,42 +495,55 @@ proc bharal::smallsignal::noise {circuit} {
         error "smallsignal: the circuit has no noise source"
     }
 
-    set frequencies [bharal::smallsignal::grid $noise_sweep]
-    set previous {}
-    set totals [dict create]
+    # SQUARED NUMERATOR OF EACH SOURCE
+    set numerators [dict get $expansion numerators]
+    set squares {}
     foreach source $sources {
-        dict set totals [lindex $source 0] 0.0
-    }
-    foreach frequency $frequencies {
-        set transfers [bharal::smallsignal::transfers $circuit $frequency]
-        set densities {}
-        foreach source $sources {
-            lassign $source name i j sign density
-            set transfer [lindex $transfers $i]
-            if {$j ne ""} {
-                set transfer [::math::complexnumbers::- $transfer \
-                    [::math::complexnumbers::* [::math::complexnumbers::complex [expr {double($sign)}] 0.0] [lindex $transfers $j]]]
-            }
-            lappend densities [expr {2 * $density * [::math::complexnumbers::mod $transfer] ** 2}]
+        lassign $source name i j sign density
+        set numerator [lindex $numerators $i]
+        if {$j ne ""} {
+            set numerator [lmap own $numerator other [lindex $numerators $j] {expr {$own - $sign * $other}}]
         }
-        if {$previous ne ""} {
-            lassign $previous lastFrequency lastDensities
-            foreach source $sources density $densities last $lastDensities {
-                dict set totals [lindex $source 0] [expr {[dict get $totals [lindex $source 0]] \
-                    + ($density + $last) / 2 * ($frequency - $lastFrequency)}]
-            }
-        }
-        set previous [list $frequency $densities]
+        lappend squares [bharal::smallsignal::squared $numerator]
     }
 
+    # MOMENTS OVER THE BAND
+    set denominator [dict get $expansion denominator]
+    set count [llength [lindex $squares 0]]
+    set moments [lrepeat $count 0.0]
+    set previous {}
+    foreach frequency [bharal::smallsignal::grid $noise_sweep] {
+        set x [expr {(2 * acos(-1) * $frequency) ** 2}]
+        set term [expr {1.0 / [bharal::smallsignal::divisor $denominator $x]}]
+        set terms {}
+        for {set m 0} {$m < $count} {incr m} {
+            lappend terms $term
+            set term [expr {$term * $x}]
+        }
+        if {$previous ne ""} {
+            lassign $previous lastFrequency lastTerms
+            set moments [lmap moment $moments term $terms last $lastTerms {
+                expr {$moment + ($term + $last) / 2 * ($frequency - $lastFrequency)}
+            }]
+        }
+        set previous [list $frequency $terms]
+    }
+
+    # POWER OF EACH SOURCE
+    # Rounding can leave a vanishing power a little below zero, so it is held at zero.
     set sum 0.0
     set each [dict create]
-    dict for {name power} $totals {
+    foreach source $sources square $squares {
+        set power 0.0
+        foreach coefficient $square moment $moments {
+            set power [expr {$power + $coefficient * $moment}]
+        }
+        set power [expr {max(0.0, 2 * [lindex $source 4] * $power)}]
         set sum [expr {$sum + $power}]
-        dict set each $name [expr {sqrt($power)}]
+        dict set each [lindex $source 0] [expr {sqrt($power)}]
     }
     set output [expr {sqrt($sum)}]
-    set zt [bharal::smallsignal::magnitude $circuit $reference]
+    set zt [bharal::smallsignal::transimpedance $expansion $reference]
     return [dict create sources $each output_v $output input_a [expr {$output / $zt}]]
 }
 
@@ -375,18 +553,17 @@ proc bharal::smallsignal::solve {circuit} {
     variable ac_sweep
     variable reference
     bharal::smallsignal::check $circuit
+    set expansion [bharal::smallsignal::expansion $circuit]
+    set measure [list bharal::smallsignal::transimpedance $expansion]
     set frequencies [bharal::smallsignal::grid $ac_sweep]
-    set magnitudes {}
-    foreach frequency $frequencies {
-        lappend magnitudes [bharal::smallsignal::magnitude $circuit $frequency]
-    }
-    set response [bharal::smallsignal::response $circuit $reference]
-    set noise [bharal::smallsignal::noise $circuit]
+    set magnitudes [bharal::smallsignal::transimpedances $expansion $frequencies]
+    set zt [bharal::smallsignal::transimpedance $expansion $reference]
+    set noise [bharal::smallsignal::integrate_noise $circuit $expansion]
     return [dict create \
-        zt_ohm [::math::complexnumbers::mod [dict get $response zt]] \
-        zt_single_ohm [::math::complexnumbers::mod [dict get $response zt_single]] \
-        bandwidth_hz [bharal::smallsignal::bandwidth $circuit $frequencies $magnitudes $reference] \
-        peaking_db [bharal::smallsignal::peaking $circuit $frequencies $magnitudes $reference] \
+        zt_ohm $zt \
+        zt_single_ohm [expr {$zt / 2}] \
+        bandwidth_hz [bharal::smallsignal::refine_bandwidth $measure $frequencies $magnitudes $reference] \
+        peaking_db [bharal::smallsignal::refine_peaking $measure $frequencies $magnitudes $reference] \
         noise_sources [dict get $noise sources] \
         output_noise_v [dict get $noise output_v] \
         input_noise_a [dict get $noise input_a]]

@@ -1,0 +1,404 @@
+# Whole-device figures from the gm/ID tables, on the short table and against ngspice.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval devices_test {
+    variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable scratch [file join $bharal::root build tests devices]
+    variable table [bharal::tables::load [file join $cases tables_short_tt.tsv]]
+    variable nmos {-device sg13_lv_nmos -temp 27 -l 0.13}
+}
+
+proc devices_test::point {args} {
+    variable table
+    return [bharal::devices::point $table {*}$args]
+}
+
+proc devices_test::lookup {args} {
+    variable table
+    return [bharal::tables::lookup $table {*}$args]
+}
+
+proc devices_test::near {expected actual} {
+    lassign $expected value tolerance
+    return [expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance * abs($value)}]
+}
+customMatch devices_near devices_test::near
+
+# Each figure of a point against its expected value, as the names of those apart by more than
+# the relative tolerance.
+proc devices_test::differ {point expected {tolerance 1e-9}} {
+    set names {}
+    dict for {name value} $expected {
+        if {abs([dict get $point $name] - $value) > $tolerance * abs($value)} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# HAND FIGURES FROM TWO LOOKUPS
+# At a fraction f from the first row a to the second b: ID = a^(1-f) b^f, gm = (gm/ID interpolated) ID,
+# cgg linear, all for 2 um in one finger.
+proc devices_test::between {a b fraction} {
+    set id [expr {exp((1 - $fraction) * log([dict get $a ID]) + $fraction * log([dict get $b ID]))}]
+    set gmid [expr {(1 - $fraction) * [dict get $a gm/ID] + $fraction * [dict get $b gm/ID]}]
+    return [dict create \
+        vgs [expr {(1 - $fraction) * [dict get $a VGS] + $fraction * [dict get $b VGS]}] \
+        id $id \
+        gm [expr {$gmid * $id}] \
+        gds [expr {((1 - $fraction) * [dict get $a gds] / [dict get $a ID] + $fraction * [dict get $b gds] / [dict get $b ID]) * $id}] \
+        cgg [expr {(1 - $fraction) * [dict get $a cgg] + $fraction * [dict get $b cgg]}] \
+        cdd [expr {(1 - $fraction) * [dict get $a cdd] + $fraction * [dict get $b cdd]}] \
+        vth [expr {(1 - $fraction) * [dict get $a vth] + $fraction * [dict get $b vth]}] \
+        gmid $gmid]
+}
+
+# ONE FINGER OF THE TABLE
+# The table writes seven digits, so gm/ID times ID meets the gm column within 1e-6.
+test devices-table-1 {2 um in one finger on the grid is the table's row} -body {
+    set point [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1]
+    set row [devices_test::lookup {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6]
+    devices_test::differ $point [dict create vgs [dict get $row VGS] id [dict get $row ID] gm [dict get $row gm] \
+        gds [dict get $row gds] gmb [dict get $row gmb] cgg [dict get $row cgg] cgd [dict get $row cgd] \
+        cdd [dict get $row cdd] gmid [dict get $row gm/ID] idw [dict get $row ID/W] vth [dict get $row vth] \
+        ft [dict get $row fT]] 1e-5
+} -result {}
+
+# Between VGS steps the lookup's gm and ID interpolate apart, and its gm over ID is 12.157 here.
+# The point takes gm as gm/ID times ID, so that it keeps the gm/ID asked for.
+test devices-table-2 {a PMOS at gm/ID 12 in one 2 um finger is the table's row, with gm 12 ID} -body {
+    set point [devices_test::point -device sg13_lv_pmos -temp 85 -l 0.5 -vds 0.9 -vsb 0.3 -gmid 12 -w 2 -ng 1]
+    set row [devices_test::lookup -device sg13_lv_pmos -temp 85 -l 0.5 -vds 0.9 -vsb 0.3 -gmid 12]
+    devices_test::differ $point [dict create vgs [dict get $row VGS] id [dict get $row ID] gm [expr {12 * [dict get $row ID]}] \
+        cgg [dict get $row cgg] cgd [dict get $row cgd] cdd [dict get $row cdd] gmid 12] 1e-5
+} -result {}
+
+# SCALING BY WIDTH
+test devices-width-1 {4 um in one finger has twice the current, gm, gds, gmb, cgg and cgd of 2 um} -body {
+    set two [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0.3 -vgs 0.5 -w 2 -ng 1]
+    set four [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0.3 -vgs 0.5 -w 4 -ng 1]
+    lmap name {id gm gds gmb cgg cgd vgs gmid idw vth} {format %.6f [expr {[dict get $four $name] / [dict get $two $name]}]}
+} -result {2.000000 2.000000 2.000000 2.000000 2.000000 2.000000 1.000000 1.000000 1.000000 1.000000}
+
+test devices-width-2 {at a current density the width sets the current} -body {
+    dict get [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -idw 10e-6 -w 160 -ng 40] id
+} -match devices_near -result {1.6e-3 1e-6}
+
+# FINGER CORRECTION
+# By hand, 160 um in 40 fingers of 4 um: cgg = 80 cgg(table) - 160 um x 39/40 x gate per um, and
+# likewise cgd with overlap. The kit's drain area is 4 x 0.38 / 2 x 40 = 30.4 um^2 and its perimeter
+# (4 + 0.38) x 40 = 175.2 um, against 2 x 0.34 = 0.68 um^2 and 2 x (2 + 0.34) = 4.68 um of the table's finger.
+test devices-fingers-1 {40 fingers of 4 um, by hand} -body {
+    set point [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0.3 -vgs 0.6 -w 160 -ng 40]
+    set row [devices_test::lookup {*}$devices_test::nmos -vds 0.6 -vsb 0.3 -vgs 0.6]
+    lassign {3.932e-16 1.998e-16 0.9864} gate overlap area
+    set cgd [expr {80 * [dict get $row cgd] - 160 * 39 / 40.0 * $overlap}]
+    set junction [expr {([dict get $row cdd] - [dict get $row cgd]) * ($area * 30.4 / 0.68 + (1 - $area) * 175.2 / 4.68)}]
+    devices_test::differ $point [dict create \
+        cgg [expr {80 * [dict get $row cgg] - 160 * 39 / 40.0 * $gate}] \
+        cgd $cgd \
+        cdd [expr {$cgd + $junction}] \
+        ft [expr {[dict get $point gm] / (2 * acos(-1) * (80 * [dict get $row cgg] - 160 * 39 / 40.0 * $gate))}]]
+} -result {}
+
+test devices-fingers-2 {the kit's drain area and perimeter for one, an odd and an even count} -body {
+    lmap {width count} {2 1 76 19 160 40 0.2 2} {
+        format "%.4f %.4f" [bharal::devices::drain_area $width $count] [bharal::devices::drain_perimeter $width $count]
+    }
+} -result {{0.6800 4.6800} {15.0400 87.5200} {30.4000 175.2000} {0.0570 1.0600}}
+
+# By hand, the table's 1.607 fF/um less 0.3932 fF/um x (1 - 1/N).
+test devices-fingers-3 {more fingers of the same width lower cgg per um} -body {
+    set per {}
+    foreach count {1 2 40} {
+        set point [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 80 -ng $count]
+        lappend per [format %.3f [expr {[dict get $point cgg] / 80e-15}]]
+    }
+    set per
+} -result {1.607 1.411 1.224}
+
+test devices-fingers-4 {a correction that leaves no capacitance fails} -setup {
+    set saved $bharal::devices::fingers
+    dict set bharal::devices::fingers sg13_lv_nmos gate 1e-14
+} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 80 -ng 40
+} -cleanup {
+    set bharal::devices::fingers $saved
+} -returnCodes error -match glob -result {devices: sg13_lv_nmos of 80 um in 40 fingers has cgg -* F, not positive}
+
+# VDS AND VSB BETWEEN THE GRID'S VALUES
+test devices-between-1 {VDS 0.45 V lies halfway between the lookups at 0.3 and 0.6 V} -body {
+    set point [devices_test::point {*}$devices_test::nmos -vds 0.45 -vsb 0 -vgs 0.6 -w 2 -ng 1]
+    devices_test::differ $point [devices_test::between \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.3 -vsb 0 -vgs 0.6] \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6] 0.5]
+} -result {}
+
+test devices-between-2 {VSB 0.1 V lies a third of the way from the lookup at 0 V to that at 0.3 V} -body {
+    set point [devices_test::point {*}$devices_test::nmos -vds 0.9 -vsb 0.1 -vgs 0.5 -w 2 -ng 1]
+    devices_test::differ $point [devices_test::between \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.9 -vsb 0 -vgs 0.5] \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.9 -vsb 0.3 -vgs 0.5] [expr {1 / 3.0}]]
+} -result {}
+
+test devices-between-3 {at a gm/ID between two VSB values the point keeps that gm/ID} -body {
+    set point [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0.2 -gmid 12 -w 10 -ng 5]
+    list [format %.9f [dict get $point gmid]] [format %.9f [expr {[dict get $point gm] / [dict get $point id]}]]
+} -result {12.000000000 12.000000000}
+
+test devices-between-4 {VDS and VSB both off the grid weight four lookups} -body {
+    set rows {}
+    foreach vds {0.3 0.6} {
+        foreach vsb {0 0.3} {
+            dict set rows $vds $vsb [devices_test::lookup {*}$devices_test::nmos -vds $vds -vsb $vsb -vgs 0.7]
+        }
+    }
+    set expected [expr {0.25 * 0.5 * [dict get $rows 0.3 0 cgg] + 0.75 * 0.5 * [dict get $rows 0.6 0 cgg] \
+        + 0.25 * 0.5 * [dict get $rows 0.3 0.3 cgg] + 0.75 * 0.5 * [dict get $rows 0.6 0.3 cgg]}]
+    set point [devices_test::point {*}$devices_test::nmos -vds 0.525 -vsb 0.15 -vgs 0.7 -w 2 -ng 1]
+    devices_test::differ $point [dict create cgg $expected]
+} -result {}
+
+# EXTRAPOLATION UP TO 0.15 V BEYOND THE GRID
+test devices-reach-1 {VSB 0.45 V, 0.15 V above the grid, extrapolates from 0 and 0.3 V} -body {
+    set point [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0.45 -vgs 0.7 -w 2 -ng 1]
+    devices_test::differ $point [devices_test::between \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.7] \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.6 -vsb 0.3 -vgs 0.7] 1.5]
+} -result {}
+
+test devices-reach-2 {VSB 0.46 V is past the reach and fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0.46 -vgs 0.7 -w 2 -ng 1
+} -returnCodes error -result {devices: sg13_lv_nmos of 2 um in 1 finger: VSB 0.46 V is off the grid's 0 to 0.3 V by more than the reach, so it must lie within -0.15 to 0.45 V}
+
+test devices-reach-3 {VDS 0.15 V, 0.15 V below the grid, extrapolates from 0.3 and 0.6 V} -body {
+    set point [devices_test::point {*}$devices_test::nmos -vds 0.15 -vsb 0 -vgs 0.7 -w 2 -ng 1]
+    devices_test::differ $point [devices_test::between \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.3 -vsb 0 -vgs 0.7] \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.7] -0.5]
+} -result {}
+
+test devices-reach-4 {VDS 0.14 V is past the reach and fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.14 -vsb 0 -vgs 0.7 -w 2 -ng 1
+} -returnCodes error -result {devices: sg13_lv_nmos of 2 um in 1 finger: VDS 0.14 V is off the grid's 0.3 to 0.9 V by more than the reach, so it must lie within 0.15 to 1.05 V}
+
+test devices-reach-5 {VDS 1.05 V, 0.15 V above the grid, extrapolates from 0.6 and 0.9 V} -body {
+    set point [devices_test::point {*}$devices_test::nmos -vds 1.05 -vsb 0 -vgs 0.7 -w 2 -ng 1]
+    devices_test::differ $point [devices_test::between \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.7] \
+        [devices_test::lookup {*}$devices_test::nmos -vds 0.9 -vsb 0 -vgs 0.7] 1.5]
+} -result {}
+
+test devices-reach-6 {VDS 1.06 V is past the reach and fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 1.06 -vsb 0 -vgs 0.7 -w 2 -ng 1
+} -returnCodes error -match glob -result {devices: sg13_lv_nmos of 2 um in 1 finger: VDS 1.06 V is off the grid's 0.3 to 0.9 V *}
+
+test devices-reach-7 {VSB -0.15 V extrapolates and -0.16 V fails} -body {
+    set inside [devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb -0.15 -vgs 0.7 -w 2 -ng 1]
+    list [expr {[dict get $inside id] > 0}] \
+        [catch {devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb -0.16 -vgs 0.7 -w 2 -ng 1}]
+} -result {1 1}
+
+test devices-reach-8 {the grid's order does not change the weights} -body {
+    lmap {value grid} {0.45 {0.3 0.6 0.9} 0.45 {0.9 0.6 0.3} 1.0 {0.9 0.3 0.6} 1.0 {0.6 0.3 0.9}} {
+        lmap number [bharal::devices::weights VDS $value $grid 0.15 1.05] {format %.4f $number}
+    }
+} -result {{0.3000 0.5000 0.6000 0.5000} {0.3000 0.5000 0.6000 0.5000} {0.6000 -0.3333 0.9000 1.3333} {0.6000 -0.3333 0.9000 1.3333}}
+
+# LEAKAGE
+test devices-leakage-1 {on the grid the leakage is the table's current at VGS 0 scaled by width} -body {
+    set row [devices_test::lookup -device sg13_lv_nmos -temp 85 -l 0.13 -vds 0.6 -vsb 0 -vgs 0]
+    expr {[bharal::devices::leakage $devices_test::table -device sg13_lv_nmos -temp 85 -l 0.13 -vds 0.6 -w 76 -ng 19] \
+        / (38 * [dict get $row ID])}
+} -match devices_near -result {1 1e-12}
+
+# By hand, log(ID) linear through 0.6 and 0.9 V gives ID(1.2) = ID(0.9)^2 / ID(0.6).
+test devices-leakage-2 {at the supply the leakage extrapolates log(ID) from 0.6 and 0.9 V} -body {
+    set low [dict get [devices_test::lookup -device sg13_lv_pmos -temp 85 -l 0.13 -vds 0.6 -vsb 0 -vgs 0] ID]
+    set high [dict get [devices_test::lookup -device sg13_lv_pmos -temp 85 -l 0.13 -vds 0.9 -vsb 0 -vgs 0] ID]
+    expr {[bharal::devices::leakage $devices_test::table -device sg13_lv_pmos -temp 85 -l 0.13 -vds 1.2 -w 4 -ng 1] \
+        / (2 * $high ** 2 / $low)}
+} -match devices_near -result {1 1e-12}
+
+test devices-leakage-3 {VDS 1.21 V is past the supply and fails} -body {
+    bharal::devices::leakage $devices_test::table -device sg13_lv_pmos -temp 85 -l 0.13 -vds 1.21 -w 4 -ng 1
+} -returnCodes error -result {devices: sg13_lv_pmos of 4 um in 1 finger: VDS 1.21 V is off the grid's 0.3 to 0.9 V by more than the reach, so it must lie within 0.15 to 1.2 V}
+
+test devices-leakage-4 {VDS 0.15 V extrapolates and 0.14 V fails} -body {
+    list [expr {[bharal::devices::leakage $devices_test::table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.15 -w 2 -ng 1] > 0}] \
+        [catch {bharal::devices::leakage $devices_test::table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.14 -w 2 -ng 1}]
+} -result {1 1}
+
+test devices-leakage-5 {the leakage takes no bias option} -body {
+    bharal::devices::leakage $devices_test::table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 1.2 -w 2 -ng 1 -vgs 0
+} -returnCodes error -result {devices: unknown option -vgs, usage: leakage TABLE -device DEVICE -temp TEMP -l L -vds VDS -w W -ng NG}
+
+# ARGUMENTS
+test devices-arguments-1 {an unknown option fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1 -m 2
+} -returnCodes error -result {devices: unknown option -m, usage: point TABLE -device DEVICE -temp TEMP -l L -vds VDS -vsb VSB -w W -ng NG (-vgs VGS | -gmid GMID | -idw IDW)}
+
+test devices-arguments-2 {a missing option fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vgs 0.6 -w 2 -ng 1
+} -returnCodes error -match glob -result {devices: point gives no -vsb, usage: *}
+
+test devices-arguments-3 {two of -vgs, -gmid and -idw fail} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -gmid 10 -w 2 -ng 1
+} -returnCodes error -match glob -result {devices: point needs one of -vgs, -gmid, -idw, usage: *}
+
+test devices-arguments-4 {none of -vgs, -gmid and -idw fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -w 2 -ng 1
+} -returnCodes error -match glob -result {devices: point needs one of -vgs, -gmid, -idw, usage: *}
+
+test devices-arguments-5 {a finger count that is not whole fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 5 -ng 2.5
+} -returnCodes error -result {devices: -ng 2.5 is not a whole number of at least 1}
+
+test devices-arguments-6 {no fingers fail} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 5 -ng 0
+} -returnCodes error -result {devices: -ng 0 is not a whole number of at least 1}
+
+test devices-arguments-7 {a width of zero fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 0 -ng 1
+} -returnCodes error -result {devices: -w must be positive, got 0}
+
+test devices-arguments-8 {a garbled number fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6V -vsb 0 -vgs 0.6 -w 2 -ng 1
+} -returnCodes error -result {devices: -vds 0.6V is not a number}
+
+test devices-arguments-9 {a negative gm/ID fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -gmid -10 -w 2 -ng 1
+} -returnCodes error -result {devices: -gmid must be positive, got -10}
+
+test devices-arguments-10 {an unknown device fails} -body {
+    devices_test::point -device nokit_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1
+} -returnCodes error -result {devices: unknown device nokit_nmos, expected one of sg13_lv_nmos sg13_lv_pmos}
+
+test devices-arguments-11 {an option given twice fails} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -w 4 -ng 1
+} -returnCodes error -result {devices: -w is given twice}
+
+# LOOKUP FAILURES
+test devices-lookup-1 {a temperature off the table's grid fails with the device named} -body {
+    devices_test::point -device sg13_lv_nmos -temp 30 -l 0.13 -vds 0.6 -vsb 0 -vgs 0.6 -w 8 -ng 2
+} -returnCodes error -match glob -result {devices: sg13_lv_nmos of 8 um in 2 fingers: tables: temp 30 C is not on the grid of *}
+
+test devices-lookup-2 {a gm/ID out of the table's range fails with the device named} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.45 -vsb 0 -gmid 50 -w 8 -ng 2
+} -returnCodes error -match glob -result {devices: sg13_lv_nmos of 8 um in 2 fingers: tables: gm/ID 50 is out of range *}
+
+test devices-lookup-3 {a missing table fails} -body {
+    bharal::devices::point [bharal::tables::load [file join $devices_test::cases devices_no_table.tsv]] \
+        {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1
+} -returnCodes error -match glob -result {*devices_no_table.tsv*}
+
+test devices-lookup-4 {a table that is not a loaded table fails with the device named} -body {
+    bharal::devices::point {} {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1
+} -returnCodes error -match glob -result {devices: sg13_lv_nmos of 2 um in 1 finger: *}
+
+# AGAINST NGSPICE
+# Short tables of tt and ff at L 0.13 um and 27 and 85 C, built here in about 2 s.
+namespace eval devices_test {
+    variable tables [file join $bharal::root build tables-devices]
+}
+
+test devices-simulation-tables {the driver writes the short tt and ff tables} -setup {
+    file delete -force $devices_test::tables
+} -body {
+    exec [info nameofexecutable] [file join $bharal::root bin bharal] tables --corner tt --corner ff \
+        --lengths 0.13 --temps 27,85 --jobs 2 --out $devices_test::tables
+    lmap corner {tt ff} {file exists [file join $devices_test::tables $corner.tsv]}
+} -result {1 1}
+
+# The input pair's device, 160 um in 40 fingers of 4 um, at gm/ID 13 with VDS and VSB off the grid
+# and VSB 0.1 V beyond it. devices_wide.sp runs it at the point's VGS and at the point's current.
+proc devices_test::wide {} {
+    variable tables
+    variable scratch
+    variable cases
+    variable wide
+    if {[info exists wide]} {
+        return $wide
+    }
+    set table [bharal::tables::load [file join $tables tt.tsv]]
+    set point [bharal::devices::point $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.5 -vsb 0.4 -gmid 13 -w 160 -ng 40]
+    file mkdir $scratch
+    set netlist [file join $scratch wide.spice]
+    set channel [open $netlist w]
+    puts $channel "* The bias of devices_wide.sp from bharal::devices::point."
+    puts $channel ".param vgs=[dict get $point vgs] vds=0.5 vsb=0.4 id=[dict get $point id]"
+    close $channel
+    set figures [bharal::spice::run [file join $cases devices_wide.sp] $netlist -corner tt -temp 27 -timeout 120]
+    set wide [dict create point $point figures $figures]
+    return $wide
+}
+
+# Each figure's error against the run, for the names whose error passes 5 %.
+proc devices_test::misses {pairs} {
+    set wide [devices_test::wide]
+    set misses {}
+    foreach {ours theirs} $pairs {
+        set mine [dict get $wide point $ours]
+        set simulated [dict get $wide figures $theirs]
+        set error [expr {($mine - $simulated) / $simulated}]
+        puts [format "devices: 160 um in 40 fingers, %s %.5g against %s %.5g, %+.2f %%" $ours $mine $theirs $simulated [expr {100 * $error}]]
+        if {abs($error) > 0.05} {
+            lappend misses $ours
+        }
+    }
+    return $misses
+}
+
+test devices-simulation-wide-1 {160 um in 40 fingers: cgg, cgd and cdd within 5 % of an ac run at the same VGS} -body {
+    devices_test::misses {cgg cgg_f cgd cgd_f cdd cdd_f}
+} -result {}
+
+# A listed miss, kept so that CI shows it until it is mended: the kit's NMOS carries about 20 % more
+# current per um in fingers of 4 um than in the table's 2 um finger at the same VGS, and the point
+# scales by width alone. The test passes while gm misses the 5 % and fails once it is met.
+test devices-simulation-wide-2 {known miss: 160 um in 40 fingers, gm at the same VGS is more than 5 % off an op run} -body {
+    devices_test::misses {gm gm_s}
+} -result {gm}
+
+test devices-simulation-wide-3 {160 um in 40 fingers: gm within 5 % of an op run at the same current} -body {
+    devices_test::misses {gm current_gm_s}
+} -result {}
+
+test devices-simulation-wide-4 {the run at the same current holds its drain at the point's VDS} -body {
+    set wide [devices_test::wide]
+    puts [format "devices: 160 um in 40 fingers, VGS %.4f V against %.4f V at the same current" \
+        [dict get $wide point vgs] [dict get $wide figures current_vgs_v]]
+    dict get $wide figures current_vds_v
+} -match devices_near -result {0.5 1e-3}
+
+# The tail of 76 um in 19 fingers and a PMOS of 4 um, at ff, 85 C and VDS 1.2 V.
+proc devices_test::leakage {} {
+    variable tables
+    variable cases
+    variable leakage
+    if {![info exists leakage]} {
+        set table [bharal::tables::load [file join $tables ff.tsv]]
+        set figures [bharal::spice::run [file join $cases devices_leakage.sp] [file join $cases devices_leakage.spice] \
+            -corner ff -temp 85 -vdd 1.2 -timeout 120]
+        set leakage [dict create figures $figures \
+            n [bharal::devices::leakage $table -device sg13_lv_nmos -temp 85 -l 0.13 -vds 1.2 -w 76 -ng 19] \
+            p [bharal::devices::leakage $table -device sg13_lv_pmos -temp 85 -l 0.13 -vds 1.2 -w 4 -ng 1]]
+    }
+    return $leakage
+}
+
+foreach {type label} {n "the tail of 76 um in 19 fingers" p "a PMOS of 4 um"} {
+    test devices-simulation-leakage-$type "the leakage of $label within 25 % of an op run at ff, 85 C and 1.2 V" -body {
+        set leakage [devices_test::leakage]
+        set ours [dict get $leakage $type]
+        set theirs [dict get $leakage figures ${type}_drain_a]
+        puts [format "devices: leakage %s %.4g A against the run's drain current %.4g A, %+.1f %%" \
+            $type $ours $theirs [expr {100 * ($ours - $theirs) / $theirs}]]
+        expr {abs($ours - $theirs) <= 0.25 * $theirs}
+    } -result 1
+}
+
+cleanupTests

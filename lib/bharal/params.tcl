@@ -68,3 +68,46 @@ proc bharal::params::check {path name values} {
         }
     }
 }
+
+# READ THE PREDICTIONS
+# The sizer's predicted figures, a dict of point to a dict of figure names and numbers. The
+# file is evaluated in a safe interpreter as in read. A point or a figure written twice fails,
+# because the dict would keep only the last.
+proc bharal::params::predictions {path} {
+    if {![file readable $path]} {
+        error "params: cannot read $path"
+    }
+    set text [bharal::params::slurp $path]
+    set safe [interp create -safe]
+    try {
+        if {[catch {$safe eval $text} message]} {
+            error "params: $path does not evaluate: $message"
+        }
+        if {![$safe eval {info exists predictions}]} {
+            error "params: $path sets no predictions"
+        }
+        set predictions [$safe eval {set predictions}]
+    } finally {
+        interp delete $safe
+    }
+    if {[catch {dict size $predictions} size] || $size == 0} {
+        error "params: predictions in $path is not a list of points and figures"
+    }
+    if {2 * $size != [llength $predictions]} {
+        error "params: predictions in $path names a point twice"
+    }
+    dict for {point figures} $predictions {
+        if {[catch {dict size $figures} size] || $size == 0} {
+            error "params: the predictions of $point in $path are not a list of figures and values"
+        }
+        if {2 * $size != [llength $figures]} {
+            error "params: the predictions of $point in $path name a figure twice"
+        }
+        dict for {name value} $figures {
+            if {![bharal::tables::finite $value]} {
+                error "params: the prediction $name = $value of $point in $path is not a finite number"
+            }
+        }
+    }
+    return $predictions
+}

@@ -203,3 +203,108 @@ proc bharal::spice::expected {line} {
     }
     return 0
 }
+
+# RUN DECKS SIDE BY SIDE
+# Runs each {deck netlist options} up to JOBS at once and returns a result per run in the same
+# order, {ok FIGURES} or {error MESSAGE}. The runner blocks in exec, so each run goes to a child
+# tclsh of its own, which prints its result as one list.
+proc bharal::spice::run_side_by_side {decks jobs} {
+    variable side_jobs
+    variable side_waiting
+    variable side_running
+    variable side_output
+    variable side_results
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "spice: jobs $jobs is not a whole number of at least 1"
+    }
+    set side_waiting {}
+    set index 0
+    foreach run $decks {
+        if {[llength $run] != 3} {
+            error "spice: a run must be {deck netlist options}, got {$run}"
+        }
+        lappend side_waiting [list $index {*}$run]
+        incr index
+    }
+    set side_jobs $jobs
+    set side_running [dict create]
+    set side_results [dict create]
+    array unset side_output
+    bharal::spice::side_launch
+    while {[dict size $side_running] > 0} {
+        vwait bharal::spice::side_running
+    }
+    set results {}
+    for {set index 0} {$index < [llength $decks]} {incr index} {
+        lappend results [dict get $side_results $index]
+    }
+    return $results
+}
+
+proc bharal::spice::side_launch {} {
+    variable side_jobs
+    variable side_waiting
+    variable side_running
+    variable side_output
+    variable side_results
+    while {[llength $side_waiting] > 0 && [dict size $side_running] < $side_jobs} {
+        set side_waiting [lassign $side_waiting run]
+        lassign $run index deck netlist options
+        set script [join [list \
+            [list lappend auto_path [file join $bharal::root lib]] \
+            {package require bharal} \
+            [list set run [list $deck $netlist {*}$options]] \
+            {puts [list [expr {[catch {bharal::spice::run {*}$run} result] ? "error" : "ok"}] $result]}] \n]
+        if {[catch {open |[list [info nameofexecutable] << $script 2>@1] r} channel]} {
+            dict set side_results $index [list error "spice: the child run of $deck did not start ($channel)"]
+            continue
+        }
+        fconfigure $channel -blocking 0
+        set side_output($index) ""
+        fileevent $channel readable [list bharal::spice::side_finish $index $channel]
+        dict set side_running $index $channel
+    }
+}
+
+proc bharal::spice::side_finish {index channel} {
+    variable side_running
+    variable side_output
+    variable side_results
+    append side_output($index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code {}
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ni {CHILDSTATUS CHILDKILLED}} {
+            set code [list OTHER $message]
+        }
+    }
+    dict set side_results $index [bharal::spice::outcome $side_output($index) $code]
+    unset side_output($index)
+    dict unset side_running $index
+    bharal::spice::side_launch
+}
+
+# RESULT OF ONE CHILD
+# A child that exits badly, is killed or prints anything but its one result line has failed.
+proc bharal::spice::outcome {output code} {
+    set printed [string trim $output]
+    set shown [expr {$printed eq "" ? "it printed nothing" : "it printed \"[string range $printed 0 400]\""}]
+    switch -- [lindex $code 0] {
+        CHILDKILLED { return [list error "spice: the child run was killed by [lindex $code 2], $shown"] }
+        CHILDSTATUS { return [list error "spice: the child run exited with code [lindex $code 2], $shown"] }
+        OTHER { return [list error "spice: the child run did not end cleanly ([lindex $code 1]), $shown"] }
+    }
+    if {[llength [split $printed \n]] != 1 || [catch {llength $printed} count] || $count != 2
+            || [lindex $printed 0] ni {ok error}} {
+        return [list error "spice: the child run gave no result, $shown"]
+    }
+    lassign $printed status value
+    if {$status eq "ok" && [catch {dict size $value}]} {
+        return [list error "spice: the child run gave figures that are not names and values, $shown"]
+    }
+    return [list $status $value]
+}

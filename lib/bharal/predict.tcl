@@ -1,0 +1,365 @@
+# The prediction check: the sizer's predicted figures against the TIA's benches at the corner points.
+namespace eval bharal::predict {
+    variable corners {tt ff ss fs sf}
+    variable temps {-40 27 85}
+
+    # Compared figures, each with the bench that prints it, its name in pending keys and its label.
+    variable figures {
+        zt_kohm {bench ac name transimpedance label "transimpedance (kOhm)"}
+        bw_mhz {bench ac name bandwidth label "bandwidth (MHz)"}
+        in_na {bench noise name input_noise label "input noise (nA)"}
+        settle_ns {bench startup name settling label "settling (ns)"}
+    }
+
+    # The long startup transients go first, so that the short runs fill the end.
+    variable benches {startup noise ac}
+
+    # A figure misses when its error passes 30 %. The limit carries 1e-9 of slack so that an
+    # error of exactly 30 % does not become a miss through rounding, as 1.3 / 1.0 - 1 does.
+    variable limit 0.3
+    variable slack 1e-9
+}
+
+# COMMAND
+proc bharal::predict::main {args} {
+    variable benches
+    set usage "usage: bharal predict tia ?--params FILE? ?--netlist FILE? ?--pending FILE? ?--jobs N? ?--points {CORNER TEMP ...}?"
+    set args [lassign $args block]
+    if {$block ne "tia" || [llength $args] % 2 != 0} {
+        error $usage
+    }
+
+    # Default paths are shown as the repository's files write them, so that the miss table names
+    # signoff/pending and not a full path.
+    set shown [dict create --params designs/tia/params.tcl --netlist netlist/tia.spice --pending signoff/pending]
+    set paths [dict map {option path} $shown {file join $bharal::root $path}]
+    set jobs ""
+    set points [bharal::predict::points]
+    foreach {option value} $args {
+        switch -- $option {
+            --params - --netlist - --pending {
+                dict set shown $option $value
+                dict set paths $option $value
+            }
+            --jobs {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "predict: --jobs $value is not a whole number of at least 1"
+                }
+                set jobs $value
+            }
+            --points { set points [bharal::predict::parse_points $value] }
+            default { error $usage }
+        }
+    }
+    if {$jobs eq ""} {
+        set jobs [bharal::tables::cores]
+    }
+
+    # INPUTS BEFORE THE RUNS
+    set predictions [bharal::predict::read_predictions [dict get $paths --params]]
+    set pending [bharal::predict::pending_keys [dict get $paths --pending]]
+    set netlist [dict get $paths --netlist]
+    if {![file readable $netlist]} {
+        error "predict: cannot read the netlist $netlist"
+    }
+
+    # RUNS AND COMPARISON
+    set start [clock milliseconds]
+    set simulation [bharal::predict::simulate $points [file normalize $netlist] $jobs]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set comparison [bharal::predict::compare $predictions [dict get $simulation simulated] $pending $points]
+    set failures [dict get $simulation failures]
+
+    puts [format "Prediction check of the TIA, %s against the benches on %s, %d runs at %d of 15 points on %d jobs in %.1f s of wall time" \
+        [dict get $shown --params] [dict get $shown --netlist] \
+        [expr {[llength $points] * [llength $benches]}] [llength $points] $jobs $seconds]
+    puts ""
+    puts [join [bharal::predict::report $comparison $failures [dict get $shown --pending]] \n]
+
+    set problems [bharal::predict::problems $comparison $failures [dict get $shown --pending]]
+    if {[llength $problems] > 0} {
+        error "predict: the check fails\n[join $problems \n]"
+    }
+}
+
+# POINTS
+proc bharal::predict::points {} {
+    variable corners
+    variable temps
+    set points {}
+    foreach corner $corners {
+        foreach temp $temps {
+            lappend points [list $corner $temp]
+        }
+    }
+    return $points
+}
+
+# Points as given to --points, either "tt 27 ss 85" or "{tt 27} {ss 85}".
+proc bharal::predict::parse_points {value} {
+    if {[catch {concat {*}$value} words] || [llength $words] == 0 || [llength $words] % 2 != 0} {
+        error "predict: --points $value is not a list of corners and temperatures"
+    }
+    set points {}
+    foreach {corner temp} $words {
+        set point [list $corner $temp]
+        if {$point ni [bharal::predict::points]} {
+            error "predict: --points names $point, which is not one of the 15 points"
+        }
+        if {$point in $points} {
+            error "predict: --points names $point twice"
+        }
+        lappend points $point
+    }
+    return $points
+}
+
+proc bharal::predict::describe {point} {
+    lassign $point corner temp
+    return "$corner, $temp C"
+}
+
+# PENDING KEY OF A FIGURE
+proc bharal::predict::key {figure point} {
+    variable figures
+    lassign $point corner temp
+    return bharal:predict:tia:[dict get $figures $figure name]:${corner}_$temp
+}
+
+# READ THE PREDICTIONS
+# Every point must hold the four compared figures. Other figures are carried, not compared.
+proc bharal::predict::read_predictions {path} {
+    variable figures
+    set read [bharal::params::predictions $path]
+    set all [bharal::predict::points]
+    set predictions [dict create]
+    dict for {point values} $read {
+        if {[catch {llength $point} count] || $count != 2 || [list {*}$point] ni $all} {
+            error "predict: $path has predictions of the unknown point \"$point\", expected corners tt ff ss fs sf at -40 27 85"
+        }
+        set point [list {*}$point]
+        if {[dict exists $predictions $point]} {
+            error "predict: $path has predictions of $point twice"
+        }
+        dict set predictions $point $values
+    }
+    foreach point $all {
+        if {![dict exists $predictions $point]} {
+            error "predict: $path has no predictions of $point"
+        }
+        foreach figure [dict keys $figures] {
+            if {![dict exists $predictions $point $figure]} {
+                error "predict: $path has no $figure prediction of $point"
+            }
+        }
+    }
+    return $predictions
+}
+
+# READ THE PENDING KEYS
+# A key is the first word of each line that is neither blank nor a comment.
+proc bharal::predict::pending_keys {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "predict: cannot read the pending file $path"
+    }
+    set keys {}
+    foreach line [split [bharal::params::slurp $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend keys [lindex [regexp -inline {^\S+} $line] 0]
+    }
+    return $keys
+}
+
+# RUN PLAN
+# One run per bench and point, each {bench point deck netlist options}.
+proc bharal::predict::plan {points netlist} {
+    variable benches
+    set plan {}
+    foreach bench $benches {
+        foreach point $points {
+            lassign $point corner temp
+            set deck [file join $bharal::root benches tia $bench.sp]
+            lappend plan [list $bench $point $deck $netlist [list -corner $corner -temp $temp -seed 1]]
+        }
+    }
+    return $plan
+}
+
+# RUN THE BENCHES
+proc bharal::predict::simulate {points netlist jobs} {
+    set plan [bharal::predict::plan $points $netlist]
+    set results [bharal::spice::run_side_by_side [lmap run $plan {lrange $run 2 4}] $jobs]
+    return [bharal::predict::collect $plan $results]
+}
+
+# COLLECT THE FIGURES
+# A run that failed or printed no value of one of its bench's figures is a failure.
+proc bharal::predict::collect {plan results} {
+    variable figures
+    if {[llength $plan] != [llength $results]} {
+        error "predict: [llength $plan] runs gave [llength $results] results"
+    }
+    set simulated [dict create]
+    set failures {}
+    foreach run $plan result $results {
+        lassign $run bench point
+        lassign $result status values
+        set where "$bench bench at [bharal::predict::describe $point]"
+        if {$status ne "ok"} {
+            lappend failures "$where failed: $values"
+            continue
+        }
+        dict for {figure about} $figures {
+            if {[dict get $about bench] ne $bench} {
+                continue
+            }
+            if {![dict exists $values $figure]} {
+                lappend failures "$where printed no $figure"
+            } else {
+                dict set simulated $point $figure [dict get $values $figure]
+            }
+        }
+    }
+    return [dict create simulated $simulated failures $failures]
+}
+
+# COMPARE
+# Returns rows {point figure predicted simulated error result}, misses {key predicted simulated
+# error listed} and problems. Pending rows of points outside POINTS are not judged.
+proc bharal::predict::compare {predictions simulated pending points} {
+    variable figures
+    variable limit
+    variable slack
+    set rows {}
+    set misses {}
+    set problems {}
+    set met {}
+    set known {}
+    foreach point [bharal::predict::points] {
+        foreach figure [dict keys $figures] {
+            lappend known [bharal::predict::key $figure $point]
+        }
+    }
+    foreach point $points {
+        foreach figure [dict keys $figures] {
+            set key [bharal::predict::key $figure $point]
+            set where "$figure at [bharal::predict::describe $point]"
+            set predicted ""
+            if {[dict exists $predictions $point $figure]} {
+                set predicted [dict get $predictions $point $figure]
+            }
+            set value ""
+            if {[dict exists $simulated $point $figure]} {
+                set value [dict get $simulated $point $figure]
+            }
+            if {![bharal::tables::finite $predicted]} {
+                lappend problems "$where was not compared, its prediction \"$predicted\" is not a number"
+                lappend rows [list $point $figure $predicted $value "" "not compared"]
+                continue
+            }
+            if {$value eq ""} {
+                lappend problems "$where was not compared, it has no simulated value"
+                lappend rows [list $point $figure $predicted $value "" "not compared"]
+                continue
+            }
+            if {![bharal::tables::finite $value] || $value == 0} {
+                lappend problems "$where was not compared, its simulated value $value is not a finite non-zero number"
+                lappend rows [list $point $figure $predicted $value "" "not compared"]
+                continue
+            }
+            set error [expr {($predicted - $value) / double($value)}]
+            if {abs($error) > $limit * (1 + $slack)} {
+                lappend rows [list $point $figure $predicted $value $error miss]
+                lappend misses [list $key $predicted $value $error [expr {$key in $pending}]]
+            } else {
+                lappend rows [list $point $figure $predicted $value $error met]
+                lappend met $key
+            }
+        }
+    }
+    foreach key [lsort -unique $pending] {
+        if {![string match bharal:predict:tia:* $key]} {
+            continue
+        }
+        if {$key ni $known} {
+            lappend problems "the pending row $key names no figure and point of the prediction check"
+        } elseif {$key in $met} {
+            lappend problems "$key is listed but met, remove it"
+        }
+    }
+    return [dict create rows $rows misses $misses problems $problems]
+}
+
+# REPORT
+# The lines of standard output: the comparison table, failed runs, the miss table and problems.
+# Only the miss table's cells say that a miss is absent from the pending file, in the words
+# "not in" and the path, since a check of planted faults looks for that text.
+proc bharal::predict::report {comparison failures pendingName} {
+    variable figures
+    set lines [list "| point | figure | predicted | simulated | error | result |" "|---|---|---|---|---|---|"]
+    foreach row [dict get $comparison rows] {
+        lassign $row point figure predicted simulated error result
+        lappend lines [format "| %s | %s | %s | %s | %s | %s |" [bharal::predict::describe $point] \
+            [dict get $figures $figure label] [bharal::predict::number $predicted] \
+            [bharal::predict::number $simulated] [bharal::predict::percent $error] $result]
+    }
+    if {[llength $failures] > 0} {
+        lappend lines "" "Failed runs:" ""
+        foreach failure $failures {
+            lappend lines "- $failure"
+        }
+    }
+    set misses [dict get $comparison misses]
+    if {[llength $misses] > 0} {
+        lappend lines "" "Misses:" "" "| pending key | predicted | simulated | error | pending file |" "|---|---|---|---|---|"
+        foreach miss $misses {
+            lassign $miss key predicted simulated error listed
+            lappend lines [format "| %s | %s | %s | %s | %s |" $key [bharal::predict::number $predicted] \
+                [bharal::predict::number $simulated] [bharal::predict::percent $error] \
+                [expr {$listed ? "listed" : "not in $pendingName"}]]
+        }
+    }
+    set problems [dict get $comparison problems]
+    if {[llength $problems] > 0} {
+        lappend lines "" "Problems:" ""
+        foreach problem $problems {
+            lappend lines "- $problem"
+        }
+    }
+    set compared [llength [lsearch -all -index 5 -regexp [dict get $comparison rows] {^(met|miss)$}]]
+    set unlisted [llength [lsearch -all -index 4 $misses 0]]
+    lappend lines "" [format "%d of %d figures compared, %d runs failed, %d misses of which %d unlisted" \
+        $compared [llength [dict get $comparison rows]] [llength $failures] [llength $misses] $unlisted]
+    return $lines
+}
+
+proc bharal::predict::number {value} {
+    if {![bharal::tables::finite $value]} {
+        return $value
+    }
+    return [format %.4g $value]
+}
+
+proc bharal::predict::percent {error} {
+    if {$error eq ""} {
+        return ""
+    }
+    return [format "%+.2f %%" [expr {100 * $error}]]
+}
+
+# PROBLEMS
+# Every reason for a non-zero exit, one a line. An unlisted miss is told in other words than
+# the miss table's cell.
+proc bharal::predict::problems {comparison failures pendingName} {
+    set problems $failures
+    foreach miss [dict get $comparison misses] {
+        lassign $miss key predicted simulated error listed
+        if {!$listed} {
+            lappend problems "$key misses by [bharal::predict::percent $error] and is missing from $pendingName"
+        }
+    }
+    return [concat $problems [dict get $comparison problems]]
+}

@@ -17,19 +17,28 @@ namespace eval bharal::schematic {
 }
 
 proc bharal::schematic::main {args} {
-    set usage "usage: bharal schematic BLOCK ?--out DIR?"
+    set usage "usage: bharal schematic BLOCK ?--out DIR? ?--params FILE?"
     set args [lassign $args block]
-    set out ""
-    if {[llength $args] == 2 && [lindex $args 0] eq "--out"} {
-        set out [file normalize [lindex $args 1]]
-    } elseif {[llength $args] != 0 || $block eq ""} {
+    if {$block eq "" || [llength $args] % 2 != 0} {
         error $usage
     }
+    set options [dict create --out "" --params ""]
+    foreach {option value} $args {
+        if {![dict exists $options $option] || $value eq ""} {
+            error $usage
+        }
+        dict set options $option $value
+    }
     set root $::bharal::root
+    set out [dict get $options --out]
     if {$out eq ""} {
         set out $root
     }
+    set out [file normalize $out]
     set paramsName designs/$block/params.tcl
+    if {[dict get $options --params] ne ""} {
+        set paramsName [dict get $options --params]
+    }
     set templateName xschem/templates/$block.sch
     set schematicName xschem/$block.sch
     set netlistName netlist/$block.spice

@@ -1,0 +1,1178 @@
+# The TIA sizer: sizes from the specification, the gm/ID tables and the equations, and the predicted figures.
+namespace eval bharal::size {
+    # The binding rows the sizer reads, by the figure each bench prints.
+    variable rows {
+        transimpedance {figure ac.zt_kohm bound min}
+        bandwidth {figure ac.bw_mhz bound min}
+        input_noise {figure noise.in_na bound max}
+        supply_current {figure ac.idd_ma bound max}
+        settling {figure startup.settle_ns bound max}
+        powerdown_current {figure powerdown.ipd_ua bound max}
+        peaking {figure ac.peaking_db bound max}
+    }
+
+    # Margins to each binding row in the sizer's own prediction. Extraction took 8 % of the first
+    # cut's bandwidth (reports/equations.md), so bandwidth keeps more.
+    variable margins {
+        transimpedance 0.10
+        bandwidth 0.20
+        input_noise 0.20
+        supply_current 0.10
+        settling 0.50
+        powerdown_current 0.50
+        peaking 0.70
+    }
+
+    # The benches' source capacitance per input and load per output.
+    variable source_capacitance 0.5e-12
+    variable load_capacitance 50e-15
+
+    variable length 0.13
+
+    # Tails and the bias diode run at this gm/ID at tt, 27 C, whose saturation voltage of about
+    # 2 / (gm/ID) leaves room under the plan's 0.2 V. We keep 0.25 V across every tail, because a
+    # tail near its knee couples the input common mode into the outputs and slows the start-up.
+    variable tail_gmid 12
+    variable tail_headroom 0.25
+    variable bias_width 8.0
+
+    # rppd and cap_cmim from the kit's model files (resistors_mod.lib, cornerRES.lib,
+    # capacitors_mod.lib, cornerCAP.lib): sheet resistance per corner section, contact resistance
+    # per um of width, the width offset, and the MIM's area and edge capacitance.
+    variable sheet {res_typ 260.0 res_bcs 234.0 res_wcs 286.0}
+    variable contacts_ohm_um 70.0
+    variable width_offset 0.012
+    variable tc1 170e-6
+    variable tc2 0.4e-6
+    variable area_capacitance {cap_typ 1.5e-15 cap_bcs 1.35e-15 cap_wcs 1.65e-15}
+    variable edge_capacitance 40e-18
+
+    # Wiring capacitance per node of the half circuit, which the sizer adds for its acceptance
+    # and leaves out of the predictions that the schematic's benches check. The values are the
+    # extracted nets of the first sized layout at tt, 27 C (signoff's ac run, reports/tia/sizing.md).
+    variable wiring_capacitance {in 9e-15 x 24e-15 y 10e-15}
+
+    # Channel noise factor of the input and core devices. The tables hold no noise, so we take
+    # sid / (4 k T gm) of the first cut's M1 at tt, 27 C from benches/tia/op.sp.
+    variable gamma 0.84
+
+    # Power-down: the devices left off with the supply across them, and their kind.
+    variable leaking {M7 sg13_lv_nmos M8 sg13_lv_nmos M9 sg13_lv_nmos MPD sg13_lv_pmos MIP1 sg13_lv_pmos MIN2 sg13_lv_nmos}
+
+    # Fixed-point steps of the operating point, by count.
+    variable bias_steps 30
+    variable bias_tolerance 1e-4
+
+    # Start-up integration: diode grid points and time steps, by count.
+    variable startup_grid 24
+    variable startup_steps 20000
+
+    # Steps that move a design short of a margin, by count.
+    variable adjust_steps 6
+
+    # Figures written for each point.
+    variable printed {zt_kohm bw_mhz peaking_db in_na idd_ma ipd_ua settle_ns}
+
+    # Bisection steps of the search and of the bandwidth, by count.
+    variable search_steps 4
+    variable bandwidth_steps 12
+
+    # The input pair's currents per side that the search steps through, in A.
+    variable current_grid {0.15e-3 0.2e-3 0.27e-3 0.36e-3 0.48e-3 0.64e-3 0.85e-3 1.1e-3 1.5e-3 2e-3 2.7e-3 3.6e-3}
+
+    # Shapes of the design that the search tries: the input pair's gm/ID, the core pair's current
+    # and the feedback pair's current over the input pair's, and the drop across each load at tt, 27 C.
+    variable shapes {
+        {11 0.7 0.03 0.34} {13 0.7 0.03 0.34} {15 0.7 0.03 0.34}
+        {13 0.5 0.03 0.34} {13 0.9 0.03 0.34} {13 1.2 0.03 0.34}
+        {13 0.7 0.1 0.34} {13 0.9 0.2 0.34} {13 0.7 0.03 0.30}
+    }
+}
+
+# LIMITS FILE
+# Reads the subset of TOML that the limits files use: [[corner]] and [[spec]] tables of
+# key = value, where a value is a number, a quoted string, true or false, a list of those, or an
+# inline table of such keys. Any other line fails.
+proc bharal::size::limits {path} {
+    if {![file readable $path]} {
+        error "size: cannot read the limits file $path"
+    }
+    set corners {}
+    set specs {}
+    set kind ""
+    set number 0
+    foreach line [split [bharal::params::slurp $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[(corner|spec)\]\]$} $line -> table]} {
+            if {$kind ne ""} {
+                lappend ${kind}s $current
+            }
+            set kind $table
+            set current [dict create]
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key text]} {
+            error "size: $path line $number is not a key = value line: $line"
+        }
+        if {[catch {bharal::size::value $text} value]} {
+            error "size: $path line $number: $value"
+        }
+        if {$kind eq ""} {
+            continue
+        }
+        if {[dict exists $current $key]} {
+            error "size: $path line $number sets $key twice in one table"
+        }
+        dict set current $key $value
+    }
+    if {$kind ne ""} {
+        lappend ${kind}s $current
+    }
+    return [bharal::size::check_limits $path $corners $specs]
+}
+
+# One TOML value as Tcl: a number or string as itself, a list as a list, an inline table as a dict.
+proc bharal::size::value {text} {
+    set text [string trim $text]
+    if {[regexp {^"([^"]*)"\s*(#.*)?$} $text -> string]} {
+        return $string
+    }
+    regsub {\s*#[^"\]\}]*$} $text {} text
+    if {$text in {true false}} {
+        return [expr {$text eq "true"}]
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        set values {}
+        foreach item [split $inner ,] {
+            set item [string trim $item]
+            if {$item eq ""} continue
+            lappend values [bharal::size::value $item]
+        }
+        return $values
+    }
+    if {[regexp {^\{(.*)\}$} $text -> inner]} {
+        set table [dict create]
+        while {[string trim $inner] ne ""} {
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,]+)\s*(,|$)(.*)$} $inner -> key item - inner]} {
+                error "cannot read the inline table {$text}"
+            }
+            dict set table $key [bharal::size::value $item]
+        }
+        return $table
+    }
+    error "cannot read the value $text"
+}
+
+# Corners and binding rows, checked for what the sizer needs.
+proc bharal::size::check_limits {path corners specs} {
+    variable rows
+    set sections $::bharal::spice::corners
+    set names {}
+    set result [dict create corners [dict create] rows [dict create] stretch [dict create] temps {}]
+    foreach corner $corners {
+        foreach key {name process vdd} {
+            if {![dict exists $corner $key]} {
+                error "size: a corner in $path has no $key"
+            }
+        }
+        set name [dict get $corner name]
+        if {![dict exists $sections $name]} {
+            error "size: corner $name in $path is not one of [join [dict keys $sections] {, }]"
+        }
+        lassign [dict get $sections $name] mos res cap
+        foreach {key section default} [list process $mos {} res $res typ cap $cap typ] {
+            set given [expr {[dict exists $corner $key] ? [dict get $corner $key] : $default}]
+            if {"${key}_$given" ne $section && "mos_$given" ne $section} {
+                error "size: corner $name in $path has $key $given, but the runner reads section $section"
+            }
+        }
+        if {![string is double -strict [dict get $corner vdd]] || [dict get $corner vdd] <= 0} {
+            error "size: corner $name in $path has vdd [dict get $corner vdd]"
+        }
+        dict set result corners $name [dict create vdd [dict get $corner vdd] res $res cap $cap]
+    }
+    if {[dict size [dict get $result corners]] == 0} {
+        error "size: $path has no corner"
+    }
+    set temps {}
+    foreach spec $specs {
+        if {![dict exists $spec name]} {
+            error "size: a spec in $path has no name"
+        }
+        set name [dict get $spec name]
+        if {[dict exists $spec stretch] && [dict get $spec stretch]} {
+            if {$name eq "peaking" && [dict exists $spec max]} {
+                dict set result stretch peaking [dict create bound max limit [dict get $spec max]]
+            }
+            continue
+        }
+        if {![dict exists $rows $name]} {
+            error "size: $path has the binding row $name, which the TIA sizer does not know"
+        }
+        set bound [dict get $rows $name bound]
+        if {![dict exists $spec $bound] || ![string is double -strict [dict get $spec $bound]]} {
+            error "size: row $name in $path has no $bound"
+        }
+        if {[dict exists $spec figure] && [dict get $spec figure] ne [dict get $rows $name figure]} {
+            error "size: row $name in $path reads [dict get $spec figure], not [dict get $rows $name figure]"
+        }
+        if {![dict exists $spec at temp]} {
+            error "size: row $name in $path gives no temperatures"
+        }
+        foreach temp [dict get $spec at temp] {
+            if {![string is double -strict $temp]} {
+                error "size: row $name in $path has the temperature $temp"
+            }
+            lappend temps $temp
+        }
+        dict set result rows $name [dict create bound $bound limit [dict get $spec $bound]]
+    }
+    dict for {name row} $rows {
+        if {$name ne "peaking" && ![dict exists $result rows $name]} {
+            error "size: $path has no binding row $name"
+        }
+    }
+    dict set result temps [lsort -real -unique $temps]
+    return $result
+}
+
+# Every corner point, {corner temp}.
+proc bharal::size::points {limits} {
+    set points {}
+    foreach corner [dict keys [dict get $limits corners]] {
+        foreach temp [dict get $limits temps] {
+            lappend points [list $corner $temp]
+        }
+    }
+    return $points
+}
+
+# PASSIVE DEVICES
+# rppd: sheet resistance over the effective width, contacts per um of width, and the model's
+# temperature coefficients, in Ohm.
+proc bharal::size::resistance {w l section temp} {
+    variable sheet
+    variable contacts_ohm_um
+    variable width_offset
+    variable tc1
+    variable tc2
+    set delta [expr {$temp - 27.0}]
+    set r [expr {[dict get $sheet $section] * $l / ($w + $width_offset) + $contacts_ohm_um / $w}]
+    return [expr {$r * (1 + $tc1 * $delta + $tc2 * $delta ** 2)}]
+}
+
+# cap_cmim in F.
+proc bharal::size::capacitance {w l section} {
+    variable area_capacitance
+    variable edge_capacitance
+    return [expr {[dict get $area_capacitance $section] * $w * $l + $edge_capacitance * 2 * ($w + $l)}]
+}
+
+# TRANSISTOR AT A BIAS
+proc bharal::size::device {table instances name temp args} {
+    set values [dict get $instances $name]
+    return [bharal::devices::point $table -device [dict get $values model] -temp $temp \
+        -l [dict get $values l] -w [dict get $values w] -ng [dict get $values ng] {*}$args]
+}
+
+proc bharal::size::rppd {instances name section temp} {
+    set values [dict get $instances $name]
+    return [bharal::size::resistance [dict get $values w] [dict get $values l] $section $temp]
+}
+
+# OPERATING POINT
+# Node voltages, branch currents and the small-signal devices at one corner point. The bias
+# line is solved by bisection, and the signal path by fixed-point steps over the three tail
+# voltages, since each tail's current depends a little on its drain.
+proc bharal::size::operating_point {instances table corner temp vdd res} {
+    variable bias_steps
+    variable bias_tolerance
+    set rb [bharal::size::rppd $instances RB $res $temp]
+    set rl1 [bharal::size::rppd $instances RL1P $res $temp]
+    set rl2 [bharal::size::rppd $instances RL2P $res $temp]
+
+    # POWER-DOWN HEADER
+    # MPD conducts the reference current in triode. We take its resistance at 0.3 V across,
+    # the least VDS of the tables, which reads a little high.
+    set header [bharal::size::device $table $instances MPD $temp -vgs $vdd -vds 0.3 -vsb 0]
+    set ron [expr {0.3 / [dict get $header id]}]
+
+    # BIAS LINE
+    # Newton steps on the diode's current against the resistor's, from the diode's VGS at the
+    # resistor's current with the whole supply across it.
+    set resistance [expr {$rb + $ron}]
+    set vbn 0.6
+    set settled 0
+    for {set step 0} {$step < $bias_steps} {incr step} {
+        set diode [bharal::size::device $table $instances MB $temp -vgs $vbn -vds $vbn -vsb 0]
+        set error [expr {[dict get $diode id] - ($vdd - $vbn) / $resistance}]
+        set slope [expr {[dict get $diode gm] + [dict get $diode gds] + 1.0 / $resistance}]
+        set change [expr {max(-0.1, min(0.1, $error / $slope))}]
+        set vbn [expr {$vbn - $change}]
+        if {abs($change) < $bias_tolerance} {
+            set settled 1
+            break
+        }
+    }
+    if {!$settled} {
+        error "size: the bias line at $corner, $temp C does not settle in $bias_steps steps"
+    }
+    set iref [expr {($vdd - $vbn) / $resistance}]
+    set diode [bharal::size::device $table $instances MB $temp -vgs $vbn -vds $vbn -vsb 0]
+
+    # SIGNAL PATH
+    set tails {tail1 0.3 tail2 0.3 tail3 0.3}
+    set converged 0
+    for {set step 0} {$step < $bias_steps} {incr step} {
+        set i7 [dict get [bharal::size::device $table $instances M7 $temp -vgs $vbn -vds [dict get $tails tail1] -vsb 0] id]
+        set m8 [bharal::size::device $table $instances M8 $temp -vgs $vbn -vds [dict get $tails tail2] -vsb 0]
+        set i8 [dict get $m8 id]
+        set i9 [dict get [bharal::size::device $table $instances M9 $temp -vgs $vbn -vds [dict get $tails tail3] -vsb 0] id]
+        set y [expr {$vdd - $rl2 * $i8 / 2}]
+        set x [expr {$vdd - $rl1 * ($i7 + $i9) / 2}]
+        set m1 [bharal::size::device $table $instances M1 $temp -idw [expr {$i7 / 2 / [dict get $instances M1 w]}] \
+            -vds [expr {$x - [dict get $tails tail1]}] -vsb [dict get $tails tail1]]
+        set m3 [bharal::size::device $table $instances M3 $temp -idw [expr {$i8 / 2 / [dict get $instances M3 w]}] \
+            -vds [expr {$y - [dict get $tails tail2]}] -vsb [dict get $tails tail2]]
+        set m6 [bharal::size::device $table $instances M6 $temp -idw [expr {$i9 / 2 / [dict get $instances M6 w]}] \
+            -vds [expr {$x - [dict get $tails tail3]}] -vsb [dict get $tails tail3]]
+
+        # A tail's source follower moves its VGS by gmb / gm of each step in VSB, so each step
+        # goes 1 / (1 + gmb / gm) of the way to the gate's level less VGS.
+        set change 0.0
+        foreach node {tail1 tail2 tail3} device [list $m1 $m3 $m6] gate [list $y $x $y] {
+            set voltage [dict get $tails $node]
+            set move [expr {($gate - [dict get $device vgs] - $voltage) / (1 + [dict get $device gmb] / [dict get $device gm])}]
+            dict set tails $node [expr {$voltage + $move}]
+            set change [expr {max($change, abs($move))}]
+        }
+        if {$change < $bias_tolerance} {
+            set converged 1
+            break
+        }
+    }
+    if {!$converged} {
+        error "size: the operating point at $corner, $temp C does not settle in $bias_steps steps"
+    }
+    return [dict create vdd $vdd vbn $vbn iref $iref x $x y $y {*}$tails \
+        i7 $i7 i8 $i8 i9 $i9 rb $rb rl1 $rl1 rl2 $rl2 ron $ron m1 $m1 m3 $m3 m6 $m6 m8 $m8 mb $diode]
+}
+
+# HALF CIRCUIT
+# The small-signal devices carry the model's channel noise as 4 k T gamma gm.
+proc bharal::size::circuit {op rf temp cin {wiring 1}} {
+    variable gamma
+    variable load_capacitance
+    variable wiring_capacitance
+    set kelvin [expr {$temp + 273.15}]
+    set devices {}
+    foreach name {m1 m3 m6} {
+        set point [dict get $op $name]
+        set device [dict create]
+        foreach key {gm gds cgg cgd cdd} {
+            dict set device $key [dict get $point $key]
+        }
+        dict set device sid [expr {4 * $bharal::equations::boltzmann * $kelvin * $gamma * [dict get $point gm]}]
+        lappend devices $device
+    }
+    lassign $devices m1 m3 m6
+    set circuit [bharal::smallsignal::tia -m1 $m1 -m3 $m3 -m5 $m6 -rf $rf -rl1 [dict get $op rl1] \
+        -rl2 [dict get $op rl2] -cs $cin -cl $load_capacitance -temp $kelvin]
+    if {$wiring} {
+        dict for {node capacitance} $wiring_capacitance {
+            dict lappend circuit elements [list capacitor wiring.$node $node 0 $capacitance]
+        }
+    }
+    return $circuit
+}
+
+# POWER-DOWN CURRENT
+# W times the VGS = 0 current of each device that power-down leaves off with the supply across it.
+proc bharal::size::leakage {instances table temp vdd} {
+    variable leaking
+    set sum 0.0
+    dict for {name model} $leaking {
+        set values [dict get $instances $name]
+        set sum [expr {$sum + [bharal::devices::leakage $table -device $model -temp $temp \
+            -l [dict get $values l] -vds $vdd -w [dict get $values w] -ng [dict get $values ng]]}]
+    }
+    return $sum
+}
+
+# START-UP
+# After release the reference current charges the bias line, its decoupling capacitor and the
+# mirror gates, while the diode takes a growing share. We step C dV/dt = (VDD - V) / R - I_MB(V)
+# until the line is near enough to its final value that the output tail's current, and with it
+# the output, lies within 2 % of the output's final voltage. Then the inputs, which power-down
+# leaves at the supply, fall to the outputs' level. In common mode the core's tails hold its
+# currents, so the input's charge drains through RF in series with RL2, with the time constant
+# (RF + RL2) C, and the outputs carry RL2 / (RF + RL2) of the input's excess until it is inside
+# their 2 % band.
+proc bharal::size::startup {instances table op cap temp rf cin} {
+    variable startup_steps
+    variable startup_grid
+    set cb [dict get $instances CB]
+    set cbias [bharal::size::capacitance [dict get $cb w] [dict get $cb l] $cap]
+    set perWidth [expr {[dict get $op mb cgg] / [dict get $instances MB w]}]
+    foreach name {MB M7 M8 M9} {
+        set cbias [expr {$cbias + $perWidth * [dict get $instances $name w]}]
+    }
+    set vdd [dict get $op vdd]
+    set vbn [dict get $op vbn]
+    set resistance [expr {[dict get $op rb] + [dict get $op ron]}]
+
+    # DIODE CURRENT ON A GRID
+    set currents {}
+    for {set k 0} {$k <= $startup_grid} {incr k} {
+        set v [expr {$vbn * $k / $startup_grid}]
+        if {$v < 0.2} {
+            lappend currents 0.0
+        } else {
+            lappend currents [dict get [bharal::size::device $table $instances MB $temp -vgs $v -vds $v -vsb 0] id]
+        }
+    }
+
+    # BAND OF THE BIAS LINE
+    set output [dict get $op y]
+    set band [expr {0.02 * $output / ([dict get $op rl2] / 2 * [dict get $op m8 gm])}]
+
+    set conductance [expr {1.0 / $resistance + [dict get $op mb gm]}]
+    set dt [expr {$cbias / $conductance / 20}]
+    set v 0.0
+    set time 0.0
+    set settled 0
+    for {set step 0} {$step < $startup_steps} {incr step} {
+        if {$vbn - $v <= $band} {
+            set settled 1
+            break
+        }
+        set position [expr {min($v / $vbn * $startup_grid, $startup_grid - 1e-9)}]
+        set k [expr {int($position)}]
+        set fraction [expr {$position - $k}]
+        set diode [expr {[lindex $currents $k] + $fraction * ([lindex $currents $k+1] - [lindex $currents $k])}]
+        set v [expr {$v + $dt * (($vdd - $v) / $resistance - $diode) / $cbias}]
+        set time [expr {$time + $dt}]
+    }
+    if {!$settled} {
+        error "size: the bias line does not settle in $startup_steps steps"
+    }
+    set common [expr {$cin + [dict get $op m1 cgd]}]
+    set share [expr {[dict get $op rl2] / ($rf + [dict get $op rl2])}]
+    set excess [expr {($vdd - $output) * $share}]
+    set inputs [expr {($rf + [dict get $op rl2]) * $common * log(max(1.0, $excess / (0.02 * $output)))}]
+    return [dict create bias_s $time inputs_s $inputs total_s [expr {$time + $inputs}] cbias $cbias]
+}
+
+# PREDICTION AT ONE POINT
+# Figures named as the benches print them.
+proc bharal::size::predict_point {instances tables limits cin corner temp} {
+    set table [dict get $tables $corner]
+    set settings [dict get $limits corners $corner]
+    set vdd [dict get $settings vdd]
+    set res [dict get $settings res]
+    set cap [dict get $settings cap]
+    set op [bharal::size::operating_point $instances $table $corner $temp $vdd $res]
+    set rf [bharal::size::rppd $instances RFP $res $temp]
+    set solved [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin 0]]
+    set wired [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin 1]]
+    set startup [bharal::size::startup $instances $table $op $cap $temp $rf $cin]
+    set idd [expr {[dict get $op iref] + [dict get $op i7] + [dict get $op i8] + [dict get $op i9]}]
+    return [dict create \
+        zt_kohm [expr {[dict get $solved zt_ohm] / 1e3}] \
+        bw_mhz [expr {[dict get $solved bandwidth_hz] / 1e6}] \
+        peaking_db [dict get $solved peaking_db] \
+        in_na [expr {[dict get $solved input_noise_a] * 1e9}] \
+        idd_ma [expr {$idd * 1e3}] \
+        ipd_ua [expr {[bharal::size::leakage $instances $table $temp $vdd] * 1e6}] \
+        settle_ns [expr {[dict get $startup total_s] * 1e9}] \
+        out_v [dict get $op y] \
+        x_v [dict get $op x] \
+        tail1_v [dict get $op tail1] \
+        tail2_v [dict get $op tail2] \
+        tail3_v [dict get $op tail3] \
+        layout [dict create \
+            zt_kohm [expr {[dict get $wired zt_ohm] / 1e3}] \
+            bw_mhz [expr {[dict get $wired bandwidth_hz] / 1e6}] \
+            peaking_db [dict get $wired peaking_db] \
+            in_na [expr {[dict get $wired input_noise_a] * 1e9}]]]
+}
+
+# QUANTISED SIZES
+# A transistor of total width W in fingers of at most the widest finger, with the finger count a
+# multiple of step and the finger width on a 0.5 um grid, as layout/tia.tcl draws them.
+proc bharal::size::fingers {width step widest least {narrowest 0.5}} {
+    set count [expr {max($least, $step * int(ceil(double($width) / $widest / $step)))}]
+    set finger [expr {max($narrowest, min($widest, round(double($width) / $count / 0.5) * 0.5))}]
+    return [list [expr {$finger * $count}] $count]
+}
+
+proc bharal::size::transistor {model width step widest least {narrowest 0.5}} {
+    variable length
+    lassign [bharal::size::fingers $width $step $widest $least $narrowest] w ng
+    return [dict create model $model w [bharal::size::number $w] l $length ng $ng]
+}
+
+# An rppd of width w whose length gives the resistance at the typical corner, 27 C, on a 0.05 um grid.
+proc bharal::size::resistor {ohm w} {
+    variable sheet
+    variable contacts_ohm_um
+    variable width_offset
+    set l [expr {($ohm - $contacts_ohm_um / $w) * ($w + $width_offset) / [dict get $sheet res_typ]}]
+    set l [expr {max(1.0, round($l / 0.05) * 0.05)}]
+    return [dict create model rppd w [bharal::size::number $w] l [bharal::size::number $l] b 0 m 1]
+}
+
+proc bharal::size::number {value} {
+    return [string trimright [string trimright [format %.3f $value] 0] .]
+}
+
+# DESIGN FROM ITS CHOICES
+# choices: rf (Ohm), i1 (A per side of the input pair), gmid1, ratio (core pair current over
+# the input pair's), gmid3, feedback (the feedback pair's current over the input pair's), and
+# the drops across RL1 and RL2 at tt, 27 C. The tails and the bias diode run at the current
+# density jtail at tt, 27 C, with MB fixed.
+proc bharal::size::design {choices table} {
+    variable bias_width
+    dict with choices {}
+    set i3 [expr {$ratio * $i1}]
+    set i5 [expr {$feedback * $i1}]
+    set w1 [expr {$i1 / [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0.3 -gmid $gmid1] ID/W]}]
+    set w3 [expr {$i3 / [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0.3 -gmid $gmid3] ID/W]}]
+    set w5 [expr {$i5 / [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0.3 -gmid 10] ID/W]}]
+    set pair [bharal::size::transistor sg13_lv_nmos $w1 4 5.0 16 2.0]
+    set core [bharal::size::transistor sg13_lv_nmos $w3 2 5.0 4 2.0]
+    set feed [bharal::size::transistor sg13_lv_nmos $w5 1 4.0 1 1.0]
+    set tail1 [bharal::size::transistor sg13_lv_nmos [expr {2 * $i1 / $jtail}] 1 4.0 2 2.0]
+    set tail2 [bharal::size::transistor sg13_lv_nmos [expr {2 * $i3 / $jtail}] 1 4.0 2 2.0]
+    set tail3 [bharal::size::transistor sg13_lv_nmos [expr {2 * $i5 / $jtail}] 1 4.0 1 0.5]
+    set load1 [bharal::size::resistor [expr {$drop1 / ($i1 + $i5)}] [bharal::size::load_width [expr {$i1 + $i5}]]]
+    set load2 [bharal::size::resistor [expr {$drop2 / $i3}] [bharal::size::load_width $i3]]
+    set feedbackResistor [bharal::size::resistor $rf 1.0]
+    set rb [bharal::size::resistor $rbias 1.0]
+    return [dict create \
+        M1 $pair M2 $pair M3 $core M4 $core M5 $feed M6 $feed \
+        M7 $tail1 M8 $tail2 M9 $tail3 \
+        MB [bharal::size::transistor sg13_lv_nmos $bias_width 1 4.0 1 4.0] \
+        MDN {model sg13_lv_nmos w 1 l 0.13 ng 1} \
+        MPD {model sg13_lv_pmos w 4 l 0.13 ng 1} \
+        MIN1 {model sg13_lv_nmos w 1 l 0.13 ng 1} \
+        MIP1 {model sg13_lv_pmos w 2 l 0.13 ng 1} \
+        MIN2 {model sg13_lv_nmos w 1 l 0.13 ng 1} \
+        MIP2 {model sg13_lv_pmos w 2 l 0.13 ng 1} \
+        RL1P $load1 RL1N $load1 RL2P $load2 RL2N $load2 \
+        RFP $feedbackResistor RFN $feedbackResistor RB $rb \
+        CB {model cap_cmim w 10 l 10 m 1}]
+}
+
+# Load resistors are about 1.5 um wide per mA, within 1 to 10 um, so that a wide load carries
+# its current and its length stays near its width.
+proc bharal::size::load_width {current} {
+    return [expr {max(1.0, min(10.0, round($current * 1e3 * 1.5 / 0.5) * 0.5 + 0.5))}]
+}
+
+# BANDWIDTH BY BISECTION
+# The -3 dB point above the reference, found on a coarse log grid and refined in log frequency.
+# Peaking of a few dB does not mislead it, since it takes the first fall below the corner ratio.
+proc bharal::size::bandwidth {circuit} {
+    variable bandwidth_steps
+    set reference $bharal::smallsignal::reference
+    set expansion [bharal::smallsignal::expansion $circuit]
+    set level [expr {$bharal::smallsignal::corner_ratio * [bharal::smallsignal::transimpedance $expansion $reference]}]
+    set below $reference
+    set above ""
+    foreach exponent {7.5 8 8.25 8.5 8.75 9 9.25 9.5 9.75 10} {
+        set frequency [expr {10 ** $exponent}]
+        if {[bharal::smallsignal::transimpedance $expansion $frequency] <= $level} {
+            set above $frequency
+            break
+        }
+        set below $frequency
+    }
+    if {$above eq ""} {
+        return 10e9
+    }
+    for {set step 0} {$step < $bandwidth_steps} {incr step} {
+        set middle [expr {sqrt($below * $above)}]
+        if {[bharal::smallsignal::transimpedance $expansion $middle] > $level} {
+            set below $middle
+        } else {
+            set above $middle
+        }
+    }
+    return [expr {sqrt($below * $above)}]
+}
+
+# QUICK FIGURES AT ONE POINT
+# The operating point, or an empty dict when it leaves the tables or a tail lacks its headroom.
+# RF carries no DC, so one operating point serves every RF.
+proc bharal::size::bias_at {instances tables limits corner temp} {
+    variable tail_headroom
+    set settings [dict get $limits corners $corner]
+    if {[catch {bharal::size::operating_point $instances [dict get $tables $corner] $corner $temp \
+            [dict get $settings vdd] [dict get $settings res]} op]} {
+        return {}
+    }
+    foreach node {tail1 tail2 tail3} {
+        if {[dict get $op $node] < $tail_headroom} {
+            return {}
+        }
+    }
+    return $op
+}
+
+# The half circuit with the design's RF at the point, its transimpedance at the reference and,
+# when asked, its bandwidth.
+proc bharal::size::quick {instances op limits cin corner temp {bandwidth 1}} {
+    set res [dict get $limits corners $corner res]
+    set rf [bharal::size::rppd $instances RFP $res $temp]
+    set circuit [bharal::size::circuit $op $rf $temp $cin]
+    set expansion [bharal::smallsignal::expansion $circuit]
+    set result [dict create zt_kohm [expr {[bharal::smallsignal::transimpedance $expansion $bharal::smallsignal::reference] / 1e3}] \
+        circuit $circuit]
+    if {$bandwidth} {
+        dict set result bw_mhz [expr {[bharal::size::bandwidth $circuit] / 1e6}]
+    }
+    return $result
+}
+
+# SEARCH
+# For each shape of the design, the least input-pair current that meets the bandwidth target at
+# the slowest point, with RF set for the transimpedance target at the lowest point. Returns the
+# shape of least supply current at the highest point, or the best figure reached.
+proc bharal::size::search {limits tables cin} {
+    variable margins
+    variable shapes
+    variable tail_gmid
+    variable bias_width
+    set rows [dict get $limits rows]
+    set targets [dict create]
+    foreach name {transimpedance bandwidth input_noise} sign {1 1 -1} {
+        dict set targets $name [expr {[dict get $rows $name limit] * (1 + $sign * [dict get $margins $name])}]
+    }
+    if {[dict exists $limits stretch peaking]} {
+        dict set targets peaking [expr {[dict get $limits stretch peaking limit] * (1 - [dict get $margins peaking])}]
+    }
+    set slow [bharal::size::extreme $limits slow]
+    set hot [bharal::size::extreme $limits hot]
+    set cold [list [lindex $slow 0] [lindex [dict get $limits temps] 0]]
+    set points [dict create slow $slow low [bharal::size::extreme $limits low] hot $hot cold $cold]
+
+    # BIAS AT TT, 27 C
+    set table [dict get $tables tt]
+    set vdd [dict get $limits corners tt vdd]
+    set diode [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0 -gmid $tail_gmid]
+    set jtail [dict get $diode ID/W]
+    set header [bharal::tables::lookup $table -device sg13_lv_pmos -temp 27 -l 0.13 -vds 0.3 -vsb 0 -vgs $vdd]
+    set ron [expr {0.3 / ([dict get $header ID] * 2.0)}]
+    set iref [expr {$bias_width * $jtail}]
+    set rbias [expr {($vdd - $iref * $ron - [dict get $diode VGS]) / $iref}]
+
+    set best {}
+    set reached {}
+    foreach shape $shapes {
+        lassign $shape gmid1 ratio feedback drop
+        set choices [dict create gmid1 $gmid1 ratio $ratio gmid3 12 feedback $feedback drop1 $drop drop2 $drop \
+            jtail $jtail rbias $rbias rf [expr {[dict get $targets transimpedance] * 1e3 / 1.8}] i1 0]
+        set found [bharal::size::least_current $choices $tables $limits $cin $targets $points]
+        if {[dict get $found met]} {
+            set instances [dict get $found instances]
+            set op [bharal::size::bias_at $instances $tables $limits {*}$hot]
+            if {$op eq ""} continue
+            set supply [expr {[dict get $op iref] + [dict get $op i7] + [dict get $op i8] + [dict get $op i9]}]
+            if {$best eq "" || $supply < [dict get $best supply]} {
+                set best [dict create supply $supply choices [dict get $found choices] instances $instances]
+            }
+        } elseif {$reached eq "" || [dict get $found bw_mhz] > [dict get $reached bw_mhz]} {
+            set reached $found
+        }
+    }
+    if {$best eq ""} {
+        if {$reached eq "" || [dict get $reached bw_mhz] == 0} {
+            error [format "size: refused, bandwidth at %s, %s C: no design of the search has an operating point inside the tables with %.2f V across each tail" \
+                {*}$slow $bharal::size::tail_headroom]
+        }
+        error [format "size: refused, bandwidth at %s, %s C: best %.4g MHz against at least %.4g MHz with the sizer's margin, or the noise at %s, %s C above %.4g nA" \
+            {*}$slow [dict get $reached bw_mhz] [dict get $targets bandwidth] {*}$hot [dict get $targets input_noise]]
+    }
+    return $best
+}
+
+# The corner point where a figure is at its worst: slow (least bandwidth), low (least
+# transimpedance) and hot (most supply current and leakage), from the corners' resistor sections.
+proc bharal::size::extreme {limits kind} {
+    set temps [dict get $limits temps]
+    set corners [dict get $limits corners]
+    switch -- $kind {
+        slow { set wanted res_wcs; set temp [lindex $temps end] }
+        low { set wanted res_bcs; set temp [lindex $temps 0] }
+        hot { set wanted res_bcs; set temp [lindex $temps end] }
+    }
+    dict for {name settings} $corners {
+        if {[dict get $settings res] eq $wanted} {
+            return [list $name $temp]
+        }
+    }
+    return [list [lindex [dict keys $corners] 0] $temp]
+}
+
+# LEAST CURRENT OF ONE SHAPE
+# Bandwidth is not monotonic in the input pair's current: a small pair leaves the core slow, and
+# a large one loads the input. Noise falls as the current rises. So we step up a log grid of
+# currents to the first that meets both targets, and bisect between it and the step below.
+proc bharal::size::least_current {choices tables limits cin targets points} {
+    variable search_steps
+    variable current_grid
+    set table [dict get $tables tt]
+    set best [dict create met 0 bw_mhz 0.0]
+    set below ""
+    set passing ""
+    foreach current $current_grid {
+        dict set choices i1 $current
+        set figures [bharal::size::tuned choices $table $tables $limits $cin $targets $points]
+        if {$figures ne "" && [dict get $figures met]} {
+            set passing [dict create met 1 choices $choices instances [dict get $figures instances] bw_mhz [dict get $figures bw_mhz]]
+            break
+        }
+        if {$figures ne "" && [dict get $figures bw_mhz] > [dict get $best bw_mhz]} {
+            dict set best bw_mhz [dict get $figures bw_mhz]
+        }
+        set below $current
+    }
+    if {$passing eq "" || $below eq ""} {
+        return [expr {$passing eq "" ? $best : $passing}]
+    }
+    set lowCurrent $below
+    set highCurrent [dict get $passing choices i1]
+    for {set step 0} {$step < $search_steps} {incr step} {
+        set current [expr {sqrt($lowCurrent * $highCurrent)}]
+        dict set choices i1 $current
+        set figures [bharal::size::tuned choices $table $tables $limits $cin $targets $points]
+        if {$figures ne "" && [dict get $figures met]} {
+            set passing [dict create met 1 choices $choices instances [dict get $figures instances] bw_mhz [dict get $figures bw_mhz]]
+            set highCurrent $current
+        } else {
+            set lowCurrent $current
+        }
+    }
+    return $passing
+}
+
+# ONE STEP OF THE SEARCH
+# RF is scaled once by the target over the lesser transimpedance of the low and the hot point,
+# since it starts from the last step's value. Then the bandwidth at the slowest point and, when
+# that is met, the noise at the hot point. Returns an empty dict when a point has no operating point.
+proc bharal::size::tuned {choicesName table tables limits cin targets points} {
+    upvar 1 $choicesName choices
+    set instances [bharal::size::loads [bharal::size::design $choices $table] $choices $tables $limits]
+    if {$instances eq ""} {
+        return {}
+    }
+    set ops [dict create]
+    foreach name {low hot slow} {
+        set point [dict get $points $name]
+        if {![dict exists $ops $point]} {
+            set op [bharal::size::bias_at $instances $tables $limits {*}$point]
+            if {$op eq ""} {
+                return {}
+            }
+            dict set ops $point $op
+        }
+    }
+    set least ""
+    foreach name {low hot} {
+        set point [dict get $points $name]
+        set zt [dict get [bharal::size::quick $instances [dict get $ops $point] $limits $cin {*}$point 0] zt_kohm]
+        if {$least eq "" || $zt < $least} {
+            set least $zt
+        }
+    }
+    dict set choices rf [expr {[dict get $choices rf] * [dict get $targets transimpedance] / $least}]
+    set feedback [bharal::size::resistor [dict get $choices rf] 1.0]
+    set instances [dict replace $instances RFP $feedback RFN $feedback]
+
+    set slow [dict get $points slow]
+    set quick [bharal::size::quick $instances [dict get $ops $slow] $limits $cin {*}$slow]
+    set result [dict create bw_mhz [dict get $quick bw_mhz] in_na "" instances $instances met 0]
+    if {[dict get $quick bw_mhz] < [dict get $targets bandwidth]} {
+        return $result
+    }
+    set hot [dict get $points hot]
+    set circuit [dict get [bharal::size::quick $instances [dict get $ops $hot] $limits $cin {*}$hot 0] circuit]
+    set noise [bharal::smallsignal::noise $circuit]
+    dict set result in_na [expr {[dict get $noise input_a] * 1e9}]
+    dict set result met [expr {[dict get $result in_na] <= [dict get $targets input_noise]}]
+    if {![dict get $result met] || ![dict exists $targets peaking]} {
+        return $result
+    }
+
+    # PEAKING AT THE SLOW CORNER, HOT AND COLD
+    set cold [dict get $points cold]
+    set op [bharal::size::bias_at $instances $tables $limits {*}$cold]
+    if {$op eq ""} {
+        return {}
+    }
+    foreach point [list $slow $cold] op [list [dict get $ops $slow] $op] {
+        set circuit [dict get [bharal::size::quick $instances $op $limits $cin {*}$point 0] circuit]
+        if {[bharal::size::peaking $circuit] > [dict get $targets peaking]} {
+            dict set result met 0
+        }
+    }
+    return $result
+}
+
+# Peaking above the reference, on a grid of 20 points a decade from the reference to 10 GHz.
+proc bharal::size::peaking {circuit} {
+    set reference $bharal::smallsignal::reference
+    set expansion [bharal::smallsignal::expansion $circuit]
+    set low [bharal::smallsignal::transimpedance $expansion $reference]
+    set most 1.0
+    for {set k 0} {$k <= 60} {incr k} {
+        set frequency [expr {$reference * 10 ** ($k / 20.0)}]
+        set most [expr {max($most, [bharal::smallsignal::transimpedance $expansion $frequency] / $low)}]
+    }
+    return [expr {20 * log10($most)}]
+}
+
+# LOADS FROM THE TYPICAL CURRENTS
+# The tails' currents differ from the design's by their drain voltages and the bias line, so the
+# loads are sized again from the operating point at tt, 27 C.
+proc bharal::size::loads {instances choices tables limits} {
+    set table [dict get $tables tt]
+    set settings [dict get $limits corners tt]
+    if {[catch {bharal::size::operating_point $instances $table tt 27 [dict get $settings vdd] [dict get $settings res]} op]} {
+        return {}
+    }
+    set first [expr {([dict get $op i7] + [dict get $op i9]) / 2}]
+    set second [expr {[dict get $op i8] / 2}]
+    set load1 [bharal::size::resistor [expr {[dict get $choices drop1] / $first}] [bharal::size::load_width $first]]
+    set load2 [bharal::size::resistor [expr {[dict get $choices drop2] / $second}] [bharal::size::load_width $second]]
+    return [dict replace $instances RL1P $load1 RL1N $load1 RL2P $load2 RL2N $load2]
+}
+
+# PREDICTIONS AT EVERY POINT
+proc bharal::size::predictions {instances tables limits cin} {
+    set predictions [dict create]
+    foreach point [bharal::size::points $limits] {
+        dict set predictions $point [bharal::size::predict_point $instances $tables $limits $cin {*}$point]
+    }
+    return $predictions
+}
+
+# ACCEPTANCE
+# Each binding row, and the stretch peaking row where the limits give it, at its worst over every
+# point with the wiring estimate, against its limit and against its limit with the sizer's margin.
+# Returns a dict for each row, in the limits' order.
+proc bharal::size::acceptance {predictions limits} {
+    variable rows
+    variable margins
+    set result {}
+    dict for {name row} [dict merge [dict get $limits rows] [dict get $limits stretch]] {
+        set figure [lindex [split [dict get $rows $name figure] .] 1]
+        set bound [dict get $row bound]
+        set limit [dict get $row limit]
+        set target [expr {$bound eq "min" ? $limit * (1 + [dict get $margins $name]) : $limit * (1 - [dict get $margins $name])}]
+        set worst ""
+        dict for {point figures} $predictions {
+            set value [bharal::size::figure $figures $figure]
+            if {$worst eq "" || ($bound eq "min" && $value < [lindex $worst 0]) || ($bound eq "max" && $value > [lindex $worst 0])} {
+                set worst [list $value $point]
+            }
+        }
+        lassign $worst value point
+        set met [expr {$bound eq "min" ? $value >= $limit : $value <= $limit}]
+        set kept [expr {$bound eq "min" ? $value >= $target : $value <= $target}]
+        lappend result [dict create row $name figure $figure bound $bound limit $limit target $target \
+            worst $value point $point met $met kept $kept]
+    }
+    return $result
+}
+
+# A figure with the wiring estimate where the point has one.
+proc bharal::size::figure {figures name} {
+    if {[dict exists $figures layout $name]} {
+        return [dict get $figures layout $name]
+    }
+    return [dict get $figures $name]
+}
+
+# HEADROOM
+# At every point each tail keeps the sizer's headroom across it, and at the coldest slow point
+# the outputs sit between 0.85 and 0.95 V, as the plan's headroom table asks.
+proc bharal::size::headroom {predictions limits} {
+    variable tail_headroom
+    set problems {}
+    dict for {point figures} $predictions {
+        foreach node {tail1_v tail2_v tail3_v} {
+            if {[dict get $figures $node] < $tail_headroom} {
+                lappend problems [format "%s at %s, %s C is %.3f V, below %.2f V" $node {*}$point [dict get $figures $node] $tail_headroom]
+            }
+        }
+    }
+    set cold [list [lindex [bharal::size::extreme $limits slow] 0] [lindex [dict get $limits temps] 0]]
+    if {[dict exists $predictions $cold]} {
+        set out [dict get $predictions $cold out_v]
+        if {$out < 0.85 || $out > 0.95} {
+            lappend problems [format "the outputs at %s, %s C sit at %.3f V, outside 0.85 to 0.95 V" {*}$cold $out]
+        }
+    }
+    return $problems
+}
+
+# OPEN LOOP
+# The half circuit with RF's input end at AC ground, so RF still loads the output, driven by a
+# current into the input. Returns the core's gain A0 and its -3 dB frequency fA from the input
+# to the output, and the input capacitance CT, at the reference.
+proc bharal::size::open_loop {circuit} {
+    set reference $bharal::smallsignal::reference
+    set elements {}
+    foreach element [dict get $circuit elements] {
+        lassign $element kind name a b value
+        if {$name eq "RF"} {
+            set element [list resistor RF [string trimleft $b -] 0 $value]
+        }
+        lappend elements $element
+    }
+    set open [dict replace $circuit elements $elements]
+    set inputCircuit [dict replace $open output [dict get $circuit input]]
+    set gain [bharal::size::open_gain $open $inputCircuit $reference]
+    set zin [lindex [bharal::smallsignal::transfers $inputCircuit $reference] [lsearch -exact [dict get $circuit nodes] [dict get $circuit input]]]
+    set admittance [::math::complexnumbers::/ [::math::complexnumbers::complex 1.0 0.0] $zin]
+    set ct [expr {[lindex $admittance 1] / (2 * acos(-1) * $reference)}]
+    set level [expr {$bharal::smallsignal::corner_ratio * $gain}]
+    set below $reference
+    set above ""
+    foreach exponent {7.5 8 8.25 8.5 8.75 9 9.25 9.5 9.75 10 10.5 11} {
+        set frequency [expr {10 ** $exponent}]
+        if {[bharal::size::open_gain $open $inputCircuit $frequency] <= $level} {
+            set above $frequency
+            break
+        }
+        set below $frequency
+    }
+    if {$above eq ""} {
+        error "size: the open-loop gain does not fall 3 dB below 100 GHz"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {sqrt($below * $above)}]
+        if {[bharal::size::open_gain $open $inputCircuit $middle] > $level} {
+            set below $middle
+        } else {
+            set above $middle
+        }
+    }
+    return [dict create a0 $gain fa_hz [expr {sqrt($below * $above)}] ct_f $ct]
+}
+
+# |v(output) / v(input)| for a current into the input.
+proc bharal::size::open_gain {open inputCircuit frequency} {
+    set index [lsearch -exact [dict get $open nodes] [dict get $open input]]
+    set out [lindex [bharal::smallsignal::transfers $open $frequency] $index]
+    set in [lindex [bharal::smallsignal::transfers $inputCircuit $frequency] $index]
+    return [expr {[::math::complexnumbers::mod $out] / [::math::complexnumbers::mod $in]}]
+}
+
+# STUDY AT THE SLOWEST POINT
+# The transimpedance-limit figure of the sized design, and the core's bandwidth with and without
+# the active feedback pair, on the schematic's half circuit without the wiring estimate, as the
+# open-loop bench sees it.
+proc bharal::size::study {instances tables limits cin} {
+    set slow [bharal::size::extreme $limits slow]
+    lassign $slow corner temp
+    set settings [dict get $limits corners $corner]
+    set res [dict get $settings res]
+    set op [bharal::size::operating_point $instances [dict get $tables $corner] $corner $temp [dict get $settings vdd] $res]
+    set rf [bharal::size::rppd $instances RFP $res $temp]
+    set circuit [bharal::size::circuit $op $rf $temp $cin 0]
+    set solved [bharal::smallsignal::solve $circuit]
+    set open [bharal::size::open_loop $circuit]
+    set check [bharal::equations::transimpedance_check -rt [expr {[dict get $solved zt_ohm] / 2}] \
+        -gbw [expr {[dict get $open a0] * [dict get $open fa_hz]}] -ct [dict get $open ct_f] \
+        -bandwidth [dict get $solved bandwidth_hz]]
+
+    # WITHOUT THE FEEDBACK PAIR
+    set elements [lmap element [dict get $circuit elements] {
+        expr {[lindex $element 1] eq "M6.gm" ? [lreplace $element 4 4 0.0] : $element}
+    }]
+    set plain [dict replace $circuit elements $elements]
+    set plainOpen [bharal::size::open_loop $plain]
+    set plainSolved [bharal::smallsignal::solve $plain]
+    return [dict create point $slow rt_ohm [expr {[dict get $solved zt_ohm] / 2}] \
+        a0 [dict get $open a0] fa_hz [dict get $open fa_hz] ct_f [dict get $open ct_f] \
+        limit_ohm [dict get $check limit_ohm] ratio [dict get $check ratio] bandwidth_hz [dict get $solved bandwidth_hz] \
+        plain_a0 [dict get $plainOpen a0] plain_fa_hz [dict get $plainOpen fa_hz] plain_bandwidth_hz [dict get $plainSolved bandwidth_hz]]
+}
+
+# SIZING
+# The search, then the predictions at every point. A row short of its margin moves the design:
+# RF for transimpedance, and the input pair's current for bandwidth and noise, by count. A row
+# that still misses, or any headroom problem, refuses the sizing with the row, the point and the figure.
+proc bharal::size::size {limits tables cin} {
+    variable adjust_steps
+    set table [dict get $tables tt]
+    set best [bharal::size::search $limits $tables $cin]
+    set choices [dict get $best choices]
+    set instances [dict get $best instances]
+    for {set step 0} {$step <= $adjust_steps} {incr step} {
+        set predictions [bharal::size::predictions $instances $tables $limits $cin]
+        set rows [bharal::size::acceptance $predictions $limits]
+        set short [lmap row $rows {expr {[dict get $row kept] ? [continue] : $row}}]
+        if {[llength $short] == 0 || $step == $adjust_steps} {
+            break
+        }
+        set names [lmap row $short {dict get $row row}]
+        if {[lsearch -exact $names transimpedance] >= 0} {
+            set row [lindex $short [lsearch -exact $names transimpedance]]
+            dict set choices rf [expr {[dict get $choices rf] * [dict get $row target] / [dict get $row worst]}]
+        }
+        if {[lsearch -exact $names bandwidth] >= 0 || [lsearch -exact $names input_noise] >= 0} {
+            dict set choices i1 [expr {[dict get $choices i1] * 1.1}]
+        }
+        if {[llength [lsearch -all -inline -not -regexp $names {^(transimpedance|bandwidth|input_noise)$}]] > 0} {
+            break
+        }
+        set moved [bharal::size::loads [bharal::size::design $choices $table] $choices $tables $limits]
+        if {$moved eq ""} {
+            break
+        }
+        set instances $moved
+    }
+    foreach row $rows {
+        if {![dict get $row kept]} {
+            set unit [dict get {ac.zt_kohm kOhm ac.bw_mhz MHz noise.in_na nA ac.idd_ma mA startup.settle_ns ns powerdown.ipd_ua uA} \
+                [dict get $bharal::size::rows [dict get $row row] figure]]
+            error [format "size: refused, %s at %s, %s C: best %.4g %s against %s %.4g %s with the sizer's margin (limit %.4g)" \
+                [dict get $row row] {*}[dict get $row point] [dict get $row worst] $unit \
+                [expr {[dict get $row bound] eq "min" ? "at least" : "at most"}] [dict get $row target] $unit \
+                [dict get $row limit]]
+        }
+    }
+    set problems [bharal::size::headroom $predictions $limits]
+    if {[llength $problems] > 0} {
+        error "size: refused, headroom: [join $problems {; }]"
+    }
+    return [dict create choices $choices instances $instances predictions $predictions rows $rows]
+}
+
+# PARAMETER FILE
+proc bharal::size::write {path instances predictions command limitsName cin} {
+    variable printed
+    set lines {}
+    lappend lines "# Written by bharal size tia: $command"
+    lappend lines "# Do not edit: run the command again. Specification $limitsName, [bharal::size::number [expr {$cin * 1e12}]] pF per input, tables build/tables."
+    lappend lines "# Lengths and widths in um, w is the total over ng fingers."
+    lappend lines ""
+    lappend lines "set block tia"
+    lappend lines ""
+    lappend lines "# Source capacitance per input that the design was sized for, in pF."
+    lappend lines "set source_pf [bharal::size::number [expr {$cin * 1e12}]]"
+    lappend lines ""
+    lappend lines "set instances \{"
+    set width [tcl::mathfunc::max {*}[lmap name [dict keys $instances] {string length $name}]]
+    dict for {name values} $instances {
+        lappend lines [format "    %-*s {%s}" $width $name $values]
+    }
+    lappend lines "\}"
+    lappend lines ""
+    lappend lines "# PREDICTIONS"
+    lappend lines "# The sizer's figures at each corner and temperature, named as the benches print them."
+    lappend lines "set predictions \{"
+    dict for {point figures} $predictions {
+        set values {}
+        foreach name $printed {
+            lappend values $name [format %.4g [dict get $figures $name]]
+        }
+        lappend lines [format "    %-10s {%s}" "{$point}" $values]
+    }
+    lappend lines "\}"
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# COMMAND
+# bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?
+proc bharal::size::main {args} {
+    variable source_capacitance
+    set usage "usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?"
+    set args [lassign $args block]
+    if {$block ne "tia" || [llength $args] % 2 != 0} {
+        error $usage
+    }
+    set options [dict create --limits signoff/tia.limits.toml --cin [expr {$source_capacitance * 1e12}] --out "" --tables build/tables]
+    foreach {option value} $args {
+        if {![dict exists $options $option] || $value eq ""} {
+            error $usage
+        }
+        dict set options $option $value
+    }
+    set cin [dict get $options --cin]
+    if {![string is double -strict $cin] || $cin <= 0} {
+        error "size: --cin $cin is not a capacitance in pF"
+    }
+    set cin [expr {$cin * 1e-12}]
+    set start [clock microseconds]
+    set limitsName [dict get $options --limits]
+    set limits [bharal::size::limits [file join $bharal::root $limitsName]]
+
+    # TABLES
+    set tables [dict create]
+    foreach corner [dict keys [dict get $limits corners]] {
+        set path [file join $bharal::root [dict get $options --tables] $corner.tsv]
+        if {![file readable $path]} {
+            error "size: no table $path, run bin/bharal tables first"
+        }
+        dict set tables $corner [bharal::tables::load $path]
+    }
+    set loaded [clock microseconds]
+
+    set sized [bharal::size::size $limits $tables $cin]
+    set study [bharal::size::study [dict get $sized instances] $tables $limits $cin]
+    set done [clock microseconds]
+
+    # OUTPUT
+    set command [join [concat bin/bharal size tia $args]]
+    set out [dict get $options --out]
+    if {$out eq ""} {
+        set path [file join $bharal::root designs tia params.tcl]
+    } else {
+        set path [file join [file normalize $out] params.tcl]
+    }
+    bharal::size::write $path [dict get $sized instances] [dict get $sized predictions] $command $limitsName $cin
+    bharal::size::report $sized $study $path
+    puts [format "bharal size: tables read in %.2f s, sized in %.2f s" \
+        [expr {($loaded - $start) / 1e6}] [expr {($done - $loaded) / 1e6}]]
+    if {$out ne ""} {
+        bharal::schematic::main tia --out $out --params $path
+    }
+}
+
+# PRINTED REPORT
+proc bharal::size::report {sized study path} {
+    puts "bharal size: wrote $path"
+    puts ""
+    puts "| row | limit | target | worst | where | status |"
+    puts "|---|---|---|---|---|---|"
+    foreach row [dict get $sized rows] {
+        puts [format "| %s | %s %.4g | %.4g | %.4g | %s, %s C | %s |" [dict get $row row] \
+            [expr {[dict get $row bound] eq "min" ? "at least" : "at most"}] [dict get $row limit] \
+            [dict get $row target] [dict get $row worst] {*}[dict get $row point] \
+            [expr {[dict get $row kept] ? "met with margin" : "short"}]]
+    }
+    puts ""
+    dict with study {
+        puts [format "At %s, %s C: A0 %.3g, fA %.3g GHz, CT %.3g pF per side, bandwidth %.4g MHz." \
+            {*}$point $a0 [expr {$fa_hz / 1e9}] [expr {$ct_f * 1e12}] [expr {$bandwidth_hz / 1e6}]]
+        puts [format "Transimpedance limit A0 fA / (2 pi CT f3dB^2) %.4g kOhm per side, the design's %.4g kOhm, %.0f %% of it." \
+            [expr {$limit_ohm / 1e3}] [expr {$rt_ohm / 1e3}] [expr {100 * $ratio}]]
+        puts [format "Without M5/M6: A0 %.3g, fA %.3g GHz, closed-loop bandwidth %.4g MHz." \
+            $plain_a0 [expr {$plain_fa_hz / 1e9}] [expr {$plain_bandwidth_hz / 1e6}]]
+    }
+}

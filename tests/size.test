@@ -1,0 +1,266 @@
+# The TIA sizer's parts: the limits reader, the passive devices, the sizes' grid, the acceptance and the parameter file.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval size_test {
+    variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable limits [file join $bharal::root signoff tia.limits.toml]
+    variable scratch [file join $bharal::root build tests size]
+    file mkdir $scratch
+}
+
+# A limits file made from ours with one line changed, or one line left out.
+proc size_test::edited {name pattern replacement} {
+    variable limits
+    variable scratch
+    set text [bharal::params::slurp $limits]
+    if {![regsub -line -- $pattern $text $replacement text]} {
+        error "size_test: $pattern is not in $limits"
+    }
+    set path [file join $scratch $name.toml]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Predictions at two points that differ in one figure, in the order given.
+proc size_test::predictions {figure first second} {
+    set base {zt_kohm 3.5 bw_mhz 900 peaking_db 0.1 in_na 200 idd_ma 1.0 settle_ns 8 ipd_ua 0.2}
+    return [dict create {tt 27} [dict replace $base $figure $first] {ss 85} [dict replace $base $figure $second]]
+}
+
+proc size_test::row {rows name} {
+    foreach row $rows {
+        if {[dict get $row row] eq $name} {
+            return [list [dict get $row worst] [dict get $row point] [dict get $row met] [dict get $row kept]]
+        }
+    }
+    error "size_test: no row $name"
+}
+
+# LIMITS FILE
+test size-limits-1 {our limits file gives the five corners, three temperatures and six binding rows} -body {
+    set limits [bharal::size::limits $size_test::limits]
+    list [dict keys [dict get $limits corners]] [dict get $limits temps] [dict keys [dict get $limits rows]] \
+        [dict get $limits rows bandwidth] [dict get $limits corners ss] [dict get $limits stretch]
+} -result {{tt ff ss fs sf} {-40 27 85} {transimpedance bandwidth input_noise supply_current settling powerdown_current} {bound min limit 700} {vdd 1.2 res res_wcs cap cap_wcs} {peaking {bound max limit 1}}}
+
+test size-limits-2 {the points are every corner at every temperature} -body {
+    llength [bharal::size::points [bharal::size::limits $size_test::limits]]
+} -result 15
+
+test size-limits-3 {a missing file fails} -body {
+    bharal::size::limits [file join $size_test::scratch none.toml]
+} -returnCodes error -match glob -result {size: cannot read the limits file *none.toml}
+
+test size-limits-4 {a line that is not key = value fails with its number} -body {
+    bharal::size::limits [size_test::edited garbled {^unit = "MHz"$} {unit "MHz"}]
+} -returnCodes error -match glob -result {size: *garbled.toml line * is not a key = value line: unit "MHz"}
+
+test size-limits-5 {a value that cannot be read fails} -body {
+    bharal::size::limits [size_test::edited value {^min = 700$} {min = [700}]
+} -returnCodes error -match glob -result {size: *value.toml line *: cannot read the value \[700}
+
+test size-limits-6 {a binding row left out fails} -body {
+    bharal::size::limits [size_test::edited missing {^name = "supply_current"$} {name = "supply_current_typo"}]
+} -returnCodes error -match glob -result {size: *missing.toml has the binding row supply_current_typo, which the TIA sizer does not know}
+
+test size-limits-7 {a corner whose resistor section is not the runner's fails} -body {
+    bharal::size::limits [size_test::edited corner {^res = "bcs"$} {res = "wcs"}]
+} -returnCodes error -match glob -result {size: corner ff in *corner.toml has res wcs, but the runner reads section res_bcs}
+
+test size-limits-8 {a row that reads another figure fails} -body {
+    bharal::size::limits [size_test::edited figure {^figure = "ac.bw_mhz"$} {figure = "ac.bw_ghz"}]
+} -returnCodes error -match glob -result {size: row bandwidth in *figure.toml reads ac.bw_ghz, not ac.bw_mhz}
+
+test size-limits-9 {a key twice in one table fails} -body {
+    bharal::size::limits [size_test::edited twice {^max = 300$} "max = 300\nmax = 301"]
+} -returnCodes error -match glob -result {size: *twice.toml line * sets max twice in one table}
+
+test size-limits-10 {a corner the runner does not know fails} -body {
+    bharal::size::limits [size_test::edited nokit {^name = "sf"$} {name = "nokit"}]
+} -returnCodes error -match glob -result {size: corner nokit in *nokit.toml is not one of tt, ff, ss, fs, sf}
+
+test size-value-1 {values: a string with a hash, a list, an inline table and a boolean} -body {
+    list [bharal::size::value {"a # b"}] [bharal::size::value {[-40, 27, 85]}] \
+        [bharal::size::value {{temp = [27], corners = "tt"}}] [bharal::size::value true] [bharal::size::value {1.5 # note}]
+} -result {{a # b} {-40 27 85} {temp 27 corners tt} 1 1.5}
+
+# PASSIVE DEVICES
+# By hand from the kit's model: 260 Ohm per square over (1 + 0.012) um, plus 70 Ohm um of contacts
+# over 1 um: 260 x 7.8 / 1.012 + 70 = 2073.95 Ohm. At 85 C, times 1 + 170e-6 x 58 + 0.4e-6 x 58^2.
+test size-rppd-1 {rppd 1 x 7.8 um at tt, 27 C, by hand} -body {
+    format %.2f [bharal::size::resistance 1 7.8 res_typ 27]
+} -result 2073.95
+
+test size-rppd-2 {rppd 1 x 7.8 um at 85 C and in the other sections} -body {
+    list [format %.2f [bharal::size::resistance 1 7.8 res_typ 85]] [format %.2f [bharal::size::resistance 1 7.8 res_bcs 27]] \
+        [format %.2f [bharal::size::resistance 1 7.8 res_wcs 27]]
+} -result {2097.19 1873.56 2274.35}
+
+test size-rppd-3 {an rppd drawn for a resistance reads it back within half a 0.05 um step} -body {
+    set r [bharal::size::resistor 2100 1.0]
+    set back [bharal::size::resistance [dict get $r w] [dict get $r l] res_typ 27]
+    list [dict get $r w] [dict get $r l] [expr {abs($back - 2100) <= 260 * 0.025 / 1.012}]
+} -result {1 7.9 1}
+
+# 1.5 fF/um2 x 100 um2 + 40 aF/um x 40 um.
+test size-cmim-1 {cap_cmim 10 x 10 um at typ, by hand, and at bcs} -body {
+    list [format %.4g [bharal::size::capacitance 10 10 cap_typ]] [format %.4g [bharal::size::capacitance 10 10 cap_bcs]]
+} -result {1.516e-13 1.366e-13}
+
+# SIZES ON THE GRID
+test size-fingers-1 {a narrow pair takes the least finger count, at its narrowest finger} -body {
+    bharal::size::fingers 13 4 5.0 16 2.0
+} -result {32.0 16}
+
+test size-fingers-2 {a wide pair takes fingers of at most 5 um in multiples of 4} -body {
+    bharal::size::fingers 150 4 5.0 16 2.0
+} -result {144.0 32}
+
+test size-fingers-3 {finger widths round to 0.5 um} -body {
+    bharal::size::fingers 26 1 4.0 2 2.0
+} -result {24.5 7}
+
+# ACCEPTANCE
+# Each row picks its worst over the points: the least for a min row, the greatest for a max row.
+foreach {figure row first second worst where} {
+    bw_mhz bandwidth 900 800 800 {ss 85}
+    bw_mhz bandwidth 800 900 800 {tt 27}
+    in_na input_noise 200 250 250 {ss 85}
+    in_na input_noise 250 200 250 {tt 27}
+    idd_ma supply_current 1.0 2.0 2.0 {ss 85}
+    idd_ma supply_current 2.0 1.0 2.0 {tt 27}
+} {
+    test size-acceptance-$row-$first-$second "$row picks its worst of $first and $second" -body {
+        lrange [size_test::row [bharal::size::acceptance [size_test::predictions $figure $first $second] \
+            [bharal::size::limits $size_test::limits]] $row] 0 1
+    } -result [list $worst $where]
+}
+
+# Met against the limit, kept against the limit with the sizer's margin.
+foreach {figure row value result} {
+    zt_kohm transimpedance 2.999 {0 0}
+    zt_kohm transimpedance 3.001 {1 0}
+    zt_kohm transimpedance 3.301 {1 1}
+    bw_mhz bandwidth 699.9 {0 0}
+    bw_mhz bandwidth 839.9 {1 0}
+    bw_mhz bandwidth 840.1 {1 1}
+    in_na input_noise 300.1 {0 0}
+    in_na input_noise 240.1 {1 0}
+    in_na input_noise 239.9 {1 1}
+    idd_ma supply_current 10.01 {0 0}
+    idd_ma supply_current 8.99 {1 1}
+    settle_ns settling 300.1 {0 0}
+    settle_ns settling 149.9 {1 1}
+    ipd_ua powerdown_current 5.01 {0 0}
+    ipd_ua powerdown_current 2.51 {1 0}
+    ipd_ua powerdown_current 2.49 {1 1}
+    peaking_db peaking 1.01 {0 0}
+    peaking_db peaking 0.301 {1 0}
+    peaking_db peaking 0.299 {1 1}
+} {
+    test size-acceptance-$row-$value "$row at $value: met and kept" -body {
+        lrange [size_test::row [bharal::size::acceptance [size_test::predictions $figure $value $value] \
+            [bharal::size::limits $size_test::limits]] $row] 2 3
+    } -result $result
+}
+
+# The wiring estimate's figures stand in for the schematic's where a point has them.
+test size-acceptance-layout-1 {the bandwidth with the wiring estimate is judged, not the schematic's} -body {
+    set predictions [size_test::predictions bw_mhz 900 900]
+    dict set predictions {ss 85} layout {zt_kohm 3.5 bw_mhz 830 peaking_db 0.1 in_na 200}
+    lrange [size_test::row [bharal::size::acceptance $predictions [bharal::size::limits $size_test::limits]] bandwidth] 0 3
+} -result {830 {ss 85} 1 0}
+
+test size-acceptance-layout-2 {a row without a wiring figure reads the point's own} -body {
+    set predictions [size_test::predictions idd_ma 1.0 2.0]
+    dict set predictions {ss 85} layout {zt_kohm 3.5 bw_mhz 830 peaking_db 0.1 in_na 200}
+    lrange [size_test::row [bharal::size::acceptance $predictions [bharal::size::limits $size_test::limits]] supply_current] 0 1
+} -result {2.0 {ss 85}}
+
+# HEADROOM
+proc size_test::headroom {point node value} {
+    set figures {tail1_v 0.3 tail2_v 0.3 tail3_v 0.3 out_v 0.9}
+    set predictions [dict create {ss -40} $figures {ff 85} $figures]
+    dict set predictions $point $node $value
+    return [bharal::size::headroom $predictions [bharal::size::limits $size_test::limits]]
+}
+
+test size-headroom-1 {tails with room and outputs in their window pass} -body {
+    size_test::headroom {ff 85} tail1_v 0.3
+} -result {}
+
+test size-headroom-2 {a tail just under 0.25 V fails at its point} -body {
+    size_test::headroom {ff 85} tail2_v 0.249
+} -result {{tail2_v at ff, 85 C is 0.249 V, below 0.25 V}}
+
+test size-headroom-3 {outputs just below 0.85 V at ss, -40 C fail} -body {
+    size_test::headroom {ss -40} out_v 0.849
+} -result {{the outputs at ss, -40 C sit at 0.849 V, outside 0.85 to 0.95 V}}
+
+test size-headroom-4 {outputs just above 0.95 V at ss, -40 C fail} -body {
+    size_test::headroom {ss -40} out_v 0.951
+} -result {{the outputs at ss, -40 C sit at 0.951 V, outside 0.85 to 0.95 V}}
+
+test size-extreme-1 {the slowest, lowest and hottest points follow the corners' resistor sections} -body {
+    set limits [bharal::size::limits $size_test::limits]
+    list [bharal::size::extreme $limits slow] [bharal::size::extreme $limits low] [bharal::size::extreme $limits hot]
+} -result {{ss 85} {ff -40} {ff 85}}
+
+# POWER-DOWN CURRENT
+# The short table holds tt at 27 and 85 C. The sum is each listed device's leakage at the supply.
+test size-leakage-1 {the power-down current sums the devices left off with the supply across them} -body {
+    set table [bharal::tables::load [file join $size_test::cases tables_short_tt.tsv]]
+    set instances [dict get [bharal::params::read [file join $bharal::root designs tia params.tcl]] instances]
+    set sum 0.0
+    foreach {name device} {M7 sg13_lv_nmos M8 sg13_lv_nmos M9 sg13_lv_nmos MPD sg13_lv_pmos MIP1 sg13_lv_pmos MIN2 sg13_lv_nmos} {
+        set values [dict get $instances $name]
+        set sum [expr {$sum + [bharal::devices::leakage $table -device $device -temp 85 -l 0.13 -vds 1.2 \
+            -w [dict get $values w] -ng [dict get $values ng]]}]
+    }
+    expr {abs([bharal::size::leakage $instances $table 85 1.2] / $sum - 1) < 1e-12}
+} -result 1
+
+# PARAMETER FILE
+test size-write-1 {the written file reads back with its instances and 15 points of predictions} -body {
+    set instances [dict get [bharal::params::read [file join $bharal::root designs tia params.tcl]] instances]
+    set predictions [dict create]
+    foreach point [bharal::size::points [bharal::size::limits $size_test::limits]] {
+        dict set predictions $point {zt_kohm 3.5 bw_mhz 900 peaking_db 0 in_na 200 idd_ma 1 ipd_ua 0.1 settle_ns 8 out_v 0.9}
+    }
+    set path [file join $size_test::scratch params.tcl]
+    bharal::size::write $path $instances $predictions "bin/bharal size tia" signoff/tia.limits.toml 0.5e-12
+    set read [bharal::params::read $path]
+    set back [bharal::params::predictions $path]
+    list [expr {[dict get $read instances] eq $instances}] [dict size $back] [dict get $back {ss 85}]
+} -result {1 15 {zt_kohm 3.5 bw_mhz 900 peaking_db 0 in_na 200 idd_ma 1 ipd_ua 0.1 settle_ns 8}}
+
+test size-write-2 {the committed design says that the sizer wrote it, with the command} -body {
+    set channel [open [file join $bharal::root designs tia params.tcl]]
+    set first [gets $channel]
+    close $channel
+    set first
+} -result {# Written by bharal size tia: bin/bharal size tia}
+
+# COMMAND
+test size-main-1 {another block fails} -body {
+    bharal::size::main postamp
+} -returnCodes error -result {usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?}
+
+test size-main-2 {an unknown option fails} -body {
+    bharal::size::main tia --cout 0.5
+} -returnCodes error -result {usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?}
+
+test size-main-3 {a source capacitance that is not a number fails} -body {
+    bharal::size::main tia --cin 0.5p --out [file join $size_test::scratch out]
+} -returnCodes error -result {size: --cin 0.5p is not a capacitance in pF}
+
+test size-main-4 {a missing table fails and names it} -body {
+    bharal::size::main tia --tables [file join $size_test::scratch no_tables] --out [file join $size_test::scratch out]
+} -returnCodes error -match glob -result {size: no table *no_tables/tt.tsv, run bin/bharal tables first}
+
+cleanupTests

@@ -1,0 +1,139 @@
+# The TIA sizer on the built tables: our specification, two others of our own and one it must refuse, and its figures against ngspice.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval size_simulation_test {
+    variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable scratch [file join $bharal::root build tests size_simulation]
+    variable design [file join $bharal::root designs tia params.tcl]
+    variable runs [dict create]
+    file delete -force $scratch
+    file mkdir $scratch
+}
+
+# Runs bin/bharal size once for each set of arguments. Returns its exit status and output.
+proc size_simulation_test::size {name args} {
+    variable scratch
+    variable runs
+    if {![dict exists $runs $name]} {
+        set out [file join $scratch $name]
+        set status [catch {exec [info nameofexecutable] [file join $bharal::root bin bharal] size tia {*}$args --out $out 2>@1} output]
+        dict set runs $name [list $status $output $out]
+    }
+    return [dict get $runs $name]
+}
+
+proc size_simulation_test::slurp {path} {
+    return [bharal::params::slurp $path]
+}
+
+# RPPD AGAINST NGSPICE
+# Three geometries at three corner points, within 0.5 %. The model's temperature coefficients
+# apply to the whole resistance in the sizer, which reads up to 0.4 % off at -40 and 85 C.
+foreach {corner temp section} {tt 27 res_typ ff -40 res_bcs ss 85 res_wcs} {
+    test size-simulation-rppd-$corner-$temp "the rppd formula within 0.5 % of ngspice at $corner, $temp C" -body {
+        set figures [bharal::spice::run [file join $size_simulation_test::cases size_rppd.sp] \
+            [file join $size_simulation_test::cases size_rppd.spice] -corner $corner -temp $temp -timeout 120]
+        set misses {}
+        foreach {name w l} {narrow_ohm 1 7.8 wide_ohm 6 5.8 thin_ohm 0.5 10} {
+            set ours [bharal::size::resistance $w $l $section $temp]
+            set theirs [dict get $figures $name]
+            puts [format "rppd %s x %s um at %s, %s C: formula %.2f, ngspice %.2f Ohm" $w $l $corner $temp $ours $theirs]
+            if {abs($ours / $theirs - 1) > 0.005} {
+                lappend misses $name
+            }
+        }
+        set misses
+    } -result {}
+}
+
+# OUR SPECIFICATION
+test size-simulation-ours-1 {the sizer on our specification writes the committed design's sizes and predictions} -body {
+    lassign [size_simulation_test::size ours] status output out
+    puts $output
+    set fresh [file join $out params.tcl]
+    list $status \
+        [expr {[dict get [bharal::params::read $fresh] instances] eq [dict get [bharal::params::read $size_simulation_test::design] instances]}] \
+        [expr {[bharal::params::predictions $fresh] eq [bharal::params::predictions $size_simulation_test::design]}]
+} -result {0 1 1}
+
+test size-simulation-ours-2 {the sizer prints every binding row met with its margin, and the study} -body {
+    lassign [size_simulation_test::size ours] status output
+    list [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} $output] \
+        [regexp {Transimpedance limit A0 fA / \(2 pi CT f3dB\^2\) [0-9.]+ kOhm per side} $output] \
+        [regexp {Without M5/M6: A0} $output]
+} -result {6 1 1}
+
+# OPEN LOOP AGAINST NGSPICE
+# The sizer's A0, fA and CT at ss, 85 C from the tables against the open-loop bench on the
+# committed netlist, within 10 %.
+test size-simulation-open-loop {A0, fA and CT of the sized design at ss, 85 C within 10 % of the open-loop bench} -body {
+    set limits [bharal::size::limits [file join $bharal::root signoff tia.limits.toml]]
+    set tables [dict create ss [bharal::tables::load [file join $bharal::root build tables ss.tsv]]]
+    set instances [dict get [bharal::params::read $size_simulation_test::design] instances]
+    set study [bharal::size::study $instances $tables $limits 0.5e-12]
+    set open [file join $size_simulation_test::scratch tia_openloop.spice]
+    bharal::openloop::netlist [file join $bharal::root netlist tia.spice] $open
+    set bench [bharal::spice::run [file join $bharal::root benches tia openloop.sp] $open -corner ss -temp 85]
+    set misses {}
+    foreach {ours theirs scale} {a0 a0 1 fa_hz fa_ghz 1e9 ct_f ct_pf 1e-12} {
+        set mine [dict get $study $ours]
+        set simulated [expr {[dict get $bench $theirs] * $scale}]
+        puts [format "sized design at ss, 85 C: %s sizer %.4g, open-loop bench %.4g, %+.1f %%" $ours $mine $simulated \
+            [expr {100 * ($mine / $simulated - 1)}]]
+        if {abs($mine / $simulated - 1) > 0.10} {
+            lappend misses $ours
+        }
+    }
+    set misses
+} -result {}
+
+# SUPPLY AND POWER-DOWN CURRENT AGAINST NGSPICE
+# The prediction check compares transimpedance, bandwidth, noise and start-up. The supply current
+# and the power-down leakage, the figures the sizer minimises and budgets, are held here at the
+# hot point to the ac and powerdown benches on the committed netlist: 10 % and 30 %.
+test size-simulation-currents {predicted supply and power-down current at ff, 85 C against the benches} -body {
+    set predicted [dict get [bharal::params::predictions $size_simulation_test::design] {ff 85}]
+    set netlist [file join $bharal::root netlist tia.spice]
+    set ac [bharal::spice::run [file join $bharal::root benches tia ac.sp] $netlist -corner ff -temp 85]
+    set powerdown [bharal::spice::run [file join $bharal::root benches tia powerdown.sp] $netlist -corner ff -temp 85]
+    set misses {}
+    foreach {name simulated tolerance} [list idd_ma [dict get $ac idd_ma] 0.10 ipd_ua [dict get $powerdown ipd_ua] 0.30] {
+        set mine [dict get $predicted $name]
+        puts [format "sized design at ff, 85 C: %s predicted %.4g, bench %.4g, %+.1f %%" $name $mine $simulated \
+            [expr {100 * ($mine / $simulated - 1)}]]
+        if {abs($mine / $simulated - 1) > $tolerance} {
+            lappend misses $name
+        }
+    }
+    set misses
+} -result {}
+
+# OTHER SPECIFICATIONS
+foreach {name cin} {fast 0.3 large_diode 1.0} {
+    test size-simulation-$name-1 "the specification $name with $cin pF sizes, every row met with its margin" -body {
+        lassign [size_simulation_test::size $name --limits [file join $size_simulation_test::cases size_limits_$name.toml] --cin $cin] \
+            status output out
+        puts $output
+        list $status [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} $output] \
+            [file exists [file join $out params.tcl]] [file exists [file join $out netlist tia.spice]]
+    } -result {0 6 1 1}
+}
+
+test size-simulation-other-1 {another specification leaves the committed design untouched} -setup {
+    set before [size_simulation_test::slurp $size_simulation_test::design]
+} -body {
+    size_simulation_test::size fast --limits [file join $size_simulation_test::cases size_limits_fast.toml] --cin 0.3
+    expr {[size_simulation_test::slurp $size_simulation_test::design] eq $before}
+} -result 1
+
+test size-simulation-unreachable {a specification the topology cannot meet is refused with the row, the point and the best figure} -body {
+    lassign [size_simulation_test::size unreachable --limits [file join $size_simulation_test::cases size_limits_unreachable.toml] --cin 1.0] \
+        status output out
+    list $status [regexp {refused, bandwidth at ss, 85 C: best [0-9.]+ MHz against at least 1800 MHz} $output] \
+        [file exists [file join $out params.tcl]]
+} -result {1 1 0}
+
+cleanupTests

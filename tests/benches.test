@@ -301,6 +301,16 @@ test benches-log-1.3 {a vmax warning of another device fails the run} -body {
     benches_test::read_log [file join $benches_test::cases runner_vmax_other_device.txt]
 } -returnCodes error -match glob -result {*runner_vmax_other_device.txt has an unexpected line "OSDI(debug) n.xdut.xrl2n.nr2: WARNING: V(i2,c) voltage is greater than specified by vmax"*}
 
+# A singular matrix that the gmin stepping after it resolves passes. One with the stepping only
+# before it fails. Both logs are cut from an ac run of the sized TIA at fs, 85 C.
+test benches-log-1.4 {a singular matrix followed by a completed gmin stepping passes} -body {
+    benches_test::read_log [file join $benches_test::cases runner_singular_recovered.txt]
+} -result {idd_ma 0.8805682 zt_kohm 3.698028}
+
+test benches-log-1.5 {a singular matrix without a completed gmin stepping after it fails the run} -body {
+    benches_test::read_log [file join $benches_test::cases runner_singular_unrecovered.txt]
+} -returnCodes error -match glob -result {*runner_singular_unrecovered.txt has an unexpected line "Warning: singular matrix:  check nodes n.xdut.xm2.nsg13_lv_nmos#GP and n.xdut.xm1.nsg13_lv_nmos#GP", without a completed gmin stepping after it*}
+
 # TIA AT FS, 85 C
 # The kit's rppd prints vmax warnings at this corner, which the runner must let through.
 test benches-tia-1.1 {ac returns its figures} -body {

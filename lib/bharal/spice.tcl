@@ -27,6 +27,9 @@ namespace eval bharal::spice {
         {^Reference value : +-?[0-9.]+e[-+][0-9]+$}
         {^OSDI\(debug\) n\.[^ :]+\.nr1: WARNING: V\(i[12],c\) voltage is greater than specified by vmax$}
     }
+
+    # A singular matrix in the operating-point search, which gmin stepping must then resolve.
+    variable singular {^Warning: singular matrix:  check nodes [^ ]+ and [^ ]+$}
 }
 
 # RUN ONE DECK
@@ -161,13 +164,26 @@ proc bharal::spice::simulate {folder deck timeout} {
 # FIGURES FROM THE LOG
 # ngspice ends its progress lines with a carriage return, so both ends split lines.
 # A failed measure is named before an error, and an error before any other unexpected line.
+# A singular matrix in the operating-point search passes only when the gmin stepping that
+# follows it in the same file completes, since that stepping is how ngspice recovers from it.
 proc bharal::spice::figures {folder deck} {
+    variable singular
     set figures [dict create]
     set problems [dict create measure {} error {} unexpected {}]
     foreach file {run.err run.log} {
         set log [file join $folder $file]
+        set unrecovered ""
         foreach line [split [bharal::params::slurp $log] \n\r] {
             set line [string trim $line]
+            if {[regexp $singular $line]} {
+                if {$unrecovered eq ""} {
+                    set unrecovered $line
+                }
+                continue
+            }
+            if {$line eq "Note: Dynamic gmin stepping completed"} {
+                set unrecovered ""
+            }
             if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)$} \
                     $line -> name value]} {
                 if {[dict exists $figures $name]} {
@@ -183,6 +199,9 @@ proc bharal::spice::figures {folder deck} {
             } else {
                 dict lappend problems unexpected "an unexpected line \"$line\" in $log"
             }
+        }
+        if {$unrecovered ne ""} {
+            dict lappend problems unexpected "an unexpected line \"$unrecovered\", without a completed gmin stepping after it, in $log"
         }
     }
     dict for {kind found} $problems {

@@ -88,7 +88,7 @@ test predict-limit-4 {an error of exactly 30 % either way is met, though 1.3 / 1
     list [expr {(1.3 - 1.0) / 1.0 > 0.3}] [predict_test::unmet [predict_test::compare $predictions {} $simulated]]
 } -result {1 {}}
 
-# Nothing picks a worst, so both misses of unequal size come back in point order.
+# Both misses of unequal size come back in point order.
 test predict-limit-5 {two misses of unequal size, the larger at the first point} -body {
     set predictions [predict_test::predictions {tt 27} zt_kohm [expr {3.7 * 2}]]
     dict set predictions {ss 85} zt_kohm [expr {3.7 * 1.5}]
@@ -100,6 +100,74 @@ test predict-limit-6 {two misses of unequal size, the larger at the second point
     dict set predictions {ss 85} zt_kohm [expr {3.7 * 2}]
     lmap miss [dict get [predict_test::compare $predictions] misses] {lindex $miss 0}
 } -result {bharal:predict:tia:transimpedance:tt_27 bharal:predict:tia:transimpedance:ss_85}
+
+# THE WORST ERROR OF EACH FIGURE
+# Errors of unequal size in both orders, of both signs, and a row that was not compared.
+test predict-worst-1 {the worst error is the greater in magnitude, the greater first} -body {
+    bharal::predict::worst {
+        {{tt 27} zt_kohm 2 1 1.0 miss}
+        {{ss 85} zt_kohm 1.5 1 0.5 miss}
+    }
+} -result {zt_kohm {{tt 27} 1.0}}
+
+test predict-worst-2 {the worst error is the greater in magnitude, the greater second} -body {
+    bharal::predict::worst {
+        {{tt 27} zt_kohm 1.5 1 0.5 miss}
+        {{ss 85} zt_kohm 2 1 1.0 miss}
+    }
+} -result {zt_kohm {{ss 85} 1.0}}
+
+test predict-worst-3 {a negative error of greater magnitude is the worst} -body {
+    bharal::predict::worst {
+        {{tt 27} bw_mhz 1.1 1 0.1 met}
+        {{ss 85} bw_mhz 0.8 1 -0.2 met}
+        {{ff 85} bw_mhz 1.15 1 0.15 met}
+    }
+} -result {bw_mhz {{ss 85} -0.2}}
+
+test predict-worst-4 {a row that was not compared is left out, and each figure has its own worst} -body {
+    bharal::predict::worst {
+        {{tt 27} in_na 100 {} {} {not compared}}
+        {{ss 85} in_na 110 100 0.1 met}
+        {{tt 27} settle_ns 9 10 -0.1 met}
+    }
+} -result {in_na {{ss 85} 0.1} settle_ns {{tt 27} -0.1}}
+
+# DECKS FOR ANOTHER SOURCE
+test predict-decks-1 {a design sized for the benches' 0.5 pF, or naming no source, runs the benches themselves} -body {
+    list [dict get [bharal::predict::decks 0.5] ac] [dict get [bharal::predict::decks ""] noise]
+} -result [list [file join $bharal::root benches tia ac.sp] [file join $bharal::root benches tia noise.sp]]
+
+test predict-decks-2 {a design sized for 0.3 pF runs copies with 0.3 pF at both inputs and nothing else changed} -body {
+    set decks [bharal::predict::decks 0.3]
+    set copy [bharal::params::slurp [dict get $decks startup]]
+    set original [bharal::params::slurp [file join $bharal::root benches tia startup.sp]]
+    list [regexp -all -line {^CIN[PN] IN[PN] VSS 0\.3p$} $copy] \
+        [expr {[string map {"VSS 0.3p" "VSS 0.5p"} $copy] eq $original}]
+} -result {2 1}
+
+test predict-decks-3 {a bench with one input capacitor of 0.5 pF cannot take another source and fails} -setup {
+    set folder [file join $bharal::root build tests predict_decks]
+    file mkdir $folder
+    foreach bench {startup noise ac} {
+        file copy -force [file join $bharal::root benches tia $bench.sp] [file join $folder $bench.sp]
+    }
+    set text [bharal::params::slurp [file join $folder noise.sp]]
+    set channel [open [file join $folder noise.sp] w]
+    puts -nonewline $channel [string map {"CINN INN VSS 0.5p" "CINN INN VSS 500f"} $text]
+    close $channel
+} -body {
+    bharal::predict::decks 0.3 $folder
+} -returnCodes error -match glob -result {predict: *noise.sp has 1 input capacitors of 0.5 pF, not 2, so it cannot take a source of 0.3 pF}
+
+test predict-decks-4 {a params file whose source is not a capacitance fails} -body {
+    set path [file join $bharal::root build tests predict_source.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "set block tia\nset source_pf -1"
+    close $channel
+    bharal::params::source $path
+} -returnCodes error -match glob -result {params: source_pf = -1 in *predict_source.tcl is not a capacitance}
 
 # THE PENDING FILE
 test predict-pending-1 {a listed miss passes} -body {
@@ -275,7 +343,7 @@ test predict-report-1 {the unlisted cell's words stand once in the output, in th
 test predict-report-2 {without misses there is no miss table} -body {
     set report [bharal::predict::report [predict_test::compare [predict_test::predictions]] {} signoff/pending]
     list [llength $report] [lsearch $report Misses:] [lindex $report end]
-} -result {12 -1 {8 of 8 figures compared, 0 runs failed, 0 misses of which 0 unlisted}}
+} -result {19 -1 {8 of 8 figures compared, 0 runs failed, 0 misses of which 0 unlisted}}
 
 # THE COMMAND WITH NGSPICE
 # One point only, to keep the suite short. The stand-in predictions are the first cut's
@@ -292,7 +360,8 @@ proc predict_test::command {params} {
     close $channel
     set status [catch {
         exec [info nameofexecutable] [file join $bharal::root bin bharal] predict tia \
-            --params [file join $cases $params] --pending $pending --points {tt 27} --jobs 2 > $out 2> $err
+            --params [file join $cases $params] --netlist [file join $cases predict_first_cut.spice] \
+            --pending $pending --points {tt 27} --jobs 2 > $out 2> $err
     }]
     set result [list $status [bharal::params::slurp $out] [bharal::params::slurp $err] $pending]
     file delete $pending $out $err

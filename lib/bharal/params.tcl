@@ -111,3 +111,28 @@ proc bharal::params::predictions {path} {
     }
     return $predictions
 }
+
+# SOURCE CAPACITANCE
+# The source capacitance per input in pF that the sizer sized for, or an empty string when the
+# file does not set source_pf.
+proc bharal::params::source {path} {
+    if {![file readable $path]} {
+        error "params: cannot read $path"
+    }
+    set safe [interp create -safe]
+    try {
+        if {[catch {$safe eval [bharal::params::slurp $path]} message]} {
+            error "params: $path does not evaluate: $message"
+        }
+        if {![$safe eval {info exists source_pf}]} {
+            return ""
+        }
+        set value [$safe eval {set source_pf}]
+    } finally {
+        interp delete $safe
+    }
+    if {![bharal::tables::finite $value] || $value <= 0} {
+        error "params: source_pf = $value in $path is not a capacitance"
+    }
+    return $value
+}

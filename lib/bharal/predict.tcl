@@ -18,6 +18,9 @@ namespace eval bharal::predict {
     # error of exactly 30 % does not become a miss through rounding, as 1.3 / 1.0 - 1 does.
     variable limit 0.3
     variable slack 1e-9
+
+    # The source capacitance per input that the benches hold, in pF.
+    variable bench_source 0.5
 }
 
 # COMMAND
@@ -63,9 +66,13 @@ proc bharal::predict::main {args} {
         error "predict: cannot read the netlist $netlist"
     }
 
+    # BENCHES FOR THE SOURCE
+    set source [bharal::params::source [dict get $paths --params]]
+    set decks [bharal::predict::decks $source]
+
     # RUNS AND COMPARISON
     set start [clock milliseconds]
-    set simulation [bharal::predict::simulate $points [file normalize $netlist] $jobs]
+    set simulation [bharal::predict::simulate $points [file normalize $netlist] $jobs $decks]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set comparison [bharal::predict::compare $predictions [dict get $simulation simulated] $pending $points]
     set failures [dict get $simulation failures]
@@ -173,15 +180,52 @@ proc bharal::predict::pending_keys {path} {
     return $keys
 }
 
+# BENCH DECKS
+# The benches hold 0.5 pF at each input. A design sized for another source is checked on copies
+# whose two input capacitors hold its own, in a run folder of their own. A params file that
+# names no source is taken at the benches' 0.5 pF. Returns a dict of bench to deck.
+proc bharal::predict::decks {source {folder ""}} {
+    variable benches
+    variable bench_source
+    if {$folder eq ""} {
+        set folder [file join $bharal::root benches tia]
+    }
+    set decks [dict create]
+    foreach bench $benches {
+        dict set decks $bench [file join $folder $bench.sp]
+    }
+    if {$source eq "" || abs($source - $bench_source) < 1e-9} {
+        return $decks
+    }
+    set copies [file join $bharal::root build runs predict-decks-[pid]]
+    file mkdir $copies
+    dict for {bench deck} $decks {
+        set text [bharal::params::slurp $deck]
+        set count [regsub -all -line {^(CIN[PN] IN[PN] VSS) 0\.5p$} $text "\\1 ${source}p" text]
+        if {$count != 2} {
+            error "predict: $deck has $count input capacitors of 0.5 pF, not 2, so it cannot take a source of $source pF"
+        }
+        set copy [file join $copies $bench.sp]
+        set channel [open $copy w]
+        puts -nonewline $channel $text
+        close $channel
+        dict set decks $bench $copy
+    }
+    return $decks
+}
+
 # RUN PLAN
 # One run per bench and point, each {bench point deck netlist options}.
-proc bharal::predict::plan {points netlist} {
+proc bharal::predict::plan {points netlist {decks {}}} {
     variable benches
     set plan {}
     foreach bench $benches {
         foreach point $points {
             lassign $point corner temp
             set deck [file join $bharal::root benches tia $bench.sp]
+            if {[dict exists $decks $bench]} {
+                set deck [dict get $decks $bench]
+            }
             lappend plan [list $bench $point $deck $netlist [list -corner $corner -temp $temp -seed 1]]
         }
     }
@@ -189,8 +233,8 @@ proc bharal::predict::plan {points netlist} {
 }
 
 # RUN THE BENCHES
-proc bharal::predict::simulate {points netlist jobs} {
-    set plan [bharal::predict::plan $points $netlist]
+proc bharal::predict::simulate {points netlist jobs {decks {}}} {
+    set plan [bharal::predict::plan $points $netlist $decks]
     set results [bharal::spice::run_side_by_side [lmap run $plan {lrange $run 2 4}] $jobs]
     return [bharal::predict::collect $plan $results]
 }
@@ -329,11 +373,37 @@ proc bharal::predict::report {comparison failures pendingName} {
             lappend lines "- $problem"
         }
     }
+    set worst [bharal::predict::worst [dict get $comparison rows]]
+    if {[dict size $worst] > 0} {
+        lappend lines "" "| figure | worst error | where |" "|---|---|---|"
+        dict for {figure row} $worst {
+            lassign $row point error
+            lappend lines [format "| %s | %s | %s |" [dict get $figures $figure label] \
+                [bharal::predict::percent $error] [bharal::predict::describe $point]]
+        }
+    }
     set compared [llength [lsearch -all -index 5 -regexp [dict get $comparison rows] {^(met|miss)$}]]
     set unlisted [llength [lsearch -all -index 4 $misses 0]]
     lappend lines "" [format "%d of %d figures compared, %d runs failed, %d misses of which %d unlisted" \
         $compared [llength [dict get $comparison rows]] [llength $failures] [llength $misses] $unlisted]
     return $lines
+}
+
+# WORST ERROR OF EACH FIGURE
+# The compared row of greatest error in magnitude for each figure, as {point error}. The first of
+# equal errors stands.
+proc bharal::predict::worst {rows} {
+    set worst [dict create]
+    foreach row $rows {
+        lassign $row point figure predicted simulated error result
+        if {$result ni {met miss}} {
+            continue
+        }
+        if {![dict exists $worst $figure] || abs($error) > abs([lindex [dict get $worst $figure] 1])} {
+            dict set worst $figure [list $point $error]
+        }
+    }
+    return $worst
 }
 
 proc bharal::predict::number {value} {

@@ -8,9 +8,18 @@ export PYTHON_EXE
 BLOCKS := tia
 BENCHES := ac noise startup powerdown
 
-.PHONY: all netlist schematic layout benches tables short-table figures tests check signoff pending clean
+.PHONY: all size predict netlist schematic layout benches tables short-table figures tests check signoff pending clean
 
-all: netlist layout benches
+all: size netlist layout benches
+
+# SIZING
+# The sizer rewrites designs/tia/params.tcl from the specification and the tables.
+size: build/tables/tt.tsv
+	bin/bharal size tia
+
+# The prediction check of the committed design against the benches on its schematic.
+predict: netlist/tia.spice
+	bin/bharal predict tia
 
 # SCHEMATIC AND NETLIST
 netlist: netlist/tia.spice
@@ -31,6 +40,9 @@ layout: build/layout/tia.gds
 
 # GM/ID TABLES
 tables:
+	bin/bharal tables
+
+build/tables/tt.tsv: lib/bharal/tables.tcl
 	bin/bharal tables
 
 # The unit tests' short table, written by the driver on a coarse grid.
@@ -65,9 +77,11 @@ pending:
 check:
 	@mkdir -p build
 	@status=0; \
+	bin/bharal tables || status=1; \
 	tclsh tests/all.tcl > build/tests.txt 2>&1 || status=1; \
 	cat build/tests.txt; \
 	$(MAKE) --no-print-directory build/views/netlist/tia.spice build/layout/tia.gds || status=1; \
+	bin/bharal predict tia || status=1; \
 	signoff run signoff/tia.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	awk '/^all.tcl:/ { total = $$3; passed = $$5; failed = $$9 } END { if (total == "") { print "0 passed, 1 failed (no test summary)"; exit 1 } print passed " passed, " failed " failed" }' build/tests.txt || status=1; \

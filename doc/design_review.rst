@@ -28,18 +28,18 @@ First review
    * - R3
      - A core amplifier far faster than the loop needs overdamps it, so the bandwidth falls to (1 + A)/(2 pi RF CT) while the transimpedance limit still shows a wide margin.
      - high
-     - The first cut raises the core gain to about 9 and keeps the active feedback light (local loop gain near 0.2), so the core gives gain rather than speed it cannot use. reports/tia/first_cut.md gives the sizes and the figures. The sizer's acceptance on the nodal solver at all 15 points is planned, issue to come.
-     - ac bench over 5 corners and 3 temperatures in every signoff run.
+     - The sizer accepts a design only on the nodal solver's figures at all 15 points, and it reports the transimpedance-limit figure as a study, not as a test (reports/tia/sizing.md). Its search also holds the closed loop's peaking at the slow corner, hot and cold, under its target, which keeps the loop near the damping the plan asks for.
+     - ac bench over 5 corners and 3 temperatures in every signoff run, and `bharal predict tia` at all 15 points in every CI run.
    * - R4
      - Supply current binds at ff, 85 C, not at ff, -40 C.
      - medium
-     - The limit is judged at every corner and temperature. The sizer's pick of the worst point is planned, issue to come.
-     - ac bench at ff, 85 C in every signoff run.
+     - The limit is judged at every corner and temperature, and the sizer takes the greatest supply current over all 15 points.
+     - ac bench at ff, 85 C in every signoff run. tests/size.test picks the worst of unequal currents at two points in both orders.
    * - R5
      - Longer NMOS devices leak more at VGS = 0 on this kit, so long tails break the power-down limit.
      - high
-     - Every tail, the bias diode and the pull-down use L = 0.13 um. The sizer's leakage sum is planned, issue to come.
-     - powerdown bench at ff, 85 C in every signoff run.
+     - Every tail, the bias diode and the pull-down use L = 0.13 um. The sizer sums W times the VGS = 0 current at the supply of every device that power-down leaves off with the supply across it, at every point, and keeps the greatest under half the limit.
+     - powerdown bench at ff, 85 C in every signoff run. tests/size.test holds the sum to the devices' leakage and has cases just inside and just past half the limit.
    * - R6
      - With MPD's gate on the PD port, the planted gate short joins PD and VSS, and the bench may crash or read 0 uA.
      - medium
@@ -54,7 +54,7 @@ First review
      - Exchanged W and L columns leave no row at L = 0.13 um, so the prediction check stops on a table error, which is no catch.
      - medium
      - The fault exchanges W and L where the table driver writes each instance.
-     - The table driver writes W 2 um in one finger in every row. A copy of the driver with W and L exchanged, run once, wrote a table that read cleanly and missed the second simulation on every figure (reports/tables.md). The fault entry is planned, issue to come.
+     - The fault gmid_wl_swapped in signoff/tia.toml patches the driver's instance line, builds the tables, and runs the sizer, the schematic and the prediction check. The tables read cleanly, but their devices are 2 um long, so the sizer refuses the specification and the prediction check never runs. The fault is therefore not caught on the miss table's line, and it stands in signoff/pending as tia:faults:gmid_wl_swapped (reports/tia/sizing.md).
    * - R9
      - With a resistor-and-diode reference the post-amplifier's gain spans 18.7 to 21.4 dB and cannot fit 19 to 21 dB.
      - high

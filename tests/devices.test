@@ -236,6 +236,14 @@ test devices-leakage-5 {the leakage takes no bias option} -body {
     bharal::devices::leakage $devices_test::table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 1.2 -w 2 -ng 1 -vgs 0
 } -returnCodes error -result {devices: unknown option -vgs, usage: leakage TABLE -device DEVICE -temp TEMP -l L -vds VDS -w W -ng NG}
 
+test devices-leakage-6 {the leakage's options in another order give the same current, and a garbled one fails} -body {
+    set request {-device sg13_lv_nmos -temp 85 -l 0.13 -vds 1.2 -w 76 -ng 19}
+    set reversed [concat {*}[lreverse [lmap {option value} $request {list $option $value}]]]
+    list [expr {[bharal::devices::leakage $devices_test::table {*}$reversed] eq [bharal::devices::leakage $devices_test::table {*}$request]}] \
+        [catch {bharal::devices::leakage $devices_test::table -device sg13_lv_nmos -temp NaN -l 0.13 -vds 1.2 -w 76 -ng 19} message] \
+        $message
+} -result {1 1 {devices: -temp NaN is not a number}}
+
 # ARGUMENTS
 test devices-arguments-1 {an unknown option fails} -body {
     devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1 -m 2
@@ -280,6 +288,75 @@ test devices-arguments-10 {an unknown device fails} -body {
 test devices-arguments-11 {an option given twice fails} -body {
     devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -w 4 -ng 1
 } -returnCodes error -result {devices: -w is given twice}
+
+test devices-arguments-12 {the options in another order give the same figures} -body {
+    set request [list {*}$devices_test::nmos -vds 0.45 -vsb 0.1 -gmid 12 -w 10 -ng 5]
+    set reversed [concat {*}[lreverse [lmap {option value} $request {list $option $value}]]]
+    expr {[devices_test::point {*}$reversed] eq [devices_test::point {*}$request]}
+} -result 1
+
+# 1e300 is the bound of check_number. 9.9e299 passes it and fails at the grid.
+test devices-arguments-13 {a value that is not finite or reaches 1e300 fails, and one just inside reaches the grid} -body {
+    lmap value {NaN Inf -1e300 1e300 9.9e299} {
+        catch {devices_test::point {*}$devices_test::nmos -vds $value -vsb 0 -vgs 0.6 -w 2 -ng 1} message
+        set message
+    }
+} -match glob -result {{devices: -vds NaN is not a number} {devices: -vds Inf is not a number} {devices: -vds -1e300 is not a number} {devices: -vds 1e300 is not a number} {devices: * VDS 9.9e299 V is off the grid's *}}
+
+test devices-arguments-14 {an option given twice in place of another fails as given twice} -body {
+    devices_test::point {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -w 4
+} -returnCodes error -result {devices: -w is given twice}
+
+# SAME FIGURES AS COMMIT 24835f3
+# point and leakage were made faster without changing their results. These are the figures that
+# the library of commit 24835f3 printed on the short table, one request and its result on each pair
+# of lines. They are compared as text, so that every digit must match.
+namespace eval devices_test {
+    variable frozen_points {
+        {-device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1}
+            {vgs 0.6 id 4.222130999999998e-5 gm 0.0004257499791386998 gds 2.38336e-5 gmb 5.152988e-5 cgg 3.214322e-15 cgd 1.217556e-15 cdd 1.907042e-15 gmid 10.08377 idw 2.111065499999999e-5 vth 0.4499818 ft 21080717395.828854}
+        {-device sg13_lv_nmos -temp 85 -l 0.13 -vds 0.5 -vsb 0.31 -idw 8e-6 -w 32 -ng 16}
+            {vgs 0.5255300026312173 id 0.00025600002266446686 gm 0.003210541966076042 gds 0.00028821852648981997 gmb 0.0003478995788788532 cgg 3.605077235383511e-14 cgd 1.335377354513628e-14 cdd 1.9237462047604194e-14 gmid 12.541178444675463 idw 8.00000070826459e-6 vth 0.45810712666666664 ft 14173721963.28594}
+        {-device sg13_lv_nmos -temp 27 -l 0.2 -vds 0.45 -vsb 0.1 -gmid 12 -w 10 -ng 5}
+            {vgs 0.5477034156869584 id 0.00010836127073894091 gm 0.001300335248867291 gds 9.779979355326809e-5 gmb 0.00016513502230199015 cgg 1.734037919449236e-14 cgd 4.5765904878856686e-15 cdd 6.8074416190542675e-15 gmid 12.0 idw 1.083612707389409e-5 vth 0.42980026666666665 ft 11934847572.398655}
+        {-device sg13_lv_pmos -temp 85 -l 0.5 -vds 1.05 -vsb 0.45 -gmid 14 -w 12 -ng 3}
+            {vgs 0.4955749366780744 id 1.0544450470507624e-5 gm 0.00014762230658710673 gds 7.867586297176156e-7 gmb 2.5528297603929673e-5 cgg 4.2720838729682126e-14 cgd 4.394840130001139e-15 cdd 6.510655476034213e-15 gmid 14.0 idw 8.787042058756353e-7 vth 0.4016950711007214 ft 549961576.1907144}
+        {-device sg13_lv_pmos -temp 27 -l 0.3 -vds 0.15 -vsb -0.15 -vgs 0.45 -w 4 -ng 2}
+            {vgs 0.4499999999999999 id 6.339213000254966e-6 gm 9.684715892207835e-5 gds 6.57190900812189e-6 gmb 2.0323883952853224e-5 cgg 1.015701060135135e-14 cgd 1.844386172972973e-15 cdd 2.64089797173189e-15 gmid 15.277473547297292 idw 1.5848032500637415e-6 vth 0.3766264435810811 ft 1517543367.0222213}
+        {-device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0 -gmid 27.3 -w 160 -ng 40}
+            {vgs 0.3045936764099672 id 1.3137196971796065e-5 gm 0.0003586454773300326 gds 2.3561651551293258e-5 gmb 5.671678136124438e-5 cgg 1.4578217237122784e-13 cgd 6.268206060828898e-14 cdd 9.23395848724849e-14 gmid 27.3 idw 8.210748107372541e-8 vth 0.4499818 ft 391544450.2313683}
+        {-device sg13_lv_nmos -temp 27 -l 0.5 -vds 0.75 -vsb 0 -idw 3e-10 -w 76 -ng 19}
+            {vgs 0.009645895374281187 id 2.2800000425663522e-8 gm 7.039131346851344e-7 gds 3.8533082152432444e-8 gmb 2.2457907591587645e-7 cgg 1.1308593374496839e-13 cgd 2.7878311876841128e-14 cdd 4.206938061596342e-14 gmid 30.873382523836035 idw 3.0000000560083584e-10 vth 0.2861894 ft 990673.6512880843}
+    }
+    variable frozen_leakages {
+        {-device sg13_lv_nmos -temp 85 -l 0.13 -vds 1.2 -w 76 -ng 19}
+            3.497941644574191e-8
+        {-device sg13_lv_pmos -temp 27 -l 0.2 -vds 0.45 -w 4 -ng 1}
+            5.660442575744475e-11
+        {-device sg13_lv_nmos -temp 27 -l 0.5 -vds 0.6 -w 2 -ng 1}
+            4.001274000000005e-10
+    }
+}
+
+test devices-same-1 {point gives the figures of commit 24835f3 to the last digit} -body {
+    set differ {}
+    foreach {request figures} $devices_test::frozen_points {
+        if {[devices_test::point {*}$request] ne $figures} {
+            lappend differ $request
+        }
+    }
+    set differ
+} -result {}
+
+test devices-same-2 {leakage gives the figures of commit 24835f3 to the last digit} -body {
+    set differ {}
+    foreach {request current} $devices_test::frozen_leakages {
+        if {[bharal::devices::leakage $devices_test::table {*}$request] ne $current} {
+            lappend differ $request
+        }
+    }
+    set differ
+} -result {}
 
 # LOOKUP FAILURES
 test devices-lookup-1 {a temperature off the table's grid fails with the device named} -body {

@@ -652,6 +652,112 @@ test tables-cache-6 {a temperature that is not a number fails the lookups of its
         [catch {bharal::tables::lookup $table -device sg13_lv_pmos -temp 27 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6} message] $message
 } -result {85 1 {expected floating-point number but got "hot"}}
 
+# RANGES OF gm/ID AND ID/W
+# A loaded table holds, for each curve and length, the values of gm/ID and ID/W, their least and
+# greatest, and the top run of them that rises or falls strictly. A lookup bisects that run where
+# it spans the value, and scans from the top down where it does not.
+# Some PMOS curves at -40 C start with a negative gm/ID at VGS 0, like the fifth column here.
+test tables-range-1 {the top run of a column that falls from its greatest, rises from its least, ends level, turns below its top, or has values near zero} -body {
+    lmap values {{1 3 2 5 4 3 2} {4 1 2 3} {1 2 2} {1 5 3 4} {-3 25 41 40 30} {-1e-3 -1e-2 -1e-1} {2 1 -1 -2} {1e-131 1e-3 1e-2}} {
+        bharal::tables::range [lmap value $values {list $value}] 0
+    }
+} -result {{{1 3 2 5 4 3 2} 1 5 {5 4 3 2} decreasing} {{4 1 2 3} 1 4 {1 2 3} increasing} {{1 2 2} 1 2 2 {}} {{1 5 3 4} 1 5 4 {}} {{-3 25 41 40 30} -3 41 {41 40 30} decreasing} {{-1e-3 -1e-2 -1e-1} -1e-1 -1e-3 {-1e-3 -1e-2 -1e-1} decreasing} {{2 1 -1 -2} -2 2 -2 {}} {{1e-131 1e-3 1e-2} 1e-131 1e-2 1e-2 {}}}
+
+# Without its order a run is not bisected, so the second result is the scan's. The count is of
+# the values that lie in a run, which the first result takes from the bisection.
+test tables-range-2 {the bisection finds the scan's step at every gm/ID and ID/W of the short table, between them and at the ends} -body {
+    set bisected 0
+    set differ {}
+    dict for {key curve} [dict get $tables_test::table curves] {
+        dict for {length points} $curve {
+            foreach column {gm/ID ID/W} {
+                set range [dict get $tables_test::table ranges $key $length $column]
+                lassign $range values least greatest run
+                set targets [list $least $greatest]
+                foreach below [lrange $values 0 end-1] above [lrange $values 1 end] {
+                    lappend targets $below [expr {($below + $above) / 2}]
+                }
+                foreach target $targets {
+                    set fast [catch {bharal::tables::at_value $points $column $target path where $range} result]
+                    lappend fast $result
+                    set scanned [catch {bharal::tables::at_value $points $column $target path where [lreplace $range 4 4 {}]} result]
+                    lappend scanned $result
+                    if {$fast ne $scanned} {
+                        lappend differ [list $key $length $column $target]
+                    }
+                    set ends [lsort -real [list [lindex $run 0] [lindex $run end]]]
+                    if {[llength $run] > 1 && $target >= [lindex $ends 0] && $target <= [lindex $ends 1]} {
+                        incr bisected
+                    }
+                }
+            }
+        }
+    }
+    list $bisected $differ
+} -result {2496 {}}
+
+test tables-range-3 {lookups with and without the table's ranges agree, and so do their errors} -body {
+    set bare [dict remove $tables_test::table ranges]
+    set found 0
+    set differ {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        foreach temp {27 85} {
+            foreach vds {0.3 0.6 0.9} {
+                foreach vsb {0 0.3} {
+                    foreach length {0.13 0.2 0.5} {
+                        foreach mode {{-gmid 12} {-gmid 27.3} {-gmid 40} {-idw 1e-5} {-idw 3e-4}} {
+                            set request [list -device $device -temp $temp -vds $vds -vsb $vsb -l $length {*}$mode]
+                            set cached [list [catch {bharal::tables::lookup $tables_test::table {*}$request} result] $result]
+                            set computed [list [catch {bharal::tables::lookup $bare {*}$request} result] $result]
+                            if {$cached ne $computed} {
+                                lappend differ $request
+                            }
+                            incr found [expr {[lindex $cached 0] == 0}]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list $found $differ
+} -result {176 {}}
+
+# Made-up curves of six points at VGS 0 to 0.5 V, whose gm/ID turns. The first rises from its
+# least, 1 at 0.2 V, through 2 and 4 to 6, below its greatest, 7 at 0.1 V. By hand, 6.5 lies
+# outside that run, a twelfth of the way from 7 to 1, at 0.108333 V, and 3 inside it, halfway from
+# 2 to 4, at 0.35 V. The second falls from its greatest, 7 at 0.2 V, through 6 and 3 to 2, above its
+# least, 0.5 at 0.1 V. 1 lies outside, 0.5/6.5 of the way from 0.5 to 7, at 0.107692 V, and 4.5
+# inside, halfway from 6 to 3. The ends of a run are the ends of its steps.
+proc tables_test::turning {values} {
+    lmap value $values vgs {0 0.1 0.2 0.3 0.4 0.5} {list $vgs 1e-6 1e-5 1e-7 1e-6 1e-15 1e-16 1e-15 1e9 $value 100 1e-6 0.4}
+}
+
+test tables-range-4 {values inside and outside the top run of a curve that turns, rising and falling at its top} -body {
+    set result {}
+    foreach {values targets} {{3.0 7.0 1.0 2.0 4.0 6.0} {6.5 3 6 1 2.5} {5.0 0.5 7.0 6.0 3.0 2.0} {1 4.5 2 7}} {
+        set points [tables_test::turning $values]
+        lappend result [lindex [bharal::tables::range $points 9] 4] \
+            [lmap target $targets {format %.6f [lindex [bharal::tables::at_value $points gm/ID $target path where] 0]}]
+    }
+    set result
+} -result {increasing {0.108333 0.350000 0.500000 0.200000 0.325000} decreasing {0.107692 0.350000 0.500000 0.200000}}
+
+# Whole numbers in the curve and the request, which once divided as integers and gave a fraction of 0.
+test tables-range-5 {values and targets written as whole numbers interpolate as decimals do} -body {
+    set points [tables_test::turning {3 7 1 2 4 6}]
+    lmap target {3 5} {format %.6f [lindex [bharal::tables::at_value $points gm/ID $target path where] 0]}
+} -result {0.350000 0.450000}
+
+# FIRST COLUMNS ALONE
+test tables-locate-1 {a point of its first two columns alone is the first two of the whole point} -body {
+    lmap request {{27 0.13 0.6 0 vgs 0.6} {27 0.2 0.6 0 vgs 0.65} {85 0.2 0.9 0.3 gmid 12} {27 0.5 0.3 0 idw 1e-5}} {
+        lassign $request temp length vds vsb mode target
+        set whole [bharal::tables::locate $tables_test::table sg13_lv_nmos $temp $length $vds $vsb $mode $target]
+        set first [bharal::tables::locate $tables_test::table sg13_lv_nmos $temp $length $vds $vsb $mode $target 1]
+        expr {[lindex $first 1] eq [lrange [lindex $whole 1] 0 1] && [lindex $first 0] eq [lindex $whole 0]}
+    }
+} -result {1 1 1 1}
+
 # REQUESTS
 test tables-request-1 {a lookup without its length fails} -body {
     tables_test::lookup -device sg13_lv_nmos -temp 27 -vds 0.6 -vsb 0 -vgs 0.6

@@ -12,6 +12,10 @@ namespace eval bharal::devices {
     variable z2 0.38
     variable finger_minimum 0.15
 
+    # The drain area and perimeter of the table's one finger, by its width, kept from the first
+    # point of each width. A change to z1, z2 or finger_minimum must empty it.
+    variable table_drains [dict create]
+
     # FINGER CORRECTION
     # Fitted by tests/cases/devices_fingers.tcl from ngspice runs of tests/cases/devices_fingers.sp
     # at tt 27 C and ss 85 C.
@@ -128,37 +132,30 @@ proc bharal::devices::label {device width count} {
     return "$device of $width um in $count finger[expr {$count == 1 ? "" : "s"}]"
 }
 
-# One lookup, whose failure names the device.
-proc bharal::devices::lookup {table name args} {
-    if {[catch {bharal::tables::lookup $table {*}$args} row]} {
-        error "devices: $name: $row"
-    }
-    return $row
-}
-
 # DRAIN GEOMETRY
 # The kit's drain area (um^2) and perimeter (um) of W um in N fingers. An odd count has a drain
 # at one end of the row, an even count has only shared drains between gates.
-proc bharal::devices::drain_area {width count} {
+proc bharal::devices::drain {width count} {
     variable z1
     variable z2
     variable finger_minimum
-    set finger [expr {max(double($width) / $count, $finger_minimum)}]
-    if {$count % 2} {
-        return [expr {$finger * ($z1 + ($count - 1) / 2.0 * $z2)}]
+    set finger [expr {double($width) / $count}]
+    if {$finger < $finger_minimum} {
+        set finger $finger_minimum
     }
-    return [expr {$finger * $z2 / 2 * $count}]
+    if {$count % 2} {
+        return [list [expr {$finger * ($z1 + ($count - 1) / 2.0 * $z2)}] \
+            [expr {2 * ($finger * (($count - 1) / 2.0 + 1) + $z1 + ($count - 1) / 2.0 * $z2)}]]
+    }
+    return [list [expr {$finger * $z2 / 2 * $count}] [expr {($finger + $z2) * $count}]]
+}
+
+proc bharal::devices::drain_area {width count} {
+    return [lindex [bharal::devices::drain $width $count] 0]
 }
 
 proc bharal::devices::drain_perimeter {width count} {
-    variable z1
-    variable z2
-    variable finger_minimum
-    set finger [expr {max(double($width) / $count, $finger_minimum)}]
-    if {$count % 2} {
-        return [expr {2 * ($finger * (($count - 1) / 2.0 + 1) + $z1 + ($count - 1) / 2.0 * $z2)}]
-    }
-    return [expr {($finger + $z2) * $count}]
+    return [lindex [bharal::devices::drain $width $count] 1]
 }
 
 # CAPACITANCES OF THE WHOLE DEVICE
@@ -167,21 +164,27 @@ proc bharal::devices::drain_perimeter {width count} {
 # with the kit's drain area and perimeter against the table's finger.
 proc bharal::devices::capacitances {device cgg cgd cdd tableWidth width count} {
     variable fingers
-    foreach name {gate overlap area} {
-        set $name [dict get $fingers $device $name]
+    variable table_drains
+    set gate [dict get $fingers $device gate]
+    set overlap [dict get $fingers $device overlap]
+    set area [dict get $fingers $device area]
+    if {![dict exists $table_drains $tableWidth]} {
+        dict set table_drains $tableWidth [bharal::devices::drain $tableWidth 1]
     }
+    lassign [dict get $table_drains $tableWidth] tableArea tablePerimeter
+    lassign [bharal::devices::drain $width $count] drainArea drainPerimeter
     set scale [expr {double($width) / $tableWidth}]
     set shared [expr {$width * (1 - 1.0 / $count)}]
-    set junction [expr {($cdd - $cgd) * ($area * [bharal::devices::drain_area $width $count] \
-        / [bharal::devices::drain_area $tableWidth 1] + (1 - $area) * [bharal::devices::drain_perimeter $width $count] \
-        / [bharal::devices::drain_perimeter $tableWidth 1])}]
+    set junction [expr {($cdd - $cgd) * ($area * $drainArea / $tableArea + (1 - $area) * $drainPerimeter / $tablePerimeter)}]
     set whole [dict create \
         cgg [expr {$cgg * $scale - $gate * $shared}] \
         cgd [expr {$cgd * $scale - $overlap * $shared}]]
     dict set whole cdd [expr {[dict get $whole cgd] + $junction}]
-    dict for {name value} $whole {
-        if {$value <= 0} {
-            error "devices: [bharal::devices::label $device $width $count] has $name [format %.4g $value] F, not positive"
+    if {[dict get $whole cgg] <= 0 || [dict get $whole cgd] <= 0 || [dict get $whole cdd] <= 0} {
+        dict for {name value} $whole {
+            if {$value <= 0} {
+                error "devices: [bharal::devices::label $device $width $count] has $name [format %.4g $value] F, not positive"
+            }
         }
     }
     return $whole
@@ -193,56 +196,110 @@ proc bharal::devices::capacitances {device cgg cgd cdd tableWidth width count} {
 # as ratios to the current, so that a -gmid request keeps its gm/ID. The rest interpolate linearly.
 proc bharal::devices::point {table args} {
     variable reach
-    set request [bharal::devices::arguments point {device temp l vds vsb w ng} {vgs gmid idw} $args]
-    dict with request {}
+    variable fingers
+
+    # OPTIONS
+    # Well-formed options are read in one loop and checked in one test, whose bounds of 1e300 are
+    # those of check_number. Any other call goes through `arguments`, which names the fault.
+    set count 0
+    set modes 0
+    foreach {option value} $args {
+        switch -- $option {
+            -device { set device $value }
+            -temp { set temp $value }
+            -l { set l $value }
+            -vds { set vds $value }
+            -vsb { set vsb $value }
+            -w { set w $value }
+            -ng { set ng $value }
+            -vgs - -gmid - -idw {
+                set mode [string range $option 1 end]
+                set target $value
+                incr modes
+            }
+            default { break }
+        }
+        incr count
+    }
+    if {!([llength $args] == 16 && $count == 8 && $modes == 1
+            && [info exists device] && [info exists temp] && [info exists l] && [info exists vds]
+            && [info exists vsb] && [info exists w] && [info exists ng]
+            && [dict exists $fingers $device]
+            && [string is integer -strict $ng] && $ng >= 1
+            && [string is double -strict $temp] && $temp > -1e300 && $temp < 1e300
+            && [string is double -strict $l] && $l > 0 && $l < 1e300
+            && [string is double -strict $vds] && $vds > -1e300 && $vds < 1e300
+            && [string is double -strict $vsb] && $vsb > -1e300 && $vsb < 1e300
+            && [string is double -strict $w] && $w > 0 && $w < 1e300
+            && [string is double -strict $target] && $target > -1e300 && $target < 1e300
+            && ($mode eq "vgs" || $target > 0))} {
+        set request [bharal::devices::arguments point {device temp l vds vsb w ng} {vgs gmid idw} $args]
+        dict with request {}
+        set mode [lindex [lmap option {vgs gmid idw} {expr {[dict exists $request $option] ? $option : [continue]}}] 0]
+        set target [dict get $request $mode]
+    }
     set name [bharal::devices::label $device $w $ng]
 
     # The grid's VDS and VSB are those that bharal tables sweeps, which no option changes.
-    set vdsGrid [dict get $bharal::tables::grid vds]
-    set vsbGrid [dict get $bharal::tables::grid vsb]
+    set vdsGrid [lsort -real [dict get $bharal::tables::grid vds]]
+    set vsbGrid [lsort -real [dict get $bharal::tables::grid vsb]]
     set vdsWeights [bharal::devices::weights "$name: VDS" $vds $vdsGrid \
-        [expr {[tcl::mathfunc::min {*}$vdsGrid] - $reach}] [expr {[tcl::mathfunc::max {*}$vdsGrid] + $reach}]]
+        [expr {[lindex $vdsGrid 0] - $reach}] [expr {[lindex $vdsGrid end] + $reach}]]
     set vsbWeights [bharal::devices::weights "$name: VSB" $vsb $vsbGrid \
-        [expr {[tcl::mathfunc::min {*}$vsbGrid] - $reach}] [expr {[tcl::mathfunc::max {*}$vsbGrid] + $reach}]]
-    set mode [lindex [lmap option {vgs gmid idw} {expr {[dict exists $request $option] ? $option : [continue]}}] 0]
+        [expr {[lindex $vsbGrid 0] - $reach}] [expr {[lindex $vsbGrid end] + $reach}]]
 
     # WEIGHTED ROWS
-    set sums [dict create VGS 0.0 logID 0.0 gm/ID 0.0 gds/ID 0.0 gmb/ID 0.0 cgg 0.0 cgd 0.0 cdd 0.0 vth 0.0]
+    # A row's values follow bharal::tables::point_columns.
+    set totalVgs 0.0
+    set totalLogCurrent 0.0
+    set totalGmid 0.0
+    set totalGds 0.0
+    set totalGmb 0.0
+    set totalCgg 0.0
+    set totalCgd 0.0
+    set totalCdd 0.0
+    set totalVth 0.0
     foreach {vdsPoint vdsWeight} $vdsWeights {
         foreach {vsbPoint vsbWeight} $vsbWeights {
-            set row [bharal::devices::lookup $table $name -device $device -temp $temp -l $l \
-                -vds $vdsPoint -vsb $vsbPoint -$mode [dict get $request $mode]]
-            set current [dict get $row ID]
-            set tableWidth [dict get $row W]
-            set weight [expr {$vdsWeight * $vsbWeight}]
-            dict set row logID [expr {log($current)}]
-            dict set row gds/ID [expr {[dict get $row gds] / $current}]
-            dict set row gmb/ID [expr {[dict get $row gmb] / $current}]
-            dict for {column sum} $sums {
-                dict set sums $column [expr {$sum + $weight * [dict get $row $column]}]
+            if {[catch {
+                set row [lindex [bharal::tables::locate $table $device $temp $l $vdsPoint $vsbPoint $mode $target] 1]
+                set tableWidth [dict get $table width]
+            } message]} {
+                error "devices: $name: $message"
             }
+            lassign $row rowVgs current unused rowGds rowGmb rowCgg rowCgd rowCdd unused rowGmid unused unused rowVth
+            set weight [expr {$vdsWeight * $vsbWeight}]
+            set totalVgs [expr {$totalVgs + $weight * $rowVgs}]
+            set totalLogCurrent [expr {$totalLogCurrent + $weight * log($current)}]
+            set totalGmid [expr {$totalGmid + $weight * $rowGmid}]
+            set totalGds [expr {$totalGds + $weight * ($rowGds / $current)}]
+            set totalGmb [expr {$totalGmb + $weight * ($rowGmb / $current)}]
+            set totalCgg [expr {$totalCgg + $weight * $rowCgg}]
+            set totalCgd [expr {$totalCgd + $weight * $rowCgd}]
+            set totalCdd [expr {$totalCdd + $weight * $rowCdd}]
+            set totalVth [expr {$totalVth + $weight * $rowVth}]
         }
     }
 
     # WHOLE DEVICE
     set scale [expr {double($w) / $tableWidth}]
-    set id [expr {exp([dict get $sums logID]) * $scale}]
-    set caps [bharal::devices::capacitances $device [dict get $sums cgg] [dict get $sums cgd] [dict get $sums cdd] \
-        $tableWidth $w $ng]
-    set gm [expr {[dict get $sums gm/ID] * $id}]
+    set id [expr {exp($totalLogCurrent) * $scale}]
+    set caps [bharal::devices::capacitances $device $totalCgg $totalCgd $totalCdd $tableWidth $w $ng]
+    set cgg [dict get $caps cgg]
+    set gm [expr {$totalGmid * $id}]
     return [dict create \
-        vgs [dict get $sums VGS] \
+        vgs $totalVgs \
         id $id \
         gm $gm \
-        gds [expr {[dict get $sums gds/ID] * $id}] \
-        gmb [expr {[dict get $sums gmb/ID] * $id}] \
-        cgg [dict get $caps cgg] \
+        gds [expr {$totalGds * $id}] \
+        gmb [expr {$totalGmb * $id}] \
+        cgg $cgg \
         cgd [dict get $caps cgd] \
         cdd [dict get $caps cdd] \
-        gmid [dict get $sums gm/ID] \
+        gmid $totalGmid \
         idw [expr {$id / $w}] \
-        vth [dict get $sums vth] \
-        ft [expr {$gm / (2 * acos(-1) * [dict get $caps cgg])}]]
+        vth $totalVth \
+        ft [expr {$gm / (2 * acos(-1) * $cgg)}]]
 }
 
 # LEAKAGE
@@ -252,16 +309,51 @@ proc bharal::devices::point {table args} {
 proc bharal::devices::leakage {table args} {
     variable reach
     variable supply
-    set request [bharal::devices::arguments leakage {device temp l vds w ng} {} $args]
-    dict with request {}
-    set name [bharal::devices::label $device $w $ng]
-    set grid [dict get $bharal::tables::grid vds]
-    set weights [bharal::devices::weights "$name: VDS" $vds $grid \
-        [expr {[tcl::mathfunc::min {*}$grid] - $reach}] $supply]
-    set logID 0.0
-    foreach {point weight} $weights {
-        set row [bharal::devices::lookup $table $name -device $device -temp $temp -l $l -vds $point -vsb 0 -vgs 0]
-        set logID [expr {$logID + $weight * log([dict get $row ID])}]
+    variable fingers
+
+    # OPTIONS
+    # As in point, well-formed options take one loop and one test, and any other call goes through
+    # `arguments`.
+    set count 0
+    foreach {option value} $args {
+        switch -- $option {
+            -device { set device $value }
+            -temp { set temp $value }
+            -l { set l $value }
+            -vds { set vds $value }
+            -w { set w $value }
+            -ng { set ng $value }
+            default { break }
+        }
+        incr count
     }
-    return [expr {exp($logID) * $w / [dict get $row W]}]
+    if {!([llength $args] == 12 && $count == 6
+            && [info exists device] && [info exists temp] && [info exists l] && [info exists vds]
+            && [info exists w] && [info exists ng]
+            && [dict exists $fingers $device]
+            && [string is integer -strict $ng] && $ng >= 1
+            && [string is double -strict $temp] && $temp > -1e300 && $temp < 1e300
+            && [string is double -strict $l] && $l > 0 && $l < 1e300
+            && [string is double -strict $vds] && $vds > -1e300 && $vds < 1e300
+            && [string is double -strict $w] && $w > 0 && $w < 1e300)} {
+        set request [bharal::devices::arguments leakage {device temp l vds w ng} {} $args]
+        dict with request {}
+    }
+    set name [bharal::devices::label $device $w $ng]
+
+    set grid [lsort -real [dict get $bharal::tables::grid vds]]
+    set weights [bharal::devices::weights "$name: VDS" $vds $grid [expr {[lindex $grid 0] - $reach}] $supply]
+
+    # The lookups interpolate the first two columns alone, VGS and ID.
+    set logCurrent 0.0
+    foreach {point weight} $weights {
+        if {[catch {
+            set current [lindex [bharal::tables::locate $table $device $temp $l $point 0 vgs 0 1] 1 1]
+            set tableWidth [dict get $table width]
+        } message]} {
+            error "devices: $name: $message"
+        }
+        set logCurrent [expr {$logCurrent + $weight * log($current)}]
+    }
+    return [expr {exp($logCurrent) * $w / $tableWidth}]
 }

@@ -560,11 +560,13 @@ proc bharal::tables::write {path corner rows command} {
 }
 
 # LOAD A TABLE
-# Returns a dict with the file's path, corner and width, its curves, the grids of their axes and
-# whether those are spaced. The curves are a dict from {device temp VDS VSB} to a dict from L to
-# rows of the curve columns, sorted by VGS. Comment lines stand only above the header.
+# Returns a dict with the file's path, corner and width, its curves, the grids of their axes,
+# whether those are spaced, and the ranges of gm/ID and ID/W on each curve. The curves are a dict
+# from {device temp VDS VSB} to a dict from L to rows of the curve columns, sorted by VGS. Comment
+# lines stand only above the header.
 proc bharal::tables::load {path} {
     variable columns
+    variable column_positions
     if {![file readable $path]} {
         error "tables: cannot read the table $path"
     }
@@ -636,6 +638,7 @@ proc bharal::tables::load {path} {
         dict lappend lengths [lrange $fields 0 3] [lindex $fields 4]
     }
     set sorted [dict create]
+    set ranges [dict create]
     dict for {key curveLengths} $lengths {
         set curve [dict create]
         foreach length [lsort -real $curveLengths] {
@@ -654,6 +657,13 @@ proc bharal::tables::load {path} {
                 }
             }
             dict set curve $length $curvePoints
+
+            # The ranges are taken while the curve's points are fresh in the cache, which is
+            # faster than a pass over the whole table afterwards.
+            foreach column {gm/ID ID/W} {
+                dict set ranges $key $length $column \
+                    [bharal::tables::range $curvePoints [dict get $column_positions $column]]
+            }
         }
         dict set sorted $key $curve
     }
@@ -661,7 +671,7 @@ proc bharal::tables::load {path} {
         error "tables: $path mixes widths [join $widths {, }]"
     }
     return [dict create path $path corner $corner width [lindex $widths 0] curves $sorted \
-        grids [bharal::tables::grids $sorted] spaced [bharal::tables::spaced $sorted]]
+        grids [bharal::tables::grids $sorted] spaced [bharal::tables::spaced $sorted] ranges $ranges]
 }
 
 # PLAIN ROWS
@@ -871,48 +881,10 @@ proc bharal::tables::lookup {table args} {
             error "tables: -$name $value is not a number"
         }
     }
-    set path [dict get $table path]
     set device [dict get $request device]
-
-    # EXACT AXES
-    # In a table whose axes are spaced, a request that writes its temperature, VDS and VSB as the
-    # table does finds its curve at once.
-    set key [list $device [dict get $request temp] [dict get $request vds] [dict get $request vsb]]
-    if {![dict get $table spaced] || ![dict exists $table curves $key]} {
-        set key [bharal::tables::curve_key $table $request]
-    }
-    set curve [dict get $table curves $key]
-
-    # BRACKETING LENGTHS
-    # The greatest grid length at or below L and the least at or above it.
     set length [dict get $request l]
-    if {[dict get $table spaced] && [dict exists $curve $length]} {
-        set low $length
-        set high $length
-    } else {
-        lassign [bharal::tables::bracket $curve $length $path] low high
-    }
-
-    # POINTS AT BOTH LENGTHS
-    # On a grid length both are the same curve, whose point is found once.
-    set bounds [list $low]
-    if {$high != $low} {
-        lappend bounds $high
-    }
-    set points {}
-    foreach bound $bounds {
-        if {$mode eq "vgs"} {
-            lappend points [bharal::tables::at_vgs [dict get $curve $bound] [dict get $request vgs] $path]
-        } else {
-            lappend points [bharal::tables::at_value [dict get $curve $bound] [dict get {gmid gm/ID idw ID/W} $mode] \
-                [dict get $request $mode] $path "$device at L $bound um"]
-        }
-    }
-    if {[llength $points] == 1} {
-        set point [lindex $points 0]
-    } else {
-        set point [bharal::tables::between {*}$points [expr {($length - $low) / ($high - $low)}]]
-    }
+    lassign [bharal::tables::locate $table $device [dict get $request temp] $length [dict get $request vds] \
+        [dict get $request vsb] $mode [dict get $request $mode]] key point
 
     # The result is a dict, written as its list of keys and values.
     set result [list corner [dict get $table corner] temp [lindex $key 1] device $device \
@@ -923,15 +895,66 @@ proc bharal::tables::lookup {table args} {
     return $result
 }
 
+# POINT OF A REQUEST
+# Returns the curve key and the point, whose values follow point_columns up to LASTCOLUMN. MODE is
+# vgs, gmid or idw and TARGET its value. Devices call this with options they have checked, `lookup`
+# after its checks.
+proc bharal::tables::locate {table device temp length vds vsb mode target {lastColumn end}} {
+    set path [dict get $table path]
+
+    # EXACT AXES
+    # In a table whose axes are spaced, a request that writes its temperature, VDS and VSB as the
+    # table does finds its curve at once.
+    set key [list $device $temp $vds $vsb]
+    if {![dict get $table spaced] || ![dict exists $table curves $key]} {
+        set key [bharal::tables::curve_key $table $device $temp $vds $vsb]
+    }
+    set curve [dict get $table curves $key]
+
+    # BRACKETING LENGTHS
+    # The greatest grid length at or below L and the least at or above it.
+    if {[dict get $table spaced] && [dict exists $curve $length]} {
+        set low $length
+        set high $length
+    } else {
+        lassign [bharal::tables::bracket $curve $length $path] low high
+    }
+
+    # POINTS AT BOTH LENGTHS
+    # On a grid length both are the same curve, whose point is found once. A table without
+    # the range of a column has it taken from the points.
+    set bounds [list $low]
+    if {$high != $low} {
+        lappend bounds $high
+    }
+    set points {}
+    foreach bound $bounds {
+        if {$mode eq "vgs"} {
+            lappend points [bharal::tables::at_vgs [dict get $curve $bound] $target $path $lastColumn]
+            continue
+        }
+        set column [dict get {gmid gm/ID idw ID/W} $mode]
+        set range {}
+        if {[dict exists $table ranges $key $bound $column]} {
+            set range [dict get $table ranges $key $bound $column]
+        }
+        lappend points [bharal::tables::at_value [dict get $curve $bound] $column $target $path \
+            "$device at L $bound um" $range $lastColumn]
+    }
+    if {[llength $points] == 1} {
+        return [list $key [lindex $points 0]]
+    }
+    return [list $key [bharal::tables::between {*}$points [expr {($length - $low) / ($high - $low)}] $lastColumn]]
+}
+
 # CURVE OF A REQUEST
 # Each of temperature, VDS and VSB takes the grid value within 1e-9 of the request, the highest
 # where there are several.
-proc bharal::tables::curve_key {table request} {
+proc bharal::tables::curve_key {table device temp vds vsb} {
     set path [dict get $table path]
-    set device [dict get $request device]
     set grids [dict get $table grids]
     set key [list $device]
-    foreach {name label unit position} {temp temp C 1 vds VDS V 2 vsb VSB V 3} {
+    foreach {wanted label unit position} [list $temp temp C 1 $vds VDS V 2 $vsb VSB V 3] {
         if {[dict exists $grids $key]} {
             set grid [dict get $grids $key]
         } else {
@@ -940,7 +963,6 @@ proc bharal::tables::curve_key {table request} {
         if {[llength $grid] == 0} {
             error "tables: $path has no $device curves"
         }
-        set wanted [dict get $request $name]
         set found ""
         foreach value $grid {
             if {abs($value - $wanted) <= 1e-9} {
@@ -976,7 +998,8 @@ proc bharal::tables::bracket {curve length path} {
 }
 
 # POINT AT A VGS
-proc bharal::tables::at_vgs {points vgs path} {
+# Over the columns up to LASTCOLUMN, as with `between`.
+proc bharal::tables::at_vgs {points vgs path {lastColumn end}} {
     set first [lindex $points 0 0]
     set last [lindex $points end 0]
     if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
@@ -993,49 +1016,109 @@ proc bharal::tables::at_vgs {points vgs path} {
     set below [lindex $points $index]
     set above [lindex $points $index+1]
     set fraction [expr {($vgs - [lindex $below 0]) / double([lindex $above 0] - [lindex $below 0])}]
-    return [bharal::tables::between $below $above $fraction]
+    return [bharal::tables::between $below $above $fraction $lastColumn]
 }
 
 # POINT AT A VALUE OF A COLUMN
 # Used for gm/ID and ID/W. Where the curve turns and crosses the value twice, the crossing at
-# the highest VGS counts.
-proc bharal::tables::at_value {points column target path where} {
-    variable point_columns
+# the highest VGS counts. RANGE is the column's range as `range` gives it, or empty to take it
+# from the points. The point holds the columns up to LASTCOLUMN, as with `between`.
+proc bharal::tables::at_value {points column target path where {range {}} {lastColumn end}} {
+    variable column_positions
     variable log_flags
-    set position [lsearch -exact $point_columns $column]
-    set logarithmic [lindex $log_flags $position]
-    set values [lmap point $points {lindex $point $position}]
-    set sorted [lsort -real $values]
-    set least [lindex $sorted 0]
-    set greatest [lindex $sorted end]
+    set position [dict get $column_positions $column]
+    if {[llength $range] == 0} {
+        set range [bharal::tables::range $points $position]
+    }
+    lassign $range values least greatest run order
     if {$target < $least || $target > $greatest} {
         error "tables: $column $target is out of range in $path for $where, which spans [format %.4g $least] to [format %.4g $greatest]"
     }
 
-    # STEPS FROM THE TOP DOWN
-    set index [expr {[llength $values] - 1}]
-    set above [lindex $values end]
-    foreach below [lreverse [lrange $values 0 end-1]] {
-        incr index -1
-        if {($target - $below) * ($target - $above) <= 0} {
-            if {$above == $below} {
-                set fraction 0.0
-            } elseif {$logarithmic} {
-                set fraction [expr {log($target / $below) / log($above / $below)}]
-            } else {
-                set fraction [expr {($target - $below) / ($above - $below)}]
-            }
-            return [bharal::tables::between [lindex $points $index] [lindex $points $index+1] $fraction]
+    # STEP IN THE TOP RUN
+    # Where the top run spans the value, the scan from the top down would stop in it first, at
+    # the step that a bisection of the run finds.
+    set first [lindex $run 0]
+    set last [lindex $run end]
+    if {($order eq "increasing" && $target >= $first && $target <= $last)
+            || ($order eq "decreasing" && $target <= $first && $target >= $last)} {
+        set index [lsearch -sorted -$order -bisect -real $run $target]
+        if {$index > [llength $run] - 2} {
+            set index [expr {[llength $run] - 2}]
         }
-        set above $below
+        incr index [expr {[llength $values] - [llength $run]}]
+        set below [lindex $values $index]
+        set above [lindex $values $index+1]
+    } else {
+        # STEPS FROM THE TOP DOWN
+        set index [expr {[llength $values] - 1}]
+        set above [lindex $values end]
+        set found 0
+        foreach below [lreverse [lrange $values 0 end-1]] {
+            incr index -1
+            if {($target - $below) * ($target - $above) <= 0} {
+                set found 1
+                break
+            }
+            set above $below
+        }
+        if {!$found} {
+            error "tables: $column $target has no crossing in $path for $where"
+        }
     }
-    error "tables: $column $target has no crossing in $path for $where"
+
+    # FRACTION OF THE STEP
+    if {$above == $below} {
+        set fraction 0.0
+    } elseif {[lindex $log_flags $position]} {
+        set fraction [expr {log(double($target) / $below) / log(double($above) / $below)}]
+    } else {
+        set fraction [expr {double($target - $below) / ($above - $below)}]
+    }
+    return [bharal::tables::between [lindex $points $index] [lindex $points $index+1] $fraction $lastColumn]
+}
+
+# RANGE OF A COLUMN
+# Returns the column's values along the curve, their least and greatest, its top run and the
+# run's order, increasing or decreasing. The top run is the stretch from the last of the least
+# values to the end where the column rises strictly over it, or from the last of the greatest
+# where it falls strictly, and otherwise the last value alone, without an order. A stretch whose
+# lower end is under 1e-130 and whose upper end is over -1e-130 may hold a value under 1e-130 in
+# magnitude, and is not taken. Near such values the product in the scan of at_value could
+# underflow to zero and stop at a step that the bisection would not find.
+proc bharal::tables::range {points position} {
+    set values [lsearch -all -inline -subindices -index $position $points *]
+    set sorted [lsort -real $values]
+    set least [lindex $sorted 0]
+    set greatest [lindex $sorted end]
+    set last [lindex $values end]
+    set run [list $last]
+    set order ""
+    foreach {direction extreme lower upper} [list increasing $least $least $last decreasing $greatest $last $greatest] {
+        if {$lower < 1e-130 && $upper > -1e-130} {
+            continue
+        }
+        set stretch [lrange $values [lindex [lsearch -all -exact -real $values $extreme] end] end]
+        if {[llength $stretch] > 1 && [lsort -real -unique -$direction $stretch] eq $stretch} {
+            set run $stretch
+            set order $direction
+            break
+        }
+    }
+    return [list $values $least $greatest $run $order]
 }
 
 # INTERPOLATION BETWEEN TWO POINTS
-proc bharal::tables::between {below above fraction} {
+# Over the columns up to LASTCOLUMN, end by default, for callers that need only the first ones.
+proc bharal::tables::between {below above fraction {lastColumn end}} {
     variable log_flags
-    lmap low $below high $above logarithmic $log_flags {
+    set flags $log_flags
+    if {$lastColumn ne "end"} {
+        set below [lrange $below 0 $lastColumn]
+        set above [lrange $above 0 $lastColumn]
+        set flags [lrange $log_flags 0 $lastColumn]
+    }
+    lmap low $below high $above logarithmic $flags {
         if {$logarithmic} {
             expr {exp(log($low) + $fraction * (log($high) - log($low)))}
         } else {
@@ -1045,8 +1128,10 @@ proc bharal::tables::between {below above fraction} {
 }
 
 # CURVE POINTS
-# The columns of a curve point, and a flag for each that is 1 where it interpolates on a log scale.
+# The columns of a curve point, a flag for each that is 1 where it interpolates on a log scale,
+# and a dict from each column to its position.
 namespace eval bharal::tables {
     variable point_columns [bharal::tables::curve_columns]
     variable log_flags [lmap column $point_columns {expr {$column in [bharal::tables::log_columns]}}]
+    variable column_positions [concat {*}[lmap column $point_columns {list $column [lsearch -exact $point_columns $column]}]]
 }

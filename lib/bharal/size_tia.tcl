@@ -67,6 +67,9 @@ namespace eval bharal::size {
     variable startup_grid 24
     variable startup_steps 20000
 
+    # Steps of RF towards the transimpedance target within one step of the search, by count.
+    variable rf_steps 3
+
     # Steps that move a design short of a margin, by count.
     variable adjust_steps 6
 
@@ -519,13 +522,15 @@ proc bharal::size::transistor {model width step widest least {narrowest 0.5}} {
     return [dict create model $model w [bharal::size::number $w] l $length ng $ng]
 }
 
-# An rppd of width w whose length gives the resistance at the typical corner, 27 C, on a 0.05 um grid.
-proc bharal::size::resistor {ohm w} {
+# An rppd of width w whose length gives the resistance at the typical corner, 27 C, on a 0.05 um
+# grid, to the nearest step or, for a resistance that must not fall short, to the next step up.
+proc bharal::size::resistor {ohm w {rounding nearest}} {
     variable sheet
     variable contacts_ohm_um
     variable width_offset
-    set l [expr {($ohm - $contacts_ohm_um / $w) * ($w + $width_offset) / [dict get $sheet res_typ]}]
-    set l [expr {max(1.0, round($l / 0.05) * 0.05)}]
+    set l [expr {($ohm - $contacts_ohm_um / $w) * ($w + $width_offset) / [dict get $sheet res_typ] / 0.05}]
+    set steps [expr {$rounding eq "up" ? ceil($l - 1e-9) : round($l)}]
+    set l [expr {max(1.0, $steps * 0.05)}]
     return [dict create model rppd w [bharal::size::number $w] l [bharal::size::number $l] b 0 m 1]
 }
 
@@ -554,7 +559,7 @@ proc bharal::size::design {choices table} {
     set tail3 [bharal::size::transistor sg13_lv_nmos [expr {2 * $i5 / $jtail}] 1 4.0 1 0.5]
     set load1 [bharal::size::resistor [expr {$drop1 / ($i1 + $i5)}] [bharal::size::load_width [expr {$i1 + $i5}]]]
     set load2 [bharal::size::resistor [expr {$drop2 / $i3}] [bharal::size::load_width $i3]]
-    set feedbackResistor [bharal::size::resistor $rf 1.0]
+    set feedbackResistor [bharal::size::resistor $rf 1.0 up]
     set rb [bharal::size::resistor $rbias 1.0]
     return [dict create \
         M1 $pair M2 $pair M3 $core M4 $core M5 $feed M6 $feed \
@@ -769,6 +774,7 @@ proc bharal::size::least_current {choices tables limits cin targets points} {
 # since it starts from the last step's value. Then the bandwidth at the slowest point and, when
 # that is met, the noise at the hot point. Returns an empty dict when a point has no operating point.
 proc bharal::size::tuned {choicesName table tables limits cin targets points} {
+    variable rf_steps
     upvar 1 $choicesName choices
     set instances [bharal::size::loads [bharal::size::design $choices $table] $choices $tables $limits]
     if {$instances eq ""} {
@@ -785,17 +791,23 @@ proc bharal::size::tuned {choicesName table tables limits cin targets points} {
             dict set ops $point $op
         }
     }
-    set least ""
-    foreach name {low hot} {
-        set point [dict get $points $name]
-        set zt [dict get [bharal::size::quick $instances [dict get $ops $point] $limits $cin {*}$point 0] zt_kohm]
-        if {$least eq "" || $zt < $least} {
-            set least $zt
+    # RF carries no DC, so its steps reuse the operating points.
+    for {set step 0} {$step < $rf_steps} {incr step} {
+        set least ""
+        foreach name {low hot} {
+            set point [dict get $points $name]
+            set zt [dict get [bharal::size::quick $instances [dict get $ops $point] $limits $cin {*}$point 0] zt_kohm]
+            if {$least eq "" || $zt < $least} {
+                set least $zt
+            }
         }
+        if {$step > 0 && $least >= [dict get $targets transimpedance]} {
+            break
+        }
+        dict set choices rf [expr {[dict get $choices rf] * [dict get $targets transimpedance] / $least}]
+        set feedback [bharal::size::resistor [dict get $choices rf] 1.0 up]
+        set instances [dict replace $instances RFP $feedback RFN $feedback]
     }
-    dict set choices rf [expr {[dict get $choices rf] * [dict get $targets transimpedance] / $least}]
-    set feedback [bharal::size::resistor [dict get $choices rf] 1.0]
-    set instances [dict replace $instances RFP $feedback RFN $feedback]
 
     set slow [dict get $points slow]
     set quick [bharal::size::quick $instances [dict get $ops $slow] $limits $cin {*}$slow]

@@ -34,13 +34,19 @@ proc tail_current {name} {
     expr {$::tail_current_per_um * [par $name w]}
 }
 
+# The width is rounded up to the grid, never below what the current needs.
 proc current_width {current {layers 1} {minimum 0.6}} {
-    on_grid [expr {max($minimum, $current / ($layers * $::metal_current_per_um))}]
+    set width [expr {max($minimum, $current / ($layers * $::metal_current_per_um))}]
+    expr {ceil($width * 200.0 - 1e-6) / 200.0}
 }
 
 # GEOMETRY HELPERS
+# Half-grid values always round up, with a margin for floating-point error,
+# so that both edges of a shape move alike and a width of whole grid steps
+# survives any offset. Rounding each edge to the nearest point can narrow a
+# 0.16 um tap contact to 0.155 um, and Magic then writes no cut in it.
 proc on_grid {value} {
-    expr {round($value * 200.0) / 200.0}
+    expr {floor($value * 200.0 + 0.5 + 1e-6) / 200.0}
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -107,6 +113,42 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     select clear
 }
 
+# KIT CELLS
+# Magic names a generated cell by a short hash of its parameters and draws a
+# second parameter set whose hash collides into the same cell, so two device
+# sizes end up overlaid in every instance of both. Each new cell is therefore
+# renamed after its own parameters at once, and a device with the same
+# parameters later places that cell again.
+set kit_cells [dict create]
+
+proc kit_cell {instance device args} {
+    global kit_cells
+    set name $device
+    foreach key {w l nf} {
+        if {[dict exists $args $key]} {
+            append name _$key[string map {. p} [format %g [dict get $args $key]]]
+        }
+    }
+    if {[dict exists $kit_cells $name]} {
+        select cell [getcell $name]
+        identify $instance
+    } else {
+        magic::gencell sg13g2::$device $instance {*}$args
+        cellname rename [instance list celldef $instance] $name
+        dict set kit_cells $name 1
+    }
+}
+
+# The selected cell's box must be the one the drawing assumes.
+proc placed_or_fail {name want} {
+    set got [box values]
+    foreach a $got b $want {
+        if {abs($a - $b) > 0.006} {
+            error "$name: placed at $got, expected $want"
+        }
+    }
+}
+
 # DEVICE UNITS
 # A unit is one kit device placed with its diffusion's lower-left corner (or,
 # flipped, upper-left corner) at x y. Its local coordinate v runs from the
@@ -139,7 +181,7 @@ proc unit {name model wf l nf x y side} {
         set lly [on_grid [expr {$y - $v1}]]
     }
     box values $llx $lly $llx $lly
-    magic::gencell sg13g2::$model $name w $wf l $l nf $nf m 1 \
+    kit_cell $name $model w $wf l $l nf $nf m 1 \
         topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 100 \
         doports 0 guard 0
     select cell $name
@@ -147,13 +189,7 @@ proc unit {name model wf l nf x y side} {
         upsidedown
         select cell $name
     }
-    set got [box values]
-    set want [list $llx $lly [on_grid [expr {$x + $u1}]] [on_grid [expr {$lly + $v1 - $v0}]]]
-    foreach a $got b $want {
-        if {abs($a - $b) > 0.006} {
-            error "$name: placed at $got, expected $want"
-        }
-    }
+    placed_or_fail $name [list $llx $lly [on_grid [expr {$x + $u1}]] [on_grid [expr {$lly + $v1 - $v0}]]]
     select clear
     return [dict create name $name model $model wf $wf l $l nf $nf \
         x $x y $y side $side pitch $pitch width $width]
@@ -266,9 +302,11 @@ proc resistor {name x y} {
     set w [par $name w]
     set l [par $name l]
     box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    magic::gencell sg13g2::rppd $name w $w l $l m 1 nx 1 bar 0 guard 0 doports 0
-    select clear
+    kit_cell $name rppd w $w l $l m 1 nx 1 bar 0 guard 0 doports 0
     set length [expr {$l + 0.86}]
+    select cell $name
+    placed_or_fail $name [list [on_grid $x] [on_grid $y] [on_grid [expr {$x + $w}]] [on_grid [expr {$y + $length}]]]
+    select clear
     return [dict create name $name x $x y $y w $w length $length]
 }
 

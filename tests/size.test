@@ -107,6 +107,12 @@ test size-rppd-3 {an rppd drawn for a resistance reads it back within half a 0.0
     list [dict get $r w] [dict get $r l] [expr {abs($back - 2100) <= 260 * 0.025 / 1.012}]
 } -result {1 7.9 1}
 
+test size-rppd-4 {an rppd that must not fall short rounds up to the next step} -body {
+    set r [bharal::size::resistor 2100 1.0 up]
+    set back [bharal::size::resistance [dict get $r w] [dict get $r l] res_typ 27]
+    list [dict get $r l] [expr {$back >= 2100}] [expr {$back - 2100 < 260 * 0.05 / 1.012}]
+} -result {7.95 1 1}
+
 # 1.5 fF/um2 x 100 um2 + 40 aF/um x 40 um.
 test size-cmim-1 {cap_cmim 10 x 10 um at typ, by hand, and at bcs} -body {
     list [format %.4g [bharal::size::capacitance 10 10 cap_typ]] [format %.4g [bharal::size::capacitance 10 10 cap_bcs]]

@@ -8,7 +8,7 @@ source [file join $bharal::root lib bharal openloop.tcl]
 namespace eval openloop_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
     variable bench [file join $bharal::root benches tia openloop.sp]
-    variable tia [file join $bharal::root netlist tia.spice]
+    variable tia [file normalize [file join [file dirname [info script]] cases first_cut.spice]]
     variable folder [file join $bharal::root build tests openloop-[pid]]
     variable runs [dict create]
     file delete -force $folder
@@ -175,7 +175,7 @@ test openloop-tia-1.1 {the copy's operating point is the closed loop's within 1 
     lmap name {inp_v outp_v} {expr {abs([dict get $open $name] - [dict get $closed $name]) < 1e-3}}
 } -result {1 1}
 
-# A run of this bench through bharal::spice::run on the copy of netlist/tia.spice at ss, 85 C
+# A run of this bench through bharal::spice::run on the copy of the first cut's netlist at ss, 85 C
 # read a0 8.522, fA 2.313 GHz and CT 0.8588 pF. The issue gave 8.5, 2.3 GHz and 0.86 pF.
 test openloop-tia-1.2 {first cut: a0, fA and CT within 15 % of the bench's first reading} -body {
     set figures [openloop_test::first_cut]

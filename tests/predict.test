@@ -360,7 +360,7 @@ proc predict_test::command {params} {
     close $channel
     set status [catch {
         exec [info nameofexecutable] [file join $bharal::root bin bharal] predict tia \
-            --params [file join $cases $params] --netlist [file join $cases predict_first_cut.spice] \
+            --params [file join $cases $params] --netlist [file join $cases first_cut.spice] \
             --pending $pending --points {tt 27} --jobs 2 > $out 2> $err
     }]
     set result [list $status [bharal::params::slurp $out] [bharal::params::slurp $err] $pending]

@@ -59,12 +59,12 @@ test size-simulation-ours-1 {the sizer on our specification writes the committed
         [expr {[bharal::params::predictions $fresh] eq [bharal::params::predictions $size_simulation_test::design]}]
 } -result {0 1 1}
 
-test size-simulation-ours-2 {the sizer prints every binding row met with its margin, and the study} -body {
+test size-simulation-ours-2 {the sizer prints every binding row and the peaking row met with its margin, and the study} -body {
     lassign [size_simulation_test::size ours] status output
     list [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} $output] \
         [regexp {Transimpedance limit A0 fA / \(2 pi CT f3dB\^2\) [0-9.]+ kOhm per side} $output] \
         [regexp {Without M5/M6: A0} $output]
-} -result {6 1 1}
+} -result {7 1 1}
 
 # OPEN LOOP AGAINST NGSPICE
 # The sizer's A0, fA and CT at ss, 85 C from the tables against the open-loop bench on the

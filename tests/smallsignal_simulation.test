@@ -6,7 +6,7 @@ package require bharal
 
 namespace eval smallsignal_simulation_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
-    variable netlist [file join $bharal::root netlist tia.spice]
+    variable netlist [file join $cases first_cut.spice]
     variable tolerance 0.02
 
     # Peaking is held to 2 % of the stand-in's figure, and to 0.01 dB where that is smaller,

@@ -1039,9 +1039,12 @@ proc bharal::size::size {limits tables cin} {
             break
         }
         set names [lmap row $short {dict get $row row}]
+        # RF moves by at least one step of its length, since a scaled RF can round to the same one.
         if {[lsearch -exact $names transimpedance] >= 0} {
             set row [lindex $short [lsearch -exact $names transimpedance]]
-            dict set choices rf [expr {[dict get $choices rf] * [dict get $row target] / [dict get $row worst]}]
+            set feedback [dict get $instances RFP]
+            set longer [bharal::size::resistance [dict get $feedback w] [expr {[dict get $feedback l] + 0.05}] res_typ 27]
+            dict set choices rf [expr {max([dict get $choices rf] * [dict get $row target] / [dict get $row worst], $longer)}]
         }
         if {[lsearch -exact $names bandwidth] >= 0 || [lsearch -exact $names input_noise] >= 0} {
             dict set choices i1 [expr {[dict get $choices i1] * 1.1}]

@@ -1,27 +1,40 @@
 namespace eval bharal::params {}
 
-# READ A PARAMETER FILE
-# The file is evaluated in a safe interpreter, so it can only set variables.
-proc bharal::params::read {path} {
+# VARIABLES OF A PARAMETER FILE
+# The file is evaluated in a safe interpreter, so it can only set variables. Returns a dict of
+# those of the names that it sets.
+proc bharal::params::variables {path names} {
     if {![file readable $path]} {
         error "params: cannot read $path"
     }
     set text [bharal::params::slurp $path]
     set safe [interp create -safe]
+    set values [dict create]
     try {
         if {[catch {$safe eval $text} message]} {
             error "params: $path does not evaluate: $message"
         }
-        foreach name {block instances} {
-            if {![$safe eval [list info exists $name]]} {
-                error "params: $path sets no $name"
+        foreach name $names {
+            if {[$safe eval [list info exists $name]]} {
+                dict set values $name [$safe eval [list set $name]]
             }
         }
-        set block [$safe eval {set block}]
-        set instances [$safe eval {set instances}]
     } finally {
         interp delete $safe
     }
+    return $values
+}
+
+# READ A PARAMETER FILE
+proc bharal::params::read {path} {
+    set values [bharal::params::variables $path {block instances}]
+    foreach name {block instances} {
+        if {![dict exists $values $name]} {
+            error "params: $path sets no $name"
+        }
+    }
+    set block [dict get $values block]
+    set instances [dict get $values instances]
     if {[catch {dict size $instances}] || [dict size $instances] == 0} {
         error "params: instances in $path is not a list of names and values"
     }
@@ -74,22 +87,11 @@ proc bharal::params::check {path name values} {
 # file is evaluated in a safe interpreter as in read. A point or a figure written twice fails,
 # because the dict would keep only the last.
 proc bharal::params::predictions {path} {
-    if {![file readable $path]} {
-        error "params: cannot read $path"
+    set values [bharal::params::variables $path predictions]
+    if {![dict exists $values predictions]} {
+        error "params: $path sets no predictions"
     }
-    set text [bharal::params::slurp $path]
-    set safe [interp create -safe]
-    try {
-        if {[catch {$safe eval $text} message]} {
-            error "params: $path does not evaluate: $message"
-        }
-        if {![$safe eval {info exists predictions}]} {
-            error "params: $path sets no predictions"
-        }
-        set predictions [$safe eval {set predictions}]
-    } finally {
-        interp delete $safe
-    }
+    set predictions [dict get $values predictions]
     if {[catch {dict size $predictions} size] || $size == 0} {
         error "params: predictions in $path is not a list of points and figures"
     }
@@ -116,21 +118,11 @@ proc bharal::params::predictions {path} {
 # The source capacitance per input in pF that the sizer sized for, or an empty string when the
 # file does not set source_pf.
 proc bharal::params::source {path} {
-    if {![file readable $path]} {
-        error "params: cannot read $path"
+    set values [bharal::params::variables $path source_pf]
+    if {![dict exists $values source_pf]} {
+        return ""
     }
-    set safe [interp create -safe]
-    try {
-        if {[catch {$safe eval [bharal::params::slurp $path]} message]} {
-            error "params: $path does not evaluate: $message"
-        }
-        if {![$safe eval {info exists source_pf}]} {
-            return ""
-        }
-        set value [$safe eval {set source_pf}]
-    } finally {
-        interp delete $safe
-    }
+    set value [dict get $values source_pf]
     if {![bharal::tables::finite $value] || $value <= 0} {
         error "params: source_pf = $value in $path is not a capacitance"
     }

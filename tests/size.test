@@ -188,9 +188,41 @@ test size-acceptance-layout-2 {a row without a wiring figure reads the point's o
     lrange [size_test::row [bharal::size::acceptance $predictions [bharal::size::limits $size_test::limits]] supply_current] 0 1
 } -result {2.0 {ss 85}}
 
+# REFUSAL OF THE SEARCH
+namespace eval size_test {
+    variable targets {transimpedance 3.3 bandwidth 840.0 input_noise 240.0 peaking 0.3}
+    variable points {slow {ss 85} low {ff -40} hot {ff 85} cold {ss -40}}
+}
+
+foreach {name reached message} {
+    none {bw_mhz 0.0 in_na {} peaking_db {}} {size: refused, bandwidth at ss, 85 C: no design of the search has an operating point inside the tables with 0.25 V across each tail}
+    bandwidth {bw_mhz 839.9 in_na {} peaking_db {}} {size: refused, bandwidth at ss, 85 C: best 839.9 MHz against at least 840 MHz with the sizer's margin}
+    noise {bw_mhz 900.0 in_na 240.1 peaking_db {}} {size: refused, input_noise at ff, 85 C: best 240.1 nA against at most 240 nA with the sizer's margin}
+    peaking {bw_mhz 900.0 in_na 200.0 peaking_db 0.31} {size: refused, peaking at ss, 85 C or ss, -40 C: best 0.31 dB against at most 0.3 dB with the sizer's margin}
+} {
+    test size-refuse-$name "the search refuses on $name with its point and best figure" -body {
+        bharal::size::refuse $reached $size_test::targets $size_test::points
+    } -returnCodes error -result $message
+}
+
+# The best of failing steps: the greatest bandwidth and the least noise and peaking, in both orders.
+test size-better-1 {the better figures of two steps, the better first} -body {
+    bharal::size::better [bharal::size::better {bw_mhz 0.0 in_na {} peaking_db {}} {bw_mhz 900 in_na 250 peaking_db 0.5}] \
+        {bw_mhz 800 in_na 260 peaking_db 0.6}
+} -result {bw_mhz 900 in_na 250 peaking_db 0.5}
+
+test size-better-2 {the better figures of two steps, the better second} -body {
+    bharal::size::better [bharal::size::better {bw_mhz 0.0 in_na {} peaking_db {}} {bw_mhz 800 in_na 260 peaking_db 0.6}] \
+        {bw_mhz 900 in_na 250 peaking_db 0.5}
+} -result {bw_mhz 900 in_na 250 peaking_db 0.5}
+
+test size-better-3 {a step without noise or peaking leaves the best of those as they were} -body {
+    bharal::size::better {bw_mhz 900.0 in_na 250 peaking_db {}} {bw_mhz 700 in_na {} peaking_db {}}
+} -result {bw_mhz 900.0 in_na 250 peaking_db {}}
+
 # HEADROOM
 proc size_test::headroom {point node value} {
-    set figures {tail1_v 0.3 tail2_v 0.3 tail3_v 0.3 out_v 0.9}
+    set figures {tail1_v 0.3 tail2_v 0.3 tail3_v 0.3 out_v 0.9 saturation_v 0.2}
     set predictions [dict create {ss -40} $figures {ff 85} $figures]
     dict set predictions $point $node $value
     return [bharal::size::headroom $predictions [bharal::size::limits $size_test::limits]]
@@ -211,6 +243,14 @@ test size-headroom-3 {outputs just below 0.85 V at ss, -40 C fail} -body {
 test size-headroom-4 {outputs just above 0.95 V at ss, -40 C fail} -body {
     size_test::headroom {ss -40} out_v 0.951
 } -result {{the outputs at ss, -40 C sit at 0.951 V, outside 0.85 to 0.95 V}}
+
+test size-headroom-5 {a pair just out of saturation fails at its point} -body {
+    size_test::headroom {ff 85} saturation_v -0.001
+} -result {{a pair at ff, 85 C leaves saturation by 0.001 V}}
+
+test size-headroom-6 {a pair just in saturation passes} -body {
+    size_test::headroom {ff 85} saturation_v 0.001
+} -result {}
 
 test size-extreme-1 {the slowest, lowest and hottest points follow the corners' resistor sections} -body {
     set limits [bharal::size::limits $size_test::limits]

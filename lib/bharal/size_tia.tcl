@@ -11,8 +11,8 @@ namespace eval bharal::size {
         peaking {figure ac.peaking_db bound max}
     }
 
-    # Margins to each binding row in the sizer's own prediction. Extraction took 8 % of the first
-    # cut's bandwidth (reports/equations.md), so bandwidth keeps more.
+    # Margins to each binding row, and to the stretch peaking row, in the sizer's own prediction.
+    # Extraction took 8 % of the first cut's bandwidth (reports/equations.md), so bandwidth keeps more.
     variable margins {
         transimpedance 0.10
         bandwidth 0.20
@@ -35,6 +35,9 @@ namespace eval bharal::size {
     variable tail_gmid 12
     variable tail_headroom 0.25
     variable bias_width 8.0
+
+    # The power-down header MPD, as wide as the first cut's.
+    variable header_width 4.0
 
     # rppd and cap_cmim from the kit's model files (resistors_mod.lib, cornerRES.lib,
     # capacitors_mod.lib, cornerCAP.lib): sheet resistance per corner section, contact resistance
@@ -59,7 +62,7 @@ namespace eval bharal::size {
     # Power-down: the devices left off with the supply across them, and their kind.
     variable leaking {M7 sg13_lv_nmos M8 sg13_lv_nmos M9 sg13_lv_nmos MPD sg13_lv_pmos MIP1 sg13_lv_pmos MIN2 sg13_lv_nmos}
 
-    # Fixed-point steps of the operating point, by count.
+    # Steps of the operating point, by count, and the change in volts that ends them.
     variable bias_steps 30
     variable bias_tolerance 1e-4
 
@@ -177,7 +180,6 @@ proc bharal::size::value {text} {
 proc bharal::size::check_limits {path corners specs} {
     variable rows
     set sections $::bharal::spice::corners
-    set names {}
     set result [dict create corners [dict create] rows [dict create] stretch [dict create] temps {}]
     foreach corner $corners {
         foreach key {name process vdd} {
@@ -292,8 +294,8 @@ proc bharal::size::rppd {instances name section temp} {
 
 # OPERATING POINT
 # Node voltages, branch currents and the small-signal devices at one corner point. The bias
-# line is solved by bisection, and the signal path by fixed-point steps over the three tail
-# voltages, since each tail's current depends a little on its drain.
+# line is solved by Newton steps, and the signal path by steps over the three tail voltages,
+# since each tail's current depends a little on its drain.
 proc bharal::size::operating_point {instances table corner temp vdd res} {
     variable bias_steps
     variable bias_tolerance
@@ -308,8 +310,7 @@ proc bharal::size::operating_point {instances table corner temp vdd res} {
     set ron [expr {0.3 / [dict get $header id]}]
 
     # BIAS LINE
-    # Newton steps on the diode's current against the resistor's, from the diode's VGS at the
-    # resistor's current with the whole supply across it.
+    # Newton steps on the diode's current against the resistor's, from 0.6 V.
     set resistance [expr {$rb + $ron}]
     set vbn 0.6
     set settled 0
@@ -347,8 +348,8 @@ proc bharal::size::operating_point {instances table corner temp vdd res} {
         set m6 [bharal::size::device $table $instances M6 $temp -idw [expr {$i9 / 2 / [dict get $instances M6 w]}] \
             -vds [expr {$x - [dict get $tails tail3]}] -vsb [dict get $tails tail3]]
 
-        # A tail's source follower moves its VGS by gmb / gm of each step in VSB, so each step
-        # goes 1 / (1 + gmb / gm) of the way to the gate's level less VGS.
+        # Each tail node sits a VGS below its pair's gates, and that VGS grows by gmb / gm of each
+        # step in VSB, so each step goes 1 / (1 + gmb / gm) of the way.
         set change 0.0
         foreach node {tail1 tail2 tail3} device [list $m1 $m3 $m6] gate [list $y $x $y] {
             set voltage [dict get $tails $node]
@@ -500,6 +501,8 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
         tail1_v [dict get $op tail1] \
         tail2_v [dict get $op tail2] \
         tail3_v [dict get $op tail3] \
+        saturation_v [expr {min([dict get $op x] - [dict get $op y] + [dict get $op m1 vth], \
+            [dict get $op y] - [dict get $op x] + [dict get $op m3 vth])}] \
         layout [dict create \
             zt_kohm [expr {[dict get $wired zt_ohm] / 1e3}] \
             bw_mhz [expr {[dict get $wired bandwidth_hz] / 1e6}] \
@@ -545,6 +548,7 @@ proc bharal::size::number {value} {
 # density jtail at tt, 27 C, with MB fixed.
 proc bharal::size::design {choices table} {
     variable bias_width
+    variable header_width
     dict with choices {}
     set i3 [expr {$ratio * $i1}]
     set i5 [expr {$feedback * $i1}]
@@ -566,7 +570,7 @@ proc bharal::size::design {choices table} {
         M7 $tail1 M8 $tail2 M9 $tail3 \
         MB [bharal::size::transistor sg13_lv_nmos $bias_width 1 4.0 1 4.0] \
         MDN {model sg13_lv_nmos w 1 l 0.13 ng 1} \
-        MPD {model sg13_lv_pmos w 4 l 0.13 ng 1} \
+        MPD [dict create model sg13_lv_pmos w [bharal::size::number $header_width] l 0.13 ng 1] \
         MIN1 {model sg13_lv_nmos w 1 l 0.13 ng 1} \
         MIP1 {model sg13_lv_pmos w 2 l 0.13 ng 1} \
         MIN2 {model sg13_lv_nmos w 1 l 0.13 ng 1} \
@@ -601,7 +605,7 @@ proc bharal::size::bandwidth {circuit} {
         set below $frequency
     }
     if {$above eq ""} {
-        return 10e9
+        error "size: the transimpedance does not fall 3 dB below 10 GHz"
     }
     for {set step 0} {$step < $bandwidth_steps} {incr step} {
         set middle [expr {sqrt($below * $above)}]
@@ -615,14 +619,18 @@ proc bharal::size::bandwidth {circuit} {
 }
 
 # QUICK FIGURES AT ONE POINT
-# The operating point, or an empty dict when it leaves the tables or a tail lacks its headroom.
+# The operating point, or an empty dict when it leaves the tables, does not settle, or leaves a
+# tail without its headroom. Any other error is the tool's own and stops the sizer.
 # RF carries no DC, so one operating point serves every RF.
 proc bharal::size::bias_at {instances tables limits corner temp} {
     variable tail_headroom
     set settings [dict get $limits corners $corner]
     if {[catch {bharal::size::operating_point $instances [dict get $tables $corner] $corner $temp \
-            [dict get $settings vdd] [dict get $settings res]} op]} {
-        return {}
+            [dict get $settings vdd] [dict get $settings res]} op options]} {
+        if {[regexp {^(devices|tables|size): } $op]} {
+            return {}
+        }
+        return -options $options $op
     }
     foreach node {tail1 tail2 tail3} {
         if {[dict get $op $node] < $tail_headroom} {
@@ -648,14 +656,15 @@ proc bharal::size::quick {instances op limits cin corner temp {bandwidth 1}} {
 }
 
 # SEARCH
-# For each shape of the design, the least input-pair current that meets the bandwidth target at
-# the slowest point, with RF set for the transimpedance target at the lowest point. Returns the
-# shape of least supply current at the highest point, or the best figure reached.
+# For each shape of the design, the least input-pair current that meets the bandwidth, noise and
+# peaking targets, with RF set for the transimpedance target. Returns the shape of least supply
+# current at the hot point, or refuses with the best figure reached.
 proc bharal::size::search {limits tables cin} {
     variable margins
     variable shapes
     variable tail_gmid
     variable bias_width
+    variable header_width
     set rows [dict get $limits rows]
     set targets [dict create]
     foreach name {transimpedance bandwidth input_noise} sign {1 1 -1} {
@@ -675,12 +684,12 @@ proc bharal::size::search {limits tables cin} {
     set diode [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0 -gmid $tail_gmid]
     set jtail [dict get $diode ID/W]
     set header [bharal::tables::lookup $table -device sg13_lv_pmos -temp 27 -l 0.13 -vds 0.3 -vsb 0 -vgs $vdd]
-    set ron [expr {0.3 / ([dict get $header ID] * 2.0)}]
+    set ron [expr {0.3 / ([dict get $header ID] * $header_width / [dict get $table width])}]
     set iref [expr {$bias_width * $jtail}]
     set rbias [expr {($vdd - $iref * $ron - [dict get $diode VGS]) / $iref}]
 
     set best {}
-    set reached {}
+    set reached [dict create bw_mhz 0.0 in_na "" peaking_db ""]
     foreach shape $shapes {
         lassign $shape gmid1 ratio feedback drop
         set choices [dict create gmid1 $gmid1 ratio $ratio gmid3 12 feedback $feedback drop1 $drop drop2 $drop \
@@ -694,19 +703,36 @@ proc bharal::size::search {limits tables cin} {
             if {$best eq "" || $supply < [dict get $best supply]} {
                 set best [dict create supply $supply choices [dict get $found choices] instances $instances]
             }
-        } elseif {$reached eq "" || [dict get $found bw_mhz] > [dict get $reached bw_mhz]} {
-            set reached $found
+        } else {
+            set reached [bharal::size::better $reached $found]
         }
     }
     if {$best eq ""} {
-        if {$reached eq "" || [dict get $reached bw_mhz] == 0} {
-            error [format "size: refused, bandwidth at %s, %s C: no design of the search has an operating point inside the tables with %.2f V across each tail" \
-                {*}$slow $bharal::size::tail_headroom]
-        }
-        error [format "size: refused, bandwidth at %s, %s C: best %.4g MHz against at least %.4g MHz with the sizer's margin, or the noise at %s, %s C above %.4g nA" \
-            {*}$slow [dict get $reached bw_mhz] [dict get $targets bandwidth] {*}$hot [dict get $targets input_noise]]
+        bharal::size::refuse $reached $targets $points
     }
     return $best
+}
+
+# REFUSAL OF THE SEARCH
+# Names the first row in the search's order that no step met, its point and the best figure.
+proc bharal::size::refuse {reached targets points} {
+    variable tail_headroom
+    lassign [dict get $points slow] corner temp
+    if {[dict get $reached bw_mhz] == 0} {
+        error [format "size: refused, bandwidth at %s, %s C: no design of the search has an operating point inside the tables with %.2f V across each tail" \
+            $corner $temp $tail_headroom]
+    }
+    if {[dict get $reached bw_mhz] < [dict get $targets bandwidth]} {
+        error [format "size: refused, bandwidth at %s, %s C: best %.4g MHz against at least %.4g MHz with the sizer's margin" \
+            $corner $temp [dict get $reached bw_mhz] [dict get $targets bandwidth]]
+    }
+    if {[dict get $reached peaking_db] eq ""} {
+        lassign [dict get $points hot] corner temp
+        error [format "size: refused, input_noise at %s, %s C: best %.4g nA against at most %.4g nA with the sizer's margin" \
+            $corner $temp [dict get $reached in_na] [dict get $targets input_noise]]
+    }
+    error [format "size: refused, peaking at %s, %s C or %s, %s C: best %.3g dB against at most %.3g dB with the sizer's margin" \
+        {*}[dict get $points slow] {*}[dict get $points cold] [dict get $reached peaking_db] [dict get $targets peaking]]
 }
 
 # The corner point where a figure is at its worst: slow (least bandwidth), low (least
@@ -735,7 +761,7 @@ proc bharal::size::least_current {choices tables limits cin targets points} {
     variable search_steps
     variable current_grid
     set table [dict get $tables tt]
-    set best [dict create met 0 bw_mhz 0.0]
+    set best [dict create met 0 bw_mhz 0.0 in_na "" peaking_db ""]
     set below ""
     set passing ""
     foreach current $current_grid {
@@ -745,8 +771,8 @@ proc bharal::size::least_current {choices tables limits cin targets points} {
             set passing [dict create met 1 choices $choices instances [dict get $figures instances] bw_mhz [dict get $figures bw_mhz]]
             break
         }
-        if {$figures ne "" && [dict get $figures bw_mhz] > [dict get $best bw_mhz]} {
-            dict set best bw_mhz [dict get $figures bw_mhz]
+        if {$figures ne ""} {
+            set best [bharal::size::better $best $figures]
         }
         set below $current
     }
@@ -769,10 +795,24 @@ proc bharal::size::least_current {choices tables limits cin targets points} {
     return $passing
 }
 
+# The best figures that failing steps reached: the greatest bandwidth, the least noise where the
+# bandwidth was met, and the least peaking where the noise was met too.
+proc bharal::size::better {best figures} {
+    dict set best bw_mhz [expr {max([dict get $best bw_mhz], [dict get $figures bw_mhz])}]
+    foreach name {in_na peaking_db} {
+        set value [dict get $figures $name]
+        if {$value ne "" && ([dict get $best $name] eq "" || $value < [dict get $best $name])} {
+            dict set best $name $value
+        }
+    }
+    return $best
+}
+
 # ONE STEP OF THE SEARCH
-# RF is scaled once by the target over the lesser transimpedance of the low and the hot point,
-# since it starts from the last step's value. Then the bandwidth at the slowest point and, when
-# that is met, the noise at the hot point. Returns an empty dict when a point has no operating point.
+# RF is scaled by the target over the lesser transimpedance of the low and the hot point, in a
+# few steps from the last step's value. Then the bandwidth at the slowest point, the noise at the
+# hot point when that is met, and the peaking at the slow corner, hot and cold, when both are.
+# Returns an empty dict when a point has no operating point.
 proc bharal::size::tuned {choicesName table tables limits cin targets points} {
     variable rf_steps
     upvar 1 $choicesName choices
@@ -811,7 +851,7 @@ proc bharal::size::tuned {choicesName table tables limits cin targets points} {
 
     set slow [dict get $points slow]
     set quick [bharal::size::quick $instances [dict get $ops $slow] $limits $cin {*}$slow]
-    set result [dict create bw_mhz [dict get $quick bw_mhz] in_na "" instances $instances met 0]
+    set result [dict create bw_mhz [dict get $quick bw_mhz] in_na "" peaking_db "" instances $instances met 0]
     if {[dict get $quick bw_mhz] < [dict get $targets bandwidth]} {
         return $result
     }
@@ -830,12 +870,13 @@ proc bharal::size::tuned {choicesName table tables limits cin targets points} {
     if {$op eq ""} {
         return {}
     }
+    set most 0.0
     foreach point [list $slow $cold] op [list [dict get $ops $slow] $op] {
         set circuit [dict get [bharal::size::quick $instances $op $limits $cin {*}$point 0] circuit]
-        if {[bharal::size::peaking $circuit] > [dict get $targets peaking]} {
-            dict set result met 0
-        }
+        set most [expr {max($most, [bharal::size::peaking $circuit])}]
     }
+    dict set result peaking_db $most
+    dict set result met [expr {$most <= [dict get $targets peaking]}]
     return $result
 }
 
@@ -915,8 +956,9 @@ proc bharal::size::figure {figures name} {
 }
 
 # HEADROOM
-# At every point each tail keeps the sizer's headroom across it, and at the coldest slow point
-# the outputs sit between 0.85 and 0.95 V, as the plan's headroom table asks.
+# At every point each tail keeps the sizer's headroom across it, and the input and core pairs
+# stay saturated, each drain above its gate less the threshold. At the coldest slow point the
+# outputs sit between 0.85 and 0.95 V, as the plan's headroom table asks.
 proc bharal::size::headroom {predictions limits} {
     variable tail_headroom
     set problems {}
@@ -925,6 +967,9 @@ proc bharal::size::headroom {predictions limits} {
             if {[dict get $figures $node] < $tail_headroom} {
                 lappend problems [format "%s at %s, %s C is %.3f V, below %.2f V" $node {*}$point [dict get $figures $node] $tail_headroom]
             }
+        }
+        if {[dict get $figures saturation_v] < 0} {
+            lappend problems [format "a pair at %s, %s C leaves saturation by %.3f V" {*}$point [expr {-[dict get $figures saturation_v]}]]
         }
     }
     set cold [list [lindex [bharal::size::extreme $limits slow] 0] [lindex [dict get $limits temps] 0]]

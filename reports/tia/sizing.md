@@ -106,7 +106,7 @@ drc, lvs, pex and rebuilt passed. Every binding row that the first cut met is me
 | size_limits_fast | 0.3 pF | at least 2 kOhm | at least 1000 MHz | at most 400 nA | 0.673 mA | 120 % | -1.44 %, -2.53 %, -3.29 %, -11.06 % |
 | size_limits_large_diode | 1 pF | at least 2.5 kOhm | at least 500 MHz | at most 350 nA | 1.381 mA | 40 % | -1.75 %, -12.75 %, -4.95 %, -8.81 % |
 
-The worst errors are of transimpedance, bandwidth, noise and settling in that order. All 60 figures of each were within 30 %. The fast specification exceeds the transimpedance limit by 20 % and still meets its bandwidth in the solver and on the schematic, since its loop peaks a little. A third case, size_limits_unreachable, asks for 10 kOhm over 1.5 GHz from 1 pF. The sizer refuses it with "bandwidth at ss, 85 C: best 177.4 MHz against at least 1800 MHz with the sizer's margin", and writes nothing.
+The worst errors are of transimpedance, bandwidth, noise and settling in that order. All 60 figures of each were within 30 %. The fast specification exceeds the transimpedance limit by 20 % and still meets its bandwidth in the solver and on the schematic. Its loop peaks by up to 1.42 dB in the sizer's prediction, which the limit's form does not allow for, and the specification has no peaking row to hold it. A third case, size_limits_unreachable, asks for 10 kOhm over 1.5 GHz from 1 pF. The sizer refuses it with "bandwidth at ss, 85 C: best 177.4 MHz against at least 1800 MHz with the sizer's margin", and writes nothing.
 
 ## The fault gmid_wl_swapped
 

@@ -302,7 +302,8 @@ test benches-log-1.3 {a vmax warning of another device fails the run} -body {
 } -returnCodes error -match glob -result {*runner_vmax_other_device.txt has an unexpected line "OSDI(debug) n.xdut.xrl2n.nr2: WARNING: V(i2,c) voltage is greater than specified by vmax"*}
 
 # A singular matrix that the gmin stepping after it resolves passes. One with the stepping only
-# before it fails. Both logs are cut from an ac run of the sized TIA at fs, 85 C.
+# before it fails. Both logs join lines that an ac run of the sized TIA at fs, 85 C wrote to its
+# run.err and run.log into one file, and the second moves the warning after the stepping.
 test benches-log-1.4 {a singular matrix followed by a completed gmin stepping passes} -body {
     benches_test::read_log [file join $benches_test::cases runner_singular_recovered.txt]
 } -result {idd_ma 0.8805682 zt_kohm 3.698028}

@@ -134,9 +134,22 @@ test predict-worst-4 {a row that was not compared is left out, and each figure h
 } -result {in_na {{ss 85} 0.1} settle_ns {{tt 27} -0.1}}
 
 # DECKS FOR ANOTHER SOURCE
-test predict-decks-1 {a design sized for the benches' 0.5 pF, or naming no source, runs the benches themselves} -body {
-    list [dict get [bharal::predict::decks 0.5] ac] [dict get [bharal::predict::decks ""] noise]
+test predict-decks-1 {a design sized for the benches' 0.5 pF runs the benches themselves} -body {
+    list [dict get [bharal::predict::decks 0.5] ac] [dict get [bharal::predict::decks 0.5] noise]
 } -result [list [file join $bharal::root benches tia ac.sp] [file join $bharal::root benches tia noise.sp]]
+
+test predict-decks-5 {a params file without source_pf fails before any run} -body {
+    bharal::predict::main tia --params [file join $predict_test::cases predict_no_source.tcl] --points {tt 27}
+} -returnCodes error -match glob -result {predict: *predict_no_source.tcl sets no source_pf, the source capacitance per input it was sized for}
+
+test predict-decks-6 {a source of 0 pF, just past the least, fails} -body {
+    set path [file join $bharal::root build tests predict_zero_[pid].tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "set block tia\nset source_pf 0"
+    close $channel
+    bharal::params::source $path
+} -returnCodes error -match glob -result {params: source_pf = 0 in *predict_zero_*.tcl is not a capacitance}
 
 test predict-decks-2 {a design sized for 0.3 pF runs copies with 0.3 pF at both inputs and nothing else changed} -body {
     set decks [bharal::predict::decks 0.3]
@@ -147,7 +160,7 @@ test predict-decks-2 {a design sized for 0.3 pF runs copies with 0.3 pF at both 
 } -result {2 1}
 
 test predict-decks-3 {a bench with one input capacitor of 0.5 pF cannot take another source and fails} -setup {
-    set folder [file join $bharal::root build tests predict_decks]
+    set folder [file join $bharal::root build tests predict_decks_[pid]]
     file mkdir $folder
     foreach bench {startup noise ac} {
         file copy -force [file join $bharal::root benches tia $bench.sp] [file join $folder $bench.sp]
@@ -158,16 +171,16 @@ test predict-decks-3 {a bench with one input capacitor of 0.5 pF cannot take ano
     close $channel
 } -body {
     bharal::predict::decks 0.3 $folder
-} -returnCodes error -match glob -result {predict: *noise.sp has 1 input capacitors of 0.5 pF, not 2, so it cannot take a source of 0.3 pF}
+} -returnCodes error -match glob -result {predict: *noise.sp has 0 capacitors CINN of 0.5 pF, not 1, so it cannot take a source of 0.3 pF}
 
 test predict-decks-4 {a params file whose source is not a capacitance fails} -body {
-    set path [file join $bharal::root build tests predict_source.tcl]
+    set path [file join $bharal::root build tests predict_source_[pid].tcl]
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel "set block tia\nset source_pf -1"
     close $channel
     bharal::params::source $path
-} -returnCodes error -match glob -result {params: source_pf = -1 in *predict_source.tcl is not a capacitance}
+} -returnCodes error -match glob -result {params: source_pf = -1 in *predict_source_*.tcl is not a capacitance}
 
 # THE PENDING FILE
 test predict-pending-1 {a listed miss passes} -body {
@@ -271,6 +284,16 @@ test predict-child-6 {runs side by side keep their order, and the runner's error
     set missing [file join $predict_test::cases predict_absent_deck.sp]
     bharal::spice::run_side_by_side [list [list $missing netlist.spice {-corner tt}] [list $missing netlist.spice {-corner xx}]] 2
 } -match glob -result {{error {spice: cannot read the deck *predict_absent_deck.sp}} {error {spice: cannot read the deck *predict_absent_deck.sp}}}
+
+test predict-child-8 {three runs on one job come back in their order} -body {
+    set runs [lmap name {first second third} {list [file join $predict_test::cases predict_absent_$name.sp] netlist.spice {-corner tt}}]
+    lmap result [bharal::spice::run_side_by_side $runs 1] {regexp -inline {absent_[a-z]+} [lindex $result 1]}
+} -result {absent_first absent_second absent_third}
+
+test predict-child-9 {a child's error of two lines comes back whole} -body {
+    bharal::spice::outcome "error {line one\nline two}" {}
+} -result {error {line one
+line two}}
 
 test predict-child-7 {a job count of 0 fails} -body {
     bharal::spice::run_side_by_side {} 0

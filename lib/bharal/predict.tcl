@@ -68,17 +68,24 @@ proc bharal::predict::main {args} {
 
     # BENCHES FOR THE SOURCE
     set source [bharal::params::source [dict get $paths --params]]
+    if {$source eq ""} {
+        error "predict: [dict get $shown --params] sets no source_pf, the source capacitance per input it was sized for"
+    }
     set decks [bharal::predict::decks $source]
 
     # RUNS AND COMPARISON
     set start [clock milliseconds]
-    set simulation [bharal::predict::simulate $points [file normalize $netlist] $jobs $decks]
+    try {
+        set simulation [bharal::predict::simulate $points [file normalize $netlist] $jobs $decks]
+    } finally {
+        bharal::predict::remove_copies $decks
+    }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set comparison [bharal::predict::compare $predictions [dict get $simulation simulated] $pending $points]
     set failures [dict get $simulation failures]
 
-    puts [format "Prediction check of the TIA, %s against the benches on %s, %d runs at %d of 15 points on %d jobs in %.1f s of wall time" \
-        [dict get $shown --params] [dict get $shown --netlist] \
+    puts [format "Prediction check of the TIA, %s against the benches on %s with %s pF per input, %d runs at %d of 15 points on %d jobs in %.1f s of wall time" \
+        [dict get $shown --params] [dict get $shown --netlist] $source \
         [expr {[llength $points] * [llength $benches]}] [llength $points] $jobs $seconds]
     puts ""
     puts [join [bharal::predict::report $comparison $failures [dict get $shown --pending]] \n]
@@ -182,8 +189,8 @@ proc bharal::predict::pending_keys {path} {
 
 # BENCH DECKS
 # The benches hold 0.5 pF at each input. A design sized for another source is checked on copies
-# whose two input capacitors hold its own, in a run folder of their own. A params file that
-# names no source is taken at the benches' 0.5 pF. Returns a dict of bench to deck.
+# whose two input capacitors hold its own, in a run folder of their own. Returns a dict of bench
+# to deck.
 proc bharal::predict::decks {source {folder ""}} {
     variable benches
     variable bench_source
@@ -194,16 +201,18 @@ proc bharal::predict::decks {source {folder ""}} {
     foreach bench $benches {
         dict set decks $bench [file join $folder $bench.sp]
     }
-    if {$source eq "" || abs($source - $bench_source) < 1e-9} {
+    if {abs($source - $bench_source) < 1e-9} {
         return $decks
     }
     set copies [file join $bharal::root build runs predict-decks-[pid]]
     file mkdir $copies
     dict for {bench deck} $decks {
         set text [bharal::params::slurp $deck]
-        set count [regsub -all -line {^(CIN[PN] IN[PN] VSS) 0\.5p$} $text "\\1 ${source}p" text]
-        if {$count != 2} {
-            error "predict: $deck has $count input capacitors of 0.5 pF, not 2, so it cannot take a source of $source pF"
+        foreach side {P N} {
+            set count [regsub -all -line "^(CIN$side IN$side VSS) 0\\.5p\$" $text "\\1 ${source}p" text]
+            if {$count != 1} {
+                error "predict: $deck has $count capacitors CIN$side of 0.5 pF, not 1, so it cannot take a source of $source pF"
+            }
         }
         set copy [file join $copies $bench.sp]
         set channel [open $copy w]
@@ -212,6 +221,15 @@ proc bharal::predict::decks {source {folder ""}} {
         dict set decks $bench $copy
     }
     return $decks
+}
+
+# The deck copies of another source, removed once the runs have read them.
+proc bharal::predict::remove_copies {decks} {
+    dict for {bench deck} $decks {
+        if {[string match */build/runs/predict-decks-* $deck]} {
+            file delete -force [file dirname $deck]
+        }
+    }
 }
 
 # RUN PLAN
@@ -338,7 +356,8 @@ proc bharal::predict::compare {predictions simulated pending points} {
 }
 
 # REPORT
-# The lines of standard output: the comparison table, failed runs, the miss table and problems.
+# The lines of standard output, from the comparison table to the worst error of each figure and
+# the counts.
 # Only the miss table's cells say that a miss is absent from the pending file, in the words
 # "not in" and the path, since a check of planted faults looks for that text.
 proc bharal::predict::report {comparison failures pendingName} {

@@ -317,8 +317,7 @@ proc bharal::spice::outcome {output code} {
         CHILDSTATUS { return [list error "spice: the child run exited with code [lindex $code 2], $shown"] }
         OTHER { return [list error "spice: the child run did not end cleanly ([lindex $code 1]), $shown"] }
     }
-    if {[llength [split $printed \n]] != 1 || [catch {llength $printed} count] || $count != 2
-            || [lindex $printed 0] ni {ok error}} {
+    if {[catch {llength $printed} count] || $count != 2 || [lindex $printed 0] ni {ok error}} {
         return [list error "spice: the child run gave no result, $shown"]
     }
     lassign $printed status value

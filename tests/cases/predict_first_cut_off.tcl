@@ -1,6 +1,8 @@
 # The first cut's figures of predict_first_cut.tcl, with the input noise at tt, 27 C raised by 50 %
 # from 135.5 to 203.3 nA, so that it misses.
 
+set source_pf 0.5
+
 set predictions {
     {tt -40} {zt_kohm 3.788 bw_mhz 1338 peaking_db 0.003177 in_na 126.9 idd_ma 4.357 ipd_ua 0.002885 settle_ns 3.205}
     {tt 27} {zt_kohm 3.772 bw_mhz 1195 peaking_db 0 in_na 203.3 idd_ma 4.528 ipd_ua 0.00749 settle_ns 3.215}

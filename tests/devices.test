@@ -433,12 +433,18 @@ test devices-simulation-wide-1 {160 um in 40 fingers: cgg, cgd and cdd within 5 
     devices_test::misses {cgg cgg_f cgd cgd_f cdd cdd_f}
 } -result {}
 
-# A listed miss, kept so that CI shows it until it is mended: the kit's NMOS carries about 20 % more
-# current per um in fingers of 4 um than in the table's 2 um finger at the same VGS, and the point
-# scales by width alone. The test passes while gm misses the 5 % and fails once it is met.
-test devices-simulation-wide-2 {known miss: 160 um in 40 fingers, gm at the same VGS is more than 5 % off an op run} -body {
+# Past the grid's 0.9 V the PMOS's gds / ID extrapolates through zero at this point of the short table.
+test devices-gds-1 {a point whose gds extrapolates to zero or below fails} -body {
+    bharal::devices::point $devices_test::table -device sg13_lv_pmos -temp 27 -l 0.5 -vds 1.0 -vsb 0 -vgs 1.1 -w 2 -ng 1
+} -returnCodes error -match glob -result {devices: sg13_lv_pmos of 2 um in 1 fingers has gds * S, not positive, at VDS 1.0 V and VSB 0 V}
+
+# A listed miss: the kit's NMOS carries up to 24 % more current per um in fingers of 4 um than in
+# the table's 2 um finger at the same VGS (tests/cases/devices_fingers.tcl), and the point scales
+# by width alone. The test carries the constraint listedMiss, so the suite leaves it out, and
+# make check runs it apart and prints its result without failing (LISTED_MISSES in the Makefile).
+test devices-simulation-wide-2 {160 um in 40 fingers: gm within 5 % of an op run at the same VGS} -constraints listedMiss -body {
     devices_test::misses {gm gm_s}
-} -result {gm}
+} -result {}
 
 test devices-simulation-wide-3 {160 um in 40 fingers: gm within 5 % of an op run at the same current} -body {
     devices_test::misses {gm current_gm_s}

@@ -748,6 +748,25 @@ test tables-range-5 {values and targets written as whole numbers interpolate as 
     lmap target {3 5} {format %.6f [lindex [bharal::tables::at_value $points gm/ID $target path where] 0]}
 } -result {0.350000 0.450000}
 
+# Lengths written as whole numbers, which once divided as integers and gave the shorter length's point.
+proc tables_test::whole_lengths {lines} {
+    set header [lrange $lines 0 4]
+    set rows {}
+    foreach line [lrange $lines 5 end] {
+        set fields [split $line \t]
+        lappend rows [join [lreplace $fields 4 4 [dict get {0.13 1 0.5 3} [lindex $fields 4]]] \t]
+    }
+    return [concat $header $rows]
+}
+
+test tables-length-whole-1 {a length between whole-number grid lengths interpolates as a decimal one does} -body {
+    set table [bharal::tables::load [tables_test::variant whole_lengths.tsv tables_test::whole_lengths]]
+    set whole [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 2 -vds 0.6 -vsb 0 -vgs 0.6]
+    set decimal [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 2.0 -vds 0.6 -vsb 0 -vgs 0.6]
+    list [expr {[dict get $whole ID] == [dict get $decimal ID]}] \
+        [expr {[dict get $whole ID] != [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 1 -vds 0.6 -vsb 0 -vgs 0.6] ID]}]
+} -result {1 1}
+
 # FIRST COLUMNS ALONE
 test tables-locate-1 {a point of its first two columns alone is the first two of the whole point} -body {
     lmap request {{27 0.13 0.6 0 vgs 0.6} {27 0.2 0.6 0 vgs 0.65} {85 0.2 0.9 0.3 gmid 12} {27 0.5 0.3 0 idw 1e-5}} {

@@ -287,6 +287,11 @@ proc bharal::devices::point {table args} {
     set caps [bharal::devices::capacitances $device $totalCgg $totalCgd $totalCdd $tableWidth $w $ng]
     set cgg [dict get $caps cgg]
     set gm [expr {$totalGmid * $id}]
+
+    # Extrapolation past the grid can carry gds through zero, which no device gives.
+    if {$totalGds <= 0} {
+        error "devices: $device of $w um in $ng fingers has gds [format %.4g [expr {$totalGds * $id}]] S, not positive, at VDS $vds V and VSB $vsb V"
+    }
     return [dict create \
         vgs $totalVgs \
         id $id \

@@ -944,7 +944,7 @@ proc bharal::tables::locate {table device temp length vds vsb mode target {lastC
     if {[llength $points] == 1} {
         return [list $key [lindex $points 0]]
     }
-    return [list $key [bharal::tables::between {*}$points [expr {($length - $low) / ($high - $low)}] $lastColumn]]
+    return [list $key [bharal::tables::between {*}$points [expr {double($length - $low) / ($high - $low)}] $lastColumn]]
 }
 
 # CURVE OF A REQUEST

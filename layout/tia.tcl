@@ -116,9 +116,10 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 # KIT CELLS
 # Magic names a generated cell by a short hash of its parameters and draws a
 # second parameter set whose hash collides into the same cell, so two device
-# sizes end up overlaid in every instance of both. Each new cell is therefore
-# renamed after its own parameters at once, and a device with the same
-# parameters later places that cell again.
+# sizes end up overlaid in every instance of both. Each new transistor and
+# resistor cell is therefore renamed after its own parameters at once, and a
+# device with the same parameters later places that cell again. CB, the one
+# capacitor, is drawn directly.
 set kit_cells [dict create]
 
 proc kit_cell {instance device args} {

@@ -3,7 +3,6 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
 package require bharal
-source [file join $bharal::root lib bharal openloop.tcl]
 
 namespace eval openloop_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
@@ -176,11 +175,12 @@ test openloop-tia-1.1 {the copy's operating point is the closed loop's within 1 
 } -result {1 1}
 
 # A run of this bench through bharal::spice::run on the copy of the first cut's netlist at ss, 85 C
-# read a0 8.522, fA 2.313 GHz and CT 0.8588 pF. The issue gave 8.5, 2.3 GHz and 0.86 pF.
-test openloop-tia-1.2 {first cut: a0, fA and CT within 15 % of the bench's first reading} -body {
+# read a0 8.522, fA 2.313 GHz and CT 0.8588 pF, and the runs repeat to seven digits. The issue that
+# asked for the sizer gave 8.5, 2.3 GHz and 0.86 pF for such a bench.
+test openloop-tia-1.2 {first cut: a0, fA and CT within 1 % of the bench's first reading} -body {
     set figures [openloop_test::first_cut]
     list [dict get $figures a0] [dict get $figures fa_ghz] [dict get $figures ct_pf]
-} -match openloop_within -result {{8.522 15} {2.313 15} {0.8588 15}}
+} -match openloop_within -result {{8.522 1} {2.313 1} {0.8588 1}}
 
 # The copies stay only when a test failed, for reading.
 if {$::tcltest::numTests(Failed) == 0} {

@@ -417,4 +417,26 @@ test smallsignal-command-values {bharal solve with a garbled values file fails b
     bharal::smallsignal::main tia --values [file join $smallsignal_test::cases signoff_values_garbled.csv]
 } -returnCodes error -match glob -result {smallsignal: *signoff_values_garbled.csv: bandwidth at tt temp=27 has no number}
 
+# NODE LIMIT
+# A chain of N nodes, each joined to the next and to ground by 1 kOhm, driven at the first.
+proc smallsignal_test::chain {count} {
+    set nodes [lmap k [lsearch -all [lrepeat $count x] x] {expr {"n$k"}}]
+    set elements {}
+    foreach node $nodes {
+        lappend elements [list resistor R$node $node 0 1e3]
+    }
+    foreach a [lrange $nodes 0 end-1] b [lrange $nodes 1 end] {
+        lappend elements [list resistor R$a$b $a $b 1e3]
+    }
+    return [dict create temp 300 nodes $nodes input [lindex $nodes 0] output [lindex $nodes end] elements $elements]
+}
+
+test smallsignal-expansion-limit-1 {the expansion takes a circuit of 8 nodes} -body {
+    dict exists [bharal::smallsignal::expansion [smallsignal_test::chain 8]] denominator
+} -result 1
+
+test smallsignal-expansion-limit-2 {the expansion refuses a circuit of 9 nodes} -body {
+    bharal::smallsignal::expansion [smallsignal_test::chain 9]
+} -returnCodes error -result {smallsignal: the circuit has 9 nodes, and the expansion takes at most 8}
+
 cleanupTests

@@ -16,7 +16,7 @@ COUTP OUTP VSS 50f
 COUTN OUTN VSS 50f
 
 .control
-* The copy's 1 H only cuts the loop above 1 MHz, so every figure is read at 10 MHz or above.
+* The copy's 1 H leaks 3 % of the loop at 1 MHz and 0.03 % at 10 MHz, so every figure is read at 10 MHz or above.
 ac dec 100 1k 20g
 
 * CORE GAIN

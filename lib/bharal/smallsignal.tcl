@@ -15,6 +15,9 @@ namespace eval bharal::smallsignal {
 
     variable kinds {resistor conductance capacitor transconductance noise}
 
+    # The expansion's determinants grow as 2^n with the nodes, so it takes a half circuit of a few.
+    variable most_nodes 8
+
     # The benches' source capacitance per input and load per output.
     variable source_capacitance 0.5e-12
     variable load_capacitance 50e-15
@@ -210,7 +213,7 @@ proc bharal::smallsignal::response {circuit frequency} {
 }
 
 # REAL DETERMINANT
-# Gaussian elimination with partial pivoting. A singular matrix gives 0.0.
+# Gaussian elimination with partial pivoting. A matrix that is singular in floating point gives 0.0.
 proc bharal::smallsignal::determinant {rows} {
     set size [llength $rows]
     set result 1.0
@@ -299,8 +302,12 @@ proc bharal::smallsignal::evaluate {coefficients x} {
 # |N|^2 as polynomials in omega^2, and each node's N as a polynomial in s, for noise sources
 # to combine.
 proc bharal::smallsignal::expansion {circuit} {
+    variable most_nodes
     set nodes [dict get $circuit nodes]
     set size [llength $nodes]
+    if {$size > $most_nodes} {
+        error "smallsignal: the circuit has $size nodes, and the expansion takes at most $most_nodes"
+    }
     set output [lsearch -exact $nodes [dict get $circuit output]]
     set conductances {}
     set capacitances {}
@@ -384,11 +391,6 @@ proc bharal::smallsignal::crossing {frequencies ratios level from} {
     return {}
 }
 
-proc bharal::smallsignal::bandwidth {circuit frequencies magnitudes reference} {
-    set measure [list bharal::smallsignal::transimpedance [bharal::smallsignal::expansion $circuit]]
-    return [bharal::smallsignal::refine_bandwidth $measure $frequencies $magnitudes $reference]
-}
-
 proc bharal::smallsignal::refine_bandwidth {measure frequencies magnitudes reference} {
     variable corner_ratio
     variable refine_steps
@@ -430,11 +432,6 @@ proc bharal::smallsignal::peak {frequencies ratios from} {
         error "smallsignal: no point at or above $from Hz"
     }
     return $best
-}
-
-proc bharal::smallsignal::peaking {circuit frequencies magnitudes reference} {
-    set measure [list bharal::smallsignal::transimpedance [bharal::smallsignal::expansion $circuit]]
-    return [bharal::smallsignal::refine_peaking $measure $frequencies $magnitudes $reference]
 }
 
 proc bharal::smallsignal::refine_peaking {measure frequencies magnitudes reference} {

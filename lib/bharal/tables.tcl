@@ -658,8 +658,7 @@ proc bharal::tables::load {path} {
             }
             dict set curve $length $curvePoints
 
-            # The ranges are taken while the curve's points are fresh in the cache, which is
-            # faster than a pass over the whole table afterwards.
+            # RANGES OF THE CURVE
             foreach column {gm/ID ID/W} {
                 dict set ranges $key $length $column \
                     [bharal::tables::range $curvePoints [dict get $column_positions $column]]

@@ -122,6 +122,24 @@ foreach {name cin} {fast 0.3 large_diode 1.0} {
     } -result {0 6 1 1}
 }
 
+# PEAKING AGAINST NGSPICE
+# The fast specification has no peaking row, so its loop peaks by more than a dB, which tells a
+# factor of 2 in the sizer's peaking from the ac bench's. A run at a1d28c8 read 1.42 dB predicted
+# and 1.91 dB on the bench at ff, -40 C. We hold them within 0.6 dB.
+test size-simulation-peaking {the fast design's predicted peaking at ff, -40 C within 0.6 dB of the ac bench} -body {
+    lassign [size_simulation_test::size fast --limits [file join $size_simulation_test::cases size_limits_fast.toml] --cin 0.3] \
+        status output out
+    set predicted [dict get [bharal::params::predictions [file join $out params.tcl]] {ff -40} peaking_db]
+    set decks [bharal::predict::decks [bharal::params::source [file join $out params.tcl]]]
+    try {
+        set bench [bharal::spice::run [dict get $decks ac] [file join $out netlist tia.spice] -corner ff -temp -40]
+    } finally {
+        bharal::predict::remove_copies $decks
+    }
+    puts [format "fast design at ff, -40 C: peaking predicted %.3f dB, ac bench %.3f dB" $predicted [dict get $bench peaking_db]]
+    list [expr {$predicted > 1.0}] [expr {abs($predicted - [dict get $bench peaking_db]) <= 0.6}]
+} -result {1 1}
+
 test size-simulation-other-1 {another specification leaves the committed design untouched} -setup {
     set before [size_simulation_test::slurp $size_simulation_test::design]
 } -body {

@@ -67,7 +67,7 @@ The input pair sits at the least finger count that the layout's two ABBA rows ta
 
 Every prediction falls on the low side. The bandwidth prediction is about 8 % low at every point, as it was for the first cut's half circuit against its benches (reports/equations.md).
 
-The prediction check does not compare supply and power-down current. tests/size_simulation.test holds both at ff, 85 C to the ac and powerdown benches on the committed netlist: 1.061 mA predicted against 1.081 mA (-1.8 %), and 0.1814 uA against 0.1802 uA (+0.6 %).
+The prediction check does not compare peaking, supply current or power-down current. For peaking, tests/size_simulation.test runs the ac bench on the fast specification's design below, whose loop peaks by more than a dB, and holds it at ff, -40 C to within 0.6 dB: 1.42 dB predicted against 1.91 dB simulated at a1d28c8. On this design the solver predicts less than 0.01 dB at every point, where the ac bench read 0.10 dB at ss, -40 C and 0.11 dB at ff, -40 C, in a run outside the repository at four points. The same file holds the two currents at ff, 85 C to the ac and powerdown benches on the committed netlist: 1.061 mA predicted against 1.081 mA (-1.8 %), and 0.1814 uA against 0.1802 uA (+0.6 %).
 
 ## Transimpedance limit and active feedback
 

@@ -116,7 +116,7 @@ The fault therefore stands in signoff/pending as tia:faults:gmid_wl_swapped, and
 
 ## Time
 
-- **Sizing.** On an idle 8-core machine at a1d28c8, three runs of `bin/bharal size tia` read the five tables in 0.80 to 0.94 s and sized in 6.23 to 6.74 s. That is far from well under a second, and the row bharal:size:seconds keeps it open. The search takes about three quarters of it: some 400 operating points, each of about 50 device lookups.
+- **Sizing.** On an idle 8-core machine at a1d28c8, three runs of `bin/bharal size tia` read the five tables in 0.80 to 0.94 s and sized in 6.23 to 6.74 s. That is far from well under a second, and the row bharal:equations:sizer_seconds keeps it open, under the locked list's row for the sizing equations, since that list has no row of the sizer's own. The search takes about three quarters of it: some 400 operating points, each of about 50 device lookups.
 - **CI.** `.ci/run` took 5 min 23 s of wall time on 8 cores in the run above, with the signoff spec check at 127 s and the fault at 114 s. On two cores (`taskset -c 0,1 .ci/run` on a clean clone of 9d0b986 with an empty HOME, on the same machine) it took 11 min 4 s, with 758 tests passed and none failed, the prediction check at 49.2 s, the spec check at 432 s and the fault at 108 s. That is well inside the 45 minutes the plan allows. The first cut's run on two cores took 16 min 24 s (reports/tia/first_cut.md).
 
 ## Known misses and limits

@@ -1,6 +1,6 @@
 # The prediction check: the sizer's predicted figures against the TIA's benches at the corner points.
 namespace eval bharal::predict {
-    variable corners {tt ff ss fs sf}
+    variable corners [dict keys $::bharal::spice::corners]
     variable temps {-40 27 85}
 
     # Compared figures, each with the bench that prints it, its name in pending keys and its label.
@@ -20,7 +20,7 @@ namespace eval bharal::predict {
     variable slack 1e-9
 
     # The source capacitance per input that the benches hold, in pF.
-    variable bench_source 0.5
+    variable bench_source [expr {$::bharal::smallsignal::source_capacitance * 1e12}]
 }
 
 # COMMAND
@@ -144,12 +144,14 @@ proc bharal::predict::key {figure point} {
 # Every point must hold the four compared figures. Other figures are carried, not compared.
 proc bharal::predict::read_predictions {path} {
     variable figures
+    variable corners
+    variable temps
     set read [bharal::params::predictions $path]
     set all [bharal::predict::points]
     set predictions [dict create]
     dict for {point values} $read {
         if {[catch {llength $point} count] || $count != 2 || [list {*}$point] ni $all} {
-            error "predict: $path has predictions of the unknown point \"$point\", expected corners tt ff ss fs sf at -40 27 85"
+            error "predict: $path has predictions of the unknown point \"$point\", expected corners $corners at $temps"
         }
         set point [list {*}$point]
         if {[dict exists $predictions $point]} {

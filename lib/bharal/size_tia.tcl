@@ -23,10 +23,6 @@ namespace eval bharal::size {
         peaking 0.70
     }
 
-    # The benches' source capacitance per input and load per output.
-    variable source_capacitance 0.5e-12
-    variable load_capacitance 50e-15
-
     variable length 0.13
 
     # Tails and the bias diode run at this gm/ID at tt, 27 C, whose saturation voltage of about
@@ -373,8 +369,8 @@ proc bharal::size::operating_point {instances table corner temp vdd res} {
 # The small-signal devices carry the model's channel noise as 4 k T gamma gm.
 proc bharal::size::circuit {op rf temp cin {wiring 1}} {
     variable gamma
-    variable load_capacitance
     variable wiring_capacitance
+    set load_capacitance $bharal::smallsignal::load_capacitance
     set kelvin [expr {$temp + 273.15}]
     set devices {}
     foreach name {m1 m3 m6} {
@@ -522,7 +518,7 @@ proc bharal::size::fingers {width step widest least {narrowest 0.5}} {
 proc bharal::size::transistor {model width step widest least {narrowest 0.5}} {
     variable length
     lassign [bharal::size::fingers $width $step $widest $least $narrowest] w ng
-    return [dict create model $model w [bharal::size::number $w] l $length ng $ng]
+    return [dict create model $model w [bharal::tables::number $w] l $length ng $ng]
 }
 
 # An rppd of width w whose length gives the resistance at the typical corner, 27 C, on a 0.05 um
@@ -534,11 +530,7 @@ proc bharal::size::resistor {ohm w {rounding nearest}} {
     set l [expr {($ohm - $contacts_ohm_um / $w) * ($w + $width_offset) / [dict get $sheet res_typ] / 0.05}]
     set steps [expr {$rounding eq "up" ? ceil($l - 1e-9) : round($l)}]
     set l [expr {max(1.0, $steps * 0.05)}]
-    return [dict create model rppd w [bharal::size::number $w] l [bharal::size::number $l] b 0 m 1]
-}
-
-proc bharal::size::number {value} {
-    return [string trimright [string trimright [format %.3f $value] 0] .]
+    return [dict create model rppd w [bharal::tables::number $w] l [bharal::tables::number $l] b 0 m 1]
 }
 
 # DESIGN FROM ITS CHOICES
@@ -570,7 +562,7 @@ proc bharal::size::design {choices table} {
         M7 $tail1 M8 $tail2 M9 $tail3 \
         MB [bharal::size::transistor sg13_lv_nmos $bias_width 1 4.0 1 4.0] \
         MDN {model sg13_lv_nmos w 1 l 0.13 ng 1} \
-        MPD [dict create model sg13_lv_pmos w [bharal::size::number $header_width] l 0.13 ng 1] \
+        MPD [dict create model sg13_lv_pmos w [bharal::tables::number $header_width] l 0.13 ng 1] \
         MIN1 {model sg13_lv_nmos w 1 l 0.13 ng 1} \
         MIP1 {model sg13_lv_pmos w 2 l 0.13 ng 1} \
         MIN2 {model sg13_lv_nmos w 1 l 0.13 ng 1} \
@@ -1125,13 +1117,13 @@ proc bharal::size::write {path instances predictions command limitsName cin} {
     variable printed
     set lines {}
     lappend lines "# Written by bharal size tia: $command"
-    lappend lines "# Do not edit: run the command again. Specification $limitsName, [bharal::size::number [expr {$cin * 1e12}]] pF per input, tables build/tables."
+    lappend lines "# Do not edit: run the command again. Specification $limitsName, [bharal::tables::number [expr {$cin * 1e12}]] pF per input, tables build/tables."
     lappend lines "# Lengths and widths in um, w is the total over ng fingers."
     lappend lines ""
     lappend lines "set block tia"
     lappend lines ""
     lappend lines "# Source capacitance per input that the design was sized for, in pF."
-    lappend lines "set source_pf [bharal::size::number [expr {$cin * 1e12}]]"
+    lappend lines "set source_pf [bharal::tables::number [expr {$cin * 1e12}]]"
     lappend lines ""
     lappend lines "set instances \{"
     set width [tcl::mathfunc::max {*}[lmap name [dict keys $instances] {string length $name}]]
@@ -1160,7 +1152,7 @@ proc bharal::size::write {path instances predictions command limitsName cin} {
 # COMMAND
 # bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?
 proc bharal::size::main {args} {
-    variable source_capacitance
+    set source_capacitance $bharal::smallsignal::source_capacitance
     set usage "usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?"
     set args [lassign $args block]
     if {$block ne "tia" || [llength $args] % 2 != 0} {

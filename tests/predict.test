@@ -138,6 +138,14 @@ test predict-decks-1 {a design sized for the benches' 0.5 pF runs the benches th
     list [dict get [bharal::predict::decks 0.5] ac] [dict get [bharal::predict::decks 0.5] noise]
 } -result [list [file join $bharal::root benches tia ac.sp] [file join $bharal::root benches tia noise.sp]]
 
+test predict-decks-7 {the copies for another source are removed, and the benches themselves are kept} -body {
+    set copies [bharal::predict::decks 0.3]
+    set folder [file dirname [dict get $copies ac]]
+    bharal::predict::remove_copies $copies
+    bharal::predict::remove_copies [bharal::predict::decks 0.5]
+    list [file exists $folder] [file exists [file join $bharal::root benches tia ac.sp]]
+} -result {0 1}
+
 test predict-decks-5 {a params file without source_pf fails before any run} -body {
     bharal::predict::main tia --params [file join $predict_test::cases predict_no_source.tcl] --points {tt 27}
 } -returnCodes error -match glob -result {predict: *predict_no_source.tcl sets no source_pf, the source capacitance per input it was sized for}

@@ -188,6 +188,42 @@ test size-acceptance-layout-2 {a row without a wiring figure reads the point's o
     lrange [size_test::row [bharal::size::acceptance $predictions [bharal::size::limits $size_test::limits]] supply_current] 0 1
 } -result {2.0 {ss 85}}
 
+# BANDWIDTH AND PEAKING OF THE SEARCH
+# One node of 1 kOhm and 1 pF, whose pole is at 1 / (2 pi 1 kOhm 1 pF) = 159.155 MHz. By hand, as
+# the ac bench reads it: the 10 MHz value is 1 / sqrt(1 + (10 / 159.155)^2) = 0.998030 of DC, 3 dB
+# below it is 0.706553, and 1 / sqrt(1 + x^2) = 0.706553 gives x = 1.00156, so 159.40 MHz.
+proc size_test::pole {} {
+    return [dict create temp 300 nodes in input in output in \
+        elements {{resistor R in 0 1e3} {capacitor C in 0 1e-12}}]
+}
+
+proc size_test::peaked {} {
+    variable cases
+    set text [bharal::params::slurp [file join $cases smallsignal_peaking.tcl]]
+    return [bharal::smallsignal::tia {*}[join [lrange [split $text \n] 1 end]]]
+}
+
+test size-bandwidth-1 {a single pole's -3 dB point, by hand} -body {
+    format %.4g [expr {[bharal::size::bandwidth [size_test::pole]] / 1e6}]
+} -result 159.4
+
+test size-bandwidth-2 {a response that does not fall 3 dB below 10 GHz fails} -body {
+    bharal::size::bandwidth [dict create temp 300 nodes in input in output in elements {{resistor R in 0 1e3}}]
+} -returnCodes error -result {size: the transimpedance does not fall 3 dB below 10 GHz}
+
+# The peaked case against the solver's own sweep and refinement.
+test size-bandwidth-3 {the peaked case's bandwidth within 0.1 % and its peaking within 0.1 dB of the solver's} -body {
+    set circuit [size_test::peaked]
+    set solved [bharal::smallsignal::solve $circuit]
+    list [expr {abs([bharal::size::bandwidth $circuit] / [dict get $solved bandwidth_hz] - 1) < 1e-3}] \
+        [expr {abs([bharal::size::peaking $circuit] - [dict get $solved peaking_db]) < 0.1}] \
+        [expr {[dict get $solved peaking_db] > 1.0}]
+} -result {1 1 1}
+
+test size-peaking-1 {a single pole does not peak} -body {
+    format %.6f [bharal::size::peaking [size_test::pole]]
+} -result 0.000000
+
 # REFUSAL OF THE SEARCH
 namespace eval size_test {
     variable targets {transimpedance 3.3 bandwidth 840.0 input_noise 240.0 peaking 0.3}

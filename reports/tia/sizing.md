@@ -17,7 +17,7 @@ The sizer follows the order a designer would take, and checks every step with th
 - **Choice.** Among the shapes that meet their targets, the sizer keeps the one of least supply current at ff, 85 C. It then predicts every figure at all 15 points and accepts the design only if each binding row and the peaking row meet their margins at their worst point. A row short of its margin moves RF or the input pair's current, by count. A row that still misses refuses the sizing with the row, the point and the best figure.
 
 Two additions came from the first sized layouts:
-- The acceptance adds a wiring estimate of 9 fF at each input, 24 fF at each core node X and 10 fF at each output. These are the extracted capacitances of those nets in a sign-off run of an earlier sized design, which was never committed. Without the estimate, that design's peaking after extraction was 1.15 dB at ss, -40 C, over the stretch row's 1 dB, while the solver predicted 0.004 dB. The predictions written to params.tcl leave the estimate out, because the prediction check compares them with benches on the schematic.
+- The acceptance adds a wiring estimate of 9 fF at each input, 24 fF at each core node X and 10 fF at each output. These are the extracted capacitances of those nets in a sign-off run of an earlier sized design, which was never committed. Without the estimate, that design's peaking after extraction was 1.15 dB at ss, -40 C, over the stretch row's 1 dB, while the solver predicted 0.004 dB in a run outside the repository. The predictions written to params.tcl leave the estimate out, because the prediction check compares them with benches on the schematic.
 - The start-up prediction follows the bias line's charge and then the inputs' fall from the supply through RF in series with RL2. The tails hold the core's currents in common mode, so the outputs carry RL2 / (RF + RL2) of the inputs' excess. An ngspice transient of the startup bench showed this tail in the outputs' settling, and an ac run with both inputs driven alike showed the outputs following the inputs with that share (0.58 at 1 to 100 MHz). Both runs were outside the repository.
 
 ## Sizes
@@ -34,7 +34,7 @@ Two additions came from the first sized layouts:
 | VBN decoupling | CB | cap_cmim 10 x 10 um |
 | power-down | MPD, MDN, buffer | as the first cut |
 
-The input pair sits at the least finger count that the layout's two ABBA rows take, so it runs at a higher gm/ID than the 11 of its shape. The layout is 3412.3 um2, against the first cut's 6424.3 um2.
+The input pair sits at the least finger count that the layout's two ABBA rows take, so it runs at a higher gm/ID than the 11 of its shape. The layout is 3412.3 um2, against the first cut's 6424.3 um2 (reports/tia/first_cut.md).
 
 ## Predictions against the benches
 
@@ -71,7 +71,7 @@ The prediction check does not compare peaking, supply current or power-down curr
 
 ## Transimpedance limit and active feedback
 
-At ss, 85 C the sizer's half circuit, without the wiring estimate and with RF's input end at AC ground, gives the core a gain A0 of 4.58, a -3 dB frequency fA of 1.85 GHz and an input capacitance CT of 0.568 pF per side. The open-loop bench (benches/tia/openloop.sp) on the committed netlist gives 4.902, 1.776 GHz and 0.5698 pF, so the sizer reads A0 6.5 % low, fA 4.0 % high and CT 0.3 % low (tests/size_simulation.test, run at 96afc12 on this design).
+At ss, 85 C the sizer's half circuit, without the wiring estimate and with RF's input end at AC ground, gives the core a gain A0 of 4.58, a -3 dB frequency fA of 1.85 GHz and an input capacitance CT of 0.568 pF per side. The open-loop bench (benches/tia/openloop.sp) on the committed netlist gives 4.902, 1.776 GHz and 0.5698 pF, so the sizer reads A0 6.5 % low, fA 4.0 % high and CT 0.3 % low (tests/size_simulation.test, in the CI run above).
 
 The transimpedance limit A0 fA / (2 pi CT f3dB^2), with the solver's 868.8 MHz, is 3.14 kOhm per side. The design's transimpedance per side is 1.984 kOhm, 63 % of the limit. The issue that asked for the sizer gives 66 % for the first cut at the same point.
 
@@ -110,13 +110,13 @@ The worst errors are of transimpedance, bandwidth, noise and settling in that or
 
 ## The fault gmid_wl_swapped
 
-tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's instance line. The [[fault]] entry in signoff/tia.toml builds the tables on the patched copy and runs `bin/bharal size tia`, `bin/bharal schematic tia` and `bin/bharal predict tia`, and looks for "not in signoff/pending", which only the prediction check's miss table prints. On the clean copy the command passed. On the patched copy the sizer refused: "no design of the search has an operating point inside the tables with 0.25 V across each tail". The exchanged tables hold devices 2 um long and 0.13 to 1 um wide, whose current density is about a hundredth of the real one and whose fT is about 230 MHz at gm/ID 11 (tt, 27 C). No design reaches the bandwidth with such devices. So the prediction check never runs, and the fault is not caught on its line.
+tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's instance line. The [[fault]] entry in signoff/tia.toml builds the tables on the patched copy and runs `bin/bharal size tia`, `bin/bharal schematic tia` and `bin/bharal predict tia`, and looks for "not in signoff/pending", which only the prediction check's miss table prints. On the clean copy the command passed. On the patched copy the sizer refused: "no design of the search has an operating point inside the tables with 0.25 V across each tail". The exchanged tables hold devices 2 um long and 0.13 to 1 um wide, whose current density is about a hundredth of the real one and whose fT is about 230 MHz at gm/ID 11 (tt, 27 C). These two figures come from tables built with the patch applied and read by `bharal::tables::lookup`, outside the repository. No design reaches the bandwidth with such devices. So the prediction check never runs, and the fault is not caught on its line.
 
 The fault therefore stands in signoff/pending as tia:faults:gmid_wl_swapped, and the verdict is SIGNOFF OPEN. The sizer's refusal is a catch of its own, but it is not the catch that the specification and design review R8 ask for, and we did not move the fault's `says` to the refusal line.
 
 ## Time
 
-- **Sizing.** On an idle 8-core machine at a1d28c8, three runs of `bin/bharal size tia` read the five tables in 0.80 to 0.94 s and sized in 6.23 to 6.74 s. That is far from well under a second, and the row bharal:equations:sizer_seconds keeps it open, under the locked list's row for the sizing equations, since that list has no row of the sizer's own. The search takes about three quarters of it: some 400 operating points, each of about 50 device lookups.
+- **Sizing.** On an idle 8-core machine at a1d28c8, three runs of `bin/bharal size tia` read the five tables in 0.80 to 0.94 s and sized in 6.23 to 6.74 s. That is far from well under a second, and the row bharal:equations:sizer_seconds keeps it open, under the locked list's row for the sizing equations, since that list has no row of the sizer's own. The search takes about three quarters of it: some 400 operating points, each of about 50 device lookups, as a count of the calls in a run outside the repository showed.
 - **CI.** `.ci/run` took 5 min 23 s of wall time on 8 cores in the run above, with the signoff spec check at 127 s and the fault at 114 s. On two cores (`taskset -c 0,1 .ci/run` on a clean clone of 9d0b986 with an empty HOME, on the same machine) it took 11 min 4 s, with 758 tests passed and none failed, the prediction check at 49.2 s, the spec check at 432 s and the fault at 108 s. That is well inside the 45 minutes the plan allows. The first cut's run on two cores took 16 min 24 s (reports/tia/first_cut.md).
 
 ## Known misses and limits
@@ -124,6 +124,6 @@ The fault therefore stands in signoff/pending as tia:faults:gmid_wl_swapped, and
 - The fault gmid_wl_swapped is not caught as the specification asks (above).
 - The sizer takes about 6.5 s, not well under a second.
 - The wiring estimate is three numbers from one extraction of an earlier design, not a model of the layout. The peaking after extraction (0.627 dB at ss, -40 C) is still well above the solver's, with the estimate, at that point.
-- At the same VGS an NMOS in fingers of 4 um carries 11 to 24 % more current per um than the tables' 2 um finger. The sizer reads the signal devices at their current, where the error is about 1.5 % in gm, and gives the bias diode and the tails fingers of about 4 um, so the mirror ratios hold. The tables do not correct it, and bharal:tables:finger_width keeps it open.
-- The layout generator sizes its current-carrying wires for 60 uA per um of tail width. The sized tails carry about a fifth of that, so the wires are wider than they need to be. The load resistors' heads are as wide as the resistors (1 um). The sizer's operating point at ff, 85 C puts 0.29 mA through each RL1 and 0.18 mA through each RL2, and nothing checks the heads' current.
+- At the same VGS an NMOS in fingers of 4 um carries 11 to 24 % more current per um than the tables' 2 um finger (the runs of tests/cases/devices_fingers.sp). The sizer reads the signal devices at their current, where the error is 1.5 % in gm (tests/devices.test, devices-simulation-wide-3), and gives the bias diode and the tails fingers of about 4 um, so the mirror ratios hold. The tables do not correct it, and bharal:tables:finger_width keeps it open.
+- The layout generator sizes its current-carrying wires for 60 uA per um of tail width. The tails run at gm/ID 12, which the tt table gives as 12 uA per um at 27 C, a fifth of that, so the wires are wider than they need to be. The load resistors' heads are as wide as the resistors (1 um). The sizer's operating point at ff, 85 C puts 0.29 mA through each RL1 and 0.18 mA through each RL2 (printed outside the repository at a1d28c8), and nothing checks the heads' current.
 - The start-up model was formed from one transient and one ac run of an earlier sized design, outside the repository. Its predictions are 4.6 to 8.7 % low on this design, and at worst 11.1 % low on size_limits_fast.

@@ -8,6 +8,7 @@ namespace eval benches_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
     variable fixtures [file normalize [file join [file dirname [info script]] fixtures]]
     variable benches [file join $bharal::root benches tia]
+    variable folder [bharal::test_folder benches]
     variable runs [dict create]
 }
 
@@ -83,12 +84,13 @@ customMatch benches_between benches_test::between
 # READ A LOG
 # The log goes into a fresh folder under build/ as run.log, beside an empty run.err.
 proc benches_test::read_log {log} {
-    set folder [file join $bharal::root build tests benches [file rootname [file tail $log]]]
-    file delete -force $folder
-    file mkdir $folder
-    file copy $log [file join $folder run.log]
-    close [open [file join $folder run.err] w]
-    return [bharal::spice::figures $folder [file tail $log]]
+    variable folder
+    set run [file join $folder [file rootname [file tail $log]]]
+    file delete -force $run
+    file mkdir $run
+    file copy $log [file join $run run.log]
+    close [open [file join $run run.err] w]
+    return [bharal::spice::figures $run [file tail $log]]
 }
 
 # AC BENCH
@@ -352,5 +354,7 @@ test benches-header-1.3 {fs and sf keep the typical passives} -body {
         lmap line [lrange [bharal::spice::header x.spice [list -corner $corner -temp 27 -seed 1 -vdd 1.2]] 1 3] {lindex $line end}
     }
 } -result {{mos_fs res_typ cap_typ} {mos_sf res_typ cap_typ}}
+
+file delete -force $benches_test::folder
 
 cleanupTests

@@ -6,7 +6,7 @@ package require bharal
 
 namespace eval devices_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
-    variable scratch [file join $bharal::root build tests devices]
+    variable scratch [bharal::test_folder devices]
     variable table [bharal::tables::load [file join $cases tables_short_tt.tsv]]
     variable nmos {-device sg13_lv_nmos -temp 27 -l 0.13}
 }
@@ -358,6 +358,99 @@ test devices-same-2 {leakage gives the figures of commit 24835f3 to the last dig
     set differ
 } -result {}
 
+# THE TABLE'S OWN VDS AND VSB
+# A copy of the short table in the scratch folder, without the rows whose field at POSITION
+# holds VALUE, loaded.
+proc devices_test::without {name position value} {
+    variable cases
+    variable scratch
+    set lines {}
+    foreach line [split [string trimright [bharal::params::slurp [file join $cases tables_short_tt.tsv]] \n] \n] {
+        if {[llength $lines] < 5 || [lindex [split $line \t] $position] ne $value} {
+            lappend lines $line
+        }
+    }
+    file mkdir $scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [bharal::tables::load $path]
+}
+
+# VDS 0.6 V lies on the grid that bharal tables sweeps, so the point once looked for rows at 0.6 V
+# in a table that has none and failed.
+test devices-grid-1 {a table without VDS 0.6 V gives the point at 0.6 V halfway between its lookups at 0.3 and 0.9 V} -body {
+    set table [devices_test::without no_vds_0.6_tt.tsv 6 0.6]
+    set point [bharal::devices::point $table {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1]
+    list [dict get $table vds] [devices_test::differ $point [devices_test::between \
+        [bharal::tables::lookup $table {*}$devices_test::nmos -vds 0.3 -vsb 0 -vgs 0.6] \
+        [bharal::tables::lookup $table {*}$devices_test::nmos -vds 0.9 -vsb 0 -vgs 0.6] 0.5]]
+} -result {{0.3 0.9} {}}
+
+test devices-grid-2 {on a table without VDS 0.6 V, each figure at 0.6 V lies between those at 0.3 and 0.9 V} -body {
+    set table [devices_test::without no_vds_0.6_tt.tsv 6 0.6]
+    set outside {}
+    foreach request {{-vgs 0.6} {-gmid 12} {-idw 2e-6}} {
+        lassign [lmap vds {0.3 0.6 0.9} {
+            bharal::devices::point $table {*}$devices_test::nmos -vds $vds -vsb 0.3 {*}$request -w 8 -ng 2
+        }] low middle high
+        dict for {name value} $middle {
+            set ends [lsort -real [list [dict get $low $name] [dict get $high $name]]]
+            if {$value < [lindex $ends 0] || $value > [lindex $ends 1]} {
+                lappend outside [list $request $name]
+            }
+        }
+    }
+    set outside
+} -result {}
+
+test devices-grid-3 {on a table without VDS 0.6 V, VDS 0.15 and 1.05 V extrapolate, and 0.14 and 1.06 V fail} -body {
+    set table [devices_test::without no_vds_0.6_tt.tsv 6 0.6]
+    lmap vds {0.15 1.05 0.14 1.06} {
+        catch {bharal::devices::point $table {*}$devices_test::nmos -vds $vds -vsb 0 -vgs 0.7 -w 2 -ng 1} result
+        expr {[dict exists $result id] ? [dict get $result id] > 0 : $result}
+    }
+} -result {1 1 {devices: sg13_lv_nmos of 2 um in 1 finger: VDS 0.14 V is off the grid's 0.3 to 0.9 V by more than the reach, so it must lie within 0.15 to 1.05 V} {devices: sg13_lv_nmos of 2 um in 1 finger: VDS 1.06 V is off the grid's 0.3 to 0.9 V by more than the reach, so it must lie within 0.15 to 1.05 V}}
+
+# On the grid that bharal tables sweeps, 0.76 V would lie within the reach.
+test devices-grid-4 {on a table without VDS 0.9 V, VDS 0.75 V extrapolates and 0.76 V fails} -body {
+    set table [devices_test::without no_vds_0.9_tt.tsv 6 0.9]
+    set inside [bharal::devices::point $table {*}$devices_test::nmos -vds 0.75 -vsb 0 -vgs 0.7 -w 2 -ng 1]
+    list [devices_test::differ $inside [devices_test::between \
+            [bharal::tables::lookup $table {*}$devices_test::nmos -vds 0.3 -vsb 0 -vgs 0.7] \
+            [bharal::tables::lookup $table {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.7] 1.5]] \
+        [catch {bharal::devices::point $table {*}$devices_test::nmos -vds 0.76 -vsb 0 -vgs 0.7 -w 2 -ng 1} message] $message
+} -result {{} 1 {devices: sg13_lv_nmos of 2 um in 1 finger: VDS 0.76 V is off the grid's 0.3 to 0.6 V by more than the reach, so it must lie within 0.15 to 0.75 V}}
+
+test devices-grid-5 {a table of VSB 0 alone gives its point at VSB 0 and fails at VSB 0.1 V, off its one value} -body {
+    set table [devices_test::without no_vsb_0.3_tt.tsv 7 0.3]
+    set point [bharal::devices::point $table {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1]
+    list [dict get $table vsb] [expr {[dict get $point id] > 0}] \
+        [catch {bharal::devices::point $table {*}$devices_test::nmos -vds 0.6 -vsb 0.1 -vgs 0.6 -w 2 -ng 1} message] $message
+} -result {0 1 1 {devices: sg13_lv_nmos of 2 um in 1 finger: VSB 0.1 V is off a grid of the one value 0 V}}
+
+# By hand, log(ID) linear through 0.3 and 0.9 V gives ID(0.6) = sqrt(ID(0.3) ID(0.9)).
+test devices-grid-6 {on a table without VDS 0.6 V the leakage at 0.6 V is the geometric mean of 0.3 and 0.9 V, and 0.14 and 1.21 V fail} -body {
+    set table [devices_test::without no_vds_0.6_tt.tsv 6 0.6]
+    set request {-device sg13_lv_nmos -temp 85 -l 0.13 -w 2 -ng 1}
+    set low [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 85 -l 0.13 -vds 0.3 -vsb 0 -vgs 0] ID]
+    set high [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 85 -l 0.13 -vds 0.9 -vsb 0 -vgs 0] ID]
+    list [format %.9f [expr {[bharal::devices::leakage $table {*}$request -vds 0.6] / sqrt($low * $high)}]] \
+        {*}[lmap vds {0.14 1.21} {catch {bharal::devices::leakage $table {*}$request -vds $vds}}]
+} -result {1.000000000 1 1}
+
+test devices-grid-7 {a table without its VDS or VSB grid, or with an empty one, fails with the device named} -body {
+    set table $devices_test::table
+    set request [list {*}$devices_test::nmos -vds 0.6 -vsb 0 -vgs 0.6 -w 2 -ng 1]
+    set messages [lmap bare [list [dict remove $table vds] [dict remove $table vsb] [dict replace $table vsb {}]] {
+        catch {bharal::devices::point $bare {*}$request} message
+        set message
+    }]
+    list [lsort -unique $messages] \
+        [catch {bharal::devices::leakage [dict remove $table vds] {*}$devices_test::nmos -vds 0.6 -w 2 -ng 1} message] $message
+} -result {{{devices: sg13_lv_nmos of 2 um in 1 finger: the table has no VDS and VSB grids, which bharal::tables::load gives}} 1 {devices: sg13_lv_nmos of 2 um in 1 finger: the table has no VDS grid, which bharal::tables::load gives}}
+
 # LOOKUP FAILURES
 test devices-lookup-1 {a temperature off the table's grid fails with the device named} -body {
     devices_test::point -device sg13_lv_nmos -temp 30 -l 0.13 -vds 0.6 -vsb 0 -vgs 0.6 -w 8 -ng 2
@@ -379,28 +472,37 @@ test devices-lookup-4 {a table that is not a loaded table fails with the device 
 # AGAINST NGSPICE
 # Short tables of tt and ff at L 0.13 um and 27 and 85 C, built here in about 2 s.
 namespace eval devices_test {
-    variable tables [file join $bharal::root build tables-devices]
+    variable tables [file join $scratch tables]
+}
+
+# The tables are built where missing, so that a run of one test alone, as make listed-misses
+# gives, has them too.
+proc devices_test::short_tables {} {
+    variable tables
+    if {![file exists [file join $tables tt.tsv]] || ![file exists [file join $tables ff.tsv]]} {
+        exec [info nameofexecutable] [file join $bharal::root bin bharal] tables --corner tt --corner ff \
+            --lengths 0.13 --temps 27,85 --jobs 2 --out $tables
+    }
+    return $tables
 }
 
 test devices-simulation-tables {the driver writes the short tt and ff tables} -setup {
     file delete -force $devices_test::tables
 } -body {
-    exec [info nameofexecutable] [file join $bharal::root bin bharal] tables --corner tt --corner ff \
-        --lengths 0.13 --temps 27,85 --jobs 2 --out $devices_test::tables
+    devices_test::short_tables
     lmap corner {tt ff} {file exists [file join $devices_test::tables $corner.tsv]}
 } -result {1 1}
 
 # The input pair's device, 160 um in 40 fingers of 4 um, at gm/ID 13 with VDS and VSB off the grid
 # and VSB 0.1 V beyond it. devices_wide.sp runs it at the point's VGS and at the point's current.
 proc devices_test::wide {} {
-    variable tables
     variable scratch
     variable cases
     variable wide
     if {[info exists wide]} {
         return $wide
     }
-    set table [bharal::tables::load [file join $tables tt.tsv]]
+    set table [bharal::tables::load [file join [devices_test::short_tables] tt.tsv]]
     set point [bharal::devices::point $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.5 -vsb 0.4 -gmid 13 -w 160 -ng 40]
     file mkdir $scratch
     set netlist [file join $scratch wide.spice]
@@ -459,11 +561,10 @@ test devices-simulation-wide-4 {the run at the same current holds its drain at t
 
 # The tail of 76 um in 19 fingers and a PMOS of 4 um, at ff, 85 C and VDS 1.2 V.
 proc devices_test::leakage {} {
-    variable tables
     variable cases
     variable leakage
     if {![info exists leakage]} {
-        set table [bharal::tables::load [file join $tables ff.tsv]]
+        set table [bharal::tables::load [file join [devices_test::short_tables] ff.tsv]]
         set figures [bharal::spice::run [file join $cases devices_leakage.sp] [file join $cases devices_leakage.spice] \
             -corner ff -temp 85 -vdd 1.2 -timeout 120]
         set leakage [dict create figures $figures \
@@ -483,5 +584,7 @@ foreach {type label} {n "the tail of 76 um in 19 fingers" p "a PMOS of 4 um"} {
         expr {abs($ours - $theirs) <= 0.25 * $theirs}
     } -result 1
 }
+
+file delete -force $devices_test::scratch
 
 cleanupTests

@@ -8,7 +8,7 @@ namespace eval openloop_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
     variable bench [file join $bharal::root benches tia openloop.sp]
     variable tia [file normalize [file join [file dirname [info script]] cases first_cut.spice]]
-    variable folder [file join $bharal::root build tests openloop-[pid]]
+    variable folder [bharal::test_folder openloop]
     variable runs [dict create]
     file delete -force $folder
 }

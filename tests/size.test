@@ -7,7 +7,7 @@ package require bharal
 namespace eval size_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
     variable limits [file join $bharal::root signoff tia.limits.toml]
-    variable scratch [file join $bharal::root build tests size]
+    variable scratch [bharal::test_folder size]
     file mkdir $scratch
 }
 
@@ -344,5 +344,7 @@ test size-main-3 {a source capacitance that is not a number fails} -body {
 test size-main-4 {a missing table fails and names it} -body {
     bharal::size::main tia --tables [file join $size_test::scratch no_tables] --out [file join $size_test::scratch out]
 } -returnCodes error -match glob -result {size: no table *no_tables/tt.tsv, run bin/bharal tables first}
+
+file delete -force $size_test::scratch
 
 cleanupTests

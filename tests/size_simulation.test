@@ -6,7 +6,7 @@ package require bharal
 
 namespace eval size_simulation_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
-    variable scratch [file join $bharal::root build tests size_simulation]
+    variable scratch [bharal::test_folder size_simulation]
     variable design [file join $bharal::root designs tia params.tcl]
     variable runs [dict create]
     file delete -force $scratch
@@ -153,5 +153,7 @@ test size-simulation-unreachable {a specification the topology cannot meet is re
     list $status [regexp {refused, bandwidth at ss, 85 C: best [0-9.]+ MHz against at least 1800 MHz} $output] \
         [file exists [file join $out params.tcl]]
 } -result {1 1 0}
+
+file delete -force $size_simulation_test::scratch
 
 cleanupTests

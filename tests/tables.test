@@ -6,7 +6,7 @@ package require bharal
 
 namespace eval tables_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
-    variable scratch [file join $bharal::root build tests tables]
+    variable scratch [bharal::test_folder tables]
     variable short [file join $cases tables_short_tt.tsv]
     variable table [bharal::tables::load $short]
 }
@@ -375,6 +375,59 @@ test tables-load-11 {rows of two widths fail and name the widths in the order of
     lmap path [list $forward $backward] {catch {bharal::tables::load $path} message; lrange $message end-2 end}
 } -result {{widths 2, 3} {widths 3, 2}}
 
+# TEMPERATURES
+test tables-load-12 {a temperature that is a word fails at load and names its line} -body {
+    bharal::tables::load [tables_test::variant warm_tt.tsv {apply {{lines} {tables_test::field $lines 3 1 warm}}}]
+} -returnCodes error -match glob -result {tables: */warm_tt.tsv line 9 is garbled: temp is "warm", not a number}
+
+# Every row at 27 C takes the temperature, so that its curves keep all their points.
+test tables-load-13 {a temperature just inside 1e300 loads, and one at 1e300, not finite, empty or with its unit fails and names its line} -body {
+    lmap temp {9.9e299 1e300 -1e300 NaN Inf {} {27 C}} {
+        set path [tables_test::variant temp_tt.tsv [list apply {{temp lines} {
+            lmap line $lines {string map [list tt\t27\t tt\t$temp\t] $line}
+        }} $temp]]
+        if {[catch {bharal::tables::load $path} result]} {
+            string range $result [string first line $result] end
+        } else {
+            dict get $result grids sg13_lv_nmos
+        }
+    }
+} -result {{85 9.9e299} {line 6 is garbled: temp is "1e300", not a number} {line 6 is garbled: temp is "-1e300", not a number} {line 6 is garbled: temp is "NaN", not a number} {line 6 is garbled: temp is "Inf", not a number} {line 6 is garbled: temp is "", not a number} {line 6 is garbled: temp is "27 C", not a number}}
+
+# The blank line sends the rows through the row by row checks.
+test tables-load-14 {temperatures other than the grid's load, through the pattern and row by row, with the same curves} -body {
+    set shift {apply {{lines} {
+        concat [lrange $lines 0 4] [lmap line [lrange $lines 5 end] {
+            set fields [split $line \t]
+            join [lreplace $fields 1 1 [dict get {27 30 85 88} [lindex $fields 1]]] \t
+        }]
+    }}}
+    set plain [bharal::tables::load [tables_test::variant shifted_tt.tsv $shift]]
+    set blank [bharal::tables::load [tables_test::variant shifted_blank_tt.tsv [list apply {{shift lines} {
+        linsert [{*}$shift $lines] 7 ""
+    }} $shift]]]
+    set curves [dict get $tables_test::table curves]
+    list [dict get $plain grids sg13_lv_pmos] [expr {[dict get $blank curves] eq [dict get $plain curves]}] \
+        [expr {[dict values [dict get $plain curves]] eq [dict values $curves]}] \
+        [expr {[dict get $plain curves {sg13_lv_nmos 88 0.6 0.3}] eq [dict get $curves {sg13_lv_nmos 85 0.6 0.3}]}]
+} -result {{30 88} 1 1 1}
+
+# VDS AND VSB OF A TABLE
+test tables-load-15 {the loaded table holds its VDS and VSB values over all curves, sorted, in both row orders} -body {
+    set reversed [bharal::tables::load [tables_test::variant reversed_rows_tt.tsv {apply {{lines} {
+        concat [lrange $lines 0 4] [lreverse [lrange $lines 5 end]]
+    }}}]]
+    set partly [bharal::tables::load [tables_test::variant nmos_without_0.6_tt.tsv {apply {{lines} {
+        lsearch -all -inline -not $lines "tt\t*\tsg13_lv_nmos\t*\t0.6\t*"
+    }}}]]
+    set none [bharal::tables::load [tables_test::variant without_0.6_tt.tsv {apply {{lines} {
+        lsearch -all -inline -not $lines "tt\t*\t*\t*\t*\t*\t0.6\t*"
+    }}}]]
+    lmap table [list $tables_test::table $reversed $partly $none] {
+        list [dict get $table vds] [dict get $table vsb]
+    }
+} -result {{{0.3 0.6 0.9} {0 0.3}} {{0.3 0.6 0.9} {0 0.3}} {{0.3 0.6 0.9} {0 0.3}} {{0.3 0.9} {0 0.3}}}
+
 # READING ROWS
 # Rows as `write` makes them are read through one pattern. Any other form goes through the row by
 # row checks, which must give the same table.
@@ -643,14 +696,13 @@ test tables-cache-5 {where two temperatures lie within 1e-9 of the request, the 
         [dict get [bharal::tables::lookup $table -device sg13_lv_pmos -temp 27 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6] temp]
 } -result {0 27.0000000005}
 
-# The loader has never checked that temperatures are numbers.
-test tables-cache-6 {a temperature that is not a number fails the lookups of its device only} -body {
-    set table [bharal::tables::load [tables_test::variant hot_tt.tsv {apply {{lines} {
+# A temperature that is not a number once loaded, left its device's grid out of the caches and
+# failed only at the lookups of that device.
+test tables-cache-6 {a temperature that is not a number fails at load, before any lookup} -body {
+    bharal::tables::load [tables_test::variant hot_tt.tsv {apply {{lines} {
         lmap line $lines {string map {tt\t85\tsg13_lv_pmos tt\thot\tsg13_lv_pmos} $line}
-    }}}]]
-    list [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 85 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6] temp] \
-        [catch {bharal::tables::lookup $table -device sg13_lv_pmos -temp 27 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6} message] $message
-} -result {85 1 {expected floating-point number but got "hot"}}
+    }}}]
+} -returnCodes error -match glob -result {tables: */hot_tt.tsv line 320 is garbled: temp is "hot", not a number}
 
 # RANGES OF gm/ID AND ID/W
 # A loaded table holds, for each curve and length, the values of gm/ID and ID/W, their least and
@@ -794,6 +846,25 @@ test tables-request-4 {an unknown device fails} -body {
     tables_test::lookup -device sg13_hv_nmos -temp 27 -vds 0.6 -vsb 0 -l 0.13 -vgs 0.6
 } -returnCodes error -match glob -result {tables: * has no sg13_hv_nmos curves}
 
+# TEST FOLDERS
+test tables-folder-1 {the test folders of two processes differ and carry their process ids} -body {
+    set script "lappend auto_path [list [file join $bharal::root lib]]\n"
+    append script {package require bharal
+        puts [list [pid] [bharal::test_folder tables]]}
+    lassign [exec [info nameofexecutable] << $script] otherId otherFolder
+    set folder [bharal::test_folder tables]
+    list [expr {$otherFolder ne $folder}] \
+        [expr {$folder eq [file join $bharal::root build tests tables-[pid]]}] \
+        [expr {$otherFolder eq [file join $bharal::root build tests tables-$otherId]}]
+} -result {1 1 1}
+
+test tables-folder-2 {a name of word characters passes, and an empty one, a path or a name with a dash fails} -body {
+    lmap name {tables_simulation {} ../tables tables/x tables-2} {
+        catch {file tail [bharal::test_folder $name]} result
+        set result
+    }
+} -result [list tables_simulation-[pid] {bharal: test folder name "" is not one word} {bharal: test folder name "../tables" is not one word} {bharal: test folder name "tables/x" is not one word} {bharal: test folder name "tables-2" is not one word}]
+
 # CROSS-CHECK VERDICT
 proc tables_test::result {errors} {
     set result [dict create]
@@ -818,5 +889,7 @@ test tables-agree-3 {an error that is not a number misses} -body {
 test tables-agree-4 {a result without a figure fails} -body {
     bharal::crosscheck::misses [dict remove [tables_test::result {0 0 0 0 0 0 0 0 0}] fT]
 } -returnCodes error -result {crosscheck: the result has no fT}
+
+file delete -force $tables_test::scratch
 
 cleanupTests

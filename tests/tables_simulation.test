@@ -5,7 +5,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] .. lib
 package require bharal
 
 namespace eval tables_simulation_test {
-    variable out [file join $bharal::root build tests tables_simulation]
+    variable out [bharal::test_folder tables_simulation]
     variable path [file join $out tt.tsv]
 }
 
@@ -36,5 +36,7 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
         bharal::crosscheck::misses $result
     } -result {}
 }
+
+file delete -force $tables_simulation_test::out
 
 cleanupTests

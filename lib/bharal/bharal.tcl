@@ -7,3 +7,14 @@ namespace eval bharal {
 foreach part {params spice schematic tables crosscheck equations smallsignal values devices openloop size_tia predict} {
     source [file join [file dirname [info script]] $part.tcl]
 }
+
+# TEST FOLDERS
+# The folder under build/tests that the tests of NAME write in. It carries the process id, so that
+# two test runs side by side in one checkout keep apart.
+proc bharal::test_folder {name} {
+    variable root
+    if {![string is wordchar -strict $name]} {
+        error "bharal: test folder name \"$name\" is not one word"
+    }
+    return [file join $root build tests $name-[pid]]
+}

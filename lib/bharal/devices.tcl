@@ -191,7 +191,7 @@ proc bharal::devices::capacitances {device cgg cgd cdd tableWidth width count} {
 }
 
 # ONE BIAS POINT
-# Looks the device up at the grid's VDS and VSB around the point and weights the rows.
+# Looks the device up at the table's VDS and VSB around the point and weights the rows.
 # The current interpolates on a log scale as in the table lookup. gm, gds and gmb interpolate
 # as ratios to the current, so that a -gmid request keeps its gm/ID. The rest interpolate linearly.
 proc bharal::devices::point {table args} {
@@ -240,9 +240,11 @@ proc bharal::devices::point {table args} {
     }
     set name [bharal::devices::label $device $w $ng]
 
-    # The grid's VDS and VSB are those that bharal tables sweeps, which no option changes.
-    set vdsGrid [lsort -real [dict get $bharal::tables::grid vds]]
-    set vsbGrid [lsort -real [dict get $bharal::tables::grid vsb]]
+    # GRIDS OF THE TABLE
+    if {[catch {dict get $table vds} vdsGrid] || [catch {dict get $table vsb} vsbGrid]
+            || [llength $vdsGrid] == 0 || [llength $vsbGrid] == 0} {
+        error "devices: $name: the table has no VDS and VSB grids, which bharal::tables::load gives"
+    }
     set vdsWeights [bharal::devices::weights "$name: VDS" $vds $vdsGrid \
         [expr {[lindex $vdsGrid 0] - $reach}] [expr {[lindex $vdsGrid end] + $reach}]]
     set vsbWeights [bharal::devices::weights "$name: VSB" $vsb $vsbGrid \
@@ -309,8 +311,9 @@ proc bharal::devices::point {table args} {
 
 # LEAKAGE
 # The drain current at VGS 0 and VSB 0 of the whole device. log(ID) is linear in VDS between
-# the grid's values and beyond them, from the two nearest, up to the supply and down to the reach
-# below the grid. The table holds the channel current alone, without the drain junction's leakage.
+# the table's values and beyond them, from the two nearest, up to the supply and down to the reach
+# below the table's grid. The table holds the channel current alone, without the drain junction's
+# leakage.
 proc bharal::devices::leakage {table args} {
     variable reach
     variable supply
@@ -346,7 +349,9 @@ proc bharal::devices::leakage {table args} {
     }
     set name [bharal::devices::label $device $w $ng]
 
-    set grid [lsort -real [dict get $bharal::tables::grid vds]]
+    if {[catch {dict get $table vds} grid] || [llength $grid] == 0} {
+        error "devices: $name: the table has no VDS grid, which bharal::tables::load gives"
+    }
     set weights [bharal::devices::weights "$name: VDS" $vds $grid [expr {[lindex $grid 0] - $reach}] $supply]
 
     # The lookups interpolate the first two columns alone, VGS and ID.

@@ -561,9 +561,9 @@ proc bharal::tables::write {path corner rows command} {
 
 # LOAD A TABLE
 # Returns a dict with the file's path, corner and width, its curves, the grids of their axes,
-# whether those are spaced, and the ranges of gm/ID and ID/W on each curve. The curves are a dict
-# from {device temp VDS VSB} to a dict from L to rows of the curve columns, sorted by VGS. Comment
-# lines stand only above the header.
+# whether those are spaced, the ranges of gm/ID and ID/W on each curve, and the sorted VDS and VSB
+# values of all the curves. The curves are a dict from {device temp VDS VSB} to a dict from L to
+# rows of the curve columns, sorted by VGS. Comment lines stand only above the header.
 proc bharal::tables::load {path} {
     variable columns
     variable column_positions
@@ -669,8 +669,13 @@ proc bharal::tables::load {path} {
     if {[llength $widths] != 1} {
         error "tables: $path mixes widths [join $widths {, }]"
     }
+
+    # VDS AND VSB OF ALL CURVES
+    set vds [lsort -real -unique [lmap key [dict keys $sorted] {lindex $key 2}]]
+    set vsb [lsort -real -unique [lmap key [dict keys $sorted] {lindex $key 3}]]
     return [dict create path $path corner $corner width [lindex $widths 0] curves $sorted \
-        grids [bharal::tables::grids $sorted] spaced [bharal::tables::spaced $sorted] ranges $ranges]
+        grids [bharal::tables::grids $sorted] spaced [bharal::tables::spaced $sorted] ranges $ranges \
+        vds $vds vsb $vsb]
 }
 
 # PLAIN ROWS
@@ -707,7 +712,7 @@ proc bharal::tables::plain_pattern {corner width} {
 proc bharal::tables::read_rows {path header corner lines number} {
     variable columns
     variable devices
-    set numberColumns [lrange $columns 3 end]
+    set numberColumns [concat temp [lrange $columns 3 end]]
     set logColumns [bharal::tables::log_columns]
 
     # Fields are read by position. Where the header names a column twice, the later one counts.
@@ -771,17 +776,13 @@ proc bharal::tables::read_rows {path header corner lines number} {
 # Returns a dict from the start of a curve key to the sorted grid of the axis that follows it:
 # from {device} to its temperatures, from {device temp} to its VDS values and from
 # {device temp VDS} to its VSB values. Lookups read these instead of scanning every curve key.
-# The loader does not check that temperatures are numbers, so a grid that cannot be sorted is
-# left out, and the lookups that need it sort it again and fail as they always have.
 proc bharal::tables::grids {curves} {
     set grids [dict create]
     set starts [lsort -unique [lmap key [dict keys $curves] {list [lindex $key 0]}]]
     foreach position {1 2 3} {
         set next {}
         foreach start $starts {
-            if {[catch {bharal::tables::axis $curves $start $position} grid]} {
-                continue
-            }
+            set grid [bharal::tables::axis $curves $start $position]
             dict set grids $start $grid
             foreach value $grid {
                 lappend next [list {*}$start $value]

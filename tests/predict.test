@@ -6,8 +6,14 @@ package require bharal
 
 namespace eval predict_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable scratch [bharal::test_folder predict]
+    variable design [file join $bharal::root designs tia params.tcl]
+    variable limits [bharal::size::limits [file join $bharal::root signoff tia.limits.toml]]
+    variable known [bharal::size::points $limits]
     variable point {tt 27}
     variable other {ss 85}
+    file delete -force $scratch
+    file mkdir $scratch
 
     # Figures that meet any prediction here, since every error is 0.
     variable exact {zt_kohm 3.7 bw_mhz 1300 in_na 136 settle_ns 3.1}
@@ -45,16 +51,18 @@ proc predict_test::unmet {comparison} {
     return $found
 }
 
-proc predict_test::compare {predictions {pending {}} {simulated ""}} {
+proc predict_test::compare {predictions {pending {}} {simulated ""} {reasons {}}} {
+    variable known
     if {$simulated eq ""} {
         set simulated [predict_test::simulated]
     }
-    return [bharal::predict::compare $predictions $simulated $pending [list $predict_test::point $predict_test::other]]
+    return [bharal::predict::compare $predictions $simulated $pending [list $predict_test::point $predict_test::other] $known $reasons]
 }
 
 proc predict_test::read {name} {
     variable cases
-    return [bharal::predict::read_predictions [file join $cases $name]]
+    variable known
+    return [bharal::predict::read_predictions [file join $cases $name] $known]
 }
 
 # Counts the places where NEEDLE stands in TEXT.
@@ -151,13 +159,12 @@ test predict-decks-5 {a params file without source_pf fails before any run} -bod
 } -returnCodes error -match glob -result {predict: *predict_no_source.tcl sets no source_pf, the source capacitance per input it was sized for}
 
 test predict-decks-6 {a source of 0 pF, just past the least, fails} -body {
-    set path [file join $bharal::root build tests predict_zero_[pid].tcl]
-    file mkdir [file dirname $path]
+    set path [file join $predict_test::scratch predict_zero.tcl]
     set channel [open $path w]
     puts $channel "set block tia\nset source_pf 0"
     close $channel
     bharal::params::source $path
-} -returnCodes error -match glob -result {params: source_pf = 0 in *predict_zero_*.tcl is not a capacitance}
+} -returnCodes error -match glob -result {params: source_pf = 0 in *predict_zero.tcl is not a capacitance}
 
 test predict-decks-2 {a design sized for 0.3 pF runs copies with 0.3 pF at both inputs and nothing else changed} -body {
     set decks [bharal::predict::decks 0.3]
@@ -168,7 +175,7 @@ test predict-decks-2 {a design sized for 0.3 pF runs copies with 0.3 pF at both 
 } -result {2 1}
 
 test predict-decks-3 {a bench with one input capacitor of 0.5 pF cannot take another source and fails} -setup {
-    set folder [file join $bharal::root build tests predict_decks_[pid]]
+    set folder [file join $predict_test::scratch decks]
     file mkdir $folder
     foreach bench {startup noise ac} {
         file copy -force [file join $bharal::root benches tia $bench.sp] [file join $folder $bench.sp]
@@ -182,13 +189,12 @@ test predict-decks-3 {a bench with one input capacitor of 0.5 pF cannot take ano
 } -returnCodes error -match glob -result {predict: *noise.sp has 0 capacitors CINN of 0.5 pF, not 1, so it cannot take a source of 0.3 pF}
 
 test predict-decks-4 {a params file whose source is not a capacitance fails} -body {
-    set path [file join $bharal::root build tests predict_source_[pid].tcl]
-    file mkdir [file dirname $path]
+    set path [file join $predict_test::scratch predict_source.tcl]
     set channel [open $path w]
     puts $channel "set block tia\nset source_pf -1"
     close $channel
     bharal::params::source $path
-} -returnCodes error -match glob -result {params: source_pf = -1 in *predict_source_*.tcl is not a capacitance}
+} -returnCodes error -match glob -result {params: source_pf = -1 in *predict_source.tcl is not a capacitance}
 
 # THE PENDING FILE
 test predict-pending-1 {a listed miss passes} -body {
@@ -232,7 +238,7 @@ test predict-pending-7 {a missing pending file fails} -body {
 } -returnCodes error -match glob -result {predict: cannot read the pending file *predict_absent_pending}
 
 test predict-pending-8 {the command fails on a missing pending file before any run} -body {
-    bharal::predict::main tia --params [file join $predict_test::cases predict_first_cut.tcl] --pending [file join $predict_test::cases predict_absent_pending]
+    bharal::predict::main tia --params $predict_test::design --pending [file join $predict_test::cases predict_absent_pending]
 } -returnCodes error -match glob -result {predict: cannot read the pending file *predict_absent_pending}
 
 # FIGURES THAT CANNOT BE COMPARED
@@ -351,16 +357,55 @@ test predict-read-10 {a missing file fails} -body {
 
 # POINTS
 test predict-points-1 {one point, and two as pairs or as words} -body {
-    list [bharal::predict::parse_points {tt 27}] [bharal::predict::parse_points {{tt 27} {ss 85}}] [bharal::predict::parse_points {tt -40 ss 85}]
+    list [bharal::predict::parse_points {tt 27} $predict_test::known] \
+        [bharal::predict::parse_points {{tt 27} {ss 85}} $predict_test::known] \
+        [bharal::predict::parse_points {tt -40 ss 85} $predict_test::known]
 } -result {{{tt 27}} {{tt 27} {ss 85}} {{tt -40} {ss 85}}}
 
 test predict-points-2 {an unknown point fails} -body {
-    bharal::predict::parse_points {tt 25}
-} -returnCodes error -result {predict: --points names tt 25, which is not one of the 15 points}
+    bharal::predict::parse_points {tt 25} $predict_test::known
+} -returnCodes error -result {predict: --points names tt 25, which is not one of the 15 points of the specification}
 
 test predict-points-3 {a point without its temperature fails} -body {
-    bharal::predict::parse_points {tt 27 ss}
+    bharal::predict::parse_points {tt 27 ss} $predict_test::known
 } -returnCodes error -result {predict: --points tt 27 ss is not a list of corners and temperatures}
+
+test predict-points-4 {a point named twice fails} -body {
+    bharal::predict::parse_points {{tt 27} {ss 85} {tt 27}} $predict_test::known
+} -returnCodes error -result {predict: --points names tt 27 twice}
+
+test predict-points-5 {an unbalanced list fails} -body {
+    bharal::predict::parse_points "\{tt 27\} \{ss 85" $predict_test::known
+} -returnCodes error -result "predict: --points \{tt 27\} \{ss 85 is not a list of corners and temperatures"
+
+test predict-points-6 {--points given twice fails before any run} -body {
+    bharal::predict::main tia --params $predict_test::design --points {tt 27} --points {ss 85}
+} -returnCodes error -result {predict: --points is given twice}
+
+test predict-points-7 {the points are the corners and temperatures of the specification that the design was sized for} -body {
+    bharal::size::points [bharal::size::limits [file join $predict_test::cases predict_limits_other_temps.toml]]
+} -result {{tt 0} {tt 60}}
+
+test predict-points-8 {a point of the default 15 that the specification lacks fails} -body {
+    bharal::predict::parse_points {tt 27} [bharal::size::points [bharal::size::limits [file join $predict_test::cases predict_limits_other_temps.toml]]]
+} -returnCodes error -result {predict: --points names tt 27, which is not one of the 2 points of the specification}
+
+# OPTIONS
+test predict-options-1 {--jobs 0 fails through the command} -body {
+    bharal::predict::main tia --jobs 0
+} -returnCodes error -result {predict: --jobs 0 is not a whole number of at least 1}
+
+test predict-options-2 {a missing netlist fails before any run} -body {
+    bharal::predict::main tia --netlist [file join $predict_test::cases predict_absent.spice]
+} -returnCodes error -match glob -result {predict: cannot read the netlist *predict_absent.spice}
+
+test predict-options-3 {a folder given as the netlist fails before any run} -body {
+    bharal::predict::main tia --netlist $predict_test::cases
+} -returnCodes error -result "predict: cannot read the netlist $predict_test::cases"
+
+test predict-options-4 {a params file without its specification fails before any run} -body {
+    bharal::predict::main tia --params [file join $predict_test::cases predict_first_cut.tcl]
+} -returnCodes error -match glob -result {predict: *predict_first_cut.tcl sets no limits, the specification it was sized for}
 
 # REPORT
 test predict-report-1 {the unlisted cell's words stand once in the output, in the miss table} -body {
@@ -369,19 +414,149 @@ test predict-report-1 {the unlisted cell's words stand once in the output, in th
     set problems [bharal::predict::problems $comparison {} signoff/pending]
     list [predict_test::count [join [concat $report $problems] \n] "not in signoff/pending"] \
         [lsearch -inline $report {| bharal:predict:tia:input_noise:tt_27 *}] [llength $problems]
-} -result {1 {| bharal:predict:tia:input_noise:tt_27 | 204 | 136 | +50.00 % | not in signoff/pending |} 2}
+} -result {1 {| bharal:predict:tia:input_noise:tt_27 | 204 | 136 | +50.00 % | not in signoff/pending |  |} 2}
 
 test predict-report-2 {without misses there is no miss table} -body {
     set report [bharal::predict::report [predict_test::compare [predict_test::predictions]] {} signoff/pending]
     list [llength $report] [lsearch $report Misses:] [lindex $report end]
-} -result {19 -1 {8 of 8 figures compared, 0 runs failed, 0 misses of which 0 unlisted}}
+} -result {19 -1 {8 of 8 figures compared, 0 not formed, 0 runs failed, 0 misses of which 0 unlisted}}
+
+# PREDICTIONS NOT FORMED
+test predict-unformed-1 {a point without predictions gives a miss of each figure with its reason} -body {
+    set reasons [dict create {ss 85} "devices: sg13_lv_nmos of 8 um in 2 fingers has cgd -3.347e-16 F, not positive"]
+    set predictions [dict remove [predict_test::predictions] {ss 85}]
+    set comparison [predict_test::compare $predictions {} "" $reasons]
+    list [predict_test::unmet $comparison] [lmap miss [dict get $comparison misses] {lindex $miss 0}] \
+        [lsort -unique [lmap miss [dict get $comparison misses] {lindex $miss 5}]]
+} -result {{{zt_kohm {ss 85} {} {not formed}} {bw_mhz {ss 85} {} {not formed}} {in_na {ss 85} {} {not formed}} {settle_ns {ss 85} {} {not formed}}} {bharal:predict:tia:transimpedance:ss_85 bharal:predict:tia:bandwidth:ss_85 bharal:predict:tia:input_noise:ss_85 bharal:predict:tia:settling:ss_85} {{devices: sg13_lv_nmos of 8 um in 2 fingers has cgd -3.347e-16 F, not positive}}}
+
+test predict-unformed-2 {a miss that was not formed prints its reason in the miss table and fails unlisted} -body {
+    set reasons [dict create {ss 85} "size: the bias line at ss, 85 C does not settle in 30 steps"]
+    set comparison [predict_test::compare [dict remove [predict_test::predictions] {ss 85}] {bharal:predict:tia:settling:ss_85} "" $reasons]
+    set report [bharal::predict::report $comparison {} signoff/pending]
+    list [lsearch -inline $report {| bharal:predict:tia:bandwidth:ss_85 *}] \
+        [lsearch -inline $report {| bharal:predict:tia:settling:ss_85 *}] \
+        [lindex $report end] [bharal::predict::problems $comparison {} signoff/pending]
+} -result {{| bharal:predict:tia:bandwidth:ss_85 | not formed | 1300 |  | not in signoff/pending | size: the bias line at ss, 85 C does not settle in 30 steps |} {| bharal:predict:tia:settling:ss_85 | not formed | 3.1 |  | listed | size: the bias line at ss, 85 C does not settle in 30 steps |} {4 of 8 figures compared, 4 not formed, 0 runs failed, 4 misses of which 3 unlisted} {{bharal:predict:tia:transimpedance:ss_85 was not formed and is missing from signoff/pending} {bharal:predict:tia:bandwidth:ss_85 was not formed and is missing from signoff/pending} {bharal:predict:tia:input_noise:ss_85 was not formed and is missing from signoff/pending}}}
+
+test predict-unformed-3 {a listed miss that was not formed passes, and is not met} -body {
+    set reasons [dict create {tt 27} "tables: L 0.13 um is off the grid"]
+    set pending [lmap figure {transimpedance bandwidth input_noise settling} {string cat bharal:predict:tia:$figure:tt_27}]
+    set comparison [predict_test::compare [dict remove [predict_test::predictions] {tt 27}] $pending "" $reasons]
+    list [bharal::predict::problems $comparison {} signoff/pending] [dict size [bharal::predict::worst [dict get $comparison rows]]]
+} -result {{} 4}
+
+# FRESH AGAINST WRITTEN
+# The params file writes four significant digits, so 1161.4 and 1161 agree and 1162 differs.
+test predict-drift-1 {a fresh figure that differs in the fourth digit is printed, one that differs in the fifth is not} -body {
+    set written [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 peaking_db 0 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91}]
+    set fresh $written
+    dict set fresh {tt 27} bw_mhz 1161.4
+    dict set fresh {tt 27} in_na 189.6
+    dict set fresh {tt 27} ipd_ua 4.8944e-05
+    bharal::predict::drift $fresh $written {{tt 27}}
+} -result {{{tt 27} in_na 189.5 189.6}}
+
+test predict-drift-2 {a figure that the params file lacks reads as absent, and a point not formed is left to the miss table} -body {
+    set written [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91} {ss 85} {}]
+    set fresh [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 peaking_db 0 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91}]
+    bharal::predict::drift $fresh $written {{tt 27} {ss 85}}
+} -result {{{tt 27} peaking_db absent 0}}
+
+test predict-drift-3 {the report names the params file and every differing figure} -body {
+    bharal::predict::drift_report {{{tt 27} in_na 189.5 189.6} {{ss 85} bw_mhz 868.8 870.1}} designs/tia/params.tcl
+} -result {{2 fresh predictions differ from those that designs/tia/params.tcl writes, at its precision of %.4g:} {} {| point | figure | written | fresh |} |---|---|---|---| {| tt, 27 C | in_na | 189.5 | 189.6 |} {| ss, 85 C | bw_mhz | 868.8 | 870.1 |}}
+
+# TABLES
+test predict-tables-1 {a missing table fails} -body {
+    bharal::predict::tables $predict_test::cases {tt}
+} -returnCodes error -match glob -result {predict: cannot read the table *cases/tt.tsv, run bin/bharal tables first}
+
+test predict-tables-2 {a garbled table fails} -setup {
+    file mkdir [file join $predict_test::scratch garbled]
+    file copy -force [file join $predict_test::cases tables_garbled.tsv] [file join $predict_test::scratch garbled tt.tsv]
+} -body {
+    bharal::predict::tables [file join $predict_test::scratch garbled] {tt}
+} -returnCodes error -match glob -result {tables: *garbled/tt.tsv line * is garbled: *}
+
+test predict-tables-3 {a table of another corner under this corner's name fails} -setup {
+    file mkdir [file join $predict_test::scratch other]
+    file copy -force [file join $predict_test::cases tables_short_tt.tsv] [file join $predict_test::scratch other ss.tsv]
+} -body {
+    bharal::predict::tables [file join $predict_test::scratch other] {ss}
+} -returnCodes error -match glob -result {predict: *other/ss.tsv is the table of corner tt, not ss}
+
+# FORMING ON THE SHORT TABLE
+# The committed sizes at tt, 27 C on the unit tests' short table.
+proc predict_test::form {limits {table ""}} {
+    variable cases
+    variable design
+    if {$table eq ""} {
+        set table [bharal::tables::load [file join $cases tables_short_tt.tsv]]
+    }
+    set instances [dict get [bharal::params::read $design] instances]
+    return [bharal::predict::form $instances [dict create tt $table] $limits 0.5e-12 {{tt 27}}]
+}
+
+test predict-form-1 {the committed sizes form every written figure at a point of the short table, at the corner's 1.2 V} -body {
+    set formed [predict_test::form $predict_test::limits]
+    set figures [dict get $formed predictions {tt 27}]
+    list [dict get $formed reasons] [lmap figure $bharal::size::printed {bharal::tables::finite [dict get $figures $figure]}]
+} -result {{} {1 1 1 1 1 1 1}}
+
+# The header MPD is looked up with its gate at the supply, and the tables' VGS ends at 1.2 V, so
+# a corner at 1.2001 V puts that bias point 0.1 mV past the grid.
+test predict-form-2 {a bias point just past the grid leaves the point unformed, with the device named} -body {
+    set limits $predict_test::limits
+    dict set limits corners tt vdd 1.2001
+    set formed [predict_test::form $limits]
+    list [dict get $formed predictions] [dict get $formed reasons]
+} -match glob -result {{} {{tt 27} {devices: sg13_lv_pmos of 4 um in 1 finger: tables: VGS 1.2001 V is off the grid of *tables_short_tt.tsv, which spans 0 to 1.2 V}}}
+
+test predict-form-3 {a point whose temperature the table lacks is unformed} -body {
+    set formed [bharal::predict::form [dict get [bharal::params::read $predict_test::design] instances] \
+        [dict create tt [bharal::tables::load [file join $predict_test::cases tables_short_tt.tsv]]] $predict_test::limits 0.5e-12 {{tt -40}}]
+    dict get $formed reasons
+} -match glob -result {{tt -40} {devices: *: tables: temp -40 C is not on the grid of *tables_short_tt.tsv, which has 27, 85 C}}
+
+# The built tables of every corner, which make check writes before the suite.
+test predict-form-4 {fresh predictions of the committed design equal those written, at all 15 points to the digits written} -body {
+    set tables [bharal::predict::tables [file join $bharal::root build tables] {tt ff ss fs sf}]
+    set instances [dict get [bharal::params::read $predict_test::design] instances]
+    set formed [bharal::predict::form $instances $tables $predict_test::limits 0.5e-12 $predict_test::known]
+    list [dict size [dict get $formed predictions]] [dict get $formed reasons] \
+        [bharal::predict::drift [dict get $formed predictions] [bharal::params::predictions $predict_test::design] $predict_test::known]
+} -result {15 {} {}}
+
+# W AND L EXCHANGED
+# The fault gmid_wl_swapped's patch, applied to a copy of the driver, writes a tt table at L 0.13 um
+# and 27 C in about 2 s. The bias diode MB of 8 um in two fingers then has a negative cgd.
+proc predict_test::exchanged {} {
+    variable scratch
+    variable exchanged
+    if {[info exists exchanged]} {
+        return $exchanged
+    }
+    set copy [file join $scratch exchanged]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $bharal::root lib] [file join $bharal::root bin] $copy
+    exec patch -p1 --batch --forward --quiet -d $copy -i [file join $bharal::root tests faults gmid_wl_swapped.patch]
+    exec [info nameofexecutable] [file join $copy bin bharal] tables --corner tt --lengths 0.13 --temps 27 --jobs 1 \
+        --out [file join $copy tables]
+    set exchanged [file join $copy tables]
+    return $exchanged
+}
+
+test predict-exchanged-1 {the exchanged tables leave the point unformed on the bias diode's cgd, not with a Tcl error} -body {
+    set formed [predict_test::form $predict_test::limits [bharal::tables::load [file join [predict_test::exchanged] tt.tsv]]]
+    dict get $formed reasons
+} -match regexp -result {^\{tt 27\} \{devices: sg13_lv_nmos of 8 um in 2 fingers has cgd -3\.[0-9]+e-16 F, not positive\}$}
 
 # THE COMMAND WITH NGSPICE
-# One point only, to keep the suite short. The stand-in predictions are the first cut's
-# extracted figures. In a run of this command at tt, 27 C the bandwidth came 8.7 % below the
-# schematic's ac bench and the other three figures within 5 % of theirs.
-proc predict_test::command {params} {
-    variable cases
+# One or two points only, to keep the suite short. Returns the exit status, standard output and
+# error, and the pending file, which holds no row of the prediction check.
+proc predict_test::command {args} {
     set channel [file tempfile pending /tmp/predict_pending]
     puts $channel "# OWN CHECKS\nbharal:predict   the prediction check has not run on a block yet"
     close $channel
@@ -391,25 +566,60 @@ proc predict_test::command {params} {
     close $channel
     set status [catch {
         exec [info nameofexecutable] [file join $bharal::root bin bharal] predict tia \
-            --params [file join $cases $params] --netlist [file join $cases first_cut.spice] \
-            --pending $pending --points {tt 27} --jobs 2 > $out 2> $err
+            --pending $pending --jobs 2 {*}$args > $out 2> $err
     }]
     set result [list $status [bharal::params::slurp $out] [bharal::params::slurp $err] $pending]
     file delete $pending $out $err
     return $result
 }
 
-test predict-command-1 {the first cut's figures as predictions pass at tt, 27 C} -body {
-    lassign [predict_test::command predict_first_cut.tcl] status out err
-    list $status [llength [regexp -all -inline {\| met \|} $out]] [string match {*4 of 4 figures compared, 0 runs failed, 0 misses*} $out] $err
-} -result {0 4 1 {}}
+test predict-command-1 {the committed design passes at tt, 27 C, its fresh predictions equal to those written} -body {
+    lassign [predict_test::command --points {tt 27}] status out err
+    list $status [llength [regexp -all -inline {\| met \|} $out]] \
+        [string match {*4 of 4 figures compared, 0 not formed, 0 runs failed, 0 misses*} $out] \
+        [string match {*The fresh predictions equal those that designs/tia/params.tcl writes, to its precision of %.4g.*} $out] $err
+} -result {0 4 1 1 {}}
 
-test predict-command-2 {an input noise 50 % too high at tt, 27 C misses and fails as unlisted} -body {
-    lassign [predict_test::command predict_first_cut_off.tcl] status out err pending
+# The committed design with RF half as long: about half the transimpedance is predicted, while
+# the committed netlist keeps the whole RF. In a run of this test the transimpedance, bandwidth and
+# noise missed by -53, +36 and +50 %, each unlisted.
+test predict-command-2 {a design whose RF differs from the netlist's misses the transimpedance and fails as unlisted} -setup {
+    set params [dict get [bharal::params::read $predict_test::design] instances]
+    foreach name {RFP RFN} {
+        dict set params $name l [expr {[dict get $params $name l] / 2}]
+    }
+    set path [file join $predict_test::scratch rf_halved.tcl]
+    bharal::size::write $path $params [bharal::params::predictions $predict_test::design] "predict.test" signoff/tia.limits.toml 0.5e-12
+} -body {
+    lassign [predict_test::command --params $path --points {tt 27}] status out err pending
     list $status \
-        [regexp -- "\n\\| bharal:predict:tia:input_noise:tt_27 \\| 203.3 \\| 13\[0-9.\]+ \\| \\+4\[0-9.\]+ % \\| not in [string map {/ \\/ . \\.} $pending] \\|\n" $out] \
+        [regexp -- "\n\\| bharal:predict:tia:transimpedance:tt_27 \\| 1\.\[0-9\]+ \\| 3\.\[0-9\]+ \\| -5\[0-9.\]+ % \\| not in [string map {/ \\/ . \\.} $pending] \\|  \\|\n" $out] \
         [predict_test::count $out$err "not in $pending"] \
-        [string match "*bharal:predict:tia:input_noise:tt_27 misses by +* and is missing from $pending*" $err]
-} -result {1 1 1 1}
+        [string match "*bharal:predict:tia:transimpedance:tt_27 misses by -* and is missing from $pending*" $err] \
+        [string match "*fresh predictions differ from those that $path writes*| tt, 27 C | zt_kohm | 3.641 | 1.*" $out]
+} -result {1 1 3 1 1}
 
+test predict-command-3 {the exchanged tables leave every figure unformed, listed in the miss table with the reason} -body {
+    lassign [predict_test::command --tables [predict_test::exchanged] --points {tt 27}] status out err pending
+    list $status \
+        [regexp -all -line "^\\| bharal:predict:tia:\[a-z_\]+:tt_27 \\| not formed \\| \[0-9.\]+ \\|  \\| not in \[^|\]+ \\| devices: sg13_lv_nmos of 8 um in 2 fingers has cgd -3\\.\[0-9\]+e-16 F, not positive \\|\$" $out] \
+        [predict_test::count $out "not in $pending"] [string match {*Error*while executing*} $out$err]
+} -result {1 4 4 0}
+
+# A specification at 0 and 60 C with short tables built at those temperatures, and a params file
+# that the sizer's writer writes from the committed sizes at those points.
+test predict-command-4 {the points come from the params file's specification, here at 0 and 60 C} -setup {
+    set limitsName tests/cases/predict_limits_other_temps.toml
+    set tables [file join $predict_test::scratch other_temps]
+    exec [info nameofexecutable] [file join $bharal::root bin bharal] tables --corner tt --lengths 0.13 --temps 0,60 --jobs 2 --out $tables
+    set limits [bharal::size::limits [file join $bharal::root $limitsName]]
+    set instances [dict get [bharal::params::read $predict_test::design] instances]
+    set predictions [bharal::size::predictions $instances [dict create tt [bharal::tables::load [file join $tables tt.tsv]]] $limits 0.5e-12]
+    set path [file join $predict_test::scratch other_temps.tcl]
+    bharal::size::write $path $instances $predictions "predict.test" $limitsName 0.5e-12
+} -body {
+    lassign [predict_test::command --params $path --tables $tables] status out err
+    list $status [regexp {6 runs at 2 of 2 points} $out] [regexp -all -line {^\| tt, (0|60) C \| .* \| met \|$} $out] $err
+} -result {0 1 8 {}}
+file delete -force $predict_test::scratch
 cleanupTests

@@ -1,8 +1,11 @@
 # Written by bharal size tia: bin/bharal size tia
-# Do not edit: run the command again. Specification signoff/tia.limits.toml, 0.5 pF per input, tables build/tables.
+# Do not edit: run the command again. 0.5 pF per input, tables build/tables.
 # Lengths and widths in um, w is the total over ng fingers.
 
 set block tia
+
+# Specification that the design was sized for, from the project's root.
+set limits signoff/tia.limits.toml
 
 # Source capacitance per input that the design was sized for, in pF.
 set source_pf 0.5

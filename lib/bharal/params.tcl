@@ -128,3 +128,18 @@ proc bharal::params::source {path} {
     }
     return $value
 }
+
+# SPECIFICATION
+# The limits file that the sizer sized for, as the file names it, or an empty string when the
+# file does not set limits.
+proc bharal::params::limits {path} {
+    set values [bharal::params::variables $path limits]
+    if {![dict exists $values limits]} {
+        return ""
+    }
+    set value [dict get $values limits]
+    if {[string trim $value] eq ""} {
+        error "params: limits = \"$value\" in $path is not the path of a limits file"
+    }
+    return $value
+}

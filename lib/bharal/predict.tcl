@@ -1,8 +1,5 @@
-# The prediction check: the sizer's predicted figures against the TIA's benches at the corner points.
+# The prediction check: predictions formed afresh from the sizes and the tables, against the TIA's benches at the corner points.
 namespace eval bharal::predict {
-    variable corners [dict keys $::bharal::spice::corners]
-    variable temps {-40 27 85}
-
     # Compared figures, each with the bench that prints it, its name in pending keys and its label.
     variable figures {
         zt_kohm {bench ac name transimpedance label "transimpedance (kOhm)"}
@@ -21,12 +18,16 @@ namespace eval bharal::predict {
 
     # The source capacitance per input that the benches hold, in pF.
     variable bench_source [expr {$::bharal::smallsignal::source_capacitance * 1e12}]
+
+    # Errors of the lookups, the sizer's operating point and the solver, which leave a prediction
+    # unformed. Any other error is named as unexpected in its reason.
+    variable lookup_errors {^(devices|tables|size|smallsignal): }
 }
 
 # COMMAND
 proc bharal::predict::main {args} {
     variable benches
-    set usage "usage: bharal predict tia ?--params FILE? ?--netlist FILE? ?--pending FILE? ?--jobs N? ?--points {CORNER TEMP ...}?"
+    set usage "usage: bharal predict tia ?--params FILE? ?--netlist FILE? ?--pending FILE? ?--tables DIR? ?--jobs N? ?--points {CORNER TEMP ...}?"
     set args [lassign $args block]
     if {$block ne "tia" || [llength $args] % 2 != 0} {
         error $usage
@@ -34,13 +35,18 @@ proc bharal::predict::main {args} {
 
     # Default paths are shown as the repository's files write them, so that the miss table names
     # signoff/pending and not a full path.
-    set shown [dict create --params designs/tia/params.tcl --netlist netlist/tia.spice --pending signoff/pending]
+    set shown [dict create --params designs/tia/params.tcl --netlist netlist/tia.spice --pending signoff/pending --tables build/tables]
     set paths [dict map {option path} $shown {file join $bharal::root $path}]
     set jobs ""
-    set points [bharal::predict::points]
+    set pointsText ""
+    set given {}
     foreach {option value} $args {
+        if {$option in $given} {
+            error "predict: $option is given twice"
+        }
+        lappend given $option
         switch -- $option {
-            --params - --netlist - --pending {
+            --params - --netlist - --pending - --tables {
                 dict set shown $option $value
                 dict set paths $option $value
             }
@@ -50,7 +56,9 @@ proc bharal::predict::main {args} {
                 }
                 set jobs $value
             }
-            --points { set points [bharal::predict::parse_points $value] }
+            --points {
+                set pointsText $value
+            }
             default { error $usage }
         }
     }
@@ -58,22 +66,41 @@ proc bharal::predict::main {args} {
         set jobs [bharal::tables::cores]
     }
 
-    # INPUTS BEFORE THE RUNS
-    set predictions [bharal::predict::read_predictions [dict get $paths --params]]
-    set pending [bharal::predict::pending_keys [dict get $paths --pending]]
-    set netlist [dict get $paths --netlist]
-    if {![file readable $netlist]} {
-        error "predict: cannot read the netlist $netlist"
-    }
-
-    # BENCHES FOR THE SOURCE
-    set source [bharal::params::source [dict get $paths --params]]
+    # DESIGN AND ITS SPECIFICATION
+    set params [dict get $paths --params]
+    set source [bharal::params::source $params]
     if {$source eq ""} {
         error "predict: [dict get $shown --params] sets no source_pf, the source capacitance per input it was sized for"
     }
-    set decks [bharal::predict::decks $source]
+    set limitsName [bharal::params::limits $params]
+    if {$limitsName eq ""} {
+        error "predict: [dict get $shown --params] sets no limits, the specification it was sized for"
+    }
+    set limits [bharal::size::limits [file join $bharal::root $limitsName]]
+    set known [bharal::size::points $limits]
+    set points $known
+    if {"--points" in $given} {
+        set points [bharal::predict::parse_points $pointsText $known]
+    }
+    set written [bharal::predict::read_predictions $params $known]
+    set instances [dict get [bharal::params::read $params] instances]
+
+    # INPUTS BEFORE THE RUNS
+    set pending [bharal::predict::pending_keys [dict get $paths --pending]]
+    set netlist [dict get $paths --netlist]
+    if {![file isfile $netlist] || ![file readable $netlist]} {
+        error "predict: cannot read the netlist $netlist"
+    }
+    set corners [lsort -unique [lmap point $points {lindex $point 0}]]
+    set tables [bharal::predict::tables [dict get $paths --tables] $corners]
+
+    # FRESH PREDICTIONS
+    set formed [bharal::predict::form $instances $tables $limits [expr {$source * 1e-12}] $points]
+    set predictions [dict get $formed predictions]
+    set reasons [dict get $formed reasons]
 
     # RUNS AND COMPARISON
+    set decks [bharal::predict::decks $source]
     set start [clock milliseconds]
     try {
         set simulation [bharal::predict::simulate $points [file normalize $netlist] $jobs $decks]
@@ -81,14 +108,17 @@ proc bharal::predict::main {args} {
         bharal::predict::remove_copies $decks
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set comparison [bharal::predict::compare $predictions [dict get $simulation simulated] $pending $points]
+    set comparison [bharal::predict::compare $predictions [dict get $simulation simulated] $pending $points $known $reasons]
     set failures [dict get $simulation failures]
+    set drift [bharal::predict::drift $predictions $written $points]
 
-    puts [format "Prediction check of the TIA, %s against the benches on %s with %s pF per input, %d runs at %d of 15 points on %d jobs in %.1f s of wall time" \
-        [dict get $shown --params] [dict get $shown --netlist] $source \
-        [expr {[llength $points] * [llength $benches]}] [llength $points] $jobs $seconds]
+    puts [format "Prediction check of the TIA, %s sized for %s, predicted afresh from the tables in %s, against the benches on %s with %s pF per input, %d runs at %d of %d points on %d jobs in %.1f s of wall time" \
+        [dict get $shown --params] $limitsName [dict get $shown --tables] [dict get $shown --netlist] $source \
+        [expr {[llength $points] * [llength $benches]}] [llength $points] [llength $known] $jobs $seconds]
     puts ""
     puts [join [bharal::predict::report $comparison $failures [dict get $shown --pending]] \n]
+    puts ""
+    puts [join [bharal::predict::drift_report $drift [dict get $shown --params]] \n]
 
     set problems [bharal::predict::problems $comparison $failures [dict get $shown --pending]]
     if {[llength $problems] > 0} {
@@ -97,28 +127,16 @@ proc bharal::predict::main {args} {
 }
 
 # POINTS
-proc bharal::predict::points {} {
-    variable corners
-    variable temps
-    set points {}
-    foreach corner $corners {
-        foreach temp $temps {
-            lappend points [list $corner $temp]
-        }
-    }
-    return $points
-}
-
-# Points as given to --points, either "tt 27 ss 85" or "{tt 27} {ss 85}".
-proc bharal::predict::parse_points {value} {
+# Points as given to --points, either "tt 27 ss 85" or "{tt 27} {ss 85}", each one of KNOWN.
+proc bharal::predict::parse_points {value known} {
     if {[catch {concat {*}$value} words] || [llength $words] == 0 || [llength $words] % 2 != 0} {
         error "predict: --points $value is not a list of corners and temperatures"
     }
     set points {}
     foreach {corner temp} $words {
         set point [list $corner $temp]
-        if {$point ni [bharal::predict::points]} {
-            error "predict: --points names $point, which is not one of the 15 points"
+        if {$point ni $known} {
+            error "predict: --points names $point, which is not one of the [llength $known] points of the specification"
         }
         if {$point in $points} {
             error "predict: --points names $point twice"
@@ -140,18 +158,15 @@ proc bharal::predict::key {figure point} {
     return bharal:predict:tia:[dict get $figures $figure name]:${corner}_$temp
 }
 
-# READ THE PREDICTIONS
-# Every point must hold the four compared figures. Other figures are carried, not compared.
-proc bharal::predict::read_predictions {path} {
+# READ THE WRITTEN PREDICTIONS
+# Every point of KNOWN must hold the four compared figures. Other figures are carried.
+proc bharal::predict::read_predictions {path known} {
     variable figures
-    variable corners
-    variable temps
     set read [bharal::params::predictions $path]
-    set all [bharal::predict::points]
     set predictions [dict create]
     dict for {point values} $read {
-        if {[catch {llength $point} count] || $count != 2 || [list {*}$point] ni $all} {
-            error "predict: $path has predictions of the unknown point \"$point\", expected corners $corners at $temps"
+        if {[catch {llength $point} count] || $count != 2 || [list {*}$point] ni $known} {
+            error "predict: $path has predictions of the unknown point \"$point\", expected [join [lmap point $known {join $point _}] {, }]"
         }
         set point [list {*}$point]
         if {[dict exists $predictions $point]} {
@@ -159,7 +174,7 @@ proc bharal::predict::read_predictions {path} {
         }
         dict set predictions $point $values
     }
-    foreach point $all {
+    foreach point $known {
         if {![dict exists $predictions $point]} {
             error "predict: $path has no predictions of $point"
         }
@@ -170,6 +185,93 @@ proc bharal::predict::read_predictions {path} {
         }
     }
     return $predictions
+}
+
+# TABLES OF THE CORNERS
+# A table that is missing, garbled or of another corner fails the command before any run.
+proc bharal::predict::tables {folder corners} {
+    set tables [dict create]
+    foreach corner $corners {
+        set path [file join $folder $corner.tsv]
+        if {![file isfile $path] || ![file readable $path]} {
+            error "predict: cannot read the table $path, run bin/bharal tables first"
+        }
+        set table [bharal::tables::load $path]
+        if {[dict get $table corner] ne $corner} {
+            error "predict: $path is the table of corner [dict get $table corner], not $corner"
+        }
+        dict set tables $corner $table
+    }
+    return $tables
+}
+
+# FORM THE PREDICTIONS
+# The sizer's figures at each point from the sizes, the tables and the equations. A point whose
+# figures cannot be formed, or whose compared figures are not finite, gets a reason in place of
+# its figures. Returns a dict with predictions and reasons, each by point.
+proc bharal::predict::form {instances tables limits cin points} {
+    variable figures
+    variable lookup_errors
+    set predictions [dict create]
+    set reasons [dict create]
+    foreach point $points {
+        if {[catch {bharal::size::predict_point $instances $tables $limits $cin {*}$point} values]} {
+            set reason [lindex [split $values \n] 0]
+            if {![regexp $lookup_errors $reason]} {
+                set reason "unexpected error: $reason"
+            }
+            dict set reasons $point $reason
+            continue
+        }
+        set odd [lmap figure [dict keys $figures] {
+            expr {[bharal::tables::finite [dict get $values $figure]] ? [continue] : "$figure [dict get $values $figure]"}
+        }]
+        if {[llength $odd] > 0} {
+            dict set reasons $point "the solver gives [join $odd {, }], not finite"
+            continue
+        }
+        dict set predictions $point $values
+    }
+    return [dict create predictions $predictions reasons $reasons]
+}
+
+# FRESH AGAINST WRITTEN
+# The figures that the sizer writes, where the fresh prediction differs from the params file's
+# at the precision that the file writes, as {point figure written fresh}. A figure that the file
+# lacks reads as absent. Points without fresh predictions are the miss table's.
+proc bharal::predict::drift {fresh written points} {
+    set format $bharal::size::precision
+    set rows {}
+    foreach point $points {
+        if {![dict exists $fresh $point]} {
+            continue
+        }
+        foreach figure $bharal::size::printed {
+            set now [format $format [dict get $fresh $point $figure]]
+            if {![dict exists $written $point $figure]} {
+                lappend rows [list $point $figure absent $now]
+                continue
+            }
+            set before [format $format [dict get $written $point $figure]]
+            if {$now ne $before} {
+                lappend rows [list $point $figure $before $now]
+            }
+        }
+    }
+    return $rows
+}
+
+proc bharal::predict::drift_report {rows paramsName} {
+    if {[llength $rows] == 0} {
+        return [list "The fresh predictions equal those that $paramsName writes, to its precision of $bharal::size::precision."]
+    }
+    set lines [list "[llength $rows] fresh predictions differ from those that $paramsName writes, at its precision of $bharal::size::precision:" "" \
+        "| point | figure | written | fresh |" "|---|---|---|---|"]
+    foreach row $rows {
+        lassign $row point figure before now
+        lappend lines [format "| %s | %s | %s | %s |" [bharal::predict::describe $point] $figure $before $now]
+    }
+    return $lines
 }
 
 # READ THE PENDING KEYS
@@ -292,8 +394,10 @@ proc bharal::predict::collect {plan results} {
 
 # COMPARE
 # Returns rows {point figure predicted simulated error result}, misses {key predicted simulated
-# error listed} and problems. Pending rows of points outside POINTS are not judged.
-proc bharal::predict::compare {predictions simulated pending points} {
+# error listed reason} and problems. A point with a reason has no predictions, and each of its
+# figures is a miss that was not formed. KNOWN holds every point of the specification, and pending
+# rows of known points outside POINTS are not judged.
+proc bharal::predict::compare {predictions simulated pending points known {reasons {}}} {
     variable figures
     variable limit
     variable slack
@@ -301,23 +405,28 @@ proc bharal::predict::compare {predictions simulated pending points} {
     set misses {}
     set problems {}
     set met {}
-    set known {}
-    foreach point [bharal::predict::points] {
+    set keys {}
+    foreach point $known {
         foreach figure [dict keys $figures] {
-            lappend known [bharal::predict::key $figure $point]
+            lappend keys [bharal::predict::key $figure $point]
         }
     }
     foreach point $points {
         foreach figure [dict keys $figures] {
             set key [bharal::predict::key $figure $point]
             set where "$figure at [bharal::predict::describe $point]"
-            set predicted ""
-            if {[dict exists $predictions $point $figure]} {
-                set predicted [dict get $predictions $point $figure]
-            }
             set value ""
             if {[dict exists $simulated $point $figure]} {
                 set value [dict get $simulated $point $figure]
+            }
+            if {[dict exists $reasons $point]} {
+                lappend rows [list $point $figure "" $value "" "not formed"]
+                lappend misses [list $key "" $value "" [expr {$key in $pending}] [dict get $reasons $point]]
+                continue
+            }
+            set predicted ""
+            if {[dict exists $predictions $point $figure]} {
+                set predicted [dict get $predictions $point $figure]
             }
             if {![bharal::tables::finite $predicted]} {
                 lappend problems "$where was not compared, its prediction \"$predicted\" is not a number"
@@ -337,7 +446,7 @@ proc bharal::predict::compare {predictions simulated pending points} {
             set error [expr {($predicted - $value) / double($value)}]
             if {abs($error) > $limit * (1 + $slack)} {
                 lappend rows [list $point $figure $predicted $value $error miss]
-                lappend misses [list $key $predicted $value $error [expr {$key in $pending}]]
+                lappend misses [list $key $predicted $value $error [expr {$key in $pending}] ""]
             } else {
                 lappend rows [list $point $figure $predicted $value $error met]
                 lappend met $key
@@ -348,7 +457,7 @@ proc bharal::predict::compare {predictions simulated pending points} {
         if {![string match bharal:predict:tia:* $key]} {
             continue
         }
-        if {$key ni $known} {
+        if {$key ni $keys} {
             lappend problems "the pending row $key names no figure and point of the prediction check"
         } elseif {$key in $met} {
             lappend problems "$key is listed but met, remove it"
@@ -379,12 +488,15 @@ proc bharal::predict::report {comparison failures pendingName} {
     }
     set misses [dict get $comparison misses]
     if {[llength $misses] > 0} {
-        lappend lines "" "Misses:" "" "| pending key | predicted | simulated | error | pending file |" "|---|---|---|---|---|"
+        lappend lines "" "Misses:" "" "| pending key | predicted | simulated | error | pending file | reason |" "|---|---|---|---|---|---|"
         foreach miss $misses {
-            lassign $miss key predicted simulated error listed
-            lappend lines [format "| %s | %s | %s | %s | %s |" $key [bharal::predict::number $predicted] \
+            lassign $miss key predicted simulated error listed reason
+            if {$reason ne ""} {
+                set predicted "not formed"
+            }
+            lappend lines [format "| %s | %s | %s | %s | %s | %s |" $key [bharal::predict::number $predicted] \
                 [bharal::predict::number $simulated] [bharal::predict::percent $error] \
-                [expr {$listed ? "listed" : "not in $pendingName"}]]
+                [expr {$listed ? "listed" : "not in $pendingName"}] $reason]
         }
     }
     set problems [dict get $comparison problems]
@@ -404,9 +516,10 @@ proc bharal::predict::report {comparison failures pendingName} {
         }
     }
     set compared [llength [lsearch -all -index 5 -regexp [dict get $comparison rows] {^(met|miss)$}]]
+    set unformed [llength [lsearch -all -index 5 -exact [dict get $comparison rows] "not formed"]]
     set unlisted [llength [lsearch -all -index 4 $misses 0]]
-    lappend lines "" [format "%d of %d figures compared, %d runs failed, %d misses of which %d unlisted" \
-        $compared [llength [dict get $comparison rows]] [llength $failures] [llength $misses] $unlisted]
+    lappend lines "" [format "%d of %d figures compared, %d not formed, %d runs failed, %d misses of which %d unlisted" \
+        $compared [llength [dict get $comparison rows]] $unformed [llength $failures] [llength $misses] $unlisted]
     return $lines
 }
 
@@ -447,8 +560,13 @@ proc bharal::predict::percent {error} {
 proc bharal::predict::problems {comparison failures pendingName} {
     set problems $failures
     foreach miss [dict get $comparison misses] {
-        lassign $miss key predicted simulated error listed
-        if {!$listed} {
+        lassign $miss key predicted simulated error listed reason
+        if {$listed} {
+            continue
+        }
+        if {$reason ne ""} {
+            lappend problems "$key was not formed and is missing from $pendingName"
+        } else {
             lappend problems "$key misses by [bharal::predict::percent $error] and is missing from $pendingName"
         }
     }

@@ -72,8 +72,9 @@ namespace eval bharal::size {
     # Steps that move a design short of a margin, by count.
     variable adjust_steps 6
 
-    # Figures written for each point.
+    # Figures written for each point, and their format.
     variable printed {zt_kohm bw_mhz peaking_db in_na idd_ma ipd_ua settle_ns}
+    variable precision %.4g
 
     # Bisection steps of the search and of the bandwidth, by count.
     variable search_steps 4
@@ -1113,14 +1114,18 @@ proc bharal::size::size {limits tables cin} {
 }
 
 # PARAMETER FILE
-proc bharal::size::write {path instances predictions command limitsName cin} {
+proc bharal::size::write {path instances predictions command limitsName cin {tablesName build/tables}} {
     variable printed
+    variable precision
     set lines {}
     lappend lines "# Written by bharal size tia: $command"
-    lappend lines "# Do not edit: run the command again. Specification $limitsName, [bharal::tables::number [expr {$cin * 1e12}]] pF per input, tables build/tables."
+    lappend lines "# Do not edit: run the command again. [bharal::tables::number [expr {$cin * 1e12}]] pF per input, tables $tablesName."
     lappend lines "# Lengths and widths in um, w is the total over ng fingers."
     lappend lines ""
     lappend lines "set block tia"
+    lappend lines ""
+    lappend lines "# Specification that the design was sized for, from the project's root."
+    lappend lines [list set limits $limitsName]
     lappend lines ""
     lappend lines "# Source capacitance per input that the design was sized for, in pF."
     lappend lines "set source_pf [bharal::tables::number [expr {$cin * 1e12}]]"
@@ -1138,7 +1143,7 @@ proc bharal::size::write {path instances predictions command limitsName cin} {
     dict for {point figures} $predictions {
         set values {}
         foreach name $printed {
-            lappend values $name [format %.4g [dict get $figures $name]]
+            lappend values $name [format $precision [dict get $figures $name]]
         }
         lappend lines [format "    %-10s {%s}" "{$point}" $values]
     }
@@ -1197,7 +1202,8 @@ proc bharal::size::main {args} {
     } else {
         set path [file join [file normalize $out] params.tcl]
     }
-    bharal::size::write $path [dict get $sized instances] [dict get $sized predictions] $command $limitsName $cin
+    bharal::size::write $path [dict get $sized instances] [dict get $sized predictions] $command $limitsName $cin \
+        [dict get $options --tables]
     bharal::size::report $sized $study $path
     puts [format "bharal size: tables read in %.2f s, sized in %.2f s" \
         [expr {($loaded - $start) / 1e6}] [expr {($done - $loaded) / 1e6}]]

@@ -53,8 +53,8 @@ First review
    * - R8
      - Exchanged W and L columns leave no row at L = 0.13 um, so the prediction check stops on a table error, which is no catch.
      - medium
-     - The fault exchanges W and L where the table driver writes each instance.
-     - The fault gmid_wl_swapped in signoff/tia.toml patches the driver's instance line, builds the tables, and runs the sizer, the schematic and the prediction check. The tables read cleanly, but their devices are 2 um long, so the sizer refuses the specification and the prediction check never runs. The fault is therefore not caught on the miss table's line, and it stands in signoff/pending as tia:faults:gmid_wl_swapped (reports/tia/sizing.md).
+     - The fault exchanges W and L where the table driver writes each instance. The prediction check forms its predictions from the tables in use, and a prediction that cannot be formed is a miss with its reason.
+     - The fault gmid_wl_swapped in signoff/tia.toml patches the driver's instance line, builds the tables, and runs `bin/bharal predict tia` alone. The prediction check forms its predictions afresh from those tables, and at every point the bias diode's cgd comes out negative, so each figure is a miss that was not formed, with that reason, in the miss table. The fault is caught on the miss table's line in the CI run named in reports/tia/sizing.md, section "The fault gmid_wl_swapped". tests/predict.test builds an exchanged table with the same patch and holds the reason to the miss table (predict-exchanged-1, predict-command-3).
    * - R9
      - With a resistor-and-diode reference the post-amplifier's gain spans 18.7 to 21.4 dB and cannot fit 19 to 21 dB.
      - high

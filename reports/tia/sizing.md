@@ -4,7 +4,9 @@ The TIA in designs/tia/params.tcl is the sizer's output. `bin/bharal size tia` r
 
 ## The runs
 
-Unless a section names another run, the figures come from the `.ci/run` on a clean clone of commit fb9e57b with an empty HOME, on an 8-core machine. The design at that commit is the one committed now. `.ci/run` calls `make check`, which builds the tables, runs the tcltest suite, writes the netlist and the layout, runs `bin/bharal predict tia`, and then `signoff run signoff/tia.toml` (signoff 1.6c). The extraction takes wire resistance and capacitance. That run had 755 tests passed and 3 failed, all three mended in a1d28c8. openloop-tia-1.2 read the first cut's figures from the committed netlist, and tests/cases/first_cut.spice now holds the first cut's netlist for the tests that measure it. size-simulation-ours-2 counted six rows where the sizer now prints seven. size-simulation-large_diode-1 found the sizer stuck on RF's length grid, and RF now moves by at least one step when it falls short. The sign-off verdict was SIGNOFF OPEN, because the fault gmid_wl_swapped is not caught (below).
+Unless a section names another run, the figures come from the `.ci/run` on a clean clone of commit 13a208e with an empty HOME, on two cores of an 8-core machine (`taskset -c 0,1`). The design at that commit is the one committed now. `.ci/run` calls `make check`, which builds the tables, runs the tcltest suite, writes the netlist and the layout, runs `bin/bharal predict tia`, and then `signoff run signoff/tia.toml` (signoff 1.6c). The extraction takes wire resistance and capacitance. That run had 818 tests passed, none failed and one skipped, the listed miss that `make check` runs apart. The sign-off verdict was SIGNOFF PASS.
+
+The sizes have not changed since commit fb9e57b, whose CI run on 8 cores made the earlier edition of this note. Its sign-off figures after extraction equal those of the run at 13a208e to the digits printed below.
 
 ## How the sizer sizes
 
@@ -38,32 +40,34 @@ The input pair sits at the least finger count that the layout's two ABBA rows ta
 
 ## Predictions against the benches
 
-`bin/bharal predict tia` runs the ac, noise and startup benches on netlist/tia.spice at the 15 points and compares them with the predictions in params.tcl. In the CI run above it took 10.9 s on 8 jobs, and all 60 figures were within 30 %. Each cell is predicted / simulated (error), regrouped by point from the command's table.
+`bin/bharal predict tia` forms the predictions afresh from the sizes in params.tcl, the tables in build/tables/ and the sizer's equations, at the points of the specification that params.tcl names (`set limits`). It runs the ac, noise and startup benches on netlist/tia.spice at those points and compares the two. It also prints where the fresh predictions differ from those that params.tcl writes at its four significant digits, which happens only when the tables or the sizes changed after sizing. In the CI run above it took 42.7 s on 2 jobs, all 60 figures were within 30 %, and the fresh predictions equalled those written. Each cell is predicted / simulated (error), regrouped by point from the command's table.
 
 | point | transimpedance (kOhm) | bandwidth (MHz) | input noise (nA) | settling (ns) |
 |---|---|---|---|---|
-| tt, -40 C | 3.657 / 3.712 (-1.48 %) | 1161 / 1259 (-7.81 %) | 189.5 / 197.3 (-3.97 %) | 6.91 / 7.342 (-5.88 %) |
-| tt, 27 C | 3.641 / 3.684 (-1.17 %) | 1055 / 1142 (-7.60 %) | 204.9 / 212.4 (-3.52 %) | 7.115 / 7.636 (-6.82 %) |
-| tt, 85 C | 3.625 / 3.66 (-0.95 %) | 954.6 / 1031 (-7.42 %) | 214.3 / 221.1 (-3.07 %) | 7.344 / 7.944 (-7.55 %) |
-| ff, -40 C | 3.347 / 3.393 (-1.34 %) | 1385 / 1491 (-7.09 %) | 201.7 / 208.9 (-3.43 %) | 6.448 / 6.927 (-6.91 %) |
-| ff, 27 C | 3.334 / 3.369 (-1.05 %) | 1258 / 1356 (-7.23 %) | 218 / 225.4 (-3.27 %) | 6.636 / 7.215 (-8.03 %) |
-| ff, 85 C | 3.318 / 3.347 (-0.85 %) | 1130 / 1220 (-7.39 %) | 227.6 / 234.9 (-3.12 %) | 6.852 / 7.501 (-8.65 %) |
-| ss, -40 C | 4.026 / 4.089 (-1.54 %) | 1089 / 1185 (-8.10 %) | 183.4 / 191.7 (-4.34 %) | 7.419 / 7.772 (-4.55 %) |
-| ss, 27 C | 3.99 / 4.047 (-1.40 %) | 966.4 / 1056 (-8.47 %) | 197.2 / 205 (-3.80 %) | 7.572 / 8.037 (-5.79 %) |
-| ss, 85 C | 3.968 / 4.014 (-1.14 %) | 868.8 / 945.2 (-8.09 %) | 205.8 / 212.5 (-3.14 %) | 7.817 / 8.339 (-6.26 %) |
-| fs, -40 C | 3.691 / 3.744 (-1.42 %) | 1223 / 1324 (-7.62 %) | 191.5 / 199.1 (-3.83 %) | 7.055 / 7.539 (-6.41 %) |
-| fs, 27 C | 3.676 / 3.718 (-1.14 %) | 1112 / 1202 (-7.49 %) | 206.7 / 214 (-3.43 %) | 7.254 / 7.849 (-7.58 %) |
-| fs, 85 C | 3.661 / 3.695 (-0.93 %) | 1003 / 1084 (-7.51 %) | 215.8 / 222.5 (-3.02 %) | 7.496 / 8.163 (-8.17 %) |
-| sf, -40 C | 3.655 / 3.711 (-1.50 %) | 1163 / 1260 (-7.72 %) | 190.8 / 198.8 (-4.03 %) | 6.801 / 7.174 (-5.19 %) |
-| sf, 27 C | 3.631 / 3.677 (-1.24 %) | 1046 / 1133 (-7.67 %) | 205.9 / 213.8 (-3.68 %) | 6.971 / 7.44 (-6.30 %) |
-| sf, 85 C | 3.612 / 3.648 (-0.99 %) | 941.7 / 1018 (-7.48 %) | 215.3 / 222.4 (-3.18 %) | 7.206 / 7.73 (-6.78 %) |
+| tt, -40 C | 3.657 / 3.712 (-1.49 %) | 1161 / 1259 (-7.79 %) | 189.5 / 197.3 (-3.99 %) | 6.91 / 7.342 (-5.88 %) |
+| tt, 27 C | 3.641 / 3.684 (-1.18 %) | 1055 / 1142 (-7.56 %) | 204.9 / 212.4 (-3.54 %) | 7.115 / 7.636 (-6.81 %) |
+| tt, 85 C | 3.625 / 3.66 (-0.94 %) | 954.6 / 1031 (-7.42 %) | 214.3 / 221.1 (-3.06 %) | 7.344 / 7.944 (-7.55 %) |
+| ff, -40 C | 3.347 / 3.393 (-1.35 %) | 1385 / 1491 (-7.08 %) | 201.7 / 208.9 (-3.45 %) | 6.448 / 6.927 (-6.91 %) |
+| ff, 27 C | 3.334 / 3.369 (-1.06 %) | 1258 / 1356 (-7.20 %) | 218 / 225.4 (-3.26 %) | 6.636 / 7.215 (-8.03 %) |
+| ff, 85 C | 3.318 / 3.347 (-0.84 %) | 1130 / 1220 (-7.41 %) | 227.6 / 234.9 (-3.11 %) | 6.852 / 7.501 (-8.65 %) |
+| ss, -40 C | 4.026 / 4.089 (-1.55 %) | 1089 / 1185 (-8.07 %) | 183.4 / 191.7 (-4.31 %) | 7.419 / 7.772 (-4.55 %) |
+| ss, 27 C | 3.99 / 4.047 (-1.39 %) | 966.4 / 1056 (-8.47 %) | 197.2 / 205 (-3.81 %) | 7.572 / 8.037 (-5.79 %) |
+| ss, 85 C | 3.968 / 4.014 (-1.14 %) | 868.8 / 945.2 (-8.09 %) | 205.8 / 212.5 (-3.12 %) | 7.817 / 8.339 (-6.26 %) |
+| fs, -40 C | 3.691 / 3.744 (-1.43 %) | 1223 / 1324 (-7.58 %) | 191.5 / 199.1 (-3.82 %) | 7.055 / 7.539 (-6.41 %) |
+| fs, 27 C | 3.676 / 3.718 (-1.13 %) | 1112 / 1202 (-7.49 %) | 206.7 / 214 (-3.41 %) | 7.254 / 7.849 (-7.57 %) |
+| fs, 85 C | 3.661 / 3.695 (-0.92 %) | 1003 / 1084 (-7.51 %) | 215.8 / 222.5 (-3.01 %) | 7.496 / 8.163 (-8.18 %) |
+| sf, -40 C | 3.655 / 3.711 (-1.50 %) | 1163 / 1260 (-7.76 %) | 190.8 / 198.8 (-4.03 %) | 6.801 / 7.174 (-5.20 %) |
+| sf, 27 C | 3.631 / 3.677 (-1.23 %) | 1046 / 1133 (-7.71 %) | 205.9 / 213.8 (-3.66 %) | 6.971 / 7.44 (-6.29 %) |
+| sf, 85 C | 3.612 / 3.648 (-0.98 %) | 941.7 / 1018 (-7.48 %) | 215.3 / 222.4 (-3.17 %) | 7.206 / 7.73 (-6.78 %) |
 
 | figure | worst error | where |
 |---|---|---|
-| transimpedance | -1.54 % | ss, -40 C |
+| transimpedance | -1.55 % | ss, -40 C |
 | bandwidth | -8.47 % | ss, 27 C |
-| input noise | -4.34 % | ss, -40 C |
+| input noise | -4.31 % | ss, -40 C |
 | settling | -8.65 % | ff, 85 C |
+
+The errors differ from the earlier edition's in the second decimal, because the check now compares the fresh predictions at full precision, where it compared the four digits written.
 
 Every prediction falls on the low side. The bandwidth prediction is about 8 % low at every point, as it was for the first cut's half circuit against its benches (reports/equations.md).
 
@@ -99,7 +103,7 @@ drc, lvs, pex and rebuilt passed. Every binding row that the first cut met is me
 
 ## Other specifications
 
-`bin/bharal size tia --limits FILE --cin PF --out DIR` sizes for another specification without touching the committed design. Two of our own are in tests/cases/, each our rows with other numbers and without the stretch rows. For each, the sizer wrote a params file and a netlist in build/other/, and `bin/bharal predict tia --params ... --netlist ... --pending` with an empty pending file ran the benches at the 15 points. The prediction check holds the benches' input capacitors at the source that params.tcl names. These runs were made at a1d28c8.
+`bin/bharal size tia --limits FILE --cin PF --out DIR` sizes for another specification without touching the committed design. Two of our own are in tests/cases/, each our rows with other numbers and without the stretch rows. For each, the sizer wrote a params file and a netlist in build/other/, and `bin/bharal predict tia --params ... --netlist ... --pending` with an empty pending file ran the benches at the 15 points. The prediction check holds the benches' input capacitors at the source that params.tcl names. These runs were made at a1d28c8, when the check still read the predictions written in params.tcl, and were not run again with the fresh predictions.
 
 | specification | source | transimpedance | bandwidth | noise | supply at ff, 85 C | limit ratio | worst prediction errors |
 |---|---|---|---|---|---|---|---|
@@ -110,18 +114,23 @@ The worst errors are of transimpedance, bandwidth, noise and settling in that or
 
 ## The fault gmid_wl_swapped
 
-tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's instance line. The [[fault]] entry in signoff/tia.toml builds the tables on the patched copy and runs `bin/bharal size tia`, `bin/bharal schematic tia` and `bin/bharal predict tia`, and looks for "not in signoff/pending", which only the prediction check's miss table prints. On the clean copy the command passed. On the patched copy the sizer refused: "no design of the search has an operating point inside the tables with 0.25 V across each tail". The exchanged tables hold devices 2 um long and 0.13 to 1 um wide, whose current density is about a hundredth of the real one and whose fT is about 230 MHz at gm/ID 11 (tt, 27 C). These two figures come from tables built with the patch applied and read by `bharal::tables::lookup`, outside the repository. No design reaches the bandwidth with such devices. So the prediction check never runs, and the fault is not caught on its line.
+tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's instance line. The exchanged tables read cleanly, but they hold devices 2 um long and 0.13 to 1 um wide. The [[fault]] entry in signoff/tia.toml builds the tables on the patched copy with `bin/bharal tables` and runs `bin/bharal predict tia` alone. It looks for "not in signoff/pending", which only the prediction check's miss table prints. The design and the sizer are left as they are.
 
-The fault therefore stands in signoff/pending as tia:faults:gmid_wl_swapped, and the verdict is SIGNOFF OPEN. The sizer's refusal is a catch of its own, but it is not the catch that the specification and design review R8 ask for, and we did not move the fault's `says` to the refusal line.
+In the CI run above (13a208e, signoff's log build/signoff/tia/faults/), the fault passed: "the command exited with 1 and printed 'not in signoff/pending'". On the clean copy the command passed, with 60 of 60 figures compared, no miss, and the fresh predictions equal to those written. On the patched copy the tables built in 13.1 s, and the check printed "0 of 60 figures compared, 60 not formed, 0 runs failed, 60 misses of which 60 unlisted". No prediction could be formed at any of the 15 points, since the finger correction turns the bias diode's cgd negative. The miss table's first row reads:
+
+```
+| bharal:predict:tia:transimpedance:tt_-40 | not formed | 3.712 |  | not in signoff/pending | devices: sg13_lv_nmos of 8 um in 2 fingers has cgd -3.347e-16 F, not positive |
+```
+
+Over the 15 points that cgd lies between -0.17 and -0.39 fF. The benches still ran on the unchanged schematic, and their figures stand in the table beside each miss.
 
 ## Time
 
 - **Sizing.** On an idle 8-core machine at a1d28c8, three runs of `bin/bharal size tia` read the five tables in 0.80 to 0.94 s and sized in 6.23 to 6.74 s. That is far from well under a second, and the row bharal:equations:sizer_seconds keeps it open, under the locked list's row for the sizing equations, since that list has no row of the sizer's own. The search takes about three quarters of it: some 400 operating points, each of about 50 device lookups, as a count of the calls in a run outside the repository showed.
-- **CI.** `.ci/run` took 5 min 23 s of wall time on 8 cores in the run above, with the signoff spec check at 127 s and the fault at 114 s. On two cores (`taskset -c 0,1 .ci/run` on a clean clone of 9d0b986 with an empty HOME, on the same machine) it took 11 min 4 s, with 758 tests passed and none failed, the prediction check at 49.2 s, the spec check at 432 s and the fault at 108 s. That is well inside the 45 minutes the plan allows. The first cut's run on two cores took 16 min 24 s (reports/tia/first_cut.md).
+- **CI.** `.ci/run` took 10 min 58 s of wall time on two cores in the run above, with the prediction check at 42.7 s, the signoff spec check at 351 s and the fault at 164 s. That is well inside the 45 minutes the plan allows. The run at 9d0b986, on two cores of the same machine, took 11 min 4 s, and the first cut's 16 min 24 s (reports/tia/first_cut.md).
 
 ## Known misses and limits
 
-- The fault gmid_wl_swapped is not caught as the specification asks (above).
 - The sizer takes about 6.5 s, not well under a second.
 - The wiring estimate is three numbers from one extraction of an earlier design, not a model of the layout. The peaking after extraction (0.627 dB at ss, -40 C) is still well above the solver's, with the estimate, at that point.
 - At the same VGS an NMOS in fingers of 4 um carries 11 to 24 % more current per um than the tables' 2 um finger (the runs of tests/cases/devices_fingers.sp). The sizer reads the signal devices at their current, where the error is 1.5 % in gm (tests/devices.test, devices-simulation-wide-3), and gives the bias diode and the tails fingers of about 4 um, so the mirror ratios hold. The tables do not correct it, and bharal:tables:finger_width keeps it open.

@@ -519,6 +519,38 @@ test predict-form-3 {a point whose temperature the table lacks is unformed} -bod
     dict get $formed reasons
 } -match glob -result {{tt -40} {devices: *: tables: temp -40 C is not on the grid of *tables_short_tt.tsv, which has 27, 85 C}}
 
+# A stand-in for the sizer's point, given for one test and then put back, gives what the tables
+# cannot: an error of no known kind and a figure that is not finite.
+proc predict_test::with_point {body script} {
+    rename ::bharal::size::predict_point ::predict_test::sizer_point
+    proc ::bharal::size::predict_point {instances tables limits cin corner temp} $body
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        rename ::bharal::size::predict_point {}
+        rename ::predict_test::sizer_point ::bharal::size::predict_point
+    }
+}
+
+test predict-form-5 {an error of no known kind leaves the point unformed, named as unexpected, with its first line} -body {
+    predict_test::with_point {error "can't read \"x\": no such variable\nwhile executing"} {
+        dict get [bharal::predict::form {} {} {} 0.5e-12 {{tt 27}}] reasons
+    }
+} -result {{tt 27} {unexpected error: can't read "x": no such variable}}
+
+test predict-form-6 {a compared figure that is not finite leaves the point unformed, and one that is not compared does not} -body {
+    set reasons {}
+    foreach values {
+        {zt_kohm 3.6 bw_mhz nan in_na 200 settle_ns 7}
+        {zt_kohm 3.6 bw_mhz 1000 in_na 200 settle_ns 7 peaking_db inf}
+    } {
+        lappend reasons [predict_test::with_point [list return $values] {
+            dict get [bharal::predict::form {} {} {} 0.5e-12 {{tt 27}}] reasons
+        }]
+    }
+    list $reasons [info procs ::predict_test::sizer_point]
+} -result {{{{tt 27} {the sizer gives bw_mhz nan, not finite}} {}} {}}
+
 # The built tables of every corner, which make check writes before the suite.
 test predict-form-4 {fresh predictions of the committed design equal those written, at all 15 points to the digits written} -body {
     set tables [bharal::predict::tables [file join $bharal::root build tables] {tt ff ss fs sf}]

@@ -227,7 +227,7 @@ proc bharal::predict::form {instances tables limits cin points} {
             expr {[bharal::tables::finite [dict get $values $figure]] ? [continue] : "$figure [dict get $values $figure]"}
         }]
         if {[llength $odd] > 0} {
-            dict set reasons $point "the solver gives [join $odd {, }], not finite"
+            dict set reasons $point "the sizer gives [join $odd {, }], not finite"
             continue
         }
         dict set predictions $point $values

@@ -12,7 +12,7 @@ BENCHES := ac noise startup powerdown
 # their results and does not fail on them.
 LISTED_MISSES := devices.test:devices-simulation-wide-2
 
-.PHONY: all size predict netlist schematic layout benches tables short-table figures tests check signoff listed-misses pending clean
+.PHONY: all size predict netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
 
 all: size netlist layout benches
 
@@ -41,6 +41,11 @@ build/views/netlist/tia.spice: xschem/templates/tia.sch designs/tia/params.tcl l
 include layout/layout.mk
 
 layout: build/layout/tia.gds
+
+# The committed design and each tests/cases/layout_variant_*.tcl through DRC and LVS, each in a
+# copy of the project under build/sweep.
+layout-sweep:
+	bash layout/sweep.sh
 
 # GM/ID TABLES
 tables:

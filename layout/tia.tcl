@@ -35,9 +35,15 @@ proc tail_current {name} {
 }
 
 # The width is rounded up to the grid, never below what the current needs.
+# We draw no slits, which Metal1 to Metal5 need over 30 um, so a wire over
+# 29 um is refused: vias grow some wires by 0.12 um.
 proc current_width {current {layers 1} {minimum 0.6}} {
     set width [expr {max($minimum, $current / ($layers * $::metal_current_per_um))}]
-    expr {ceil($width * 200.0 - 1e-6) / 200.0}
+    set width [expr {ceil($width * 200.0 - 1e-6) / 200.0}]
+    if {$width > 29.0} {
+        error "a wire for [format %.1f $current] mA on $layers metal layer(s) would be $width um wide, and the generator draws no slits, which are needed over 30 um"
+    }
+    return $width
 }
 
 # GEOMETRY HELPERS
@@ -346,6 +352,16 @@ proc vwire {layer xc width y1 y2} {
     rect $layer [expr {$xc - $width / 2.0}] $y1 [expr {$xc + $width / 2.0}] $y2
 }
 
+# Gap between two via areas whose metal the vias grow by 0.06 um each. Wires
+# over 5 um wide need 0.6 um of metal between them (M3.f and the like), so
+# their areas stand 0.72 um apart instead of 0.6 um.
+proc wire_gap {args} {
+    if {[tcl::mathfunc::max {*}$args] + 0.12 > 5.0} {
+        return 0.72
+    }
+    return 0.6
+}
+
 proc clear_or_fail {what a1 a2 b1 b2 space} {
     if {$a2 + $space > $b1 && $b2 + $space > $a1} {
         error "$what: ranges $a1..$a2 and $b1..$b2 are closer than $space um"
@@ -368,8 +384,8 @@ proc main {} {
         }
     }
     set ng_pair [par M1 ng]
-    if {$ng_pair % 2 != 0 || $ng_pair < 6} {
-        error "M1 and M2 need an even finger count of at least 6 for ABBA and BAAB rows, not $ng_pair"
+    if {$ng_pair % 2 != 0 || $ng_pair < 8} {
+        error "M1 and M2 need an even finger count of at least 8 for ABBA and BAAB rows, not $ng_pair"
     }
     foreach name {RL1P RL1N RL2P RL2N RFP RFN RB} {
         if {[par $name b] != 0 || [par $name m] != 1} {
@@ -452,6 +468,11 @@ proc main {} {
     set y_tail2_1 [expr {$y_tail2_0 + $w_tail2}]
     set y_tap [expr {max($y_vbn1, $y_tail2_1) + 0.75}]
 
+    # Drain and source bars of the middle row, which stands on the p-tap strip.
+    set wd_mid [expr {max([current_width [expr {$i_tail2 / 2.0}]], [current_width [expr {$i_tail3 / 2.0}]])}]
+    set ws_mid [expr {max([current_width [expr {$i_tail2 / 2.0}] 2], [current_width [expr {$i_tail3 / 2.0}] 2])}]
+    set y_mid_bar0 [expr {$y_tap + 0.25 + 0.45}]
+
     # INPUT PAIR
     # Row 1 (upper) is ABBA with A = M1, row 2 (lower, flipped) is BAAB. A
     # ng of 4k+2 puts k+1 fingers per unit in row 1 and k in row 2; the rows stay
@@ -484,7 +505,10 @@ proc main {} {
     set y_bus_inp_bottom1 [expr {$y_bus_inp_bottom0 + $w_bus}]
     set y_bus_inn_bottom0 [expr {$y_bus_inp_bottom1 + $bus_space}]
     set y_bus_inn_bottom1 [expr {$y_bus_inn_bottom0 + $w_bus}]
-    set y_row2 [expr {$y_bus_inn_bottom1 + 0.4 + $wf_pair + 0.57}]
+    # Row 2 rises when the middle row's source bars are tall, so that XN stays
+    # 0.6 um above them and the Metal4 jogs down from them to TAIL2 and TAIL3
+    # pass under it.
+    set y_row2 [expr {max($y_bus_inn_bottom1 + 0.4 + $wf_pair + 0.57, $y_mid_bar0 + $ws_mid + 0.6 - 0.25)}]
     set y_row1 [expr {$y_row2 + 2 * (0.25 + $wd_pair + $bar_gap) + $w_tail1_bar}]
     set y_bus_inp_top0 [expr {$y_row1 + $wf_pair + 0.57 + 0.4}]
     set y_bus_inp_top1 [expr {$y_bus_inp_top0 + $w_bus}]
@@ -518,6 +542,8 @@ proc main {} {
     tap_ring psd psc $x_ring_left $y_tap $x_ring_right $y_ring_top
 
     # Dummies: gate, drain and source tied to the ring on Metal1.
+    # The kit's Metal2 pad on the drain has no bar to join here. On fingers
+    # under 0.78 um it is below the 0.144 um2 of M2.d, so we lengthen it.
     foreach row {1 2} {
         foreach position {0 5} {
             set u [dict get $pair $row $position unit]
@@ -526,6 +552,10 @@ proc main {} {
                 unit_rect $u m1 [expr {$x_ring_left + 0.25}] 0.07 [unit_right $u] [expr {$wf + 0.30}]
             } else {
                 unit_rect $u m1 [unit_left $u] 0.07 [expr {$x_ring_right - 0.25}] [expr {$wf + 0.30}]
+            }
+            if {$wf < 0.78} {
+                set c [column $u 0]
+                unit_rect $u m2 [expr {$c - 0.1}] 0.03 [expr {$c + 0.1}] 0.78
             }
         }
     }
@@ -570,17 +600,23 @@ proc main {} {
     }
 
     # Outer units (positions 1 and 4) reach the other row's bus on Metal3.
+    # The jogs sit 0.1 um inside the units. Units of two short fingers are too
+    # narrow for that, so there the jogs move out until their Metal3, which the
+    # vias grow by 0.06 um, keeps the 0.21 um of M3.b.
     foreach position {1 4} {
         set u1 [dict get $pair 1 $position unit]
         set u2 [dict get $pair 2 $position unit]
+        set w_narrow [expr {min([unit_get $u1 width], [unit_get $u2 width])}]
+        set inset [expr {min(0.1, floor(($w_narrow - 1.14) * 100.0 + 1e-6) / 200.0)}]
         if {$position == 1} {
-            set xn [list [expr {[unit_left $u1] + 0.1}] [expr {[unit_left $u1] + 0.5}]]
-            set xp [list [expr {[unit_right $u2] - 0.5}] [expr {[unit_right $u2] - 0.1}]]
+            set xn [list [expr {[unit_left $u1] + $inset}] [expr {[unit_left $u1] + $inset + 0.4}]]
+            set xp [list [expr {[unit_right $u2] - $inset - 0.4}] [expr {[unit_right $u2] - $inset}]]
         } else {
-            set xn [list [expr {[unit_right $u1] - 0.5}] [expr {[unit_right $u1] - 0.1}]]
-            set xp [list [expr {[unit_left $u2] + 0.1}] [expr {[unit_left $u2] + 0.5}]]
+            set xn [list [expr {[unit_right $u1] - $inset - 0.4}] [expr {[unit_right $u1] - $inset}]]
+            set xp [list [expr {[unit_left $u2] + $inset}] [expr {[unit_left $u2] + $inset + 0.4}]]
         }
-        clear_or_fail "pair jogs" {*}$xn {*}$xp 0.25
+        clear_or_fail "pair jogs" [expr {[lindex $xn 0] - 0.06}] [expr {[lindex $xn 1] + 0.06}] \
+            [expr {[lindex $xp 0] - 0.06}] [expr {[lindex $xp 1] + 0.06}] 0.21
         # row 1 A drain down to XN
         band_via 2 {*}$xn $y_drain_row1
         rect m3 [lindex $xn 0] [lindex $y_drain_row2 0] [lindex $xn 1] [lindex $y_drain_row1 1]
@@ -633,9 +669,6 @@ proc main {} {
     # Inner devices M3 (right) and M4 (left), outer devices M5 and M6, mirrored
     # about x = 0. Gates on top, drains then sources below. Vertical wires here
     # are Metal3, the XN and XP buses Metal4, the output tracks Metal2.
-    set wd_mid [expr {max([current_width [expr {$i_tail2 / 2.0}]], [current_width [expr {$i_tail3 / 2.0}]])}]
-    set ws_mid [expr {max([current_width [expr {$i_tail2 / 2.0}] 2], [current_width [expr {$i_tail3 / 2.0}] 2])}]
-    set y_mid_bar0 [expr {$y_tap + 0.25 + 0.45}]
     set y_mid [expr {$y_mid_bar0 + $ws_mid + $bar_gap + $wd_mid + 0.25}]
     set w_jog2 [current_width [expr {$i_tail2 / 2.0}]]
     set w_jog3 [current_width [expr {$i_tail3 / 2.0}]]
@@ -644,9 +677,6 @@ proc main {} {
     set y_mid_top 0.0
     foreach name {M3 M4 M5 M6} {
         set y_mid_top [expr {max($y_mid_top, $y_mid + [finger_width $name] + 0.57)}]
-    }
-    if {$y_xn0 < $y_mid_bar0 + $ws_mid + 0.6} {
-        error "the XN bus would cross the middle row's source bars"
     }
     set y_out0 [expr {max($y_ring_top + 0.25, $y_mid_top) + 0.6}]
     set y_out1 [expr {$y_out0 + $w_y}]
@@ -728,7 +758,7 @@ proc main {} {
 
         # load of the X node, straight over its riser
         set w1 [par $rl1 w]
-        set c1 [expr {$x_far + $sx * (0.6 + $w_x / 2.0)}]
+        set c1 [expr {$x_far + $sx * ([wire_gap $w_y $w_x] + $w_x / 2.0)}]
         set limit [expr {$c2 + $sx * ($w2 / 2.0 + 0.18 + 0.6 + 0.18 + $w1 / 2.0)}]
         set c1 [expr {$sx > 0 ? max($c1, $limit) : min($c1, $limit)}]
         set r1 [resistor $rl1 [expr {$c1 - $w1 / 2.0}] $y_res]
@@ -738,7 +768,10 @@ proc main {} {
         resistor_via2 $r1 0
 
         # outer device: gate riser on Metal2 to the track, drain from its bus
-        set x_out [expr {$sx > 0 ? $c1 + $w_x / 2.0 + 0.6 : $c1 - $w_x / 2.0 - 0.6 - $w_out}]
+        # The drain riser is as wide as M9's current needs, which may be wider
+        # than the device, and the device stands off by the overhang.
+        set x_out [expr {$w_x / 2.0 + [wire_gap $w_x $w_out_drain] + max(0.0, ($w_out_drain - $w_out) / 2.0)}]
+        set x_out [expr {$sx > 0 ? $c1 + $x_out : $c1 - $x_out - $w_out}]
         set u [device $outer $x_out $y_mid 1]
         set gate [gate_bar $u]
         set drain [drain_bar $u $wd_mid]
@@ -779,7 +812,16 @@ proc main {} {
     rect m3 $x_inn0 $y_bus_inn_bottom0 $x_inn1 [expr {$y_res + 0.375}]
 
     # CHANNEL A BUSES
-    # TAIL2 must end short of the outer devices' jogs down to TAIL3.
+    # TAIL2 must end short of the outer devices' jogs down to TAIL3. When M8's
+    # riser would reach the left jog, the riser moves right within M8. Its
+    # Via4 grows TAIL2 by 0.06 um past the riser's edge.
+    set jog3_clear [expr {[dict get $side_info -1 jog3] + $w_jog3 / 2.0 + 0.66 + $w_tail2_riser / 2.0}]
+    if {$x8_riser < $jog3_clear} {
+        set x8_riser [expr {max($x8_riser, min($jog3_clear, $x8 + $w8 - 0.3 - $w_tail2_riser / 2.0))}]
+    }
+    if {$x8_riser < $jog3_clear - 0.001} {
+        error "M8 is too wide for M3 to M6: its TAIL2 riser, [format %.2f $w_tail2_riser] um wide for its current, would reach M6's jog down to TAIL3"
+    }
     set c9 [expr {$x9 + $w9 / 2.0}]
     set w_tail3_riser [current_width $i_tail3]
     set tail2_left [expr {min([dict get $side_info -1 jog2] - $w_jog2 / 2.0, $x8_riser - $w_tail2_riser / 2.0)}]
@@ -823,6 +865,19 @@ proc main {} {
     tap_strip psd psc $x_tie_left $y_tap $x_tie_right $y_tap
     foreach x [list $x_tie_left $x_tie_right] {
         vwire m1 $x 0.6 [expr {$y_rail_vss1 - 0.3}] $y_tap
+    }
+
+    # Middle row p-taps
+    # Tall drain and source bars can lift the outer devices out of LU.b's
+    # 20 um from the strip, so then a p-tap strip runs over the middle row on
+    # each side, from the guard ring out to the tie, which rises to meet it.
+    if {$y_mid - $y_tap > 18.0} {
+        set y_mid_tap [expr {$y_mid_top + 0.5}]
+        tap_strip psd psc $x_tie_left $y_mid_tap $x_ring_left $y_mid_tap
+        tap_strip psd psc $x_ring_right $y_mid_tap $x_tie_right $y_mid_tap
+        foreach x [list $x_tie_left $x_tie_right] {
+            vwire m1 $x 0.6 $y_tap $y_mid_tap
+        }
     }
 
     # BIAS AND POWER-DOWN
@@ -970,8 +1025,16 @@ proc main {} {
     set y_rail_vdd0 [expr {max($y_top + 0.8, $y_nr1 + 0.8, $rb_top + 0.8)}]
     set y_rail_vdd1 [expr {$y_rail_vdd0 + $w_rail}]
     metal12_bar $x_min $y_rail_vss0 $x_max $y_rail_vss1
-    tap_strip psd psc [expr {$x_min + 0.5}] [expr {($y_rail_vss0 + $y_rail_vss1) / 2.0}] \
-        [expr {$x_max - 0.5}] [expr {($y_rail_vss0 + $y_rail_vss1) / 2.0}]
+
+    # The rail's p-tap runs along its centre. LU.b wants a tie within 20 um of
+    # the tail row's N+ diffusion, and the bias devices have no other, so on a
+    # rail that puts the centre over 18 um away the tap runs 0.5 um under its
+    # top edge instead.
+    set y_rail_tap [expr {($y_rail_vss0 + $y_rail_vss1) / 2.0}]
+    if {$y_tail - $y_rail_tap > 18.0} {
+        set y_rail_tap [expr {$y_rail_vss1 - 0.5}]
+    }
+    tap_strip psd psc [expr {$x_min + 0.5}] $y_rail_tap [expr {$x_max - 0.5}] $y_rail_tap
     metal12_bar $x_min $y_rail_vdd0 $x_max $y_rail_vdd1
     foreach sx {1 -1} {
         foreach r [dict get $side_info $sx rl_tops] {

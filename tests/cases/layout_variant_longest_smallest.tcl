@@ -1,0 +1,33 @@
+# Layout test variant: the largest lengths with the smallest widths.
+# M1 to M6 at 0.5 um in fingers of 0.5 um, the tails in one finger of 0.5 um,
+# RL1, RL2 and RF 1 um wide and 60 um long.
+# Lengths and widths in um, w is the total over ng fingers. Not sized, so no predictions.
+
+set block tia
+
+set instances {
+    M1   {model sg13_lv_nmos w 4 l 0.5 ng 8}
+    M2   {model sg13_lv_nmos w 4 l 0.5 ng 8}
+    M3   {model sg13_lv_nmos w 1 l 0.5 ng 2}
+    M4   {model sg13_lv_nmos w 1 l 0.5 ng 2}
+    M5   {model sg13_lv_nmos w 0.5 l 0.5 ng 1}
+    M6   {model sg13_lv_nmos w 0.5 l 0.5 ng 1}
+    M7   {model sg13_lv_nmos w 0.5 l 0.13 ng 1}
+    M8   {model sg13_lv_nmos w 0.5 l 0.13 ng 1}
+    M9   {model sg13_lv_nmos w 0.5 l 0.13 ng 1}
+    MB   {model sg13_lv_nmos w 8 l 0.13 ng 2}
+    MDN  {model sg13_lv_nmos w 1 l 0.13 ng 1}
+    MPD  {model sg13_lv_pmos w 4 l 0.13 ng 1}
+    MIN1 {model sg13_lv_nmos w 1 l 0.13 ng 1}
+    MIP1 {model sg13_lv_pmos w 2 l 0.13 ng 1}
+    MIN2 {model sg13_lv_nmos w 1 l 0.13 ng 1}
+    MIP2 {model sg13_lv_pmos w 2 l 0.13 ng 1}
+    RL1P {model rppd w 1 l 60 b 0 m 1}
+    RL1N {model rppd w 1 l 60 b 0 m 1}
+    RL2P {model rppd w 1 l 60 b 0 m 1}
+    RL2N {model rppd w 1 l 60 b 0 m 1}
+    RFP  {model rppd w 1 l 60 b 0 m 1}
+    RFN  {model rppd w 1 l 60 b 0 m 1}
+    RB   {model rppd w 1 l 23.6 b 0 m 1}
+    CB   {model cap_cmim w 10 l 10 m 1}
+}

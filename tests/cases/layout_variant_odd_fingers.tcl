@@ -1,0 +1,33 @@
+# Layout test variant: odd finger counts where the ranges allow them.
+# M5/M6 in 7 fingers, M7 in 15, M8 in 9, M9 in 7. M1/M2 (a multiple of 4) and
+# M3/M4 (even) have no odd counts.
+# Lengths and widths in um, w is the total over ng fingers. Not sized, so no predictions.
+
+set block tia
+
+set instances {
+    M1   {model sg13_lv_nmos w 32 l 0.13 ng 16}
+    M2   {model sg13_lv_nmos w 32 l 0.13 ng 16}
+    M3   {model sg13_lv_nmos w 16 l 0.13 ng 4}
+    M4   {model sg13_lv_nmos w 16 l 0.13 ng 4}
+    M5   {model sg13_lv_nmos w 7 l 0.13 ng 7}
+    M6   {model sg13_lv_nmos w 7 l 0.13 ng 7}
+    M7   {model sg13_lv_nmos w 45 l 0.13 ng 15}
+    M8   {model sg13_lv_nmos w 31.5 l 0.13 ng 9}
+    M9   {model sg13_lv_nmos w 7 l 0.13 ng 7}
+    MB   {model sg13_lv_nmos w 8 l 0.13 ng 2}
+    MDN  {model sg13_lv_nmos w 1 l 0.13 ng 1}
+    MPD  {model sg13_lv_pmos w 4 l 0.13 ng 1}
+    MIN1 {model sg13_lv_nmos w 1 l 0.13 ng 1}
+    MIP1 {model sg13_lv_pmos w 2 l 0.13 ng 1}
+    MIN2 {model sg13_lv_nmos w 1 l 0.13 ng 1}
+    MIP2 {model sg13_lv_pmos w 2 l 0.13 ng 1}
+    RL1P {model rppd w 1 l 5.4 b 0 m 1}
+    RL1N {model rppd w 1 l 5.4 b 0 m 1}
+    RL2P {model rppd w 1 l 9.25 b 0 m 1}
+    RL2N {model rppd w 1 l 9.25 b 0 m 1}
+    RFP  {model rppd w 1 l 8.35 b 0 m 1}
+    RFN  {model rppd w 1 l 8.35 b 0 m 1}
+    RB   {model rppd w 1 l 23.6 b 0 m 1}
+    CB   {model cap_cmim w 10 l 10 m 1}
+}

@@ -177,7 +177,7 @@ test predict-decks-2 {a design sized for 0.3 pF runs copies with 0.3 pF at both 
 test predict-decks-3 {a bench with one input capacitor of 0.5 pF cannot take another source and fails} -setup {
     set folder [file join $predict_test::scratch decks]
     file mkdir $folder
-    foreach bench {startup noise ac} {
+    foreach bench {startup powerdown noise ac} {
         file copy -force [file join $bharal::root benches tia $bench.sp] [file join $folder $bench.sp]
     }
     set text [bharal::params::slurp [file join $folder noise.sp]]
@@ -258,20 +258,83 @@ test predict-simulated-2 {a simulated value of 0 is not compared and fails} -bod
 # COLLECTING THE RUNS
 test predict-collect-1 {a bench result without one of its figures is a failed run} -body {
     set plan [bharal::predict::plan {{tt 27}} netlist.spice]
-    set results [list {ok {settle_ns 3.1}} {ok {in_na 136}} {ok {zt_kohm 3.7 peaking_db 0}}]
+    set results [list {ok {settle_ns 3.1}} {ok {ipd_ua 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 peaking_db 0 idd_ma 1.0}}]
     set collected [bharal::predict::collect $plan $results]
     list [dict get $collected simulated] [dict get $collected failures]
-} -result {{{tt 27} {settle_ns 3.1 in_na 136 zt_kohm 3.7}} {{ac bench at tt, 27 C printed no bw_mhz}}}
+} -result {{{tt 27} {settle_ns 3.1 ipd_ua 0.2 in_na 136 zt_kohm 3.7 idd_ma 1.0 peaking_db 0}} {{ac bench at tt, 27 C printed no bw_mhz}}}
+
+test predict-collect-4 {a powerdown run without its figure is a failed run} -body {
+    set plan [bharal::predict::plan {{tt 27}} netlist.spice]
+    set results [list {ok {settle_ns 3.1}} {ok {idd_a 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 bw_mhz 900 peaking_db 0 idd_ma 1.0}}]
+    dict get [bharal::predict::collect $plan $results] failures
+} -result {{powerdown bench at tt, 27 C printed no ipd_ua}}
 
 test predict-collect-2 {a failed run is reported with its bench, corner and temperature} -body {
     set plan [bharal::predict::plan {{ss 85}} netlist.spice]
-    set results [list {error {spice: startup.sp timed out after 1800 s, see run.log}} {ok {in_na 136}} {ok {zt_kohm 3.7 bw_mhz 1300}}]
+    set results [list {error {spice: startup.sp timed out after 1800 s, see run.log}} {ok {ipd_ua 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 bw_mhz 1300 idd_ma 1.0 peaking_db 0}}]
     dict get [bharal::predict::collect $plan $results] failures
 } -result {{startup bench at ss, 85 C failed: spice: startup.sp timed out after 1800 s, see run.log}}
 
 test predict-collect-3 {the plan runs the startup bench first, at seed 1} -body {
     lmap run [bharal::predict::plan {{tt 27} {ff -40}} netlist.spice] {list [lindex $run 0] [lindex $run 1] [file tail [lindex $run 2]] [lindex $run 4]}
-} -result {{startup {tt 27} startup.sp {-corner tt -temp 27 -seed 1}} {startup {ff -40} startup.sp {-corner ff -temp -40 -seed 1}} {noise {tt 27} noise.sp {-corner tt -temp 27 -seed 1}} {noise {ff -40} noise.sp {-corner ff -temp -40 -seed 1}} {ac {tt 27} ac.sp {-corner tt -temp 27 -seed 1}} {ac {ff -40} ac.sp {-corner ff -temp -40 -seed 1}}}
+} -result {{startup {tt 27} startup.sp {-corner tt -temp 27 -seed 1}} {startup {ff -40} startup.sp {-corner ff -temp -40 -seed 1}} {powerdown {tt 27} powerdown.sp {-corner tt -temp 27 -seed 1}} {powerdown {ff -40} powerdown.sp {-corner ff -temp -40 -seed 1}} {noise {tt 27} noise.sp {-corner tt -temp 27 -seed 1}} {noise {ff -40} noise.sp {-corner ff -temp -40 -seed 1}} {ac {tt 27} ac.sp {-corner tt -temp 27 -seed 1}} {ac {ff -40} ac.sp {-corner ff -temp -40 -seed 1}}}
+
+# ROWS ON THE SCHEMATIC
+# Benches at two points, the first a little better on every row than the second.
+proc predict_test::benched {args} {
+    set good {zt_kohm 3.5 bw_mhz 900 in_na 200 idd_ma 1.0 settle_ns 8 ipd_ua 0.2 peaking_db 0.2}
+    set simulated [dict create {tt 27} $good {ss 85} $good]
+    foreach {point figure value} $args {
+        dict set simulated $point $figure $value
+    }
+    return $simulated
+}
+
+proc predict_test::row {rows name} {
+    foreach row $rows {
+        if {[dict get $row row] eq $name} {
+            return [lmap key {worst point met} {dict get $row $key}]
+        }
+    }
+    return "no row $name"
+}
+
+foreach {figure name first second worst where} {
+    bw_mhz bandwidth 800 900 800 {tt 27}
+    bw_mhz bandwidth 900 800 800 {ss 85}
+    in_na input_noise 250 200 250 {tt 27}
+    in_na input_noise 200 250 250 {ss 85}
+} {
+    test predict-rows-$name-$first-$second "the row $name takes its worst of $first and $second" -body {
+        set rows [bharal::predict::rows [predict_test::benched {tt 27} $figure $first {ss 85} $figure $second] \
+            $predict_test::limits {{tt 27} {ss 85}}]
+        lrange [predict_test::row $rows $name] 0 1
+    } -result [list $worst $where]
+}
+
+foreach {figure name value met problems} {
+    zt_kohm transimpedance 2.999 0 1
+    zt_kohm transimpedance 3.001 1 0
+    ipd_ua powerdown_current 5.001 0 1
+    ipd_ua powerdown_current 4.999 1 0
+    peaking_db peaking 1.001 0 0
+} {
+    test predict-rows-$name-$value "the row $name at $value: met $met, failing the check $problems" -body {
+        set rows [bharal::predict::rows [predict_test::benched {ss 85} $figure $value] $predict_test::limits {{tt 27} {ss 85}}]
+        list [lindex [predict_test::row $rows $name] 2] [llength [bharal::predict::row_problems $rows]]
+    } -result [list $met $problems]
+}
+
+test predict-rows-missing {a point whose runs failed is left out of the rows} -body {
+    set simulated [predict_test::benched {ss 85} bw_mhz 600]
+    dict unset simulated {ss 85}
+    predict_test::row [bharal::predict::rows $simulated $predict_test::limits {{tt 27} {ss 85}}] bandwidth
+} -result {900 {tt 27} 1}
+
+test predict-rows-report {a missed binding row names its point and limit} -body {
+    set rows [bharal::predict::rows [predict_test::benched {ss 85} bw_mhz 699] $predict_test::limits {{tt 27} {ss 85}}]
+    list [bharal::predict::row_problems $rows] [lsearch -inline [bharal::predict::rows_report $rows limits.toml] "| bandwidth *"]
+} -result {{{the row bandwidth is missed on the schematic: 699 at ss, 85 C against at least 700}} {| bandwidth | at least 700 | 699 | ss, 85 C | missed |}}
 
 # CHILD RUNS
 test predict-child-1 {a child that was killed has failed} -body {
@@ -607,10 +670,11 @@ proc predict_test::command {args} {
 
 test predict-command-1 {the committed design passes at tt, 27 C, its fresh predictions equal to those written} -body {
     lassign [predict_test::command --points {tt 27}] status out err
-    list $status [llength [regexp -all -inline {\| met \|} $out]] \
+    list $status [regexp -all -line {^\| tt, 27 C \| .* \| met \|$} $out] \
         [string match {*4 of 4 figures compared, 0 not formed, 0 runs failed, 0 misses*} $out] \
-        [string match {*The fresh predictions equal those that designs/tia/params.tcl writes, to its precision of %.4g.*} $out] $err
-} -result {0 4 1 1 {}}
+        [string match {*The fresh predictions equal those that designs/tia/params.tcl writes, to its precision of %.4g.*} $out] \
+        [regexp -all -line {^\| [a-z_]+( \(stretch\))? \| at (least|most) [0-9.]+ \| [0-9.e+-]+ \| tt, 27 C \| met \|$} $out] $err
+} -result {0 4 1 1 7 {}}
 
 # The committed design with RF half as long: about half the transimpedance is predicted, while
 # the committed netlist keeps the whole RF. In a run of this test the transimpedance, bandwidth and
@@ -628,7 +692,7 @@ test predict-command-2 {a design whose RF differs from the netlist's misses the 
         [regexp -- "\n\\| bharal:predict:tia:transimpedance:tt_27 \\| 1\.\[0-9\]+ \\| 3\.\[0-9\]+ \\| -5\[0-9.\]+ % \\| not in [string map {/ \\/ . \\.} $pending] \\|  \\|\n" $out] \
         [predict_test::count $out$err "not in $pending"] \
         [string match "*bharal:predict:tia:transimpedance:tt_27 misses by -* and is missing from $pending*" $err] \
-        [string match "*fresh predictions differ from those that $path writes*| tt, 27 C | zt_kohm | 3.641 | 1.*" $out]
+        [string match "*fresh predictions differ from those that $path writes*| tt, 27 C | zt_kohm | [format %.4g [dict get [bharal::params::predictions $predict_test::design] {tt 27} zt_kohm]] | 1.*" $out]
 } -result {1 1 3 1 1}
 
 test predict-command-3 {the exchanged tables leave every figure unformed, listed in the miss table with the reason} -body {
@@ -643,15 +707,16 @@ test predict-command-3 {the exchanged tables leave every figure unformed, listed
 test predict-command-4 {the points come from the params file's specification, here at 0 and 60 C} -setup {
     set limitsName tests/cases/predict_limits_other_temps.toml
     set tables [file join $predict_test::scratch other_temps]
-    exec [info nameofexecutable] [file join $bharal::root bin bharal] tables --corner tt --lengths 0.13 --temps 0,60 --jobs 2 --out $tables
-    set limits [bharal::size::limits [file join $bharal::root $limitsName]]
     set instances [dict get [bharal::params::read $predict_test::design] instances]
+    set lengths [lsort -real -unique [lmap {name values} $instances {expr {[dict exists $values ng] ? [dict get $values l] : [continue]}}]]
+    exec [info nameofexecutable] [file join $bharal::root bin bharal] tables --corner tt --lengths [join $lengths ,] --temps 0,60 --jobs 2 --out $tables
+    set limits [bharal::size::limits [file join $bharal::root $limitsName]]
     set predictions [bharal::size::predictions $instances [dict create tt [bharal::tables::load [file join $tables tt.tsv]]] $limits 0.5e-12]
     set path [file join $predict_test::scratch other_temps.tcl]
     bharal::size::write $path $instances $predictions "predict.test" $limitsName 0.5e-12
 } -body {
     lassign [predict_test::command --params $path --tables $tables] status out err
-    list $status [regexp {6 runs at 2 of 2 points} $out] [regexp -all -line {^\| tt, (0|60) C \| .* \| met \|$} $out] $err
+    list $status [regexp {8 runs at 2 of 2 points} $out] [regexp -all -line {^\| tt, (0|60) C \| .* \| met \|$} $out] $err
 } -result {0 1 8 {}}
 file delete -force $predict_test::scratch
 cleanupTests

@@ -124,12 +124,26 @@ test size-fingers-1 {a narrow pair takes the least finger count, at its narrowes
 } -result {32.0 16}
 
 test size-fingers-2 {a wide pair takes fingers of at most 5 um in multiples of 4} -body {
-    bharal::size::fingers 150 4 5.0 16 2.0
-} -result {144.0 32}
+    lassign [bharal::size::fingers 150 4 5.0 16 2.0] width count
+    list [format %.1f $width] $count
+} -result {150.4 32}
 
-test size-fingers-3 {finger widths round to 0.5 um} -body {
-    bharal::size::fingers 26 1 4.0 2 2.0
-} -result {24.5 7}
+test size-fingers-3 {finger widths round to 0.1 um} -body {
+    lassign [bharal::size::fingers 26 1 4.0 2 2.0] width count
+    list [format %.1f $width] $count
+} -result {25.9 7}
+
+test size-fingers-4 {a transistor off the grid keeps its width and length, with the rule's finger count} -body {
+    bharal::size::transistor sg13_lv_nmos 26.3 0.237 0 4 5.0 8 1.0
+} -result {model sg13_lv_nmos w 26.3 l 0.237 ng 8}
+
+test size-fingers-6 {a transistor off the grid is never narrower than its narrowest fingers} -body {
+    bharal::size::transistor sg13_lv_nmos 0.12 0.2 0 1 4.0 1 0.5
+} -result {model sg13_lv_nmos w 0.5 l 0.2 ng 1}
+
+test size-fingers-5 {a transistor on the grid takes its length to 0.01 um} -body {
+    bharal::size::transistor sg13_lv_nmos 26.3 0.237 1 4 5.0 8 1.0
+} -result {model sg13_lv_nmos w 26.4 l 0.24 ng 8}
 
 # ACCEPTANCE
 # Each row picks its worst over the points: the least for a min row, the greatest for a max row.
@@ -225,36 +239,69 @@ test size-peaking-1 {a single pole does not peak} -body {
 } -result 0.000000
 
 # REFUSAL OF THE SEARCH
-namespace eval size_test {
-    variable targets {transimpedance 3.3 bandwidth 840.0 input_noise 240.0 peaking 0.3}
-    variable points {slow {ss 85} low {ff -40} hot {ff 85} cold {ss -40}}
+# A search's state whose nearest design has the given shortfalls and figures, with tt for every
+# point, since the short table holds tt alone.
+proc size_test::state {shortfalls {nearest 1}} {
+    variable cases
+    set table [bharal::tables::load [file join $cases tables_short_tt.tsv]]
+    set instances [dict get [bharal::params::read [file join $bharal::root designs tia params.tcl]] instances]
+    set state [dict create limits [bharal::size::limits $size_test::limits] tables [dict create tt $table] cin 0.5e-12 \
+        targets {transimpedance 3.3 bandwidth 840.0 input_noise 240.0 supply_current 9.0 peaking 0.3} \
+        points {slow {tt 85} low {tt 27} hot {tt 85} cold {tt 27}} nearest ""]
+    if {$nearest} {
+        dict set state nearest [dict create shortfall 1.0 instances $instances shortfalls $shortfalls \
+            figures {bw_mhz 839.9 in_na 240.1 peaking_db 0.31 idd_ma 9.01}]
+    }
+    return $state
 }
 
-foreach {name reached message} {
-    none {bw_mhz 0.0 in_na {} peaking_db {}} {size: refused, bandwidth at ss, 85 C: no design of the search has an operating point inside the tables with 0.25 V across each tail}
-    bandwidth {bw_mhz 839.9 in_na {} peaking_db {}} {size: refused, bandwidth at ss, 85 C: best 839.9 MHz against at least 840 MHz with the sizer's margin}
-    noise {bw_mhz 900.0 in_na 240.1 peaking_db {}} {size: refused, input_noise at ff, 85 C: best 240.1 nA against at most 240 nA with the sizer's margin}
-    peaking {bw_mhz 900.0 in_na 200.0 peaking_db 0.31} {size: refused, peaking at ss, 85 C or ss, -40 C: best 0.31 dB against at most 0.3 dB with the sizer's margin}
+test size-refuse-none {a search without any operating point refuses with its points} -body {
+    bharal::size::refuse [size_test::state {} 0]
+} -returnCodes error -result {size: refused, no design of the search has an operating point inside the tables at tt, 27 C; tt, 85 C}
+
+foreach {name shortfalls message} {
+    bandwidth {bandwidth 0.2 input_noise 0.1 peaking 0 headroom 0}
+        {size: refused, bandwidth at tt, 85 C: best 839.9 MHz against at least 840 MHz with the sizer's and the search's margins; there *}
+    noise {bandwidth 0.1 input_noise 0.2 peaking 0 headroom 0}
+        {size: refused, input_noise at tt, 85 C: best 240.1 nA against at most 240 nA with the sizer's and the search's margins; there *}
+    supply {bandwidth 0 supply_current 0.3 peaking 0.1 headroom 0}
+        {size: refused, supply_current at tt, 85 C: best 9.01 mA against at most 9 mA with the sizer's and the search's margins; there *}
+    peaking {bandwidth 0 input_noise 0 peaking 0.2 headroom 0.1}
+        {size: refused, peaking at tt, 85 C: best 0.31 dB at this point, tt, 27 C or tt, 27 C against at most 0.3 dB with the sizer's and the search's margins; there *}
+    headroom {bandwidth 0.1 input_noise 0 peaking 0 headroom 0.3}
+        {size: refused, headroom at tt, 27 C: the nearest design misses a tail's 0.25 V, a pair's saturation or the output window by 0.03 V in all; there *}
 } {
-    test size-refuse-$name "the search refuses on $name with its point and best figure" -body {
-        bharal::size::refuse $reached $size_test::targets $size_test::points
-    } -returnCodes error -result $message
+    test size-refuse-$name "the search refuses on the shortest row, $name, with its point and best figure" -body {
+        bharal::size::refuse [size_test::state $shortfalls]
+    } -returnCodes error -match glob -result $message
 }
 
-# The best of failing steps: the greatest bandwidth and the least noise and peaking, in both orders.
-test size-better-1 {the better figures of two steps, the better first} -body {
-    bharal::size::better [bharal::size::better {bw_mhz 0.0 in_na {} peaking_db {}} {bw_mhz 900 in_na 250 peaking_db 0.5}] \
-        {bw_mhz 800 in_na 260 peaking_db 0.6}
-} -result {bw_mhz 900 in_na 250 peaking_db 0.5}
+# The limit's argument at the refused point: the transimpedance limit and the gain-limited
+# bandwidth, whose printed factors give it again by hand.
+test size-refuse-argument {a refusal gives the transimpedance limit and the gain-limited bandwidth from its printed factors} -body {
+    catch {bharal::size::refuse [size_test::state {bandwidth 0.2 input_noise 0.1}]} message
+    if {![regexp {transimpedance limit A0 fA / \(2 pi CT f3dB\^2\) is ([0-9.e+-]+) kOhm per side against the design's ([0-9.e+-]+) kOhm, and the gain-limited bandwidth sqrt\(2\) A0 / \(2 pi RF CT\) is ([0-9.e+-]+) MHz with A0 ([0-9.e+-]+), RF ([0-9.e+-]+) kOhm and CT ([0-9.e+-]+) pF$} \
+            $message -> limit design gainLimited a0 rf ct]} {
+        error "size_test: unexpected refusal: $message"
+    }
+    set byHand [expr {sqrt(2) * $a0 / (2 * acos(-1) * $rf * 1e3 * $ct * 1e-12) / 1e6}]
+    expr {abs($byHand / $gainLimited - 1) < 0.01 && $limit > 0 && $design > 0}
+} -result 1
 
-test size-better-2 {the better figures of two steps, the better second} -body {
-    bharal::size::better [bharal::size::better {bw_mhz 0.0 in_na {} peaking_db {}} {bw_mhz 800 in_na 260 peaking_db 0.6}] \
-        {bw_mhz 900 in_na 250 peaking_db 0.5}
-} -result {bw_mhz 900 in_na 250 peaking_db 0.5}
+# CHOICES OF THE SEARCH
+test size-choices-1 {the cube's corners give each variable's bounds, and drop2 the window at the cold slow point} -body {
+    set state [dict create jtail 1e-5 rbias 6e3 rf 2e3 vdd 1.2 cold_scale 0.8]
+    lassign [bharal::size::choices $state [lrepeat 11 0.0]] low outsideLow
+    lassign [bharal::size::choices $state [lrepeat 11 1.0]] high outsideHigh
+    list [format %.3g [dict get $low i1]] [format %.3g [dict get $high i1]] [format %.4f [expr {[dict get $low drop2] * 0.8}]] \
+        [format %.4f [expr {[dict get $high drop2] * 0.8}]] [dict get $low length1] [dict get $high length1] $outsideLow $outsideHigh
+} -result {3e-05 0.006 0.2500 0.3500 0.13 0.5 0.0 0.0}
 
-test size-better-3 {a step without noise or peaking leaves the best of those as they were} -body {
-    bharal::size::better {bw_mhz 900.0 in_na 250 peaking_db {}} {bw_mhz 700 in_na {} peaking_db {}}
-} -result {bw_mhz 900.0 in_na 250 peaking_db {}}
+test size-choices-2 {a point outside the cube is held on its face and scores its distance} -body {
+    set state [dict create jtail 1e-5 rbias 6e3 rf 2e3 vdd 1.2 cold_scale 0.8]
+    lassign [bharal::size::choices $state [list -0.2 {*}[lrepeat 9 0.5] 1.3]] choices outside
+    list [format %.3g [dict get $choices i1]] [dict get $choices density] [format %.2f $outside]
+} -result {3e-05 6.0 0.50}
 
 # HEADROOM
 proc size_test::headroom {point node value} {
@@ -270,19 +317,23 @@ test size-headroom-1 {tails with room and outputs in their window pass} -body {
 
 test size-headroom-2 {a tail just under 0.25 V fails at its point} -body {
     size_test::headroom {ff 85} tail2_v 0.249
-} -result {{tail2_v at ff, 85 C is 0.249 V, below 0.25 V}}
+} -result {{{ff 85} {tail2_v at ff, 85 C is 0.249 V, below 0.25 V}}}
 
 test size-headroom-3 {outputs just below 0.85 V at ss, -40 C fail} -body {
     size_test::headroom {ss -40} out_v 0.849
-} -result {{the outputs at ss, -40 C sit at 0.849 V, outside 0.85 to 0.95 V}}
+} -result {{{ss -40} {the outputs at ss, -40 C sit at 0.849 V, outside 0.85 to 0.95 V}}}
 
 test size-headroom-4 {outputs just above 0.95 V at ss, -40 C fail} -body {
     size_test::headroom {ss -40} out_v 0.951
-} -result {{the outputs at ss, -40 C sit at 0.951 V, outside 0.85 to 0.95 V}}
+} -result {{{ss -40} {the outputs at ss, -40 C sit at 0.951 V, outside 0.85 to 0.95 V}}}
 
 test size-headroom-5 {a pair just out of saturation fails at its point} -body {
     size_test::headroom {ff 85} saturation_v -0.001
-} -result {{a pair at ff, 85 C leaves saturation by 0.001 V}}
+} -result {{{ff 85} {a pair at ff, 85 C leaves saturation by 0.001 V}}}
+
+test size-headroom-7 {outputs above 0.95 V elsewhere than the cold slow point pass} -body {
+    size_test::headroom {ff 85} out_v 0.97
+} -result {}
 
 test size-headroom-6 {a pair just in saturation passes} -body {
     size_test::headroom {ff 85} saturation_v 0.001

@@ -112,15 +112,34 @@ test size-simulation-currents {predicted supply and power-down current at ff, 85
 } -result {}
 
 # OTHER SPECIFICATIONS
-foreach {name cin} {fast 0.3 large_diode 1.0} {
+# The last two have sources of 1 and 1.5 pF and a stretch peaking row, and the sizer of
+# commit 342e8be refused both (reports/tia/sizing.md).
+foreach {name cin rows} {fast 0.3 6 large_diode 1.0 6 high_gain 1.0 7 large_source 1.5 7} {
     test size-simulation-$name-1 "the specification $name with $cin pF sizes, every row met with its margin" -body {
         lassign [size_simulation_test::size $name --limits [file join $size_simulation_test::cases size_limits_$name.toml] --cin $cin] \
             status output out
         puts $output
         list $status [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} $output] \
             [file exists [file join $out params.tcl]] [file exists [file join $out netlist tia.spice]]
-    } -result {0 6 1 1}
+    } -result [list 0 $rows 1 1]
 }
+
+# GAIN-LIMITED BANDWIDTH AGAINST THE SOLVER
+# With 1 pF per input the loop is overdamped and its bandwidth is close to sqrt(2) A0 / (2 pi RF CT),
+# the figure a refusal gives. We hold it within 25 % of the solver's closed-loop bandwidth at
+# ss, 85 C on the high-gain design, which tells a factor of 2 or a lost sqrt(2).
+test size-simulation-gain-limited {the gain-limited bandwidth of the 1 pF design within 25 % of the solver's} -body {
+    lassign [size_simulation_test::size high_gain --limits [file join $size_simulation_test::cases size_limits_high_gain.toml] --cin 1.0] \
+        status output out
+    set limits [bharal::size::limits [file join $size_simulation_test::cases size_limits_high_gain.toml]]
+    set tables [dict create ss [bharal::tables::load [file join $bharal::root build tables ss.tsv]]]
+    set instances [dict get [bharal::params::read [file join $out params.tcl]] instances]
+    set study [bharal::size::study $instances $tables $limits 1e-12]
+    set ratio [expr {[dict get $study gain_limited_hz] / [dict get $study bandwidth_hz]}]
+    puts [format "high-gain design at ss, 85 C: gain-limited %.4g MHz, solver %.4g MHz, ratio %.3f" \
+        [expr {[dict get $study gain_limited_hz] / 1e6}] [expr {[dict get $study bandwidth_hz] / 1e6}] $ratio]
+    expr {abs($ratio - 1) < 0.25}
+} -result 1
 
 # PEAKING AGAINST NGSPICE
 # The fast specification has no peaking row, so its loop peaks by more than a dB, which tells a
@@ -147,10 +166,10 @@ test size-simulation-other-1 {another specification leaves the committed design 
     expr {[size_simulation_test::slurp $size_simulation_test::design] eq $before}
 } -result 1
 
-test size-simulation-unreachable {a specification the topology cannot meet is refused with the row, the point and the best figure} -body {
+test size-simulation-unreachable {a specification the topology cannot meet is refused with the row, the point, the best figure and the limit's argument} -body {
     lassign [size_simulation_test::size unreachable --limits [file join $size_simulation_test::cases size_limits_unreachable.toml] --cin 1.0] \
         status output out
-    list $status [regexp {refused, bandwidth at ss, 85 C: best [0-9.]+ MHz against at least 1800 MHz} $output] \
+    list $status [regexp {refused, bandwidth at ss, 85 C: best [0-9.]+ MHz against at least 1836 MHz with the sizer's and the search's margins; there the transimpedance limit A0 fA / \(2 pi CT f3dB\^2\) is [0-9.]+ kOhm per side against the design's [0-9.]+ kOhm, and the gain-limited bandwidth sqrt\(2\) A0 / \(2 pi RF CT\) is [0-9.]+ MHz} $output] \
         [file exists [file join $out params.tcl]]
 } -result {1 1 0}
 

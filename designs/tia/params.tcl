@@ -11,15 +11,15 @@ set limits signoff/tia.limits.toml
 set source_pf 0.5
 
 set instances {
-    M1   {model sg13_lv_nmos w 32 l 0.13 ng 16}
-    M2   {model sg13_lv_nmos w 32 l 0.13 ng 16}
-    M3   {model sg13_lv_nmos w 16 l 0.13 ng 4}
-    M4   {model sg13_lv_nmos w 16 l 0.13 ng 4}
-    M5   {model sg13_lv_nmos w 1 l 0.13 ng 1}
-    M6   {model sg13_lv_nmos w 1 l 0.13 ng 1}
-    M7   {model sg13_lv_nmos w 44 l 0.13 ng 11}
-    M8   {model sg13_lv_nmos w 28 l 0.13 ng 8}
-    M9   {model sg13_lv_nmos w 1.5 l 0.13 ng 1}
+    M1   {model sg13_lv_nmos w 39.2 l 0.14 ng 8}
+    M2   {model sg13_lv_nmos w 39.2 l 0.14 ng 8}
+    M3   {model sg13_lv_nmos w 15.2 l 0.15 ng 4}
+    M4   {model sg13_lv_nmos w 15.2 l 0.15 ng 4}
+    M5   {model sg13_lv_nmos w 0.5 l 0.17 ng 1}
+    M6   {model sg13_lv_nmos w 0.5 l 0.17 ng 1}
+    M7   {model sg13_lv_nmos w 35.1 l 0.13 ng 9}
+    M8   {model sg13_lv_nmos w 28.8 l 0.13 ng 8}
+    M9   {model sg13_lv_nmos w 1.3 l 0.13 ng 1}
     MB   {model sg13_lv_nmos w 8 l 0.13 ng 2}
     MDN  {model sg13_lv_nmos w 1 l 0.13 ng 1}
     MPD  {model sg13_lv_pmos w 4 l 0.13 ng 1}
@@ -27,12 +27,12 @@ set instances {
     MIP1 {model sg13_lv_pmos w 2 l 0.13 ng 1}
     MIN2 {model sg13_lv_nmos w 1 l 0.13 ng 1}
     MIP2 {model sg13_lv_pmos w 2 l 0.13 ng 1}
-    RL1P {model rppd w 1 l 5.4 b 0 m 1}
-    RL1N {model rppd w 1 l 5.4 b 0 m 1}
-    RL2P {model rppd w 1 l 9.25 b 0 m 1}
-    RL2N {model rppd w 1 l 9.25 b 0 m 1}
-    RFP  {model rppd w 1 l 8.35 b 0 m 1}
-    RFN  {model rppd w 1 l 8.35 b 0 m 1}
+    RL1P {model rppd w 1 l 5.8 b 0 m 1}
+    RL1N {model rppd w 1 l 5.8 b 0 m 1}
+    RL2P {model rppd w 1 l 7.8 b 0 m 1}
+    RL2N {model rppd w 1 l 7.8 b 0 m 1}
+    RFP  {model rppd w 1 l 8.5 b 0 m 1}
+    RFN  {model rppd w 1 l 8.5 b 0 m 1}
     RB   {model rppd w 1 l 23.6 b 0 m 1}
     CB   {model cap_cmim w 10 l 10 m 1}
 }
@@ -40,19 +40,19 @@ set instances {
 # PREDICTIONS
 # The sizer's figures at each corner and temperature, named as the benches print them.
 set predictions {
-    {tt -40}   {zt_kohm 3.657 bw_mhz 1161 peaking_db 3.943e-06 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91}
-    {tt 27}    {zt_kohm 3.641 bw_mhz 1055 peaking_db 7.917e-06 in_na 204.9 idd_ma 0.8174 ipd_ua 0.002757 settle_ns 7.115}
-    {tt 85}    {zt_kohm 3.625 bw_mhz 954.6 peaking_db 1.248e-05 in_na 214.3 idd_ma 0.8604 ipd_ua 0.03746 settle_ns 7.344}
-    {ff -40}   {zt_kohm 3.347 bw_mhz 1385 peaking_db 1.53e-06 in_na 201.7 idd_ma 0.9612 ipd_ua 0.0005453 settle_ns 6.448}
-    {ff 27}    {zt_kohm 3.334 bw_mhz 1258 peaking_db 4.408e-06 in_na 218 idd_ma 1.012 ipd_ua 0.01814 settle_ns 6.636}
-    {ff 85}    {zt_kohm 3.318 bw_mhz 1130 peaking_db 7.92e-06 in_na 227.6 idd_ma 1.061 ipd_ua 0.1814 settle_ns 6.852}
-    {ss -40}   {zt_kohm 4.026 bw_mhz 1089 peaking_db 3.502e-06 in_na 183.4 idd_ma 0.6353 ipd_ua 9.049e-07 settle_ns 7.419}
-    {ss 27}    {zt_kohm 3.99 bw_mhz 966.4 peaking_db 8.966e-06 in_na 197.2 idd_ma 0.6646 ipd_ua 0.0001454 settle_ns 7.572}
-    {ss 85}    {zt_kohm 3.968 bw_mhz 868.8 peaking_db 1.472e-05 in_na 205.8 idd_ma 0.6996 ipd_ua 0.003535 settle_ns 7.817}
-    {fs -40}   {zt_kohm 3.691 bw_mhz 1223 peaking_db 2.571e-06 in_na 191.5 idd_ma 0.8162 ipd_ua 0.0001464 settle_ns 7.055}
-    {fs 27}    {zt_kohm 3.676 bw_mhz 1112 peaking_db 6.221e-06 in_na 206.7 idd_ma 0.8614 ipd_ua 0.006457 settle_ns 7.254}
-    {fs 85}    {zt_kohm 3.661 bw_mhz 1003 peaking_db 1.05e-05 in_na 215.8 idd_ma 0.9051 ipd_ua 0.07591 settle_ns 7.496}
-    {sf -40}   {zt_kohm 3.655 bw_mhz 1163 peaking_db 3.705e-06 in_na 190.8 idd_ma 0.7383 ipd_ua 2.688e-05 settle_ns 6.801}
-    {sf 27}    {zt_kohm 3.631 bw_mhz 1046 peaking_db 8.02e-06 in_na 205.9 idd_ma 0.7774 ipd_ua 0.001362 settle_ns 6.971}
-    {sf 85}    {zt_kohm 3.612 bw_mhz 941.7 peaking_db 1.284e-05 in_na 215.3 idd_ma 0.818 ipd_ua 0.01916 settle_ns 7.206}
+    {tt -40}   {zt_kohm 3.729 bw_mhz 1121 peaking_db 2.939e-06 in_na 188.6 idd_ma 0.7197 ipd_ua 4.4e-05 settle_ns 5.95}
+    {tt 27}    {zt_kohm 3.706 bw_mhz 1012 peaking_db 7.553e-06 in_na 202.8 idd_ma 0.7628 ipd_ua 0.002476 settle_ns 6.122}
+    {tt 85}    {zt_kohm 3.681 bw_mhz 904.7 peaking_db 1.316e-05 in_na 210.9 idd_ma 0.8045 ipd_ua 0.03364 settle_ns 6.332}
+    {ff -40}   {zt_kohm 3.413 bw_mhz 1333 peaking_db 6.019e-07 in_na 202.4 idd_ma 0.8945 ipd_ua 0.0004937 settle_ns 5.553}
+    {ff 27}    {zt_kohm 3.392 bw_mhz 1200 peaking_db 4.002e-06 in_na 217.3 idd_ma 0.9446 ipd_ua 0.01637 settle_ns 5.719}
+    {ff 85}    {zt_kohm 3.368 bw_mhz 1066 peaking_db 8.293e-06 in_na 225.4 idd_ma 0.9913 ipd_ua 0.1635 settle_ns 5.908}
+    {ss -40}   {zt_kohm 4.102 bw_mhz 1047 peaking_db 2.234e-06 in_na 181.4 idd_ma 0.5904 ipd_ua 8.174e-07 settle_ns 6.377}
+    {ss 27}    {zt_kohm 4.058 bw_mhz 921.3 peaking_db 8.69e-06 in_na 193.5 idd_ma 0.6195 ipd_ua 0.0001309 settle_ns 6.525}
+    {ss 85}    {zt_kohm 4.023 bw_mhz 818.2 peaking_db 1.585e-05 in_na 200.8 idd_ma 0.6535 ipd_ua 0.003177 settle_ns 6.73}
+    {fs -40}   {zt_kohm 3.765 bw_mhz 1182 peaking_db 1.429e-06 in_na 191.2 idd_ma 0.7599 ipd_ua 0.0001302 settle_ns 6.08}
+    {fs 27}    {zt_kohm 3.743 bw_mhz 1066 peaking_db 5.678e-06 in_na 205.1 idd_ma 0.8041 ipd_ua 0.005744 settle_ns 6.256}
+    {fs 85}    {zt_kohm 3.719 bw_mhz 950.8 peaking_db 1.089e-05 in_na 212.8 idd_ma 0.8465 ipd_ua 0.06757 settle_ns 6.467}
+    {sf -40}   {zt_kohm 3.724 bw_mhz 1116 peaking_db 2.814e-06 in_na 189.4 idd_ma 0.6864 ipd_ua 2.616e-05 settle_ns 5.851}
+    {sf 27}    {zt_kohm 3.693 bw_mhz 997.5 peaking_db 7.854e-06 in_na 203.2 idd_ma 0.7248 ipd_ua 0.001295 settle_ns 6.002}
+    {sf 85}    {zt_kohm 3.664 bw_mhz 888.6 peaking_db 1.379e-05 in_na 211.2 idd_ma 0.764 ipd_ua 0.01794 settle_ns 6.208}
 }

@@ -8,8 +8,11 @@ namespace eval bharal::predict {
         settle_ns {bench startup name settling label "settling (ns)"}
     }
 
-    # The long startup transients go first, so that the short runs fill the end.
-    variable benches {startup noise ac}
+    # Figures that the rows read beside the compared ones, each with the bench that prints it.
+    variable row_figures {idd_ma ac peaking_db ac ipd_ua powerdown}
+
+    # The long startup and powerdown transients go first, so that the short runs fill the end.
+    variable benches {startup powerdown noise ac}
 
     # A figure misses when its error passes 30 %. The limit carries 1e-9 of slack so that an
     # error of exactly 30 % does not become a miss through rounding, as 1.3 / 1.0 - 1 does.
@@ -111,6 +114,7 @@ proc bharal::predict::main {args} {
     set comparison [bharal::predict::compare $predictions [dict get $simulation simulated] $pending $points $known $reasons]
     set failures [dict get $simulation failures]
     set drift [bharal::predict::drift $predictions $written $points]
+    set rows [bharal::predict::rows [dict get $simulation simulated] $limits $points]
 
     puts [format "Prediction check of the TIA, %s sized for %s, predicted afresh from the tables in %s, against the benches on %s with %s pF per input, %d runs at %d of %d points on %d jobs in %.1f s of wall time" \
         [dict get $shown --params] $limitsName [dict get $shown --tables] [dict get $shown --netlist] $source \
@@ -119,8 +123,11 @@ proc bharal::predict::main {args} {
     puts [join [bharal::predict::report $comparison $failures [dict get $shown --pending]] \n]
     puts ""
     puts [join [bharal::predict::drift_report $drift [dict get $shown --params]] \n]
+    puts ""
+    puts [join [bharal::predict::rows_report $rows $limitsName] \n]
 
     set problems [bharal::predict::problems $comparison $failures [dict get $shown --pending]]
+    lappend problems {*}[bharal::predict::row_problems $rows]
     if {[llength $problems] > 0} {
         error "predict: the check fails\n[join $problems \n]"
     }
@@ -365,6 +372,7 @@ proc bharal::predict::simulate {points netlist jobs {decks {}}} {
 # A run that failed or printed no value of one of its bench's figures is a failure.
 proc bharal::predict::collect {plan results} {
     variable figures
+    variable row_figures
     if {[llength $plan] != [llength $results]} {
         error "predict: [llength $plan] runs gave [llength $results] results"
     }
@@ -378,10 +386,9 @@ proc bharal::predict::collect {plan results} {
             lappend failures "$where failed: $values"
             continue
         }
-        dict for {figure about} $figures {
-            if {[dict get $about bench] ne $bench} {
-                continue
-            }
+        set wanted [dict keys [dict filter $figures script {figure about} {expr {[dict get $about bench] eq $bench}}]]
+        lappend wanted {*}[dict keys [dict filter $row_figures value $bench]]
+        foreach figure $wanted {
             if {![dict exists $values $figure]} {
                 lappend failures "$where printed no $figure"
             } else {
@@ -571,4 +578,65 @@ proc bharal::predict::problems {comparison failures pendingName} {
         }
     }
     return [concat $problems [dict get $comparison problems]]
+}
+
+# ROWS ON THE SCHEMATIC
+# Each binding row of the specification, and its stretch peaking row, at its worst over the points
+# that ran, against its limit. Returns dicts of row, figure, bound, limit, worst, point, met and
+# stretch, in the limits' order. A point whose run failed has no figure and is left out, since the
+# failed run fails the check.
+proc bharal::predict::rows {simulated limits points} {
+    set result {}
+    dict for {name row} [dict merge [dict get $limits rows] [dict get $limits stretch]] {
+        set figure [lindex [split [dict get $bharal::size::rows $name figure] .] 1]
+        set bound [dict get $row bound]
+        set worst ""
+        foreach point $points {
+            if {![dict exists $simulated $point $figure]} {
+                continue
+            }
+            set value [dict get $simulated $point $figure]
+            if {$worst eq "" || ($bound eq "min" && $value < [lindex $worst 0]) || ($bound eq "max" && $value > [lindex $worst 0])} {
+                set worst [list $value $point]
+            }
+        }
+        if {$worst eq ""} {
+            continue
+        }
+        lassign $worst value point
+        set limit [dict get $row limit]
+        lappend result [dict create row $name figure $figure bound $bound limit $limit worst $value point $point \
+            met [expr {$bound eq "min" ? $value >= $limit : $value <= $limit}] stretch [dict exists $limits stretch $name]]
+    }
+    return $result
+}
+
+proc bharal::predict::rows_report {rows limitsName} {
+    set lines [list "Rows of $limitsName on the schematic, at their worst over the points that ran:" "" \
+        "| row | limit | worst | where | result |" "|---|---|---|---|---|"]
+    foreach row $rows {
+        lassign [bharal::predict::row_values $row] name bound limit worst point met stretch
+        lappend lines [format "| %s%s | %s %s | %s | %s | %s |" $name [expr {$stretch ? " (stretch)" : ""}] \
+            [expr {$bound eq "min" ? "at least" : "at most"}] [bharal::predict::number $limit] \
+            [bharal::predict::number $worst] [bharal::predict::describe $point] [expr {$met ? "met" : "missed"}]]
+    }
+    return $lines
+}
+
+# A binding row missed on the schematic fails the check. A stretch row missed is printed alone.
+proc bharal::predict::row_problems {rows} {
+    set problems {}
+    foreach row $rows {
+        lassign [bharal::predict::row_values $row] name bound limit worst point met stretch
+        if {!$met && !$stretch} {
+            lappend problems [format "the row %s is missed on the schematic: %s at %s against %s %s" $name \
+                [bharal::predict::number $worst] [bharal::predict::describe $point] \
+                [expr {$bound eq "min" ? "at least" : "at most"}] [bharal::predict::number $limit]]
+        }
+    }
+    return $problems
+}
+
+proc bharal::predict::row_values {row} {
+    return [lmap key {row bound limit worst point met stretch} {dict get $row $key}]
 }

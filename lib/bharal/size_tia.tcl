@@ -23,6 +23,8 @@ namespace eval bharal::size {
         peaking 0.70
     }
 
+    # Tails, the bias diode, the header and the power-down buffer are all this long, since longer
+    # NMOS leak more at VGS = 0 on this kit (design review R5).
     variable length 0.13
 
     # Tails and the bias diode run at this gm/ID at tt, 27 C, whose saturation voltage of about
@@ -46,6 +48,12 @@ namespace eval bharal::size {
     variable area_capacitance {cap_typ 1.5e-15 cap_bcs 1.35e-15 cap_wcs 1.65e-15}
     variable edge_capacitance 40e-18
 
+    # rppd's capacitance to the substrate at each end, from the kit's subcircuit rppd: area and
+    # edge capacitance per um^2 and um over half the body and its heads of 0.86 um.
+    variable rppd_area_capacitance 90e-18
+    variable rppd_edge_capacitance 25e-18
+    variable rppd_head 0.86
+
     # Wiring capacitance per node of the half circuit, which the sizer adds for its acceptance
     # and leaves out of the predictions that the schematic's benches check. The values are the
     # extracted nets of the first sized layout at tt, 27 C (signoff's ac run, reports/tia/sizing.md).
@@ -58,38 +66,29 @@ namespace eval bharal::size {
     # Power-down: the devices left off with the supply across them, and their kind.
     variable leaking {M7 sg13_lv_nmos M8 sg13_lv_nmos M9 sg13_lv_nmos MPD sg13_lv_pmos MIP1 sg13_lv_pmos MIN2 sg13_lv_nmos}
 
-    # Steps of the operating point, by count, and the change in volts that ends them.
+    # Steps of the operating point, by count, and the change in volts that ends them, and the
+    # search's steps of the tails between two lookups of its devices, by count.
     variable bias_steps 30
     variable bias_tolerance 1e-4
+    variable linear_steps 40
 
     # Start-up integration: diode grid points and time steps, by count.
     variable startup_grid 24
     variable startup_steps 20000
 
-    # Steps of RF towards the transimpedance target within one step of the search, by count.
-    variable rf_steps 3
-
     # Steps that move a design short of a margin, by count.
     variable adjust_steps 6
+
+    # Searches of one sizing, by count. Each one after the first also reads the points where
+    # the last one's design missed its headroom.
+    variable search_rounds 2
 
     # Figures written for each point, and their format.
     variable printed {zt_kohm bw_mhz peaking_db in_na idd_ma ipd_ua settle_ns}
     variable precision %.4g
 
-    # Bisection steps of the search and of the bandwidth, by count.
-    variable search_steps 4
+    # Bisection steps of the bandwidth, by count.
     variable bandwidth_steps 12
-
-    # The input pair's currents per side that the search steps through, in A.
-    variable current_grid {0.15e-3 0.2e-3 0.27e-3 0.36e-3 0.48e-3 0.64e-3 0.85e-3 1.1e-3 1.5e-3 2e-3 2.7e-3 3.6e-3}
-
-    # Shapes of the design that the search tries: the input pair's gm/ID, the core pair's current
-    # and the feedback pair's current over the input pair's, and the drop across each load at tt, 27 C.
-    variable shapes {
-        {11 0.7 0.03 0.34} {13 0.7 0.03 0.34} {15 0.7 0.03 0.34}
-        {13 0.5 0.03 0.34} {13 0.9 0.03 0.34} {13 1.2 0.03 0.34}
-        {13 0.7 0.1 0.34} {13 0.9 0.2 0.34} {13 0.7 0.03 0.30}
-    }
 }
 
 # LIMITS FILE
@@ -294,19 +293,25 @@ proc bharal::size::rppd {instances name section temp} {
 # line is solved by Newton steps, and the signal path by steps over the three tail voltages,
 # since each tail's current depends a little on its drain.
 proc bharal::size::operating_point {instances table corner temp vdd res} {
+    variable bias_tolerance
+    variable counts
+    dict incr counts operating_points
+    set bias [bharal::size::bias_line $instances $table $corner $temp $vdd $res]
+    return [bharal::size::signal_path $instances $table $corner $temp $bias {tail1 0.3 tail2 0.3 tail3 0.3} $bias_tolerance]
+}
+
+# BIAS LINE
+# The reference current, VBN and the diode at one point. They depend on MPD, RB and MB alone.
+proc bharal::size::bias_line {instances table corner temp vdd res} {
     variable bias_steps
     variable bias_tolerance
     set rb [bharal::size::rppd $instances RB $res $temp]
-    set rl1 [bharal::size::rppd $instances RL1P $res $temp]
-    set rl2 [bharal::size::rppd $instances RL2P $res $temp]
 
-    # POWER-DOWN HEADER
     # MPD conducts the reference current in triode. We take its resistance at 0.3 V across,
     # the least VDS of the tables, which reads a little high.
     set header [bharal::size::device $table $instances MPD $temp -vgs $vdd -vds 0.3 -vsb 0]
     set ron [expr {0.3 / [dict get $header id]}]
 
-    # BIAS LINE
     # Newton steps on the diode's current against the resistor's, from 0.6 V.
     set resistance [expr {$rb + $ron}]
     set vbn 0.6
@@ -325,17 +330,35 @@ proc bharal::size::operating_point {instances table corner temp vdd res} {
     if {!$settled} {
         error "size: the bias line at $corner, $temp C does not settle in $bias_steps steps"
     }
-    set iref [expr {($vdd - $vbn) / $resistance}]
     set diode [bharal::size::device $table $instances MB $temp -vgs $vbn -vds $vbn -vsb 0]
+    return [dict create vdd $vdd res $res vbn $vbn iref [expr {($vdd - $vbn) / $resistance}] rb $rb ron $ron mb $diode]
+}
 
-    # SIGNAL PATH
-    set tails {tail1 0.3 tail2 0.3 tail3 0.3}
+# SIGNAL PATH
+# Steps over the tail voltages from the given ones until none moves by the tolerance. With memo
+# set, the search's tails take their current per um from a memo of each point and drain voltage,
+# which every design shares, since the tails all have the bias line's gate and length. The op
+# then holds no small-signal M8.
+proc bharal::size::signal_path {instances table corner temp bias tails tolerance {memo 0}} {
+    variable bias_steps
+    set vdd [dict get $bias vdd]
+    set vbn [dict get $bias vbn]
+    set res [dict get $bias res]
+    set rl1 [bharal::size::rppd $instances RL1P $res $temp]
+    set rl2 [bharal::size::rppd $instances RL2P $res $temp]
     set converged 0
+    set m8 {}
     for {set step 0} {$step < $bias_steps} {incr step} {
-        set i7 [dict get [bharal::size::device $table $instances M7 $temp -vgs $vbn -vds [dict get $tails tail1] -vsb 0] id]
-        set m8 [bharal::size::device $table $instances M8 $temp -vgs $vbn -vds [dict get $tails tail2] -vsb 0]
-        set i8 [dict get $m8 id]
-        set i9 [dict get [bharal::size::device $table $instances M9 $temp -vgs $vbn -vds [dict get $tails tail3] -vsb 0] id]
+        if {$memo} {
+            set i7 [bharal::size::tail_current $table $instances M7 $corner $temp $vbn [dict get $tails tail1]]
+            set i8 [bharal::size::tail_current $table $instances M8 $corner $temp $vbn [dict get $tails tail2]]
+            set i9 [bharal::size::tail_current $table $instances M9 $corner $temp $vbn [dict get $tails tail3]]
+        } else {
+            set i7 [dict get [bharal::size::device $table $instances M7 $temp -vgs $vbn -vds [dict get $tails tail1] -vsb 0] id]
+            set m8 [bharal::size::device $table $instances M8 $temp -vgs $vbn -vds [dict get $tails tail2] -vsb 0]
+            set i8 [dict get $m8 id]
+            set i9 [dict get [bharal::size::device $table $instances M9 $temp -vgs $vbn -vds [dict get $tails tail3] -vsb 0] id]
+        }
         set y [expr {$vdd - $rl2 * $i8 / 2}]
         set x [expr {$vdd - $rl1 * ($i7 + $i9) / 2}]
         set m1 [bharal::size::device $table $instances M1 $temp -idw [expr {$i7 / 2 / [dict get $instances M1 w]}] \
@@ -346,15 +369,24 @@ proc bharal::size::operating_point {instances table corner temp vdd res} {
             -vds [expr {$x - [dict get $tails tail3]}] -vsb [dict get $tails tail3]]
 
         # Each tail node sits a VGS below its pair's gates, and that VGS grows by gmb / gm of each
-        # step in VSB, so each step goes 1 / (1 + gmb / gm) of the way.
+        # step in VSB, so each step goes 1 / (1 + gmb / gm) of the way. The search's steps instead
+        # go to where the devices, taken as linear about this step, put the tails.
         set change 0.0
-        foreach node {tail1 tail2 tail3} device [list $m1 $m3 $m6] gate [list $y $x $y] {
-            set voltage [dict get $tails $node]
-            set move [expr {($gate - [dict get $device vgs] - $voltage) / (1 + [dict get $device gmb] / [dict get $device gm])}]
-            dict set tails $node [expr {$voltage + $move}]
-            set change [expr {max($change, abs($move))}]
+        if {$memo} {
+            set moved [bharal::size::linear_tails $table $instances $corner $temp $vbn $vdd $rl1 $rl2 $tails [list $m1 $m3 $m6]]
+            foreach node {tail1 tail2 tail3} {
+                set change [expr {max($change, abs([dict get $moved $node] - [dict get $tails $node]))}]
+            }
+            set tails $moved
+        } else {
+            foreach node {tail1 tail2 tail3} device [list $m1 $m3 $m6] gate [list $y $x $y] {
+                set voltage [dict get $tails $node]
+                set move [expr {($gate - [dict get $device vgs] - $voltage) / (1 + [dict get $device gmb] / [dict get $device gm])}]
+                dict set tails $node [expr {$voltage + $move}]
+                set change [expr {max($change, abs($move))}]
+            }
         }
-        if {$change < $bias_tolerance} {
+        if {$change < $tolerance} {
             set converged 1
             break
         }
@@ -362,13 +394,74 @@ proc bharal::size::operating_point {instances table corner temp vdd res} {
     if {!$converged} {
         error "size: the operating point at $corner, $temp C does not settle in $bias_steps steps"
     }
-    return [dict create vdd $vdd vbn $vbn iref $iref x $x y $y {*}$tails \
-        i7 $i7 i8 $i8 i9 $i9 rb $rb rl1 $rl1 rl2 $rl2 ron $ron m1 $m1 m3 $m3 m6 $m6 m8 $m8 mb $diode]
+    return [dict create vdd $vdd vbn $vbn iref [dict get $bias iref] x $x y $y {*}$tails \
+        i7 $i7 i8 $i8 i9 $i9 rb [dict get $bias rb] rl1 $rl1 rl2 $rl2 ron [dict get $bias ron] \
+        m1 $m1 m3 $m3 m6 $m6 m8 $m8 mb [dict get $bias mb]]
+}
+
+# TAILS OF THE LINEAR DEVICES
+# The tails where the signal devices, each taken as linear in its current, VDS and VSB about the
+# point where it was looked up, settle with the tails' currents from the memo. Their VGS moves by
+# (dI - gds dVDS + gmb dVSB) / gm, and each step goes 1 / (1 + (gmb + gds) / gm) of the way, as a
+# Newton step on the tail alone. Steps by count, until no tail moves by 10 uV.
+proc bharal::size::linear_tails {table instances corner temp vbn vdd rl1 rl2 tails devices} {
+    variable linear_steps
+    set start $tails
+    set references {}
+    for {set step 0} {$step < $linear_steps} {incr step} {
+        set i7 [bharal::size::tail_current $table $instances M7 $corner $temp $vbn [dict get $tails tail1]]
+        set i8 [bharal::size::tail_current $table $instances M8 $corner $temp $vbn [dict get $tails tail2]]
+        set i9 [bharal::size::tail_current $table $instances M9 $corner $temp $vbn [dict get $tails tail3]]
+        set y [expr {$vdd - $rl2 * $i8 / 2}]
+        set x [expr {$vdd - $rl1 * ($i7 + $i9) / 2}]
+        set change 0.0
+        foreach node {tail1 tail2 tail3} device $devices gate [list $y $x $y] drain [list $x $y $x] \
+                current [list [expr {$i7 / 2}] [expr {$i8 / 2}] [expr {$i9 / 2}]] {
+            set voltage [dict get $tails $node]
+            if {$step == 0} {
+                dict set references $node [expr {$drain - $voltage}]
+            }
+            set dvds [expr {$drain - $voltage - [dict get $references $node]}]
+            set dvsb [expr {$voltage - [dict get $start $node]}]
+            set gm [dict get $device gm]
+            set vgs [expr {[dict get $device vgs] + ($current - [dict get $device id] - [dict get $device gds] * $dvds \
+                + [dict get $device gmb] * $dvsb) / $gm}]
+            set move [expr {($gate - $vgs - $voltage) / (1 + ([dict get $device gmb] + [dict get $device gds]) / $gm)}]
+            set change [expr {max($change, abs($move))}]
+            dict set tails $node [expr {$voltage + $move}]
+        }
+        if {$change < 1e-5} {
+            break
+        }
+    }
+    return $tails
+}
+
+# A tail's current from the search's memo, which the search empties for each sizing. The memo
+# holds the current per um on a 1 mV grid of VDS and interpolates linearly between, so that the
+# current stays continuous in VDS and the tails settle.
+proc bharal::size::tail_current {table instances name corner temp vbn vds} {
+    set values [dict get $instances $name]
+    set step [expr {floor($vds * 1e3)}]
+    set fraction [expr {$vds * 1e3 - $step}]
+    set below [bharal::size::tail_density $table $values $corner $temp $vbn $step]
+    set above [bharal::size::tail_density $table $values $corner $temp $vbn [expr {$step + 1}]]
+    return [expr {($below + $fraction * ($above - $below)) * [dict get $values w]}]
+}
+
+proc bharal::size::tail_density {table values corner temp vbn step} {
+    variable tail_memo
+    set key [list $corner $temp [dict get $values l] $vbn $step]
+    if {![info exists tail_memo($key)]} {
+        set tail_memo($key) [dict get [bharal::devices::point $table -device [dict get $values model] -temp $temp \
+            -l [dict get $values l] -w 1.0 -ng 1 -vgs $vbn -vds [expr {$step * 1e-3}] -vsb 0] id]
+    }
+    return $tail_memo($key)
 }
 
 # HALF CIRCUIT
 # The small-signal devices carry the model's channel noise as 4 k T gamma gm.
-proc bharal::size::circuit {op rf temp cin {wiring 1}} {
+proc bharal::size::circuit {op rf temp cin {wiring 1} {ends {}}} {
     variable gamma
     variable wiring_capacitance
     set load_capacitance $bharal::smallsignal::load_capacitance
@@ -391,7 +484,34 @@ proc bharal::size::circuit {op rf temp cin {wiring 1}} {
             dict lappend circuit elements [list capacitor wiring.$node $node 0 $capacitance]
         }
     }
+    dict for {node capacitance} $ends {
+        dict lappend circuit elements [list capacitor rppd.$node $node 0 $capacitance]
+    }
     return $circuit
+}
+
+# RESISTOR ENDS
+# rppd carries its capacitance to the substrate at both ends, area and edge, as the kit's model
+# does. The loads' far ends sit at the supply, so X and Y take one end each and RF both ends at
+# the input and the output. Returns a dict of node to capacitance in F.
+proc bharal::size::resistor_ends {instances} {
+    set ends [dict create in 0.0 x 0.0 y 0.0]
+    foreach {name nodes} {RL1P x RL2P y RFP {in y}} {
+        set values [dict get $instances $name]
+        set end [bharal::size::resistor_end [dict get $values w] [dict get $values l]]
+        foreach node $nodes {
+            dict set ends $node [expr {[dict get $ends $node] + $end}]
+        }
+    }
+    return $ends
+}
+
+proc bharal::size::resistor_end {w l} {
+    variable rppd_area_capacitance
+    variable rppd_edge_capacitance
+    variable rppd_head
+    set length [expr {$l + $rppd_head}]
+    return [expr {$rppd_area_capacitance * 0.5 * $length * $w + $rppd_edge_capacitance * ($length + $w)}]
 }
 
 # POWER-DOWN CURRENT
@@ -481,8 +601,9 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
     set cap [dict get $settings cap]
     set op [bharal::size::operating_point $instances $table $corner $temp $vdd $res]
     set rf [bharal::size::rppd $instances RFP $res $temp]
-    set solved [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin 0]]
-    set wired [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin 1]]
+    set ends [bharal::size::resistor_ends $instances]
+    set solved [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin 0 $ends]]
+    set wired [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin 1 $ends]]
     set startup [bharal::size::startup $instances $table $op $cap $temp $rf $cin]
     set idd [expr {[dict get $op iref] + [dict get $op i7] + [dict get $op i8] + [dict get $op i9]}]
     return [dict create \
@@ -509,83 +630,49 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
 
 # QUANTISED SIZES
 # A transistor of total width W in fingers of at most the widest finger, with the finger count a
-# multiple of step and the finger width on a 0.5 um grid, as layout/tia.tcl draws them.
+# multiple of step and the finger width on a 0.1 um grid, as layout/tia.tcl draws them. Off the
+# grid, as the search takes it, the width stays as given but never below the narrowest fingers.
 proc bharal::size::fingers {width step widest least {narrowest 0.5}} {
     set count [expr {max($least, $step * int(ceil(double($width) / $widest / $step)))}]
-    set finger [expr {max($narrowest, min($widest, round(double($width) / $count / 0.5) * 0.5))}]
+    set finger [expr {max($narrowest, min($widest, round(double($width) / $count / 0.1) * 0.1))}]
     return [list [expr {$finger * $count}] $count]
 }
 
-proc bharal::size::transistor {model width step widest least {narrowest 0.5}} {
-    variable length
+proc bharal::size::transistor {model width length grid step widest least {narrowest 0.5}} {
+    if {!$grid} {
+        set count [expr {max($least, $step * int(ceil(double($width) / $widest / $step)))}]
+        return [dict create model $model w [expr {max($width, $count * $narrowest)}] l $length ng $count]
+    }
     lassign [bharal::size::fingers $width $step $widest $least $narrowest] w ng
-    return [dict create model $model w [bharal::tables::number $w] l $length ng $ng]
+    set l [bharal::tables::number [expr {round($length / 0.01) * 0.01}]]
+    return [dict create model $model w [bharal::tables::number $w] l $l ng $ng]
 }
 
 # An rppd of width w whose length gives the resistance at the typical corner, 27 C, on a 0.05 um
 # grid, to the nearest step or, for a resistance that must not fall short, to the next step up.
-proc bharal::size::resistor {ohm w {rounding nearest}} {
+# Off the grid the length stays as the resistance gives it.
+proc bharal::size::resistor {ohm w {rounding nearest} {grid 1}} {
     variable sheet
     variable contacts_ohm_um
     variable width_offset
-    set l [expr {($ohm - $contacts_ohm_um / $w) * ($w + $width_offset) / [dict get $sheet res_typ] / 0.05}]
-    set steps [expr {$rounding eq "up" ? ceil($l - 1e-9) : round($l)}]
+    set l [expr {($ohm - $contacts_ohm_um / $w) * ($w + $width_offset) / [dict get $sheet res_typ]}]
+    if {!$grid} {
+        return [dict create model rppd w $w l [expr {max(1.0, $l)}] b 0 m 1]
+    }
+    set steps [expr {$rounding eq "up" ? ceil($l / 0.05 - 1e-9) : round($l / 0.05)}]
     set l [expr {max(1.0, $steps * 0.05)}]
     return [dict create model rppd w [bharal::tables::number $w] l [bharal::tables::number $l] b 0 m 1]
-}
-
-# DESIGN FROM ITS CHOICES
-# choices: rf (Ohm), i1 (A per side of the input pair), gmid1, ratio (core pair current over
-# the input pair's), gmid3, feedback (the feedback pair's current over the input pair's), and
-# the drops across RL1 and RL2 at tt, 27 C. The tails and the bias diode run at the current
-# density jtail at tt, 27 C, with MB fixed.
-proc bharal::size::design {choices table} {
-    variable bias_width
-    variable header_width
-    dict with choices {}
-    set i3 [expr {$ratio * $i1}]
-    set i5 [expr {$feedback * $i1}]
-    set w1 [expr {$i1 / [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0.3 -gmid $gmid1] ID/W]}]
-    set w3 [expr {$i3 / [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0.3 -gmid $gmid3] ID/W]}]
-    set w5 [expr {$i5 / [dict get [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0.3 -gmid 10] ID/W]}]
-    set pair [bharal::size::transistor sg13_lv_nmos $w1 4 5.0 16 2.0]
-    set core [bharal::size::transistor sg13_lv_nmos $w3 2 5.0 4 2.0]
-    set feed [bharal::size::transistor sg13_lv_nmos $w5 1 4.0 1 1.0]
-    set tail1 [bharal::size::transistor sg13_lv_nmos [expr {2 * $i1 / $jtail}] 1 4.0 2 2.0]
-    set tail2 [bharal::size::transistor sg13_lv_nmos [expr {2 * $i3 / $jtail}] 1 4.0 2 2.0]
-    set tail3 [bharal::size::transistor sg13_lv_nmos [expr {2 * $i5 / $jtail}] 1 4.0 1 0.5]
-    set load1 [bharal::size::resistor [expr {$drop1 / ($i1 + $i5)}] [bharal::size::load_width [expr {$i1 + $i5}]]]
-    set load2 [bharal::size::resistor [expr {$drop2 / $i3}] [bharal::size::load_width $i3]]
-    set feedbackResistor [bharal::size::resistor $rf 1.0 up]
-    set rb [bharal::size::resistor $rbias 1.0]
-    return [dict create \
-        M1 $pair M2 $pair M3 $core M4 $core M5 $feed M6 $feed \
-        M7 $tail1 M8 $tail2 M9 $tail3 \
-        MB [bharal::size::transistor sg13_lv_nmos $bias_width 1 4.0 1 4.0] \
-        MDN {model sg13_lv_nmos w 1 l 0.13 ng 1} \
-        MPD [dict create model sg13_lv_pmos w [bharal::tables::number $header_width] l 0.13 ng 1] \
-        MIN1 {model sg13_lv_nmos w 1 l 0.13 ng 1} \
-        MIP1 {model sg13_lv_pmos w 2 l 0.13 ng 1} \
-        MIN2 {model sg13_lv_nmos w 1 l 0.13 ng 1} \
-        MIP2 {model sg13_lv_pmos w 2 l 0.13 ng 1} \
-        RL1P $load1 RL1N $load1 RL2P $load2 RL2N $load2 \
-        RFP $feedbackResistor RFN $feedbackResistor RB $rb \
-        CB {model cap_cmim w 10 l 10 m 1}]
-}
-
-# Load resistors are about 1.5 um wide per mA, within 1 to 10 um, so that a wide load carries
-# its current and its length stays near its width.
-proc bharal::size::load_width {current} {
-    return [expr {max(1.0, min(10.0, round($current * 1e3 * 1.5 / 0.5) * 0.5 + 0.5))}]
 }
 
 # BANDWIDTH BY BISECTION
 # The -3 dB point above the reference, found on a coarse log grid and refined in log frequency.
 # Peaking of a few dB does not mislead it, since it takes the first fall below the corner ratio.
-proc bharal::size::bandwidth {circuit} {
+proc bharal::size::bandwidth {circuit {expansion {}}} {
     variable bandwidth_steps
     set reference $bharal::smallsignal::reference
-    set expansion [bharal::smallsignal::expansion $circuit]
+    if {$expansion eq ""} {
+        set expansion [bharal::smallsignal::expansion $circuit]
+    }
     set level [expr {$bharal::smallsignal::corner_ratio * [bharal::smallsignal::transimpedance $expansion $reference]}]
     set below $reference
     set above ""
@@ -611,123 +698,6 @@ proc bharal::size::bandwidth {circuit} {
     return [expr {sqrt($below * $above)}]
 }
 
-# QUICK FIGURES AT ONE POINT
-# The operating point, or an empty dict when it leaves the tables, does not settle, or leaves a
-# tail without its headroom. Any other error is the tool's own and stops the sizer.
-# RF carries no DC, so one operating point serves every RF.
-proc bharal::size::bias_at {instances tables limits corner temp} {
-    variable tail_headroom
-    set settings [dict get $limits corners $corner]
-    if {[catch {bharal::size::operating_point $instances [dict get $tables $corner] $corner $temp \
-            [dict get $settings vdd] [dict get $settings res]} op options]} {
-        if {[regexp {^(devices|tables|size): } $op]} {
-            return {}
-        }
-        return -options $options $op
-    }
-    foreach node {tail1 tail2 tail3} {
-        if {[dict get $op $node] < $tail_headroom} {
-            return {}
-        }
-    }
-    return $op
-}
-
-# The half circuit with the design's RF at the point, its transimpedance at the reference and,
-# when asked, its bandwidth.
-proc bharal::size::quick {instances op limits cin corner temp {bandwidth 1}} {
-    set res [dict get $limits corners $corner res]
-    set rf [bharal::size::rppd $instances RFP $res $temp]
-    set circuit [bharal::size::circuit $op $rf $temp $cin]
-    set expansion [bharal::smallsignal::expansion $circuit]
-    set result [dict create zt_kohm [expr {[bharal::smallsignal::transimpedance $expansion $bharal::smallsignal::reference] / 1e3}] \
-        circuit $circuit]
-    if {$bandwidth} {
-        dict set result bw_mhz [expr {[bharal::size::bandwidth $circuit] / 1e6}]
-    }
-    return $result
-}
-
-# SEARCH
-# For each shape of the design, the least input-pair current that meets the bandwidth, noise and
-# peaking targets, with RF set for the transimpedance target. Returns the shape of least supply
-# current at the hot point, or refuses with the best figure reached.
-proc bharal::size::search {limits tables cin} {
-    variable margins
-    variable shapes
-    variable tail_gmid
-    variable bias_width
-    variable header_width
-    set rows [dict get $limits rows]
-    set targets [dict create]
-    foreach name {transimpedance bandwidth input_noise} sign {1 1 -1} {
-        dict set targets $name [expr {[dict get $rows $name limit] * (1 + $sign * [dict get $margins $name])}]
-    }
-    if {[dict exists $limits stretch peaking]} {
-        dict set targets peaking [expr {[dict get $limits stretch peaking limit] * (1 - [dict get $margins peaking])}]
-    }
-    set slow [bharal::size::extreme $limits slow]
-    set hot [bharal::size::extreme $limits hot]
-    set cold [list [lindex $slow 0] [lindex [dict get $limits temps] 0]]
-    set points [dict create slow $slow low [bharal::size::extreme $limits low] hot $hot cold $cold]
-
-    # BIAS AT TT, 27 C
-    set table [dict get $tables tt]
-    set vdd [dict get $limits corners tt vdd]
-    set diode [bharal::tables::lookup $table -device sg13_lv_nmos -temp 27 -l 0.13 -vds 0.6 -vsb 0 -gmid $tail_gmid]
-    set jtail [dict get $diode ID/W]
-    set header [bharal::tables::lookup $table -device sg13_lv_pmos -temp 27 -l 0.13 -vds 0.3 -vsb 0 -vgs $vdd]
-    set ron [expr {0.3 / ([dict get $header ID] * $header_width / [dict get $table width])}]
-    set iref [expr {$bias_width * $jtail}]
-    set rbias [expr {($vdd - $iref * $ron - [dict get $diode VGS]) / $iref}]
-
-    set best {}
-    set reached [dict create bw_mhz 0.0 in_na "" peaking_db ""]
-    foreach shape $shapes {
-        lassign $shape gmid1 ratio feedback drop
-        set choices [dict create gmid1 $gmid1 ratio $ratio gmid3 12 feedback $feedback drop1 $drop drop2 $drop \
-            jtail $jtail rbias $rbias rf [expr {[dict get $targets transimpedance] * 1e3 / 1.8}] i1 0]
-        set found [bharal::size::least_current $choices $tables $limits $cin $targets $points]
-        if {[dict get $found met]} {
-            set instances [dict get $found instances]
-            set op [bharal::size::bias_at $instances $tables $limits {*}$hot]
-            if {$op eq ""} continue
-            set supply [expr {[dict get $op iref] + [dict get $op i7] + [dict get $op i8] + [dict get $op i9]}]
-            if {$best eq "" || $supply < [dict get $best supply]} {
-                set best [dict create supply $supply choices [dict get $found choices] instances $instances]
-            }
-        } else {
-            set reached [bharal::size::better $reached $found]
-        }
-    }
-    if {$best eq ""} {
-        bharal::size::refuse $reached $targets $points
-    }
-    return $best
-}
-
-# REFUSAL OF THE SEARCH
-# Names the first row in the search's order that no step met, its point and the best figure.
-proc bharal::size::refuse {reached targets points} {
-    variable tail_headroom
-    lassign [dict get $points slow] corner temp
-    if {[dict get $reached bw_mhz] == 0} {
-        error [format "size: refused, bandwidth at %s, %s C: no design of the search has an operating point inside the tables with %.2f V across each tail" \
-            $corner $temp $tail_headroom]
-    }
-    if {[dict get $reached bw_mhz] < [dict get $targets bandwidth]} {
-        error [format "size: refused, bandwidth at %s, %s C: best %.4g MHz against at least %.4g MHz with the sizer's margin" \
-            $corner $temp [dict get $reached bw_mhz] [dict get $targets bandwidth]]
-    }
-    if {[dict get $reached peaking_db] eq ""} {
-        lassign [dict get $points hot] corner temp
-        error [format "size: refused, input_noise at %s, %s C: best %.4g nA against at most %.4g nA with the sizer's margin" \
-            $corner $temp [dict get $reached in_na] [dict get $targets input_noise]]
-    }
-    error [format "size: refused, peaking at %s, %s C or %s, %s C: best %.3g dB against at most %.3g dB with the sizer's margin" \
-        {*}[dict get $points slow] {*}[dict get $points cold] [dict get $reached peaking_db] [dict get $targets peaking]]
-}
-
 # The corner point where a figure is at its worst: slow (least bandwidth), low (least
 # transimpedance) and hot (most supply current and leakage), from the corners' resistor sections.
 proc bharal::size::extreme {limits kind} {
@@ -746,160 +716,36 @@ proc bharal::size::extreme {limits kind} {
     return [list [lindex [dict keys $corners] 0] $temp]
 }
 
-# LEAST CURRENT OF ONE SHAPE
-# Bandwidth is not monotonic in the input pair's current: a small pair leaves the core slow, and
-# a large one loads the input. Noise falls as the current rises. So we step up a log grid of
-# currents to the first that meets both targets, and bisect between it and the step below.
-proc bharal::size::least_current {choices tables limits cin targets points} {
-    variable search_steps
-    variable current_grid
-    set table [dict get $tables tt]
-    set best [dict create met 0 bw_mhz 0.0 in_na "" peaking_db ""]
-    set below ""
-    set passing ""
-    foreach current $current_grid {
-        dict set choices i1 $current
-        set figures [bharal::size::tuned choices $table $tables $limits $cin $targets $points]
-        if {$figures ne "" && [dict get $figures met]} {
-            set passing [dict create met 1 choices $choices instances [dict get $figures instances] bw_mhz [dict get $figures bw_mhz]]
-            break
-        }
-        if {$figures ne ""} {
-            set best [bharal::size::better $best $figures]
-        }
-        set below $current
-    }
-    if {$passing eq "" || $below eq ""} {
-        return [expr {$passing eq "" ? $best : $passing}]
-    }
-    set lowCurrent $below
-    set highCurrent [dict get $passing choices i1]
-    for {set step 0} {$step < $search_steps} {incr step} {
-        set current [expr {sqrt($lowCurrent * $highCurrent)}]
-        dict set choices i1 $current
-        set figures [bharal::size::tuned choices $table $tables $limits $cin $targets $points]
-        if {$figures ne "" && [dict get $figures met]} {
-            set passing [dict create met 1 choices $choices instances [dict get $figures instances] bw_mhz [dict get $figures bw_mhz]]
-            set highCurrent $current
-        } else {
-            set lowCurrent $current
-        }
-    }
-    return $passing
-}
-
-# The best figures that failing steps reached: the greatest bandwidth, the least noise where the
-# bandwidth was met, and the least peaking where the noise was met too.
-proc bharal::size::better {best figures} {
-    dict set best bw_mhz [expr {max([dict get $best bw_mhz], [dict get $figures bw_mhz])}]
-    foreach name {in_na peaking_db} {
-        set value [dict get $figures $name]
-        if {$value ne "" && ([dict get $best $name] eq "" || $value < [dict get $best $name])} {
-            dict set best $name $value
-        }
-    }
-    return $best
-}
-
-# ONE STEP OF THE SEARCH
-# RF is scaled by the target over the lesser transimpedance of the low and the hot point, in a
-# few steps from the last step's value. Then the bandwidth at the slowest point, the noise at the
-# hot point when that is met, and the peaking at the slow corner, hot and cold, when both are.
-# Returns an empty dict when a point has no operating point.
-proc bharal::size::tuned {choicesName table tables limits cin targets points} {
-    variable rf_steps
-    upvar 1 $choicesName choices
-    set instances [bharal::size::loads [bharal::size::design $choices $table] $choices $tables $limits]
-    if {$instances eq ""} {
-        return {}
-    }
-    set ops [dict create]
-    foreach name {low hot slow} {
-        set point [dict get $points $name]
-        if {![dict exists $ops $point]} {
-            set op [bharal::size::bias_at $instances $tables $limits {*}$point]
-            if {$op eq ""} {
-                return {}
-            }
-            dict set ops $point $op
-        }
-    }
-    # RF carries no DC, so its steps reuse the operating points.
-    for {set step 0} {$step < $rf_steps} {incr step} {
-        set least ""
-        foreach name {low hot} {
-            set point [dict get $points $name]
-            set zt [dict get [bharal::size::quick $instances [dict get $ops $point] $limits $cin {*}$point 0] zt_kohm]
-            if {$least eq "" || $zt < $least} {
-                set least $zt
-            }
-        }
-        if {$step > 0 && $least >= [dict get $targets transimpedance]} {
-            break
-        }
-        dict set choices rf [expr {[dict get $choices rf] * [dict get $targets transimpedance] / $least}]
-        set feedback [bharal::size::resistor [dict get $choices rf] 1.0 up]
-        set instances [dict replace $instances RFP $feedback RFN $feedback]
-    }
-
-    set slow [dict get $points slow]
-    set quick [bharal::size::quick $instances [dict get $ops $slow] $limits $cin {*}$slow]
-    set result [dict create bw_mhz [dict get $quick bw_mhz] in_na "" peaking_db "" instances $instances met 0]
-    if {[dict get $quick bw_mhz] < [dict get $targets bandwidth]} {
-        return $result
-    }
-    set hot [dict get $points hot]
-    set circuit [dict get [bharal::size::quick $instances [dict get $ops $hot] $limits $cin {*}$hot 0] circuit]
-    set noise [bharal::smallsignal::noise $circuit]
-    dict set result in_na [expr {[dict get $noise input_a] * 1e9}]
-    dict set result met [expr {[dict get $result in_na] <= [dict get $targets input_noise]}]
-    if {![dict get $result met] || ![dict exists $targets peaking]} {
-        return $result
-    }
-
-    # PEAKING AT THE SLOW CORNER, HOT AND COLD
-    set cold [dict get $points cold]
-    set op [bharal::size::bias_at $instances $tables $limits {*}$cold]
-    if {$op eq ""} {
-        return {}
-    }
-    set most 0.0
-    foreach point [list $slow $cold] op [list [dict get $ops $slow] $op] {
-        set circuit [dict get [bharal::size::quick $instances $op $limits $cin {*}$point 0] circuit]
-        set most [expr {max($most, [bharal::size::peaking $circuit])}]
-    }
-    dict set result peaking_db $most
-    dict set result met [expr {$most <= [dict get $targets peaking]}]
-    return $result
-}
-
 # Peaking above the reference, on a grid of 20 points a decade from the reference to 10 GHz.
-proc bharal::size::peaking {circuit} {
+proc bharal::size::peaking {circuit {expansion {}}} {
     set reference $bharal::smallsignal::reference
-    set expansion [bharal::smallsignal::expansion $circuit]
-    set low [bharal::smallsignal::transimpedance $expansion $reference]
-    set most 1.0
-    for {set k 0} {$k <= 60} {incr k} {
-        set frequency [expr {$reference * 10 ** ($k / 20.0)}]
-        set most [expr {max($most, [bharal::smallsignal::transimpedance $expansion $frequency] / $low)}]
+    if {$expansion eq ""} {
+        set expansion [bharal::smallsignal::expansion $circuit]
     }
+    set frequencies [lmap k [lsearch -all [lrepeat 61 0] 0] {expr {$reference * 10 ** ($k / 20.0)}}]
+    set magnitudes [bharal::smallsignal::transimpedances $expansion [linsert $frequencies 0 $reference]]
+    set low [lindex $magnitudes 0]
+    set most [tcl::mathfunc::max 1.0 {*}[lmap magnitude [lrange $magnitudes 1 end] {expr {$magnitude / $low}}]]
     return [expr {20 * log10($most)}]
 }
 
-# LOADS FROM THE TYPICAL CURRENTS
-# The tails' currents differ from the design's by their drain voltages and the bias line, so the
-# loads are sized again from the operating point at tt, 27 C.
-proc bharal::size::loads {instances choices tables limits} {
-    set table [dict get $tables tt]
-    set settings [dict get $limits corners tt]
-    if {[catch {bharal::size::operating_point $instances $table tt 27 [dict get $settings vdd] [dict get $settings res]} op]} {
-        return {}
+# The predictions at every point, and each point whose operating point or figures cannot be formed
+# as {point text}. Any error other than a lookup's, the operating point's or the solver's is the
+# tool's own and stops the sizer.
+proc bharal::size::formed {instances tables limits cin} {
+    set predictions [dict create]
+    set unformed {}
+    foreach point [bharal::size::points $limits] {
+        if {[catch {bharal::size::predict_point $instances $tables $limits $cin {*}$point} figures options]} {
+            if {![regexp {^(devices|tables|size|smallsignal): } $figures]} {
+                return -options $options $figures
+            }
+            lappend unformed [list $point [format "the design cannot be predicted at %s, %s C: %s" {*}$point [lindex [split $figures \n] 0]]]
+            continue
+        }
+        dict set predictions $point $figures
     }
-    set first [expr {([dict get $op i7] + [dict get $op i9]) / 2}]
-    set second [expr {[dict get $op i8] / 2}]
-    set load1 [bharal::size::resistor [expr {[dict get $choices drop1] / $first}] [bharal::size::load_width $first]]
-    set load2 [bharal::size::resistor [expr {[dict get $choices drop2] / $second}] [bharal::size::load_width $second]]
-    return [dict replace $instances RL1P $load1 RL1N $load1 RL2P $load2 RL2N $load2]
+    return [dict create predictions $predictions unformed $unformed]
 }
 
 # PREDICTIONS AT EVERY POINT
@@ -954,22 +800,24 @@ proc bharal::size::figure {figures name} {
 # outputs sit between 0.85 and 0.95 V, as the plan's headroom table asks.
 proc bharal::size::headroom {predictions limits} {
     variable tail_headroom
+    variable window
     set problems {}
     dict for {point figures} $predictions {
         foreach node {tail1_v tail2_v tail3_v} {
             if {[dict get $figures $node] < $tail_headroom} {
-                lappend problems [format "%s at %s, %s C is %.3f V, below %.2f V" $node {*}$point [dict get $figures $node] $tail_headroom]
+                lappend problems [list $point [format "%s at %s, %s C is %.3f V, below %.2f V" $node {*}$point [dict get $figures $node] $tail_headroom]]
             }
         }
         if {[dict get $figures saturation_v] < 0} {
-            lappend problems [format "a pair at %s, %s C leaves saturation by %.3f V" {*}$point [expr {-[dict get $figures saturation_v]}]]
+            lappend problems [list $point [format "a pair at %s, %s C leaves saturation by %.3f V" {*}$point [expr {-[dict get $figures saturation_v]}]]]
         }
     }
     set cold [list [lindex [bharal::size::extreme $limits slow] 0] [lindex [dict get $limits temps] 0]]
     if {[dict exists $predictions $cold]} {
         set out [dict get $predictions $cold out_v]
-        if {$out < 0.85 || $out > 0.95} {
-            lappend problems [format "the outputs at %s, %s C sit at %.3f V, outside 0.85 to 0.95 V" {*}$cold $out]
+        lassign $window low high
+        if {$out < $low || $out > $high} {
+            lappend problems [list $cold [format "the outputs at %s, %s C sit at %.3f V, outside %.2f to %.2f V" {*}$cold $out $low $high]]
         }
     }
     return $problems
@@ -1032,14 +880,14 @@ proc bharal::size::open_gain {open inputCircuit frequency} {
 # The transimpedance-limit figure of the sized design, and the core's bandwidth with and without
 # the active feedback pair, on the schematic's half circuit without the wiring estimate, as the
 # open-loop bench sees it.
-proc bharal::size::study {instances tables limits cin} {
-    set slow [bharal::size::extreme $limits slow]
+proc bharal::size::study {instances tables limits cin {point {}}} {
+    set slow [expr {$point eq "" ? [bharal::size::extreme $limits slow] : $point}]
     lassign $slow corner temp
     set settings [dict get $limits corners $corner]
     set res [dict get $settings res]
     set op [bharal::size::operating_point $instances [dict get $tables $corner] $corner $temp [dict get $settings vdd] $res]
     set rf [bharal::size::rppd $instances RFP $res $temp]
-    set circuit [bharal::size::circuit $op $rf $temp $cin 0]
+    set circuit [bharal::size::circuit $op $rf $temp $cin 0 [bharal::size::resistor_ends $instances]]
     set solved [bharal::smallsignal::solve $circuit]
     set open [bharal::size::open_loop $circuit]
     set check [bharal::equations::transimpedance_check -rt [expr {[dict get $solved zt_ohm] / 2}] \
@@ -1053,7 +901,8 @@ proc bharal::size::study {instances tables limits cin} {
     set plain [dict replace $circuit elements $elements]
     set plainOpen [bharal::size::open_loop $plain]
     set plainSolved [bharal::smallsignal::solve $plain]
-    return [dict create point $slow rt_ohm [expr {[dict get $solved zt_ohm] / 2}] \
+    set gainLimited [expr {sqrt(2) * [dict get $open a0] / (2 * acos(-1) * $rf * [dict get $open ct_f])}]
+    return [dict create point $slow rt_ohm [expr {[dict get $solved zt_ohm] / 2}] rf_ohm $rf gain_limited_hz $gainLimited \
         a0 [dict get $open a0] fa_hz [dict get $open fa_hz] ct_f [dict get $open ct_f] \
         limit_ohm [dict get $check limit_ohm] ratio [dict get $check ratio] bandwidth_hz [dict get $solved bandwidth_hz] \
         plain_a0 [dict get $plainOpen a0] plain_fa_hz [dict get $plainOpen fa_hz] plain_bandwidth_hz [dict get $plainSolved bandwidth_hz]]
@@ -1064,13 +913,40 @@ proc bharal::size::study {instances tables limits cin} {
 # RF for transimpedance, and the input pair's current for bandwidth and noise, by count. A row
 # that still misses, or any headroom problem, refuses the sizing with the row, the point and the figure.
 proc bharal::size::size {limits tables cin} {
+    variable search_rounds
+    variable counts
+    set counts {evaluations 0 operating_points 0}
+    set extra {}
+    for {set round 0} {$round < $search_rounds} {incr round} {
+        set sized [bharal::size::accept $limits $tables $cin $extra]
+        set problems [dict get $sized headroom]
+        set points [lsort -unique [lmap problem $problems {lindex $problem 0}]]
+        if {[llength $problems] == 0 || [llength $points] == 0} {
+            break
+        }
+        lappend extra {*}$points
+    }
+    if {[llength $problems] > 0} {
+        error "size: refused, headroom: [join [lmap problem $problems {lindex $problem 1}] {; }]"
+    }
+    return $sized
+}
+
+# One search with the extra points, then the predictions at every point, with a row short of its
+# margin moving the design by count. Returns the design and its headroom problems, each
+# {point text}, or the problems alone where a point cannot be predicted.
+proc bharal::size::accept {limits tables cin extra} {
     variable adjust_steps
     set table [dict get $tables tt]
-    set best [bharal::size::search $limits $tables $cin]
+    set best [bharal::size::search $limits $tables $cin $extra]
     set choices [dict get $best choices]
-    set instances [dict get $best instances]
+    set instances [bharal::size::design $choices $table]
     for {set step 0} {$step <= $adjust_steps} {incr step} {
-        set predictions [bharal::size::predictions $instances $tables $limits $cin]
+        set formed [bharal::size::formed $instances $tables $limits $cin]
+        if {[llength [dict get $formed unformed]] > 0} {
+            return [dict create headroom [dict get $formed unformed]]
+        }
+        set predictions [dict get $formed predictions]
         set rows [bharal::size::acceptance $predictions $limits]
         set short [lmap row $rows {expr {[dict get $row kept] ? [continue] : $row}}]
         if {[llength $short] == 0 || $step == $adjust_steps} {
@@ -1090,15 +966,11 @@ proc bharal::size::size {limits tables cin} {
         if {[llength [lsearch -all -inline -not -regexp $names {^(transimpedance|bandwidth|input_noise)$}]] > 0} {
             break
         }
-        set moved [bharal::size::loads [bharal::size::design $choices $table] $choices $tables $limits]
-        if {$moved eq ""} {
-            break
-        }
-        set instances $moved
+        set instances [bharal::size::design $choices $table]
     }
     foreach row $rows {
         if {![dict get $row kept]} {
-            set unit [dict get {ac.zt_kohm kOhm ac.bw_mhz MHz noise.in_na nA ac.idd_ma mA startup.settle_ns ns powerdown.ipd_ua uA} \
+            set unit [dict get {ac.zt_kohm kOhm ac.bw_mhz MHz ac.peaking_db dB noise.in_na nA ac.idd_ma mA startup.settle_ns ns powerdown.ipd_ua uA} \
                 [dict get $bharal::size::rows [dict get $row row] figure]]
             error [format "size: refused, %s at %s, %s C: best %.4g %s against %s %.4g %s with the sizer's margin (limit %.4g)" \
                 [dict get $row row] {*}[dict get $row point] [dict get $row worst] $unit \
@@ -1106,11 +978,8 @@ proc bharal::size::size {limits tables cin} {
                 [dict get $row limit]]
         }
     }
-    set problems [bharal::size::headroom $predictions $limits]
-    if {[llength $problems] > 0} {
-        error "size: refused, headroom: [join $problems {; }]"
-    }
-    return [dict create choices $choices instances $instances predictions $predictions rows $rows]
+    return [dict create choices $choices instances $instances predictions $predictions rows $rows \
+        headroom [bharal::size::headroom $predictions $limits]]
 }
 
 # PARAMETER FILE
@@ -1205,8 +1074,9 @@ proc bharal::size::main {args} {
     bharal::size::write $path [dict get $sized instances] [dict get $sized predictions] $command $limitsName $cin \
         [dict get $options --tables]
     bharal::size::report $sized $study $path
-    puts [format "bharal size: tables read in %.2f s, sized in %.2f s" \
-        [expr {($loaded - $start) / 1e6}] [expr {($done - $loaded) / 1e6}]]
+    puts [format "bharal size: tables read in %.2f s, sized in %.2f s, with %d designs searched and %d operating points in all" \
+        [expr {($loaded - $start) / 1e6}] [expr {($done - $loaded) / 1e6}] \
+        [dict get $bharal::size::counts evaluations] [dict get $bharal::size::counts operating_points]]
     if {$out ne ""} {
         bharal::schematic::main tia --out $out --params $path
     }

@@ -216,6 +216,15 @@ proc bharal::smallsignal::response {circuit frequency} {
 # Gaussian elimination with partial pivoting. A matrix that is singular in floating point gives 0.0.
 proc bharal::smallsignal::determinant {rows} {
     set size [llength $rows]
+
+    # Three rows, the half circuit's, take the rule of Sarrus, which the search calls most.
+    if {$size == 3} {
+        lassign $rows first second third
+        lassign $first a b c
+        lassign $second d e f
+        lassign $third g h i
+        return [expr {double($a) * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+    }
     set result 1.0
     for {set k 0} {$k < $size} {incr k} {
         set pivot $k
@@ -254,17 +263,16 @@ proc bharal::smallsignal::polynomial {conductances capacitances} {
     set size [llength $conductances]
     set coefficients [lrepeat [expr {$size + 1}] 0.0]
     for {set subset 0} {$subset < 1 << $size} {incr subset} {
-        set rows {}
-        foreach conductance $conductances capacitance $capacitances {
-            set row {}
-            set column 0
-            foreach g $conductance c $capacitance {
-                lappend row [expr {$subset >> $column & 1 ? $c : $g}]
-                incr column
+        set rows [lmap conductance $conductances capacitance $capacitances {
+            set column -1
+            lmap g $conductance c $capacitance {
+                expr {$subset >> [incr column] & 1 ? $c : $g}
             }
-            lappend rows $row
+        }]
+        set degree 0
+        for {set bits $subset} {$bits} {set bits [expr {$bits & ($bits - 1)}]} {
+            incr degree
         }
-        set degree [llength [lsearch -all [split [format %b $subset] ""] 1]]
         lset coefficients $degree [expr {[lindex $coefficients $degree] + [bharal::smallsignal::determinant $rows]}]
     }
     return $coefficients
@@ -472,9 +480,12 @@ proc bharal::smallsignal::noise {circuit} {
 # with coefficients q_m. The trapezoid sum is linear in them, so the band's moments, the
 # trapezoid sums of omega^2m / |D|^2, are summed once and each source's power is
 # 2 S times the sum over m of q_m times moment m.
-proc bharal::smallsignal::integrate_noise {circuit expansion} {
+proc bharal::smallsignal::integrate_noise {circuit expansion {sweep {}}} {
     variable noise_sweep
     variable reference
+    if {$sweep eq ""} {
+        set sweep $noise_sweep
+    }
     set boltzmann $bharal::equations::boltzmann
     set temp [dict get $circuit temp]
     set nodes [dict get $circuit nodes]
@@ -509,7 +520,7 @@ proc bharal::smallsignal::integrate_noise {circuit expansion} {
     set count [llength [lindex $squares 0]]
     set moments [lrepeat $count 0.0]
     set previous {}
-    foreach frequency [bharal::smallsignal::grid $noise_sweep] {
+    foreach frequency [bharal::smallsignal::grid $sweep] {
         set x [expr {(2 * acos(-1) * $frequency) ** 2}]
         set term [expr {1.0 / [bharal::smallsignal::divisor $denominator $x]}]
         set terms {}

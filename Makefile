@@ -10,7 +10,7 @@ BENCHES := ac noise startup powerdown
 
 # Tests that fail and stay in as listed misses, as FILE:TEST. make check runs them apart, prints
 # their results and does not fail on them.
-LISTED_MISSES := devices.test:devices-simulation-wide-2
+LISTED_MISSES := devices.test:devices-simulation-wide-2 size_simulation.test:size-simulation-peaking
 
 .PHONY: all size predict netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
 

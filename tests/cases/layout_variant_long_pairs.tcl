@@ -1,5 +1,5 @@
 # Layout test variant: long pairs, M1/M2 at 0.25 um, M3/M4 at 0.2 um, M5/M6 at 0.36 um.
-# Every other size is the committed design's.
+# Every other size is that of the design committed at 342e8be.
 # Lengths and widths in um, w is the total over ng fingers. Not sized, so no predictions.
 
 set block tia

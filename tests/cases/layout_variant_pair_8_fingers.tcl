@@ -1,5 +1,5 @@
 # Layout test variant: the input pair in 8 fingers of 4 um, the fewest the sizer may give.
-# Every other size is the committed design's.
+# Every other size is that of the design committed at 342e8be.
 # Lengths and widths in um, w is the total over ng fingers. Not sized, so no predictions.
 
 set block tia

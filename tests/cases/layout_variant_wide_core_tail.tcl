@@ -1,6 +1,6 @@
 # Layout test variant: a wide core tail, M8 256 um in 64 fingers of 4 um.
 # About the widest M8 that the committed core takes. Its TAIL2 riser moves right within M8 to clear
-# M6's jog. Every other size is the committed design's.
+# M6's jog. Every other size is that of the design committed at 342e8be.
 # Lengths and widths in um, w is the total over ng fingers. Not sized, so no predictions.
 
 set block tia

@@ -1,5 +1,5 @@
 # Layout test variant: wide short loads, RL2 2 um wide and 4.5 um long, RL1 4 um wide and 5.4 um long.
-# Every other size is the committed design's.
+# Every other size is that of the design committed at 342e8be.
 # Lengths and widths in um, w is the total over ng fingers. Not sized, so no predictions.
 
 set block tia

@@ -582,33 +582,24 @@ proc bharal::predict::problems {comparison failures pendingName} {
 
 # ROWS ON THE SCHEMATIC
 # Each binding row of the specification, and its stretch peaking row, at its worst over the points
-# that ran, against its limit. Returns dicts of row, figure, bound, limit, worst, point, met and
-# stretch, in the limits' order. A point whose run failed has no figure and is left out, since the
-# failed run fails the check.
+# that ran, against its limit, as the sizer's acceptance judges its predictions. Returns its dicts
+# with stretch added. A point that lacks a figure, whose run failed and fails the check, is left out.
 proc bharal::predict::rows {simulated limits points} {
-    set result {}
-    dict for {name row} [dict merge [dict get $limits rows] [dict get $limits stretch]] {
-        set figure [lindex [split [dict get $bharal::size::rows $name figure] .] 1]
-        set bound [dict get $row bound]
-        set worst ""
-        foreach point $points {
-            if {![dict exists $simulated $point $figure]} {
-                continue
-            }
-            set value [dict get $simulated $point $figure]
-            if {$worst eq "" || ($bound eq "min" && $value < [lindex $worst 0]) || ($bound eq "max" && $value > [lindex $worst 0])} {
-                set worst [list $value $point]
-            }
+    set names [dict keys [dict merge [dict get $limits rows] [dict get $limits stretch]]]
+    set needed [lmap name $names {lindex [split [dict get $bharal::size::rows $name figure] .] 1}]
+    set benched [dict create]
+    foreach point $points {
+        if {[dict exists $simulated $point]
+                && [llength [lmap figure $needed {expr {[dict exists $simulated $point $figure] ? $figure : [continue]}}]] == [llength $needed]} {
+            dict set benched $point [dict get $simulated $point]
         }
-        if {$worst eq ""} {
-            continue
-        }
-        lassign $worst value point
-        set limit [dict get $row limit]
-        lappend result [dict create row $name figure $figure bound $bound limit $limit worst $value point $point \
-            met [expr {$bound eq "min" ? $value >= $limit : $value <= $limit}] stretch [dict exists $limits stretch $name]]
     }
-    return $result
+    if {[dict size $benched] == 0} {
+        return {}
+    }
+    return [lmap row [bharal::size::acceptance $benched $limits] {
+        dict set row stretch [dict exists $limits stretch [dict get $row row]]
+    }]
 }
 
 proc bharal::predict::rows_report {rows limitsName} {

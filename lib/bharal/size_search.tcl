@@ -85,8 +85,8 @@ namespace eval bharal::size {
 # choices: i1 (A per side of the input pair), gmid1 and length1 of the input pair, gmid3 and
 # length3 of the core pair, length5 of the feedback pair, ratio and feedback (the core and the
 # feedback pair's currents over the input pair's), drop1 and drop2 (the drops across RL1 and RL2 at
-# the design's currents), density (the loads' width per mA), rf (Ohm), jtail and rbias. With grid 1 the sizes
-# go on the layout's grid, with grid 0 they stay as the choices give them.
+# the design's currents), density (the loads' width per mA), rf (Ohm), jtail and rbias. With grid
+# 1 the sizes go on the layout's grid, with grid 0 they stay as the choices give them.
 proc bharal::size::design {choices table {grid 1}} {
     variable bias_width
     variable header_width
@@ -187,8 +187,8 @@ proc bharal::size::search {limits tables cin {extra {}}} {
 
 # SETTING OF ONE SEARCH
 # The targets with their margins, the points the search reads with the extra ones, the bias line
-# at each, and RB from the tails' density at tt, 27 C. The bias line depends on MB, MPD and RB alone, so it is solved
-# once for every design.
+# at each, and RB from the tails' density at tt, 27 C. The bias line depends on MB, MPD and RB
+# alone, so it is solved once for every design.
 proc bharal::size::setting {limits tables cin extra} {
     variable margins
     variable search_margin
@@ -225,7 +225,6 @@ proc bharal::size::setting {limits tables cin extra} {
 
     # BIAS LINE AT EVERY POINT THE SEARCH READS
     set lines [dict create]
-    set cold_ratio ""
     foreach point [lsort -unique [concat [dict values $points] [list {tt 27}]]] {
         lassign $point corner temp
         set settings [dict get $limits corners $corner]
@@ -234,7 +233,7 @@ proc bharal::size::setting {limits tables cin extra} {
     }
 
     # The drop on RL2 follows the reference current and the resistor, so its value at the cold
-    # slow point is the drop at tt, 27 C times their ratios there.
+    # slow point is the drop at the design's currents times their ratios to tt, 27 C there.
     set typical [dict get $lines {tt 27}]
     set there [dict get $lines $cold]
     set res [dict get $limits corners [lindex $cold 0] res]
@@ -249,7 +248,6 @@ proc bharal::size::setting {limits tables cin extra} {
 # Returns the choices and how far the point lies outside the cube, summed over its coordinates.
 proc bharal::size::choices {state unit} {
     variable space
-    variable window
     set choices [dict create jtail [dict get $state jtail] rbias [dict get $state rbias] rf [dict get $state rf]]
     set outside 0.0
     foreach value $unit variable $space {
@@ -367,13 +365,18 @@ proc bharal::size::judge {choicesName} {
     set hot [bharal::size::search_circuit $instances $ops [dict get $points hot] $cin $ends]
     set cold [bharal::size::search_circuit $instances $ops [dict get $points cold] $cin $ends]
     set expansion [bharal::smallsignal::expansion $slow]
-    if {[catch {bharal::size::bandwidth $slow $expansion} bandwidth]} {
-        set bandwidth 0.0
+
+    # A response that does not fall 3 dB within the search's sweep has at least its end, 10 GHz.
+    if {[catch {bharal::size::bandwidth $slow $expansion} bandwidth options]} {
+        if {![string match "size: the transimpedance does not fall 3 dB below 10 GHz" $bandwidth]} {
+            return -options $options $bandwidth
+        }
+        set bandwidth 10e9
     }
     set peaking [bharal::size::peaking $slow $expansion]
     if {[dict exists $targets peaking]} {
-        set low [bharal::size::search_circuit $instances $ops [dict get $points low] $cin $ends]
-        set peaking [expr {max($peaking, [bharal::size::peaking $cold], [bharal::size::peaking $low])}]
+        set fast [bharal::size::search_circuit $instances $ops [dict get $points low] $cin $ends]
+        set peaking [expr {max($peaking, [bharal::size::peaking $cold], [bharal::size::peaking $fast])}]
     }
     set expansion [bharal::smallsignal::expansion $hot]
     set noise [dict get [bharal::smallsignal::integrate_noise $hot $expansion $bharal::size::search_noise_sweep] input_a]

@@ -619,8 +619,7 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
         tail1_v [dict get $op tail1] \
         tail2_v [dict get $op tail2] \
         tail3_v [dict get $op tail3] \
-        saturation_v [expr {min([dict get $op x] - [dict get $op y] + [dict get $op m1 vth], \
-            [dict get $op y] - [dict get $op x] + [dict get $op m3 vth])}] \
+        saturation_v [bharal::size::saturation $op] \
         layout [dict create \
             zt_kohm [expr {[dict get $wired zt_ohm] / 1e3}] \
             bw_mhz [expr {[dict get $wired bandwidth_hz] / 1e6}] \

@@ -233,12 +233,19 @@ In the CI run (signoff's log build/signoff/tia/faults/) the fault passed in 210.
 
 ## Time
 
-- **Sizing.** On the idle 8-core machine, in one session at 59d3078, three runs of `bin/bharal size tia` read the tables in 0.83 to 0.85 s and sized in 11.66 to 14.28 s. Each evaluated 554 designs in its search and 2227 operating points in all, counted by the sizer's own printout. Three runs of the sizer of commit 342e8be, from a worktree of that commit on the same tables, sized in 4.43 to 6.01 s, with 398 operating points, counted by a wrapper around its operating_point outside the repository. So the wider search reads 5.6 times the operating points at about 2.6 times the time. It misses the issue's aims of less time than the nine-shape search and of under a second, and bharal:equations:sizer_seconds stands in signoff/pending with these figures. The search's operating points are cheaper than the acceptance's, since they share a memo of the tails' current and settle their tails on linear devices between lookups. A profile of one search outside the repository put about a third of the time in the devices' lookups between the tables' lengths, and most of the rest in the half circuit's solutions.
+- **Sizing.** We timed `bin/bharal size tia` three times in each of two sessions on the 8-core machine, each session beside three runs of the sizer of commit 342e8be from a worktree of that commit on the same tables. The sizer's code was that of 59d3078 in the first session and that of the commit that adds this table in the second, which writes the same params file. The tables took 0.52 to 0.85 s to read in both.
+
+  | session | wider search | nine-shape search of 342e8be |
+  |---|---|---|
+  | first, load average 0.9 before the runs | 11.66 to 14.28 s | 4.43 to 6.01 s |
+  | second, load average 0.3 before the runs | 7.61 to 8.14 s | 3.36 to 4.03 s |
+
+  Each run of the wider search evaluated 554 designs and 2227 operating points in all, counted by the sizer's own printout. The sizer of 342e8be evaluated 398 operating points, counted by a wrapper around its operating_point outside the repository. So the wider search reads 5.6 times the operating points in about twice the time. It misses the issue's aims of less time than the nine-shape search and of under a second, and bharal:equations:sizer_seconds stands in signoff/pending with these figures. The search's operating points are cheaper than the acceptance's, since they share a memo of the tails' current and settle their tails on linear devices between lookups. A profile of one search outside the repository put about a third of the time in the devices' lookups between the tables' lengths, and most of the rest in the half circuit's solutions.
 - **CI.** `.ci/run` took 7 min 34 s of wall time on 8 cores in the run above, with the prediction check at 12.8 s, signoff's spec check at 72 s and the fault at 210.6 s. That is well inside the 45 minutes the plan allows.
 
 ## Known misses and limits
 
-- The sizer takes 11.7 to 14.3 s, against 4.4 to 6.0 s for the nine-shape search and the aim of under a second.
+- The sizer takes 7.6 to 14.3 s, about twice the nine-shape search's time on the same machine, against the aim of under a second.
 - The search's optimum moves by up to 9 % with Nelder-Mead's first step (section Supply current). The sizer takes the best of two runs.
 - tests/size_simulation.test, size-simulation-peaking, is a listed miss. The fast specification has no peaking row, and the wider search sizes it to peak by 3.67 dB predicted against 4.35 dB on the ac bench at ff, -40 C, 0.68 dB apart, where the test allows 0.6 dB. The earlier design of that specification peaked by 1.42 and 1.91 dB.
 - The peaking after extraction, 0.889 dB at ss, -40 C, is within the stretch row but far above the solver's figure with the wiring estimate. The wiring estimate is three numbers from one extraction of an earlier design.

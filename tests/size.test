@@ -344,6 +344,23 @@ test size-extreme-1 {the slowest, lowest and hottest points follow the corners' 
     list [bharal::size::extreme $limits slow] [bharal::size::extreme $limits low] [bharal::size::extreme $limits hot]
 } -result {{ss 85} {ff -40} {ff 85}}
 
+# POINTS THAT CANNOT BE PREDICTED
+# The short table holds tt at 27 and 85 C, and this specification asks for 0 and 60 C, so no point
+# can be predicted. Each is named with the lookup's reason, and none stops the sizer.
+test size-formed-1 {points the tables lack are unformed, each with its reason} -body {
+    set table [bharal::tables::load [file join $size_test::cases tables_short_tt.tsv]]
+    set instances [dict get [bharal::params::read [file join $bharal::root designs tia params.tcl]] instances]
+    set limits [bharal::size::limits [file join $size_test::cases predict_limits_other_temps.toml]]
+    set formed [bharal::size::formed $instances [dict create tt $table] $limits 0.5e-12]
+    list [dict size [dict get $formed predictions]] [lmap problem [dict get $formed unformed] {lindex $problem 0}] \
+        [string match {the design cannot be predicted at tt, 0 C: *} [lindex [dict get $formed unformed] 0 1]]
+} -result {0 {{tt 0} {tt 60}} 1}
+
+test size-formed-2 {an error that is not a lookup's stops the sizer} -body {
+    set table [bharal::tables::load [file join $size_test::cases tables_short_tt.tsv]]
+    bharal::size::formed {} [dict create tt $table] [bharal::size::limits [file join $size_test::cases predict_limits_other_temps.toml]] 0.5e-12
+} -returnCodes error -match glob -result {key "*" not known in dictionary}
+
 # POWER-DOWN CURRENT
 # The short table holds tt at 27 and 85 C. The sum is each listed device's leakage at the supply.
 test size-leakage-1 {the power-down current sums the devices left off with the supply across them} -body {

@@ -119,7 +119,7 @@ drc, lvs, pex, rebuilt and faults passed. The peaking after extraction, 0.889 dB
 
 The sizer of commit 342e8be refuses both. Run in a worktree of that commit on the same tables, it printed "refused, bandwidth at ss, 85 C: best 417.9 MHz against at least 600 MHz with the sizer's margin" for the first and "best 415.1 MHz against at least 600 MHz" for the second.
 
-For each specification, the sizer at 59d3078 wrote a params file and a netlist in build/other/, and `bin/bharal predict tia --params ... --netlist ... --pending` with an empty pending file ran the four benches at the 15 points, with the benches' input capacitors at the source that params.tcl names. Every row was met on the schematic at every point, and all 60 figures of each were within 30 %.
+For each specification, the sizer at 59d3078 wrote a params file and a netlist in build/other/, and `bin/bharal predict tia --params ... --netlist ... --pending` with an empty pending file ran the four benches at the 15 points, at 59d3078 for the two new specifications and at 37216c2, whose lib/ is the same, for the other two, with the benches' input capacitors at the source that params.tcl names. Every row was met on the schematic at every point, and all 60 figures of each were within 30 %.
 
 | specification | source | supply at ff, 85 C, sizer | the same, schematic | limit ratio | worst prediction errors | earlier edition |
 |---|---|---|---|---|---|---|

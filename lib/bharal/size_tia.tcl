@@ -632,14 +632,19 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
 # multiple of step and the finger width on a 0.1 um grid, as layout/tia.tcl draws them. Off the
 # grid, as the search takes it, the width stays as given but never below the narrowest fingers.
 proc bharal::size::fingers {width step widest least {narrowest 0.5}} {
-    set count [expr {max($least, $step * int(ceil(double($width) / $widest / $step)))}]
+    set count [bharal::size::finger_count $width $step $widest $least]
     set finger [expr {max($narrowest, min($widest, round(double($width) / $count / 0.1) * 0.1))}]
     return [list [expr {$finger * $count}] $count]
 }
 
+# The least finger count, a multiple of step, whose fingers are at most the widest.
+proc bharal::size::finger_count {width step widest least} {
+    return [expr {max($least, $step * int(ceil(double($width) / $widest / $step)))}]
+}
+
 proc bharal::size::transistor {model width length grid step widest least {narrowest 0.5}} {
     if {!$grid} {
-        set count [expr {max($least, $step * int(ceil(double($width) / $widest / $step)))}]
+        set count [bharal::size::finger_count $width $step $widest $least]
         return [dict create model $model w [expr {max($width, $count * $narrowest)}] l $length ng $count]
     }
     lassign [bharal::size::fingers $width $step $widest $least $narrowest] w ng
@@ -721,7 +726,10 @@ proc bharal::size::peaking {circuit {expansion {}}} {
     if {$expansion eq ""} {
         set expansion [bharal::smallsignal::expansion $circuit]
     }
-    set frequencies [lmap k [lsearch -all [lrepeat 61 0] 0] {expr {$reference * 10 ** ($k / 20.0)}}]
+    set frequencies {}
+    for {set k 0} {$k <= 60} {incr k} {
+        lappend frequencies [expr {$reference * 10 ** ($k / 20.0)}]
+    }
     set magnitudes [bharal::smallsignal::transimpedances $expansion [linsert $frequencies 0 $reference]]
     set low [lindex $magnitudes 0]
     set most [tcl::mathfunc::max 1.0 {*}[lmap magnitude [lrange $magnitudes 1 end] {expr {$magnitude / $low}}]]
@@ -910,7 +918,8 @@ proc bharal::size::study {instances tables limits cin {point {}}} {
 # SIZING
 # The search, then the predictions at every point. A row short of its margin moves the design:
 # RF for transimpedance, and the input pair's current for bandwidth and noise, by count. A row
-# that still misses, or any headroom problem, refuses the sizing with the row, the point and the figure.
+# that still misses refuses the sizing with the row, the point and the figure. Points that miss
+# their headroom join the next search's points, and a miss after the last search refuses.
 proc bharal::size::size {limits tables cin} {
     variable search_rounds
     variable counts
@@ -919,11 +928,10 @@ proc bharal::size::size {limits tables cin} {
     for {set round 0} {$round < $search_rounds} {incr round} {
         set sized [bharal::size::accept $limits $tables $cin $extra]
         set problems [dict get $sized headroom]
-        set points [lsort -unique [lmap problem $problems {lindex $problem 0}]]
-        if {[llength $problems] == 0 || [llength $points] == 0} {
+        if {[llength $problems] == 0} {
             break
         }
-        lappend extra {*}$points
+        lappend extra {*}[lsort -unique [lmap problem $problems {lindex $problem 0}]]
     }
     if {[llength $problems] > 0} {
         error "size: refused, headroom: [join [lmap problem $problems {lindex $problem 1}] {; }]"

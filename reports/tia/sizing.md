@@ -38,7 +38,7 @@ The half circuit now also holds rppd's capacitance to the substrate at both ends
 | VBN decoupling | CB | cap_cmim 10 x 10 um |
 | power-down | MPD, MDN, buffer | as the first cut |
 
-The search takes the input pair to 0.14 um and the core pair to 0.15 um, and the feedback pair to its narrowest finger. Its best design had the input pair at gm/ID 15.0 and the core pair at 11.9, with drops of 0.34 and 0.36 V on RL1 and RL2 at their currents. The layout is 64.39 x 52.84 um, 3402 um^2, in the layout sweep below, against 3412 um^2 for the design of the earlier edition.
+The search takes the input pair to 0.14 um and the core pair to 0.15 um, and the feedback pair to its narrowest finger. Its best design had the input pair at gm/ID 15.0 and the core pair at 11.9, with drops of 0.34 and 0.36 V on RL1 and RL2 at their currents, as a run of the search alone outside the repository printed, with the code of 59d3078. The layout is 64.39 x 52.84 um, 3402 um^2, in the layout sweep below, against 3412 um^2 for the design of the earlier edition.
 
 ## Predictions against the benches
 
@@ -130,7 +130,7 @@ For each specification, the sizer at 59d3078 wrote a params file and a netlist i
 
 The worst errors are of transimpedance, bandwidth, noise and settling in that order. The limit ratio is the sizer's study at ss, 85 C.
 
-**Why the earlier sizer refused, by hand.** With 1 pF per input the loop is overdamped and its bandwidth is close to sqrt(2) A0 / (2 pi RF CT). The transimpedance row at ff, -40 C with res bcs needs 2 RF A0 / (1 + A0) of at least 4.95 kOhm with the margin, so RF is at least 2.75 kOhm there and about 3.4 kOhm at ss, 85 C with res wcs. The nine fixed shapes kept the core's gain near 4.6, and CT is about 1.2 pF, which gives sqrt(2) x 4.6 / (2 pi x 3.4 kOhm x 1.2 pF) = 254 MHz, well short of 500 MHz, whatever the current. The high-gain sizing has A0 9.58, CT 1.22 pF and RF 3.414 kOhm at ss, 85 C, which give 517.6 MHz by the same formula, and 2 x 2.749 kOhm x 9.58 / 10.58 = 4.98 kOhm at ff, -40 C, both past their limits. The solver reads 603.1 MHz, and tests/size_simulation.test holds the gain-limited figure within 25 % of it (0.860 in the CI run). The search reaches the gain with the core pair at gm/ID 17 and both loads' drops near their greatest (0.51 V on RL1), where the nine shapes kept 0.34 V.
+**Why the earlier sizer refused, by hand.** With 1 pF per input the loop is overdamped and its bandwidth is close to sqrt(2) A0 / (2 pi RF CT). The transimpedance row at ff, -40 C with res bcs needs 2 RF A0 / (1 + A0) of at least 4.95 kOhm with the margin, so RF is at least 2.75 kOhm there and about 3.4 kOhm at ss, 85 C with res wcs. The nine fixed shapes kept the core's gain near 4.6, and CT is about 1.2 pF, which gives sqrt(2) x 4.6 / (2 pi x 3.4 kOhm x 1.2 pF) = 254 MHz, well short of 500 MHz, whatever the current. The high-gain sizing has A0 9.58, CT 1.22 pF and RF 3.414 kOhm at ss, 85 C, which give 517.6 MHz by the same formula, and 2 x 2.749 kOhm x 9.58 / 10.58 = 4.98 kOhm at ff, -40 C, both past their limits. The solver reads 603.1 MHz, and tests/size_simulation.test holds the gain-limited figure within 25 % of it (0.860 in the CI run). The search reaches the gain with the core pair at gm/ID 16.9 and the loads' drops near their greatest (0.51 V on RL1), where the nine shapes kept 0.34 V, as a second such run printed.
 
 **The high-gain specification at the 15 points**, predicted / simulated (error), from build/other/high_gain/predict.txt of the run above, regrouped with reports/tia/predictions.tcl. The check took 23.6 s on 4 jobs.
 

@@ -1,14 +1,19 @@
 # Magic generator for the TIA layout: every size comes from designs/tia/params.tcl.
 
 # PARAMETERS
-# TIA_PARAMS and TIA_GDS point the generator at another parameter set.
+# TIA_PARAMS and TIA_GDS point the generator at another parameter set. TIA_EXTRACT names a folder
+# where the sizer wants the layout's C-only extraction, made in this session.
 set params_file designs/tia/params.tcl
 set gds_file build/layout/tia.gds
+set extract_folder ""
 if {[info exists env(TIA_PARAMS)]} {
     set params_file $env(TIA_PARAMS)
 }
 if {[info exists env(TIA_GDS)]} {
     set gds_file $env(TIA_GDS)
+}
+if {[info exists env(TIA_EXTRACT)]} {
+    set extract_folder $env(TIA_EXTRACT)
 }
 
 namespace eval params {}
@@ -1063,6 +1068,37 @@ proc main {} {
     file mkdir [file dirname $gds_file]
     select top cell
     gds write $gds_file
+    if {$::extract_folder ne ""} {
+        extract_capacitance $::extract_folder
+    }
+}
+
+# C-ONLY EXTRACTION FOR THE SIZER
+# We extract a flat copy, since Magic's hierarchical extraction of the kit cells under our own
+# wiring gives couplings of hundreds of fF between nets that do not overlap. The netlist keeps
+# the devices and every capacitance, to ground and between nets, without wire resistance.
+proc extract_capacitance {folder} {
+    file mkdir $folder
+    select top cell
+    flatten tia_flat
+    load tia_flat
+    select top cell
+    set here [pwd]
+    cd $folder
+    extract do local
+    extract no resistance
+    extract do capacitance
+    extract do coupling
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice -o tia_c.spice tia_flat
+    cd $here
+    if {![file exists [file join $folder tia_c.spice]]} {
+        error "Magic wrote no extracted netlist in $folder"
+    }
 }
 
 if {[catch main message]} {

@@ -23,6 +23,25 @@ test params-good-2 {values come back as written} -body {
     list [dict get $instances M1] [dict get $instances RFP]
 } -result {{model sg13_lv_nmos w 160 l 0.13 ng 40} {model rppd w 1 l 7.8 b 0 m 1}}
 
+test params-wiring-1 {the committed design's wiring is the sizer's capacitors} -body {
+    set wiring [bharal::params::wiring [file join $bharal::root designs tia params.tcl]]
+    list [lsort -unique [lmap element $wiring {lindex $element 0}]] [lrange [lindex $wiring 0] 0 3]
+} -result {capacitor {capacitor wiring.in in 0}}
+
+test params-wiring-2 {a file without wiring gives none} -body {
+    bharal::params::wiring [file join $params_test::cases params_good.tcl]
+} -result {}
+
+test params-wiring-3 {a wiring element that is not a capacitor of a value fails} -setup {
+    set path [file join [bharal::test_folder params] wiring.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "set block tia\nset wiring {{capacitor wiring.x x 0 24fF}}"
+    close $channel
+} -body {
+    bharal::params::wiring $path
+} -returnCodes error -match glob -result {params: the wiring in *wiring.tcl holds {capacitor wiring.x x 0 24fF}, not a capacitor {capacitor name node node F}}
+
 test params-missing-1 {a missing file fails} -body {
     params_test::read params_absent.tcl
 } -returnCodes error -match glob -result {params: cannot read *params_absent.tcl}

@@ -196,6 +196,45 @@ test predict-decks-4 {a params file whose source is not a capacitance fails} -bo
     bharal::params::source $path
 } -returnCodes error -match glob -result {params: source_pf = -1 in *predict_source.tcl is not a capacitance}
 
+# DECKS FOR SIGNOFF'S EXTRACTED NETLIST
+test predict-extracted-decks-1 {the ac deck's copy loses its headroom block alone, and the other benches stay as they are} -body {
+    set decks [bharal::predict::without_headroom [bharal::predict::decks 0.5]]
+    try {
+        set copy [bharal::params::slurp [dict get $decks ac]]
+        set original [bharal::params::slurp [file join $bharal::root benches tia ac.sp]]
+        list [regexp {xdut\.} $copy] [string match "*print zt_kohm*" $copy] \
+            [expr {[string length $original] - [string length $copy] > 0}] \
+            [expr {[dict get $decks noise] eq [file join $bharal::root benches tia noise.sp]}]
+    } finally {
+        bharal::predict::remove_copies $decks
+    }
+} -result {0 1 1 1}
+
+test predict-extracted-decks-2 {a deck that names an internal net outside its headroom block fails} -setup {
+    set folder [file join $predict_test::scratch extracted_decks]
+    file mkdir $folder
+    set text [bharal::params::slurp [file join $bharal::root benches tia noise.sp]]
+    set channel [open [file join $folder noise.sp] w]
+    puts -nonewline $channel [string map {".control" ".control\nlet x = v(xdut.XP)"} $text]
+    close $channel
+} -body {
+    bharal::predict::without_headroom [dict create noise [file join $folder noise.sp]]
+} -returnCodes error -match glob -result {predict: *noise.sp names internal nets outside its headroom block, which the extracted netlist lacks}
+
+test predict-extracted-missing {without signoff's extracted netlist the comparison fails before any run} -body {
+    set saved $bharal::predict::extracted_netlist
+    set bharal::predict::extracted_netlist build/none/tia.spice
+    try {
+        bharal::predict::main tia --extracted --points {tt 27}
+    } finally {
+        set bharal::predict::extracted_netlist $saved
+    }
+} -returnCodes error -result {predict: no extracted netlist build/none/tia.spice, run signoff run signoff/tia.toml first}
+
+test predict-extracted-netlist {the comparison with signoff's netlist takes no other netlist} -body {
+    bharal::predict::main tia --extracted --netlist netlist/tia.spice
+} -returnCodes error -result {predict: --extracted compares with signoff's netlist build/signoff/tia/netlists/tia.spice, so it takes no --netlist}
+
 # THE PENDING FILE
 test predict-pending-1 {a listed miss passes} -body {
     set comparison [predict_test::compare [predict_test::predictions {ss 85} bw_mhz 2000] {bharal:tables:fingers bharal:predict:tia:bandwidth:ss_85}]

@@ -267,11 +267,11 @@ foreach {name shortfalls message} {
     supply {bandwidth 0 supply_current 0.3 peaking 0.1 headroom 0}
         {size: refused, supply_current at tt, 85 C: best 9.01 mA against at most 9 mA with the sizer's and the search's margins; there *}
     peaking {bandwidth 0 input_noise 0 peaking 0.2 headroom 0.1}
-        {size: refused, peaking at tt, 85 C: best 0.31 dB at this point, tt, 27 C or tt, 27 C against at most 0.3 dB with the sizer's and the search's margins; there *}
+        {size: refused, headroom at tt, 27 C: the nearest design misses a tail's 0.25 V, a pair's saturation or the output window by 0.01 V in all; there *}
     headroom {bandwidth 0.1 input_noise 0 peaking 0 headroom 0.3}
         {size: refused, headroom at tt, 27 C: the nearest design misses a tail's 0.25 V, a pair's saturation or the output window by 0.03 V in all; there *}
 } {
-    test size-refuse-$name "the search refuses on the shortest row, $name, with its point and best figure" -body {
+    test size-refuse-$name "the search refuses on the shortest binding row ($name case), with its point and best figure" -body {
         bharal::size::refuse [size_test::state $shortfalls]
     } -returnCodes error -match glob -result $message
 }
@@ -399,11 +399,11 @@ test size-write-2 {the committed design says that the sizer wrote it, with the c
 # COMMAND
 test size-main-1 {another block fails} -body {
     bharal::size::main postamp
-} -returnCodes error -result {usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?}
+} -returnCodes error -result {usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR? ?--no-layout?}
 
 test size-main-2 {an unknown option fails} -body {
     bharal::size::main tia --cout 0.5
-} -returnCodes error -result {usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?}
+} -returnCodes error -result {usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR? ?--no-layout?}
 
 test size-main-3 {a source capacitance that is not a number fails} -body {
     bharal::size::main tia --cin 0.5p --out [file join $size_test::scratch out]

@@ -29,6 +29,24 @@ proc size_simulation_test::slurp {path} {
     return [bharal::params::slurp $path]
 }
 
+# The sizer's printed rows without the stretch peaking row.
+proc size_simulation_test::binding {output} {
+    return [join [lsearch -all -inline -not -regexp [split $output \n] {^\| peaking \|}] \n]
+}
+
+# The rows of the printed table of the ac bench on the sizer's extraction, each {point zt zt bw bw
+# peaking peaking}, predicted before bench.
+proc size_simulation_test::bench_rows {output} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[regexp {^\| ([a-z]+), (-?[0-9]+) C \| ([0-9.e+-]+), ([0-9.e+-]+) \| ([0-9.e+-]+), ([0-9.e+-]+) \| ([0-9.e+-]+), ([0-9.e+-]+) \|$} \
+                $line -> corner temp a b c d e f]} {
+            lappend rows [list "$corner, $temp C" $a $b $c $d $e $f]
+        }
+    }
+    return $rows
+}
+
 # RPPD AGAINST NGSPICE
 # Three geometries at three corner points, within 0.5 %. The model's temperature coefficients
 # apply to the whole resistance in the sizer, which reads up to 0.4 % off at -40 and 85 C.
@@ -59,12 +77,32 @@ test size-simulation-ours-1 {the sizer on our specification writes the committed
         [expr {[bharal::params::predictions $fresh] eq [bharal::params::predictions $size_simulation_test::design]}]
 } -result {0 1 1}
 
-test size-simulation-ours-2 {the sizer prints every binding row and the peaking row met with its margin, and the study} -body {
+test size-simulation-ours-2 {the sizer prints every binding row met with its margin, the peaking row met, and the study} -body {
     lassign [size_simulation_test::size ours] status output
-    list [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} $output] \
+    list [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} [size_simulation_test::binding $output]] \
+        [regexp -line {^\| peaking \| .* \| met[^|]*\|$} $output] \
         [regexp {Transimpedance limit A0 fA / \(2 pi CT f3dB\^2\) [0-9.]+ kOhm per side} $output] \
         [regexp {Without M5/M6: A0} $output]
-} -result {7 1 1}
+} -result {6 1 1 1}
+
+# LAYOUT PASSES
+# Our specification's passes settle within the count, and the final acceptance's ac bench on the
+# sizer's extraction at ss and ff, -40 C stands beside the half circuit with the fitted wiring.
+# The half circuit reads peaking low (design review R18), and we hold it within 0.6 dB of the
+# bench, as the fast design's peaking below. Runs at this test's commit read 0.57 and 0.58 dB apart.
+test size-simulation-ours-layout {the passes settle and the fitted half circuit's peaking is within 0.6 dB of the bench on the extraction} -body {
+    lassign [size_simulation_test::size ours] status output
+    set rows [size_simulation_test::bench_rows $output]
+    set misses {}
+    foreach row $rows {
+        lassign $row point zt_predicted zt_bench bw_predicted bw_bench peaking_predicted peaking_bench
+        puts [format "our design at %s: peaking predicted %.3f dB, bench on the sizer's extraction %.3f dB" $point $peaking_predicted $peaking_bench]
+        if {abs($peaking_predicted - $peaking_bench) > 0.6 || abs(double($bw_predicted) / $bw_bench - 1) > 0.3 || abs(double($zt_predicted) / $zt_bench - 1) > 0.3} {
+            lappend misses $point
+        }
+    }
+    list [regexp -line {^\| [0-9]+ \| .* \| none \|$} $output] [llength $rows] $misses
+} -result {1 2 {}}
 
 # OPEN LOOP AGAINST NGSPICE
 # The sizer's A0, fA and CT at ss, 85 C from the tables against the open-loop bench on the
@@ -113,16 +151,29 @@ test size-simulation-currents {predicted supply and power-down current at ff, 85
 
 # OTHER SPECIFICATIONS
 # The last two have sources of 1 and 1.5 pF and a stretch peaking row, and the sizer of
-# commit 342e8be refused both (reports/tia/sizing.md).
-foreach {name cin rows} {fast 0.3 6 large_diode 1.0 6 high_gain 1.0 7 large_source 1.5 7} {
-    test size-simulation-$name-1 "the specification $name with $cin pF sizes, every row met with its margin" -body {
-        lassign [size_simulation_test::size $name --limits [file join $size_simulation_test::cases size_limits_$name.toml] --cin $cin] \
+# commit 342e8be refused both (reports/tia/sizing.md). They take the layout passes, and the first
+# two the fixed wiring estimate of --no-layout.
+foreach {name cin layout peaking} {fast 0.3 --no-layout 0 large_diode 1.0 --no-layout 0 high_gain 1.0 {} 1 large_source 1.5 {} 1} {
+    test size-simulation-$name-1 "the specification $name with $cin pF sizes, every binding row met with its margin" -body {
+        lassign [size_simulation_test::size $name --limits [file join $size_simulation_test::cases size_limits_$name.toml] --cin $cin {*}$layout] \
             status output out
         puts $output
-        list $status [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} $output] \
+        list $status [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} [size_simulation_test::binding $output]] \
+            [regexp -line {^\| peaking \| .* \| met[^|]*\|$} $output] \
+            [regexp {^Sized with --no-layout: the wiring is the fixed estimate} [lindex [regexp -inline -line {^Sized with.*$} $output] 0]] \
             [file exists [file join $out params.tcl]] [file exists [file join $out netlist tia.spice]]
-    } -result [list 0 $rows 1 1]
+    } -result [list 0 6 $peaking [expr {$layout ne ""}] 1 1]
 }
+
+# A stretch row that the sizer cannot meet is printed as missed, and the sizing stands.
+test size-simulation-stretch-miss {a stretch peaking row of at most -0.1 dB is printed as missed and the sizer writes its design} -body {
+    lassign [size_simulation_test::size fast_stretch --limits [file join $size_simulation_test::cases size_limits_fast_stretch.toml] \
+        --cin 0.3 --no-layout] status output out
+    puts $output
+    list $status [regexp -line {^\| peaking \| at most -0.1 \| .* \| missed, a stretch row \|$} $output] \
+        [regexp -all -line {^\| [a-z_]+ \| .* \| met with margin \|$} [size_simulation_test::binding $output]] \
+        [file exists [file join $out params.tcl]]
+} -result {0 1 6 1}
 
 # GAIN-LIMITED BANDWIDTH AGAINST THE SOLVER
 # With 1 pF per input the loop is overdamped and its bandwidth is close to sqrt(2) A0 / (2 pi RF CT),
@@ -148,7 +199,7 @@ test size-simulation-gain-limited {the gain-limited bandwidth of the 1 pF design
 # specification to peak by 3.67 dB predicted and 4.35 dB on the bench in the CI run at 59d3078,
 # which misses by 0.68 dB, so the test is a listed miss (reports/tia/sizing.md).
 test size-simulation-peaking {the fast design's predicted peaking at ff, -40 C within 0.6 dB of the ac bench} -constraints listedMiss -body {
-    lassign [size_simulation_test::size fast --limits [file join $size_simulation_test::cases size_limits_fast.toml] --cin 0.3] \
+    lassign [size_simulation_test::size fast --limits [file join $size_simulation_test::cases size_limits_fast.toml] --cin 0.3 --no-layout] \
         status output out
     set predicted [dict get [bharal::params::predictions [file join $out params.tcl]] {ff -40} peaking_db]
     set decks [bharal::predict::decks [bharal::params::source [file join $out params.tcl]]]
@@ -164,7 +215,7 @@ test size-simulation-peaking {the fast design's predicted peaking at ff, -40 C w
 test size-simulation-other-1 {another specification leaves the committed design untouched} -setup {
     set before [size_simulation_test::slurp $size_simulation_test::design]
 } -body {
-    size_simulation_test::size fast --limits [file join $size_simulation_test::cases size_limits_fast.toml] --cin 0.3
+    size_simulation_test::size fast --limits [file join $size_simulation_test::cases size_limits_fast.toml] --cin 0.3 --no-layout
     expr {[size_simulation_test::slurp $size_simulation_test::design] eq $before}
 } -result 1
 

@@ -102,6 +102,22 @@ test smallsignal-simulation-peaking {a half circuit with about 2 dB of peaking a
     smallsignal_simulation_test::compare [bharal::smallsignal::tia {*}$arguments] peaking
 } -result {}
 
+# The layout's couplings, as the sizer's layout passes add them: X to its own and to the opposite
+# output, and the input to X and to the opposite X. Without them the solver's figures move by
+# more than the tolerance, so the stand-in tells a coupling stamped with the wrong sign.
+test smallsignal-simulation-couplings {the peaked half circuit with coupling capacitors agrees with its stand-in within 2 %} -body {
+    set arguments [bharal::params::slurp [file join $smallsignal_simulation_test::cases smallsignal_peaking.tcl]]
+    set arguments [join [lsearch -all -inline -not -regexp [split $arguments \n] {^#}] " "]
+    set plain [bharal::smallsignal::tia {*}$arguments]
+    set coupled $plain
+    foreach element {{capacitor coupling.x.y x y 8e-15} {capacitor coupling.x.-y x -y 3e-15}
+            {capacitor coupling.in.x in x 4e-15} {capacitor coupling.in.-x in -x 1e-15}} {
+        dict lappend coupled elements $element
+    }
+    set moved [smallsignal_simulation_test::misses [bharal::smallsignal::solve $coupled] [bharal::smallsignal::solve $plain]]
+    list [smallsignal_simulation_test::compare $coupled couplings] [expr {[llength $moved] > 0}]
+} -result {{} 1}
+
 test smallsignal-simulation-first-cut {the first cut's half circuit at tt, 27 C agrees with its stand-in within 2 %} -body {
     set circuit [bharal::smallsignal::operating_point $smallsignal_simulation_test::netlist tt 27]
     smallsignal_simulation_test::compare $circuit first-cut

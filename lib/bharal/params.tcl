@@ -143,3 +143,20 @@ proc bharal::params::limits {path} {
     }
     return $value
 }
+
+# WIRING
+# The layout's capacitors that the sizer wrote, each {capacitor name node node F}, or an empty
+# list where the file writes none.
+proc bharal::params::wiring {path} {
+    set values [bharal::params::variables $path wiring]
+    if {![dict exists $values wiring]} {
+        return {}
+    }
+    set wiring [dict get $values wiring]
+    foreach element $wiring {
+        if {[llength $element] != 5 || [lindex $element 0] ne "capacitor" || ![string is double -strict [lindex $element 4]]} {
+            error "params: the wiring in $path holds {$element}, not a capacitor {capacitor name node node F}"
+        }
+    }
+    return $wiring
+}

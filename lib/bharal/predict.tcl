@@ -25,12 +25,21 @@ namespace eval bharal::predict {
     # Errors of the lookups, the sizer's operating point and the solver, which leave a prediction
     # unformed. Any other error is named as unexpected in its reason.
     variable lookup_errors {^(devices|tables|size|smallsignal): }
+
+    # Signoff's extracted netlist of its last run, which --extracted compares with, and the figures
+    # that the half circuit then forms with the wiring that the params file writes.
+    variable extracted_netlist build/signoff/tia/netlists/tia.spice
+    variable wired_figures {zt_kohm bw_mhz peaking_db in_na}
 }
 
 # COMMAND
 proc bharal::predict::main {args} {
     variable benches
-    set usage "usage: bharal predict tia ?--params FILE? ?--netlist FILE? ?--pending FILE? ?--tables DIR? ?--jobs N? ?--points {CORNER TEMP ...}?"
+    variable extracted_netlist
+    variable wired_figures
+    set usage "usage: bharal predict tia ?--params FILE? ?--netlist FILE? ?--pending FILE? ?--tables DIR? ?--jobs N? ?--points {CORNER TEMP ...}? ?--extracted?"
+    set extracted [expr {"--extracted" in $args}]
+    set args [lsearch -all -inline -not -exact $args --extracted]
     set args [lassign $args block]
     if {$block ne "tia" || [llength $args] % 2 != 0} {
         error $usage
@@ -68,6 +77,16 @@ proc bharal::predict::main {args} {
     if {$jobs eq ""} {
         set jobs [bharal::tables::cores]
     }
+    if {$extracted} {
+        if {"--netlist" in $given} {
+            error "predict: --extracted compares with signoff's netlist $extracted_netlist, so it takes no --netlist"
+        }
+        dict set shown --netlist $extracted_netlist
+        dict set paths --netlist [file join $bharal::root $extracted_netlist]
+        if {![file readable [dict get $paths --netlist]]} {
+            error "predict: no extracted netlist $extracted_netlist, run signoff run signoff/tia.toml first"
+        }
+    }
 
     # DESIGN AND ITS SPECIFICATION
     set params [dict get $paths --params]
@@ -98,12 +117,33 @@ proc bharal::predict::main {args} {
     set tables [bharal::predict::tables [dict get $paths --tables] $corners]
 
     # FRESH PREDICTIONS
-    set formed [bharal::predict::form $instances $tables $limits [expr {$source * 1e-12}] $points]
+    # Against the extracted netlist, transimpedance, bandwidth, peaking and noise come from the
+    # half circuit with the params file's wiring.
+    if {$extracted} {
+        set wiring [bharal::params::wiring $params]
+        if {[llength $wiring] == 0} {
+            error "predict: [dict get $shown --params] sets no wiring, which the comparison with the extracted netlist needs"
+        }
+        set bharal::size::layout_model [dict create elements $wiring]
+    }
+    try {
+        set formed [bharal::predict::form $instances $tables $limits [expr {$source * 1e-12}] $points]
+    } finally {
+        set bharal::size::layout_model ""
+    }
     set predictions [dict get $formed predictions]
+    if {$extracted} {
+        set predictions [dict map {point values} $predictions {
+            dict merge $values [dict filter [dict get $values layout] key {*}$wired_figures]
+        }]
+    }
     set reasons [dict get $formed reasons]
 
     # RUNS AND COMPARISON
     set decks [bharal::predict::decks $source]
+    if {$extracted} {
+        set decks [bharal::predict::without_headroom $decks]
+    }
     set start [clock milliseconds]
     try {
         set simulation [bharal::predict::simulate $points [file normalize $netlist] $jobs $decks]
@@ -113,21 +153,28 @@ proc bharal::predict::main {args} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set comparison [bharal::predict::compare $predictions [dict get $simulation simulated] $pending $points $known $reasons]
     set failures [dict get $simulation failures]
-    set drift [bharal::predict::drift $predictions $written $points]
+    set drift [expr {$extracted ? {} : [bharal::predict::drift $predictions $written $points]}]
     set rows [bharal::predict::rows [dict get $simulation simulated] $limits $points]
 
-    puts [format "Prediction check of the TIA, %s sized for %s, predicted afresh from the tables in %s, against the benches on %s with %s pF per input, %d runs at %d of %d points on %d jobs in %.1f s of wall time" \
-        [dict get $shown --params] $limitsName [dict get $shown --tables] [dict get $shown --netlist] $source \
+    puts [format "Prediction check of the TIA, %s sized for %s, predicted afresh from the tables in %s%s, against the benches on %s with %s pF per input, %d runs at %d of %d points on %d jobs in %.1f s of wall time" \
+        [dict get $shown --params] $limitsName [dict get $shown --tables] \
+        [expr {$extracted ? " with the wiring that it writes" : ""}] \
+        [expr {$extracted ? "signoff's extracted netlist [dict get $shown --netlist]" : [dict get $shown --netlist]}] $source \
         [expr {[llength $points] * [llength $benches]}] [llength $points] [llength $known] $jobs $seconds]
     puts ""
     puts [join [bharal::predict::report $comparison $failures [dict get $shown --pending]] \n]
     puts ""
-    puts [join [bharal::predict::drift_report $drift [dict get $shown --params]] \n]
+    if {$extracted} {
+        puts "The params file's predictions are the schematic's, so they are not compared with the extracted netlist's."
+    } else {
+        puts [join [bharal::predict::drift_report $drift [dict get $shown --params]] \n]
+    }
     puts ""
-    puts [join [bharal::predict::rows_report $rows $limitsName] \n]
+    set where [expr {$extracted ? "signoff's extracted netlist" : "the schematic"}]
+    puts [join [bharal::predict::rows_report $rows $limitsName $where] \n]
 
     set problems [bharal::predict::problems $comparison $failures [dict get $shown --pending]]
-    lappend problems {*}[bharal::predict::row_problems $rows]
+    lappend problems {*}[bharal::predict::row_problems $rows $where]
     if {[llength $problems] > 0} {
         error "predict: the check fails\n[join $problems \n]"
     }
@@ -324,6 +371,29 @@ proc bharal::predict::decks {source {folder ""}} {
             if {$count != 1} {
                 error "predict: $deck has $count capacitors CIN$side of 0.5 pF, not 1, so it cannot take a source of $source pF"
             }
+        }
+        set copy [file join $copies $bench.sp]
+        set channel [open $copy w]
+        puts -nonewline $channel $text
+        close $channel
+        dict set decks $bench $copy
+    }
+    return $decks
+}
+
+# Copies of the decks without the ac bench's headroom prints, whose internal nets signoff's extracted
+# netlist names otherwise. Returns the decks with the copies in place.
+proc bharal::predict::without_headroom {decks} {
+    set copies [file join $bharal::root build runs predict-decks-[pid]]
+    file mkdir $copies
+    dict for {bench deck} $decks {
+        set text [bharal::params::slurp $deck]
+        if {![regexp {xdut\.} $text]} {
+            continue
+        }
+        set count [regsub {\* HEADROOM\n.*?\nprint out_dc_v[^\n]*\n} $text {} text]
+        if {$count != 1 || [regexp {xdut\.} $text]} {
+            error "predict: $deck names internal nets outside its headroom block, which the extracted netlist lacks"
         }
         set copy [file join $copies $bench.sp]
         set channel [open $copy w]
@@ -597,13 +667,11 @@ proc bharal::predict::rows {simulated limits points} {
     if {[dict size $benched] == 0} {
         return {}
     }
-    return [lmap row [bharal::size::acceptance $benched $limits] {
-        dict set row stretch [dict exists $limits stretch [dict get $row row]]
-    }]
+    return [bharal::size::acceptance $benched $limits]
 }
 
-proc bharal::predict::rows_report {rows limitsName} {
-    set lines [list "Rows of $limitsName on the schematic, at their worst over the points that ran:" "" \
+proc bharal::predict::rows_report {rows limitsName {where "the schematic"}} {
+    set lines [list "Rows of $limitsName on $where, at their worst over the points that ran:" "" \
         "| row | limit | worst | where | result |" "|---|---|---|---|---|"]
     foreach row $rows {
         lassign [bharal::predict::row_values $row] name bound limit worst point met stretch
@@ -615,12 +683,12 @@ proc bharal::predict::rows_report {rows limitsName} {
 }
 
 # A binding row missed on the schematic fails the check. A stretch row missed is printed alone.
-proc bharal::predict::row_problems {rows} {
+proc bharal::predict::row_problems {rows {where "the schematic"}} {
     set problems {}
     foreach row $rows {
         lassign [bharal::predict::row_values $row] name bound limit worst point met stretch
         if {!$met && !$stretch} {
-            lappend problems [format "the row %s is missed on the schematic: %s at %s against %s %s" $name \
+            lappend problems [format "the row %s is missed on %s: %s at %s against %s %s" $name $where \
                 [bharal::predict::number $worst] [bharal::predict::describe $point] \
                 [expr {$bound eq "min" ? "at least" : "at most"}] [bharal::predict::number $limit]]
         }

@@ -38,6 +38,11 @@ namespace eval bharal::size {
     variable search_iterations 150
     variable search_passes 2
 
+    # A search that starts from a given design, as each layout pass does from the last one's, makes
+    # one run of this first step, so that it follows the layout's change from that design rather
+    # than land in another of the many designs of nearly equal current.
+    variable local_step 0.05
+
     # The search aims this much past the acceptance's targets of transimpedance, bandwidth and
     # noise, since the layout's grid moves each figure by up to about 2 %, and five times as far
     # past the peaking target, which moves by up to a tenth of itself.
@@ -58,9 +63,11 @@ namespace eval bharal::size {
     # The output window at the cold slow point, in V.
     variable window {0.85 0.95}
 
-    # The search holds each tail this much above the acceptance's headroom, in V, since the
-    # layout's grid and the looser settling below move the tails by a few mV.
+    # The search holds each tail this much above the acceptance's headroom, and the outputs this
+    # much inside their window, in V, since the layout's grid and the looser settling below move
+    # the tails and the outputs by a few mV.
     variable search_headroom 0.015
+    variable search_window 0.005
 
     # Settling of the tails within the search, in V. Between two lookups of its devices the search
     # settles the tails on the devices taken as linear, so it needs a looser bound than the
@@ -138,12 +145,14 @@ proc bharal::size::load_width {current density {grid 1}} {
 
 # SEARCH
 # From the best of the candidate starts, one Nelder-Mead run over the unit cube for each first
-# step. The best design that meets every target is kept as the search goes. Where no design meets
-# them, the search refuses with the row that fell shortest at its point.
-proc bharal::size::search {limits tables cin {extra {}}} {
+# step, or from the given choices one run of the local step. The best design that meets every target is kept as the search goes, or where none does,
+# the best that meets the binding rows' targets. Where no design meets those, the search refuses
+# with the binding row that fell shortest at its point.
+proc bharal::size::search {limits tables cin {extra {}} {from {}}} {
     variable shapes
     variable start_currents
     variable simplex_steps
+    variable local_step
     variable search_iterations
     variable search_passes
     variable state
@@ -154,7 +163,13 @@ proc bharal::size::search {limits tables cin {extra {}}} {
 
     # BEST START
     set point ""
-    foreach shape $shapes {
+    set steps $simplex_steps
+    if {$from ne ""} {
+        set point [bharal::size::unit $state $from]
+        set steps [list $local_step]
+        bharal::size::score {*}$point
+    }
+    foreach shape [expr {$from eq "" ? $shapes : {}}] {
         foreach current $start_currents {
             set start [linsert $shape 0 $current]
             set score [bharal::size::score {*}$start]
@@ -168,7 +183,7 @@ proc bharal::size::search {limits tables cin {extra {}}} {
     # RUNS
     # Each run starts from the best start with its own first step and takes its passes, each pass
     # starting again from the last one's best with half the step.
-    foreach first $simplex_steps {
+    foreach first $steps {
         set x $point
         set step $first
         for {set pass 0} {$pass < $search_passes} {incr pass} {
@@ -178,10 +193,13 @@ proc bharal::size::search {limits tables cin {extra {}}} {
             set step [expr {$step / 2}]
         }
     }
-    if {[dict get $state best] eq ""} {
+    set best [dict get $state best]
+    if {$best eq ""} {
+        set best [dict get $state binding]
+    }
+    if {$best eq ""} {
         bharal::size::refuse $state
     }
-    set best [dict get $state best]
     return [dict create supply [dict get $best supply] choices [dict get $best choices] instances [dict get $best instances]]
 }
 
@@ -240,7 +258,7 @@ proc bharal::size::setting {limits tables cin extra} {
     set scale [expr {[dict get $there iref] / [dict get $typical iref] \
         * [bharal::size::resistance 1.0 10.0 $res [lindex $cold 1]] / [bharal::size::resistance 1.0 10.0 res_typ 27]}]
     return [dict create limits $limits tables $tables cin $cin targets $targets points $points lines $lines \
-        jtail $jtail rbias $rbias vdd $vdd cold_scale $scale tails [dict create] best "" nearest "" \
+        jtail $jtail rbias $rbias vdd $vdd cold_scale $scale tails [dict create] best "" binding "" nearest "" \
         rf [expr {[dict get $targets transimpedance] * 1e3 / 1.8}]]
 }
 
@@ -267,9 +285,29 @@ proc bharal::size::choices {state unit} {
     return [list $choices $outside]
 }
 
+# The point of the unit cube of given choices, the inverse of bharal::size::choices.
+proc bharal::size::unit {state choices} {
+    variable space
+    set unit {}
+    foreach variable $space {
+        lassign $variable name least greatest scale
+        set chosen [dict get $choices $name]
+        switch -- $scale {
+            log { lappend unit [expr {log($chosen / $least) / log($greatest / $least)}] }
+            linear { lappend unit [expr {($chosen - $least) / ($greatest - $least)}] }
+            window {
+                set output [expr {[dict get $state vdd] - $chosen * [dict get $state cold_scale]}]
+                lappend unit [expr {($output - $least) / ($greatest - $least)}]
+            }
+        }
+    }
+    return $unit
+}
+
 # SCORE OF ONE POINT OF THE CUBE
 # The supply current at the hot point over its limit, plus the penalty times the sum of the
-# shortfalls. Keeps the best design that meets every target, and the one nearest to it.
+# shortfalls. Keeps the best design that meets every target, the one of least score that meets
+# the binding rows' targets, since a stretch row never refuses, and the one nearest to meeting all.
 proc bharal::size::score {args} {
     variable state
     variable unsolved
@@ -285,6 +323,11 @@ proc bharal::size::score {args} {
     set score [expr {[dict get $judged supply] / [dict get $state limits rows supply_current limit] * 1e3 + $penalty * $shortfall}]
     if {$shortfall == 0 && ([dict get $state best] eq "" || [dict get $judged supply] < [dict get $state best supply])} {
         dict set state best [dict create supply [dict get $judged supply] choices $choices \
+            instances [dict get $judged instances] figures [dict get $judged figures]]
+    }
+    set stretch [expr {[dict exists $judged shortfalls peaking] ? [dict get $judged shortfalls peaking] : 0.0}]
+    if {$shortfall - $stretch == 0 && ([dict get $state binding] eq "" || $score < [dict get $state binding score])} {
+        dict set state binding [dict create score $score supply [dict get $judged supply] choices $choices \
             instances [dict get $judged instances] figures [dict get $judged figures]]
     }
     if {[dict get $state nearest] eq "" || $shortfall < [dict get $state nearest shortfall]} {
@@ -402,6 +445,8 @@ proc bharal::size::judge {choicesName} {
     }
     set out [dict get $ops [dict get $points cold] y]
     lassign $window low high
+    set low [expr {$low + $bharal::size::search_window}]
+    set high [expr {$high - $bharal::size::search_window}]
     set headroom [expr {$headroom + max(0.0, $low - $out) + max(0.0, $out - $high)}]
     dict set shortfalls headroom [expr {$headroom / $bharal::size::headroom_scale}]
     set total 0.0
@@ -411,12 +456,13 @@ proc bharal::size::judge {choicesName} {
     return [dict create supply $supply shortfall $total shortfalls $shortfalls figures $figures instances $instances]
 }
 
-# The half circuit of a design at one of the search's points, with the wiring estimate.
+# The half circuit of a design at one of the search's points, with the layout's wiring.
 proc bharal::size::search_circuit {instances ops point cin ends} {
     variable state
     lassign $point corner temp
     set res [dict get $state limits corners $corner res]
-    return [bharal::size::circuit [dict get $ops $point] [bharal::size::rppd $instances RFP $res $temp] $temp $cin 1 $ends]
+    return [bharal::size::circuit [dict get $ops $point] [bharal::size::rppd $instances RFP $res $temp] $temp $cin \
+        [bharal::size::wiring $instances] $ends]
 }
 
 # The least margin of the input and core pairs to saturation, each drain above its gate less the threshold.
@@ -426,7 +472,7 @@ proc bharal::size::saturation {op} {
 }
 
 # REFUSAL
-# Names the row that fell shortest in the design nearest to meeting every target, its point and its
+# Names the binding row that fell shortest in the design nearest to meeting every target, its point and its
 # best figure, and at that point the transimpedance limit and the gain-limited bandwidth of that
 # design, so that an impossible specification can be told from a search that failed.
 proc bharal::size::refuse {state} {
@@ -437,7 +483,7 @@ proc bharal::size::refuse {state} {
         error [format "size: refused, no design of the search has an operating point inside the tables at %s" \
             [join [lmap point [lsort -unique [dict values $points]] {format "%s, %s C" {*}$point}] {; }]]
     }
-    set shortfalls [dict get $nearest shortfalls]
+    set shortfalls [dict remove [dict get $nearest shortfalls] peaking]
     set row ""
     dict for {name value} $shortfalls {
         if {$row eq "" || $value > [dict get $shortfalls $row]} {
@@ -458,11 +504,6 @@ proc bharal::size::refuse {state} {
         supply_current {
             set point [dict get $points hot]
             set text [format "best %.4g mA against at most %.4g mA with the sizer's and the search's margins" [dict get $figures idd_ma] [dict get $targets supply_current]]
-        }
-        peaking {
-            set point [dict get $points slow]
-            set text [format "best %.3g dB at this point, %s, %s C or %s, %s C against at most %.3g dB with the sizer's and the search's margins" \
-                [dict get $figures peaking_db] {*}[dict get $points cold] {*}[dict get $points low] [dict get $targets peaking]]
         }
         headroom {
             set point [dict get $points cold]

@@ -57,6 +57,7 @@ namespace eval bharal::size {
     # Wiring capacitance per node of the half circuit, which the sizer adds for its acceptance
     # and leaves out of the predictions that the schematic's benches check. The values are the
     # extracted nets of the first sized layout at tt, 27 C (signoff's ac run, reports/tia/sizing.md).
+    # The layout passes replace them with the fit of each pass, and --no-layout keeps them.
     variable wiring_capacitance {in 9e-15 x 24e-15 y 10e-15}
 
     # Channel noise factor of the input and core devices. The tables hold no noise, so we take
@@ -460,10 +461,10 @@ proc bharal::size::tail_density {table values corner temp vbn step} {
 }
 
 # HALF CIRCUIT
-# The small-signal devices carry the model's channel noise as 4 k T gamma gm.
-proc bharal::size::circuit {op rf temp cin {wiring 1} {ends {}}} {
+# The small-signal devices carry the model's channel noise as 4 k T gamma gm. wiring is a list of
+# the layout's capacitors, as bharal::size::wiring gives them.
+proc bharal::size::circuit {op rf temp cin {wiring {}} {ends {}}} {
     variable gamma
-    variable wiring_capacitance
     set load_capacitance $bharal::smallsignal::load_capacitance
     set kelvin [expr {$temp + 273.15}]
     set devices {}
@@ -479,10 +480,8 @@ proc bharal::size::circuit {op rf temp cin {wiring 1} {ends {}}} {
     lassign $devices m1 m3 m6
     set circuit [bharal::smallsignal::tia -m1 $m1 -m3 $m3 -m5 $m6 -rf $rf -rl1 [dict get $op rl1] \
         -rl2 [dict get $op rl2] -cs $cin -cl $load_capacitance -temp $kelvin]
-    if {$wiring} {
-        dict for {node capacitance} $wiring_capacitance {
-            dict lappend circuit elements [list capacitor wiring.$node $node 0 $capacitance]
-        }
+    foreach element $wiring {
+        dict lappend circuit elements $element
     }
     dict for {node capacitance} $ends {
         dict lappend circuit elements [list capacitor rppd.$node $node 0 $capacitance]
@@ -602,8 +601,8 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
     set op [bharal::size::operating_point $instances $table $corner $temp $vdd $res]
     set rf [bharal::size::rppd $instances RFP $res $temp]
     set ends [bharal::size::resistor_ends $instances]
-    set solved [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin 0 $ends]]
-    set wired [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin 1 $ends]]
+    set solved [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin {} $ends]]
+    set wired [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin [bharal::size::wiring $instances] $ends]]
     set startup [bharal::size::startup $instances $table $op $cap $temp $rf $cin]
     set idd [expr {[dict get $op iref] + [dict get $op i7] + [dict get $op i8] + [dict get $op i9]}]
     return [dict create \
@@ -766,8 +765,8 @@ proc bharal::size::predictions {instances tables limits cin} {
 
 # ACCEPTANCE
 # Each binding row, and the stretch peaking row where the limits give it, at its worst over every
-# point with the wiring estimate, against its limit and against its limit with the sizer's margin.
-# Returns a dict for each row, in the limits' order.
+# point with the layout's wiring, against its limit and against its limit with the sizer's margin.
+# Returns a dict for each row, in the limits' order, with stretch 1 for a stretch row.
 proc bharal::size::acceptance {predictions limits} {
     variable rows
     variable margins
@@ -788,13 +787,17 @@ proc bharal::size::acceptance {predictions limits} {
         set met [expr {$bound eq "min" ? $value >= $limit : $value <= $limit}]
         set kept [expr {$bound eq "min" ? $value >= $target : $value <= $target}]
         lappend result [dict create row $name figure $figure bound $bound limit $limit target $target \
-            worst $value point $point met $met kept $kept]
+            worst $value point $point met $met kept $kept stretch [dict exists $limits stretch $name]]
     }
     return $result
 }
 
-# A figure with the wiring estimate where the point has one.
+# A figure from the ac bench on the sizer's extraction where the point has one, else with the
+# layout's wiring where the point has that.
 proc bharal::size::figure {figures name} {
+    if {[dict exists $figures extracted $name]} {
+        return [dict get $figures extracted $name]
+    }
     if {[dict exists $figures layout $name]} {
         return [dict get $figures layout $name]
     }
@@ -894,7 +897,7 @@ proc bharal::size::study {instances tables limits cin {point {}}} {
     set res [dict get $settings res]
     set op [bharal::size::operating_point $instances [dict get $tables $corner] $corner $temp [dict get $settings vdd] $res]
     set rf [bharal::size::rppd $instances RFP $res $temp]
-    set circuit [bharal::size::circuit $op $rf $temp $cin 0 [bharal::size::resistor_ends $instances]]
+    set circuit [bharal::size::circuit $op $rf $temp $cin {} [bharal::size::resistor_ends $instances]]
     set solved [bharal::smallsignal::solve $circuit]
     set open [bharal::size::open_loop $circuit]
     set check [bharal::equations::transimpedance_check -rt [expr {[dict get $solved zt_ohm] / 2}] \
@@ -920,13 +923,11 @@ proc bharal::size::study {instances tables limits cin {point {}}} {
 # RF for transimpedance, and the input pair's current for bandwidth and noise, by count. A row
 # that still misses refuses the sizing with the row, the point and the figure. Points that miss
 # their headroom join the next search's points, and a miss after the last search refuses.
-proc bharal::size::size {limits tables cin} {
+proc bharal::size::size {limits tables cin {from {}}} {
     variable search_rounds
-    variable counts
-    set counts {evaluations 0 operating_points 0}
     set extra {}
     for {set round 0} {$round < $search_rounds} {incr round} {
-        set sized [bharal::size::accept $limits $tables $cin $extra]
+        set sized [bharal::size::accept $limits $tables $cin $extra $from]
         set problems [dict get $sized headroom]
         if {[llength $problems] == 0} {
             break
@@ -942,10 +943,10 @@ proc bharal::size::size {limits tables cin} {
 # One search with the extra points, then the predictions at every point, with a row short of its
 # margin moving the design by count. Returns the design and its headroom problems, each
 # {point text}, or the problems alone where a point cannot be predicted.
-proc bharal::size::accept {limits tables cin extra} {
+proc bharal::size::accept {limits tables cin extra {from {}}} {
     variable adjust_steps
     set table [dict get $tables tt]
-    set best [bharal::size::search $limits $tables $cin $extra]
+    set best [bharal::size::search $limits $tables $cin $extra $from]
     set choices [dict get $best choices]
     set instances [bharal::size::design $choices $table]
     for {set step 0} {$step <= $adjust_steps} {incr step} {
@@ -975,22 +976,28 @@ proc bharal::size::accept {limits tables cin extra} {
         }
         set instances [bharal::size::design $choices $table]
     }
-    foreach row $rows {
-        if {![dict get $row kept]} {
-            set unit [dict get {ac.zt_kohm kOhm ac.bw_mhz MHz ac.peaking_db dB noise.in_na nA ac.idd_ma mA startup.settle_ns ns powerdown.ipd_ua uA} \
-                [dict get $bharal::size::rows [dict get $row row] figure]]
-            error [format "size: refused, %s at %s, %s C: best %.4g %s against %s %.4g %s with the sizer's margin (limit %.4g)" \
-                [dict get $row row] {*}[dict get $row point] [dict get $row worst] $unit \
-                [expr {[dict get $row bound] eq "min" ? "at least" : "at most"}] [dict get $row target] $unit \
-                [dict get $row limit]]
-        }
-    }
+    bharal::size::refuse_rows $rows
     return [dict create choices $choices instances $instances predictions $predictions rows $rows \
         headroom [bharal::size::headroom $predictions $limits]]
 }
 
+# Refuses on the first binding row short of its margin. A stretch row never refuses: the report
+# prints it as missed.
+proc bharal::size::refuse_rows {rows {when ""}} {
+    foreach row $rows {
+        if {![dict get $row kept] && ![dict get $row stretch]} {
+            set unit [dict get {ac.zt_kohm kOhm ac.bw_mhz MHz ac.peaking_db dB noise.in_na nA ac.idd_ma mA startup.settle_ns ns powerdown.ipd_ua uA} \
+                [dict get $bharal::size::rows [dict get $row row] figure]]
+            error [format "size: refused, %s%s at %s, %s C: best %.4g %s against %s %.4g %s with the sizer's margin (limit %.4g)" \
+                $when [dict get $row row] {*}[dict get $row point] [dict get $row worst] $unit \
+                [expr {[dict get $row bound] eq "min" ? "at least" : "at most"}] [dict get $row target] $unit \
+                [dict get $row limit]]
+        }
+    }
+}
+
 # PARAMETER FILE
-proc bharal::size::write {path instances predictions command limitsName cin {tablesName build/tables}} {
+proc bharal::size::write {path instances predictions command limitsName cin {tablesName build/tables} {wiring {}} {wiringNote ""}} {
     variable printed
     variable precision
     set lines {}
@@ -1012,6 +1019,17 @@ proc bharal::size::write {path instances predictions command limitsName cin {tab
         lappend lines [format "    %-*s {%s}" $width $name $values]
     }
     lappend lines "\}"
+    if {[llength $wiring] > 0} {
+        lappend lines ""
+        lappend lines "# WIRING"
+        lappend lines "# $wiringNote"
+        lappend lines "# Capacitors of the half circuit, each {kind name node node F}, a node with - being its partner."
+        lappend lines "set wiring \{"
+        foreach element $wiring {
+            lappend lines "    [list [lreplace $element 4 4 [format %.4g [lindex $element 4]]]]"
+        }
+        lappend lines "\}"
+    }
     lappend lines ""
     lappend lines "# PREDICTIONS"
     lappend lines "# The sizer's figures at each corner and temperature, named as the benches print them."
@@ -1031,10 +1049,14 @@ proc bharal::size::write {path instances predictions command limitsName cin {tab
 }
 
 # COMMAND
-# bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?
+# bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR? ?--no-layout?
 proc bharal::size::main {args} {
+    variable layout_model
+    variable drawings
     set source_capacitance $bharal::smallsignal::source_capacitance
-    set usage "usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR?"
+    set usage "usage: bharal size tia ?--limits FILE? ?--cin PF? ?--out DIR? ?--tables DIR? ?--no-layout?"
+    set layout [expr {"--no-layout" ni $args}]
+    set args [lsearch -all -inline -not -exact $args --no-layout]
     set args [lassign $args block]
     if {$block ne "tia" || [llength $args] % 2 != 0} {
         error $usage
@@ -1066,7 +1088,17 @@ proc bharal::size::main {args} {
     }
     set loaded [clock microseconds]
 
-    set sized [bharal::size::size $limits $tables $cin]
+    set drawings {drawn 0 cached 0 seconds 0.0}
+    set bharal::size::counts {evaluations 0 operating_points 0}
+    if {$layout} {
+        set sized [bharal::size::size_layout $limits $tables $cin]
+        set note "Fitted from the C-only extraction of the design's layout and of its twin one finger step wider, in the sizer's last layout pass."
+    } else {
+        set layout_model ""
+        set sized [bharal::size::size $limits $tables $cin]
+        set note "The fixed wiring estimate of one earlier extraction (--no-layout), not this design's layout."
+    }
+    set wiring [bharal::size::wiring [dict get $sized instances]]
     set study [bharal::size::study [dict get $sized instances] $tables $limits $cin]
     set done [clock microseconds]
 
@@ -1079,11 +1111,22 @@ proc bharal::size::main {args} {
         set path [file join [file normalize $out] params.tcl]
     }
     bharal::size::write $path [dict get $sized instances] [dict get $sized predictions] $command $limitsName $cin \
-        [dict get $options --tables]
+        [dict get $options --tables] $wiring $note
     bharal::size::report $sized $study $path
+    if {$layout} {
+        bharal::size::layout_report $sized
+    } else {
+        puts ""
+        puts "Sized with --no-layout: the wiring is the fixed estimate of one earlier extraction, 9, 24 and 10 fF at the input, X and the output, not this design's layout."
+    }
+    puts ""
     puts [format "bharal size: tables read in %.2f s, sized in %.2f s, with %d designs searched and %d operating points in all" \
         [expr {($loaded - $start) / 1e6}] [expr {($done - $loaded) / 1e6}] \
         [dict get $bharal::size::counts evaluations] [dict get $bharal::size::counts operating_points]]
+    if {$layout} {
+        puts [format "bharal size: the layout passes drew %d layouts in %.2f s of Magic, and found %d in the cache" \
+            [dict get $drawings drawn] [dict get $drawings seconds] [dict get $drawings cached]]
+    }
     if {$out ne ""} {
         bharal::schematic::main tia --out $out --params $path
     }
@@ -1099,7 +1142,7 @@ proc bharal::size::report {sized study path} {
         puts [format "| %s | %s %.4g | %.4g | %.4g | %s, %s C | %s |" [dict get $row row] \
             [expr {[dict get $row bound] eq "min" ? "at least" : "at most"}] [dict get $row limit] \
             [dict get $row target] [dict get $row worst] {*}[dict get $row point] \
-            [expr {[dict get $row kept] ? "met with margin" : "short"}]]
+            [expr {[dict get $row kept] ? "met with margin" : [dict get $row met] ? "met, short of its margin" : [dict get $row stretch] ? "missed, a stretch row" : "missed"}]]
     }
     puts ""
     dict with study {

@@ -12,7 +12,7 @@ BENCHES := ac noise startup powerdown
 # their results and does not fail on them.
 LISTED_MISSES := devices.test:devices-simulation-wide-2 size_simulation.test:size-simulation-peaking
 
-.PHONY: all size predict netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
+.PHONY: all size predict predict-extracted netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
 
 all: size netlist layout benches
 
@@ -21,9 +21,13 @@ all: size netlist layout benches
 size: build/tables/tt.tsv
 	bin/bharal size tia
 
-# The prediction check of the committed design against the benches on its schematic.
+# The prediction check of the committed design against the benches on its schematic, and against
+# those on signoff's extracted netlist of its last run.
 predict: netlist/tia.spice
 	bin/bharal predict tia
+
+predict-extracted:
+	bin/bharal predict tia --extracted
 
 # SCHEMATIC AND NETLIST
 netlist: netlist/tia.spice

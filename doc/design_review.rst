@@ -96,6 +96,46 @@ The design review of the plan, in its section on the sizer search, the predictio
      - The search holds the window at ss, -40 C only. Its variable for the drop on RL2 runs over the window there, from outputs at 0.95 V to outputs at 0.85 V. At every point that it reads, each tail keeps the sizer's 0.25 V and a further 15 mV, and both pairs stay saturated, with VGS from the tables. The acceptance then checks the tails and the pairs at all 15 points, and a point that misses joins the points of a second search.
      - tests/size.test holds the window at ss, -40 C (size-headroom-3 and 4) and passes outputs above 0.95 V at ff, 85 C (size-headroom-7). The re-sized TIA's outputs sit at 0.840 V at ff, 85 C and 0.948 V at ss, -40 C in the sizer's predictions, and the design signs off in the CI run named in reports/tia/sizing.md. The sizing for tests/cases/size_limits_high_gain.toml puts its outputs at 0.835 to 0.940 V and meets every row at the 15 points on its schematic (reports/tia/sizing.md, section Other specifications).
 
+Review of the layout-aware sizing
+---------------------------------
+
+The same review's findings R17 to R21 concern the sizer's acceptance, which followed a fixed wiring estimate instead of the layout. The layout-aware sizing issue answers them. The runs named here are in reports/tia/sizing.md, section Layout passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - Fed back as absolute femtofarads, the extraction made the sizer widen the input pair pass after pass until the generator failed. With the margins kept, the first pass refused on the stretch peaking row, and the refusal crashed.
+     - high
+     - Each pass draws the design and a twin one finger step wider in every signal device, and fits capacitance per um of the devices on each node plus a wire part from the two extractions. Passes after the first search start from the last design with a small step. They stop when no width moves by more than one finger step and no length by more than 5 %, within 4 passes, and a sizing that does not settle refuses. A generator failure refuses with the pass. Stretch rows never refuse, in the search or in the acceptance.
+     - tests/size_layout.test: size-layout-passes-settle and size-layout-passes-past-count (a count just past the passes), size-layout-generator-design and -twin, size-layout-stretch-miss. tests/size.test size-refuse-peaking, and tests/size_simulation.test size-simulation-stretch-miss, a stretch row that no design meets, printed as missed. The sizings of our specification and of the 1 and 1.5 pF specifications settle in 3, 3 and 4 passes.
+   * - R18
+     - The half circuit reads peaking about 0.4 dB low against ngspice with the same capacitance.
+     - medium
+     - At ss and ff, -40 C the final acceptance runs the ac bench on the sizer's own extraction, and the bench's transimpedance, bandwidth and peaking stand for the half circuit's there. The half circuit still reads peaking low, 0.38 and 0.43 dB below that bench for our design.
+     - tests/size_simulation.test size-simulation-ours-layout holds the half circuit's peaking within 0.6 dB of that bench at both points.
+   * - R19
+     - Magic's C-only extraction and signoff's rc netlist differ, and the solver reads different peaking from them.
+     - medium
+     - The sizer's extraction is C-only and says so. Its MOS devices take pre_layout=0 on the bench, as signoff's do.
+     - reports/tia/sizing.md compares the node totals of the two for the committed layout with reports/tia/wiring_totals.tcl. They agree within 0.04 fF. The bench on the sizer's extraction reads 0.64 dB of peaking at ss, -40 C and signoff 0.59 dB, a difference that lies mainly in signoff's wire resistors. Without pre_layout=0 the bench read 0.79 dB.
+   * - R20
+     - Lumping each net at one node loses the couplings between X, the outputs and the inputs.
+     - medium-low
+     - The half circuit takes every coupling between the inputs, the X nodes and the outputs of both sides that the extraction gives, and a node's coupling to its partner as twice its value to ground.
+     - tests/smallsignal_simulation.test smallsignal-simulation-couplings holds the half circuit with four couplings to its ngspice stand-in within 2 %. tests/size_layout.test size-layout-fold-1 and size-layout-fold-orders check the folding by hand and in both orders of the nets.
+   * - R21
+     - Three passes of generator and extraction were estimated at about 35 s against 6 s.
+     - medium for the sizing aim
+     - The extraction runs in the generator's own Magic session, flat and without resistance, and each drawing is kept in build/size/layout/ under the MD5 sum of its parameter file. `--no-layout` keeps the fixed estimate.
+     - reports/tia/sizing.md, section Time, gives each sizing's time with and without the layout passes. The under-a-second aim stays missed (bharal:equations:sizer_seconds).
+
 Second review
 -------------
 

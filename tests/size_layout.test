@@ -232,13 +232,14 @@ foreach {name failing message} {
 }
 
 # NETLIST FOR THE BENCHES
-test size-layout-named {the benches' netlist names the nets, renames the subcircuit and ties the floating net} -body {
+test size-layout-named {the benches' netlist names the nets, renames the subcircuit, marks the MOS devices as extracted and ties the floating net} -body {
     set extraction [bharal::size::read_extraction $size_layout_test::small]
     set path [bharal::size::named_netlist $extraction [file join $size_layout_test::scratch named.spice]]
     set text [bharal::params::slurp $path]
-    list [regexp -line {^\.subckt tia INP INN OUTP OUTN PD VDD VSS$} $text] [regexp -line {^X2 OUTP XN TAIL2 VSS } $text] \
-        [regexp -all -line {^Rfloating} $text] [regexp -line {^Rfloating0 a_7# VSS 1e12$} $text] [regexp {a_[1-6]#} $text]
-} -result {1 1 1 1 0}
+    list [regexp -line {^\.subckt tia INP INN OUTP OUTN PD VDD VSS$} $text] [regexp -line {^X2 OUTP XN TAIL2 VSS .* pre_layout=0$} $text] \
+        [regexp -all -line {pre_layout=0$} $text] [regexp -all -line {^Rfloating} $text] [regexp -line {^Rfloating0 a_7# VSS 1e12$} $text] \
+        [regexp {a_[1-6]#} $text]
+} -result {1 1 10 1 1 0}
 
 # STRETCH ROWS
 test size-layout-stretch-miss {a stretch row that misses does not refuse, and a binding row that misses does} -body {

@@ -89,7 +89,8 @@ test size-simulation-ours-2 {the sizer prints every binding row met with its mar
 # Our specification's passes settle within the count, and the final acceptance's ac bench on the
 # sizer's extraction at ss and ff, -40 C stands beside the half circuit with the fitted wiring.
 # The half circuit reads peaking low (design review R18), and we hold it within 0.6 dB of the
-# bench, as the fast design's peaking below. Runs at this test's commit read 0.57 and 0.58 dB apart.
+# bench, as the fast design's peaking below. The run for our specification that reports/tia/sizing.md
+# names read 0.38 and 0.43 dB apart.
 test size-simulation-ours-layout {the passes settle and the fitted half circuit's peaking is within 0.6 dB of the bench on the extraction} -body {
     lassign [size_simulation_test::size ours] status output
     set rows [size_simulation_test::bench_rows $output]
@@ -196,8 +197,8 @@ test size-simulation-gain-limited {the gain-limited bandwidth of the 1 pF design
 # The fast specification has no peaking row, so its loop peaks by more than a dB, which tells a
 # factor of 2 in the sizer's peaking from the ac bench's. A run at a1d28c8 read 1.42 dB predicted
 # and 1.91 dB on the bench at ff, -40 C. We hold them within 0.6 dB. The wider search sizes this
-# specification to peak by 3.67 dB predicted and 4.35 dB on the bench in the CI run at 59d3078,
-# which misses by 0.68 dB, so the test is a listed miss (reports/tia/sizing.md).
+# specification to peak by 3.19 dB predicted and 3.96 dB on the bench in the CI run at 3dc3467,
+# which misses by 0.78 dB, so the test is a listed miss (reports/tia/sizing.md).
 test size-simulation-peaking {the fast design's predicted peaking at ff, -40 C within 0.6 dB of the ac bench} -constraints listedMiss -body {
     lassign [size_simulation_test::size fast --limits [file join $size_simulation_test::cases size_limits_fast.toml] --cin 0.3 --no-layout] \
         status output out

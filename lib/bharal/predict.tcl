@@ -362,8 +362,6 @@ proc bharal::predict::decks {source {folder ""}} {
     if {abs($source - $bench_source) < 1e-9} {
         return $decks
     }
-    set copies [file join $bharal::root build runs predict-decks-[pid]]
-    file mkdir $copies
     dict for {bench deck} $decks {
         set text [bharal::params::slurp $deck]
         foreach side {P N} {
@@ -372,20 +370,25 @@ proc bharal::predict::decks {source {folder ""}} {
                 error "predict: $deck has $count capacitors CIN$side of 0.5 pF, not 1, so it cannot take a source of $source pF"
             }
         }
-        set copy [file join $copies $bench.sp]
-        set channel [open $copy w]
-        puts -nonewline $channel $text
-        close $channel
-        dict set decks $bench $copy
+        dict set decks $bench [bharal::predict::copy $bench $text]
     }
     return $decks
+}
+
+# A deck's copy in the run's folder of copies, which remove_copies deletes. Returns its path.
+proc bharal::predict::copy {bench text} {
+    set copies [file join $bharal::root build runs predict-decks-[pid]]
+    file mkdir $copies
+    set path [file join $copies $bench.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 # Copies of the decks without the ac bench's headroom prints, whose internal nets signoff's extracted
 # netlist names otherwise. Returns the decks with the copies in place.
 proc bharal::predict::without_headroom {decks} {
-    set copies [file join $bharal::root build runs predict-decks-[pid]]
-    file mkdir $copies
     dict for {bench deck} $decks {
         set text [bharal::params::slurp $deck]
         if {![regexp {xdut\.} $text]} {
@@ -395,11 +398,7 @@ proc bharal::predict::without_headroom {decks} {
         if {$count != 1 || [regexp {xdut\.} $text]} {
             error "predict: $deck names internal nets outside its headroom block, which the extracted netlist lacks"
         }
-        set copy [file join $copies $bench.sp]
-        set channel [open $copy w]
-        puts -nonewline $channel $text
-        close $channel
-        dict set decks $bench $copy
+        dict set decks $bench [bharal::predict::copy $bench $text]
     }
     return $decks
 }

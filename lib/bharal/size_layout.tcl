@@ -225,10 +225,12 @@ proc bharal::size::farads {text path number} {
     return [expr {double("${mantissa}e$exponent")}]
 }
 
-# The extraction with the nets named as the schematic names them, for the benches. A net that
-# reaches no device or port, a piece of metal that the generator leaves unconnected, holds only
-# capacitors, which leave the operating point singular. We tie each such net to VSS through
-# 1 TOhm, which keeps its capacitive coupling.
+# The extraction with the nets named as the schematic names them, for the benches. Each MOS device
+# takes pre_layout=0, as signoff's extracted netlist does, since the kit's pre-layout default adds
+# gate overlap and fringe for the wiring that the extraction holds itself. A net that reaches no
+# device or port, a piece of metal that the generator leaves unconnected, holds only capacitors,
+# which leave the operating point singular. We tie each such net to VSS through 1 TOhm, which
+# keeps its capacitive coupling.
 proc bharal::size::named_netlist {extraction path} {
     set map {}
     dict for {name net} [dict get $extraction nets] {
@@ -248,6 +250,9 @@ proc bharal::size::named_netlist {extraction path} {
             set words [lmap word $words {expr {[dict exists $map $word] ? [dict get $map $word] : $word}}]
         }
         if {[regexp {^[Xx]} [lindex $words 0]]} {
+            if {[lsearch -regexp $words {^sg13_lv_[np]mos$}] >= 0} {
+                lappend words pre_layout=0
+            }
             foreach word [lrange $words 1 end] {
                 if {[string match *=* $word]} {
                     break

@@ -37,7 +37,7 @@ The project needs these tools on the PATH, with the IHP SG13G2 kit under `$PDK_R
 | `bin/bharal crosscheck` | the tt table in build/tables/ against a second simulation of a single transistor. `make check` runs the same check on a tt table that its test builds |
 | `bin/bharal solve tia [--corner C] [--temp T] [--values FILE]` | the half-circuit solver on the schematic's operating point (benches/tia/op.sp), beside the ac and noise benches on the same netlist, and beside signoff's spec/values.csv when given |
 
-`make size`, `make netlist`, `make layout`, `make predict` and `make signoff` run one step each. `make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl and runs signoff's DRC and LVS on each, in copies of the project under build/sweep/. `make short-table` writes the unit tests' short table, tests/cases/tables_short_tt.tsv.
+`make size`, `make netlist`, `make layout`, `make predict` and `make signoff` run one step each, and `make predict-extracted` runs the prediction check with `--extracted` after a sign-off. `make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl and runs signoff's DRC and LVS on each, in copies of the project under build/sweep/. `make short-table` writes the unit tests' short table, tests/cases/tables_short_tt.tsv.
 
 ## Sign-off
 

@@ -133,7 +133,7 @@ The same review's findings R17 to R21 concern the sizer's acceptance, which foll
    * - R21
      - Three passes of generator and extraction were estimated at about 35 s against 6 s.
      - medium for the sizing aim
-     - The extraction runs in the generator's own Magic session, flat and without resistance, and each drawing is kept in build/size/layout/ under the MD5 sum of its parameter file. `--no-layout` keeps the fixed estimate.
+     - The extraction runs in the generator's own Magic session, flat and without resistance, and each drawing is kept in build/size/layout/ under the MD5 sum of its parameter file and of the generator. `--no-layout` keeps the fixed estimate.
      - reports/tia/sizing.md, section Time, gives each sizing's time with and without the layout passes. The under-a-second aim stays missed (bharal:equations:sizer_seconds).
 
 Second review

@@ -1074,9 +1074,9 @@ proc main {} {
 }
 
 # C-ONLY EXTRACTION FOR THE SIZER
-# We extract a flat copy, since Magic's hierarchical extraction of the kit cells under our own
-# wiring gives couplings of hundreds of fF between nets that do not overlap. The netlist keeps
-# the devices and every capacitance, to ground and between nets, without wire resistance.
+# We extract a flat copy, since in the cell hierarchy Magic finds none of the seven rppd
+# resistors of the kit cells. The netlist keeps the devices and every capacitance, to ground and
+# between nets, without wire resistance.
 proc extract_capacitance {folder} {
     file mkdir $folder
     select top cell

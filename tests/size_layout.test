@@ -77,6 +77,13 @@ test size-layout-read-unknown-line {a line of another kind fails} -body {
     bharal::size::read_extraction [size_layout_test::edited resistor {^C5 INP a_1# 1f$} {R5 INP a_1# 10}]
 } -returnCodes error -match glob -result {size: *resistor.spice line 25 is not a line of Magic's netlist that the sizer reads: R5 INP a_1# 10}
 
+test size-layout-read-continued {a capacitor continued on a second line reads as one, and a garbled value names its first line} -body {
+    set continued [bharal::size::read_extraction [size_layout_test::edited continued {^C5 INP a_1# 1f$} "C5 INP a_1#\n+ 1f"]]
+    catch {bharal::size::read_extraction [size_layout_test::edited continued_garbled {^C5 INP a_1# 1f$} "C5 INP a_1#\n+ 1q"]} message
+    list [expr {[dict get $continued capacitors] eq [dict get [bharal::size::read_extraction $size_layout_test::small] capacitors]}] \
+        [string match "*continued_garbled.spice line 25 has the capacitance 1q*" $message]
+} -result {1 1}
+
 test size-layout-read-no-file {a missing extraction fails} -body {
     bharal::size::read_extraction [file join $size_layout_test::scratch none.spice]
 } -returnCodes error -match glob -result {size: cannot read the extraction *none.spice}

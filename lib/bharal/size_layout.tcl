@@ -25,21 +25,20 @@ namespace eval bharal::size {
     # The prediction check sets it to {elements LIST}, the capacitors that a params file writes.
     variable layout_model ""
 
-    # The points of most peaking where the final acceptance runs the ac bench on the extraction.
-    variable bench_points {}
-
     # Drawings of one sizing: made by Magic, and found in the cache.
     variable drawings {drawn 0 cached 0 seconds 0.0}
 }
 
 # DRAWING AND EXTRACTION
 # The folder under build/size/layout that holds the design's layout and its C-only netlist. The
-# folder is named by the MD5 sum of the parameter file that the generator reads, so a design drawn
-# before is not drawn again.
+# folder is named by the MD5 sum of the parameter file that the generator reads and of the
+# generator itself, so a design drawn before is not drawn again, and an edited generator draws anew.
 proc bharal::size::draw {instances} {
     variable drawings
     set text [bharal::size::instances_text $instances]
-    set folder [file join $bharal::root build size layout [string tolower [md5::md5 -hex $text]]]
+    set generator [file join $bharal::root layout tia.tcl]
+    set key [string tolower [md5::md5 -hex $text[bharal::params::slurp $generator]]]
+    set folder [file join $bharal::root build size layout $key]
     set netlist [file join $folder tia_c.spice]
     if {[file exists [file join $folder done]]} {
         dict incr drawings cached
@@ -64,7 +63,7 @@ proc bharal::size::draw {instances} {
     set start [clock milliseconds]
     set log [file join $folder magic.log]
     set failed [catch {exec env TIA_PARAMS=$params TIA_GDS=[file join $folder tia.gds] TIA_EXTRACT=$folder \
-        magic -dnull -noconsole -rcfile $rc [file join $bharal::root layout tia.tcl] >& $log < /dev/null}]
+        magic -dnull -noconsole -rcfile $rc $generator >& $log < /dev/null}]
     dict set drawings seconds [expr {[dict get $drawings seconds] + ([clock milliseconds] - $start) / 1000.0}]
     if {$failed || ![file exists $netlist]} {
         set said [lsearch -all -inline [split [bharal::params::slurp $log] \n] {layout/tia.tcl: *}]
@@ -95,19 +94,20 @@ proc bharal::size::read_extraction {path} {
         error "size: cannot read the extraction $path"
     }
     set lines {}
+    set number 0
     foreach line [split [bharal::params::slurp $path] \n] {
+        incr number
         if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
         } else {
-            lappend lines $line
+            lappend lines [list $number $line]
         }
     }
     set ports {}
     set transistors {}
     set capacitors {}
-    set number 0
-    foreach line $lines {
-        incr number
+    foreach entry $lines {
+        lassign $entry number line
         regsub {\s*\$.*$} $line {} line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*" || [regexp -nocase {^\.ends} $line]} {

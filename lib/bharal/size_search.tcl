@@ -145,9 +145,10 @@ proc bharal::size::load_width {current density {grid 1}} {
 
 # SEARCH
 # From the best of the candidate starts, one Nelder-Mead run over the unit cube for each first
-# step, or from the given choices one run of the local step. The best design that meets every target is kept as the search goes, or where none does,
-# the best that meets the binding rows' targets. Where no design meets those, the search refuses
-# with the binding row that fell shortest at its point.
+# step, or from the given choices one run of the local step. The best design that meets every
+# target is kept as the search goes, or where none does, the best that meets the binding rows'
+# targets. Where no design meets those, the search refuses with the binding row that fell
+# shortest at its point.
 proc bharal::size::search {limits tables cin {extra {}} {from {}}} {
     variable shapes
     variable start_currents
@@ -325,8 +326,11 @@ proc bharal::size::score {args} {
         dict set state best [dict create supply [dict get $judged supply] choices $choices \
             instances [dict get $judged instances] figures [dict get $judged figures]]
     }
-    set stretch [expr {[dict exists $judged shortfalls peaking] ? [dict get $judged shortfalls peaking] : 0.0}]
-    if {$shortfall - $stretch == 0 && ([dict get $state binding] eq "" || $score < [dict get $state binding score])} {
+    set binding $outside
+    foreach value [dict values [dict remove [dict get $judged shortfalls] peaking]] {
+        set binding [expr {$binding + $value}]
+    }
+    if {$binding == 0 && ([dict get $state binding] eq "" || $score < [dict get $state binding score])} {
         dict set state binding [dict create score $score supply [dict get $judged supply] choices $choices \
             instances [dict get $judged instances] figures [dict get $judged figures]]
     }

@@ -1117,7 +1117,8 @@ proc bharal::size::main {args} {
         bharal::size::layout_report $sized
     } else {
         puts ""
-        puts "Sized with --no-layout: the wiring is the fixed estimate of one earlier extraction, 9, 24 and 10 fF at the input, X and the output, not this design's layout."
+        puts [format "Sized with --no-layout: the wiring is the fixed estimate of one earlier extraction, %.0f, %.0f and %.0f fF at the input, X and the output, not this design's layout." \
+            {*}[lmap node {in x y} {expr {[dict get $bharal::size::wiring_capacitance $node] * 1e15}}]]
     }
     puts ""
     puts [format "bharal size: tables read in %.2f s, sized in %.2f s, with %d designs searched and %d operating points in all" \

@@ -30,7 +30,7 @@ The project needs these tools on the PATH, with the IHP SG13G2 kit under `$PDK_R
 |---|---|
 | `make` | the main job: sizes the TIA, writes its schematic, netlist and layout, and runs the typical-corner benches on the schematic |
 | `make check` | the test command: the gm/ID tables, the tcltest suite, the netlist and layout from source, the prediction check, and `signoff run signoff/tia.toml` whole; it prints signoff/pending and ends with a line `N passed, N failed` for the tests |
-| `bin/bharal size tia [--limits FILE] [--cin PF] [--out DIR] [--tables DIR] [--no-layout]` | sizes the TIA from a specification and a source capacitance per input (ours by default) and writes designs/tia/params.tcl, or with `--out` a params.tcl, a schematic and a netlist in DIR; it refuses a specification it cannot meet, with the binding row, the point, the best figure, and there the transimpedance limit and the gain-limited bandwidth, and prints a stretch row that it misses as missed. Its layout passes need Magic and keep their drawings and extractions in build/size/layout/, one folder for each set of sizes. `--no-layout` sizes with a fixed wiring estimate instead |
+| `bin/bharal size tia [--limits FILE] [--cin PF] [--out DIR] [--tables DIR] [--no-layout]` | sizes the TIA from a specification and a source capacitance per input (ours by default) and writes designs/tia/params.tcl, or with `--out` a params.tcl, a schematic and a netlist in DIR; it refuses a specification it cannot meet, with the binding row, the point, the best figure, and there the transimpedance limit and the gain-limited bandwidth, and prints a stretch row that it misses as missed. Its layout passes need Magic and keep their drawings and extractions in build/size/layout/, one folder for each set of sizes and each state of the generator. `--no-layout` sizes with a fixed wiring estimate instead |
 | `bin/bharal predict tia [--params FILE] [--netlist FILE] [--pending FILE] [--tables DIR] [--jobs N] [--points P] [--extracted]` | forms the predictions afresh from the sizes in the params file and the tables in build/tables/, and holds them against the ac, noise and startup benches at the corner points of the specification that the params file names (with `--extracted`, on signoff's extracted netlist of its last run, build/signoff/tia/netlists/tia.spice, with the wiring that the params file writes); a figure more than 30 % off, or one that cannot be formed, is a miss, and each miss must stand in signoff/pending. It also prints where the fresh predictions differ from those that the params file writes, and each row of the specification at its worst on the schematic, with the powerdown bench, and fails on a binding row that the schematic misses |
 | `make tables` | gm/ID tables of both devices for the five corners and three temperatures, in build/tables/ |
 | `make figures` | the tt table and its gm/ID charts in doc/figures/ |

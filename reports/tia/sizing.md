@@ -6,7 +6,7 @@ The TIA in designs/tia/params.tcl is the sizer's output. `bin/bharal size tia` r
 
 Unless a section names another run, the figures come from the `.ci/run` on a clean clone of commit 3dc3467 with an empty HOME, on the 8 cores of the machine. The design at that commit is the one committed now. `.ci/run` calls `make check`, which builds the tables, runs the tcltest suite, writes the netlist and the layout, runs `bin/bharal predict tia`, and then `signoff run signoff/tia.toml` (signoff 1.6c). Signoff's extraction takes wire resistance and capacitance. The run had 890 tests passed and none failed, with the two listed misses run apart, and the sign-off verdict was SIGNOFF PASS. A second `.ci/run`, on the commit that adds this note, is named in the issue's closing note.
 
-The sizer's code changed once after 3dc3467, in the netlist that its own bench reads (section Layout passes), which changes none of the sizes it writes. Figures of that bench, of the sizer's time and of the other specifications come from the timing runs: `bin/bharal size tia` for each specification, one after another, in a clean copy of the project with the sizer's code of the commit that adds this note and the built tables, on the otherwise idle machine (load average 0.53 before them).
+After 3dc3467 the sizer's code changed in the netlist that its own bench reads (section Layout passes), and in ways that change none of the sizes it writes. Figures of that bench, of the sizer's time and of the other specifications come from the timing runs: `bin/bharal size tia` for each specification, one after another, in a clean copy of the project with the code of commit 8c99142 and the built tables, on the otherwise idle machine (load average 0.53 before them).
 
 ## How the sizer searches
 
@@ -26,7 +26,7 @@ The half circuit holds rppd's capacitance to the substrate at both ends of RL1, 
 
 lib/bharal/size_layout.tcl folds the layout into the acceptance (design review R17 to R21).
 
-- **Drawing and extraction.** The first search takes a fixed wiring estimate of 9, 24 and 10 fF at the input, X and the output, from one extraction of an earlier design. Each pass then draws the last design with layout/tia.tcl, and in the same Magic session extracts a flat copy of it for capacitance only, with every coupling and without wire resistance. It draws a twin one finger step wider in every signal device too (4 fingers for M1/M2, 2 for M3/M4, 1 for M5/M6). Extracted in the cell hierarchy, Magic finds none of the seven rppd resistors, so the flat copy is needed. Each drawing is kept in build/size/layout/ under the MD5 sum of the parameter file that the generator reads. None of it is committed, and signoff's extraction remains the sign-off.
+- **Drawing and extraction.** The first search takes a fixed wiring estimate of 9, 24 and 10 fF at the input, X and the output, from one extraction of an earlier design. Each pass then draws the last design with layout/tia.tcl, and in the same Magic session extracts a flat copy of it for capacitance only, with every coupling and without wire resistance. It draws a twin one finger step wider in every signal device too (4 fingers for M1/M2, 2 for M3/M4, 1 for M5/M6). Extracted in the cell hierarchy, Magic finds none of the seven rppd resistors, so the flat copy is needed. Each drawing is kept in build/size/layout/ under the MD5 sum of the parameter file that the generator reads and of the generator. None of it is committed, and signoff's extraction remains the sign-off.
 - **Nets.** The layout labels only its ports. The sizer names XN, XP, the three tails and VBN from the devices around them, and fails where a net of the signal path is missing (tests/size_layout.test).
 - **Folding.** Each capacitor between two nets becomes a capacitor of the half circuit, averaged over the two sides. A net that is neither an input, an X node nor an output (the tails, the supplies, the bias) is AC ground in differential mode. A capacitor between a node and its partner counts twice to ground. The half circuit keeps every coupling between the inputs, the X nodes and the outputs of both sides.
 - **Fit.** From the design and its twin, the sizer fits capacitance per um of the devices on each node (M1 at the input, M1, M3 and M6 at X, M3 and M5 at the output) plus a wire part. The next search sees what width costs. A slope below zero counts as zero.
@@ -202,7 +202,7 @@ A fifth case, size_limits_unreachable, asks for 10 kOhm over 1.5 GHz from 1 pF. 
 
 ## Layout sweep
 
-`make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl in a copy of the project of its own, and runs signoff's DRC and LVS on each. The variants high_gain and large_source now hold the layout-aware sizings of the two 1 pF specifications above. It ran with the layout generator and the variants of the commit that adds this note, on 4 cores, in 198 s. The area is the GDS bounding box of the top cell.
+`make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl in a copy of the project of its own, and runs signoff's DRC and LVS on each. The variants high_gain and large_source now hold the layout-aware sizings of the two 1 pF specifications above. It ran with the layout generator and the variants of commit 8c99142, on 4 cores, in 198 s. The area is the GDS bounding box of the top cell.
 
 | variant | what it varies | area, um x um = um^2 | DRC | LVS |
 |---|---|---|---|---|

@@ -129,7 +129,25 @@ The rows on the schematic in the same run:
 
 tests/size_simulation.test holds the two currents at ff, 85 C to the ac and powerdown benches on the committed netlist. In the CI run it read 1.045 mA predicted against 1.074 mA (-2.7 %), and 0.1773 uA against 0.1778 uA (-0.3 %).
 
-**After extraction.** `bin/bharal predict tia --extracted` forms transimpedance, bandwidth, peaking and noise from the half circuit with the wiring that params.tcl writes, and runs the benches on signoff's extracted netlist of its last run, without the ac bench's headroom prints, whose internal nets that netlist does not name. We ran it in the CI run's clone after the CI run, on its extracted netlist. It took 145.7 s on 8 jobs, all 60 figures were within 30 %, and its rows at their worst equal the sign-off's below.
+**After extraction.** `bin/bharal predict tia --extracted` forms transimpedance, bandwidth, peaking and noise from the half circuit with the wiring that params.tcl writes, and runs the benches on signoff's extracted netlist of its last run, without the ac bench's headroom prints, whose internal nets that netlist does not name. We ran it in the CI run's clone after the CI run, on its extracted netlist. It took 145.7 s on 8 jobs, all 60 figures were within 30 %, and its rows at their worst equal the sign-off's below. In the same form as the schematic's table:
+
+| point | transimpedance (kOhm) | bandwidth (MHz) | input noise (nA) | settling (ns) |
+|---|---|---|---|---|
+| tt, -40 C | 3.727 / 3.827 (-2.62 %) | 1110 / 1158 (-4.13 %) | 183.8 / 188.1 (-2.29 %) | 6.347 / 7.02 (-9.58 %) |
+| tt, 27 C | 3.714 / 3.801 (-2.30 %) | 1033 / 1077 (-4.06 %) | 199 / 202.2 (-1.60 %) | 6.524 / 7.261 (-10.15 %) |
+| tt, 85 C | 3.7 / 3.776 (-2.03 %) | 951.2 / 992.1 (-4.12 %) | 207.6 / 209.8 (-1.01 %) | 6.742 / 7.517 (-10.32 %) |
+| ff, -40 C | 3.415 / 3.502 (-2.51 %) | 1314 / 1357 (-3.19 %) | 201.3 / 205.3 (-1.96 %) | 5.923 / 6.578 (-9.96 %) |
+| ff, 27 C | 3.405 / 3.481 (-2.19 %) | 1225 / 1266 (-3.22 %) | 217.4 / 221 (-1.61 %) | 6.094 / 6.816 (-10.60 %) |
+| ff, 85 C | 3.39 / 3.458 (-1.97 %) | 1122 / 1163 (-3.60 %) | 225.9 / 229 (-1.36 %) | 6.291 / 7.059 (-10.89 %) |
+| ss, -40 C | 4.104 / 4.215 (-2.65 %) | 1034 / 1081 (-4.35 %) | 174.9 / 179.3 (-2.48 %) | 6.82 / 7.49 (-8.94 %) |
+| ss, 27 C | 4.069 / 4.173 (-2.51 %) | 940.7 / 990.4 (-5.02 %) | 187.9 / 191.3 (-1.75 %) | 6.955 / 7.706 (-9.74 %) |
+| ss, 85 C | 4.047 / 4.139 (-2.22 %) | 861.4 / 906.1 (-4.93 %) | 195.6 / 197.5 (-0.98 %) | 7.167 / 7.954 (-9.90 %) |
+| fs, -40 C | 3.765 / 3.862 (-2.52 %) | 1165 / 1212 (-3.84 %) | 187 / 191.3 (-2.22 %) | 6.483 / 7.188 (-9.81 %) |
+| fs, 27 C | 3.754 / 3.839 (-2.21 %) | 1086 / 1129 (-3.81 %) | 202.1 / 205.3 (-1.57 %) | 6.663 / 7.443 (-10.48 %) |
+| fs, 85 C | 3.74 / 3.815 (-1.98 %) | 998.2 / 1040 (-4.00 %) | 210.4 / 212.7 (-1.07 %) | 6.883 / 7.708 (-10.70 %) |
+| sf, -40 C | 3.724 / 3.826 (-2.66 %) | 1107 / 1154 (-4.06 %) | 184.5 / 188.9 (-2.32 %) | 6.246 / 6.879 (-9.20 %) |
+| sf, 27 C | 3.703 / 3.793 (-2.38 %) | 1021 / 1065 (-4.19 %) | 199.3 / 202.7 (-1.66 %) | 6.4 / 7.097 (-9.82 %) |
+| sf, 85 C | 3.684 / 3.763 (-2.10 %) | 935.8 / 977.2 (-4.23 %) | 207.8 / 210 (-1.04 %) | 6.613 / 7.337 (-9.86 %) |
 
 | figure | worst error | where |
 |---|---|---|

@@ -248,6 +248,27 @@ test size-layout-named {the benches' netlist names the nets, renames the subcirc
         [regexp {a_[1-6]#} $text]
 } -result {1 1 10 1 1 0}
 
+test size-layout-named-no-end {an extraction without .ends fails} -body {
+    set extraction [bharal::size::read_extraction [size_layout_test::edited no_end {^\.ends$} {}]]
+    bharal::size::named_netlist $extraction [file join $size_layout_test::scratch no_end_named.spice]
+} -returnCodes error -match glob -result {size: the extraction *no_end.spice has no .ends}
+
+# The bench on the extraction, with the runs replaced: a run that fails, or one that prints no
+# figure that the acceptance reads, stops the sizer.
+foreach {name result message} {
+    failed {error {spice: ngspice exited with 1}} {size: the ac bench on the extraction at ff, -40 C failed: spice: ngspice exited with 1}
+    figure {ok {zt_kohm 3.4 bw_mhz 1300 idd_ma 1.0}} {size: the ac bench on the extraction at ff, -40 C printed no peaking_db}
+} {
+    test size-layout-bench-$name "a bench on the extraction that $name stops the sizer" -body {
+        set extraction [bharal::size::read_extraction $size_layout_test::small]
+        dict set extraction path [file join $size_layout_test::scratch bench_$name.spice]
+        file copy -force $size_layout_test::small [dict get $extraction path]
+        size_layout_test::with [list bharal::spice::run_side_by_side {decks jobs} [list return [lrepeat 2 $result]]] {
+            bharal::size::bench_extraction $extraction [bharal::size::limits [file join $bharal::root signoff tia.limits.toml]] 0.5e-12
+        }
+    } -returnCodes error -result $message
+}
+
 # STRETCH ROWS
 test size-layout-stretch-miss {a stretch row that misses does not refuse, and a binding row that misses does} -body {
     set stretch {row peaking figure peaking_db bound max limit 1 target 0.3 worst 1.2 point {ss -40} met 0 kept 0 stretch 1}

@@ -150,6 +150,18 @@ test size-simulation-currents {predicted supply and power-down current at ff, 85
     set misses
 } -result {}
 
+# THE GENERATOR'S REFUSAL
+# A drawing that layout/tia.tcl refuses, fingers of 0.2 um below its 0.3 um, fails with the
+# generator's own reason, and its folder in the cache holds no finished drawing.
+test size-simulation-draw-refused {a design that the generator refuses fails the drawing with its reason} -body {
+    set instances [dict get [bharal::params::read $size_simulation_test::design] instances]
+    dict set instances M1 w 1.6
+    dict set instances M2 w 1.6
+    catch {bharal::size::draw $instances} message
+    list [string match "size: the layout generator failed: layout/tia.tcl: *finger width 0.2 um is below the 0.3 um this generator draws" $message] \
+        [file exists [file join [bharal::size::drawing_folder $instances] done]]
+} -result {1 0}
+
 # OTHER SPECIFICATIONS
 # The last two have sources of 1 and 1.5 pF and a stretch peaking row, and the sizer of
 # commit 342e8be refused both (reports/tia/sizing.md). They take the layout passes, and the first

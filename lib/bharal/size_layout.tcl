@@ -30,15 +30,12 @@ namespace eval bharal::size {
 }
 
 # DRAWING AND EXTRACTION
-# The folder under build/size/layout that holds the design's layout and its C-only netlist. The
-# folder is named by the MD5 sum of the parameter file that the generator reads and of the
-# generator itself, so a design drawn before is not drawn again, and an edited generator draws anew.
+# The design's C-only netlist, in its folder under build/size/layout with its layout.
 proc bharal::size::draw {instances} {
     variable drawings
     set text [bharal::size::instances_text $instances]
     set generator [file join $bharal::root layout tia.tcl]
-    set key [string tolower [md5::md5 -hex $text[bharal::params::slurp $generator]]]
-    set folder [file join $bharal::root build size layout $key]
+    set folder [bharal::size::drawing_folder $instances]
     set netlist [file join $folder tia_c.spice]
     if {[file exists [file join $folder done]]} {
         dict incr drawings cached
@@ -73,6 +70,15 @@ proc bharal::size::draw {instances} {
     close [open [file join $folder done] w]
     dict incr drawings drawn
     return $netlist
+}
+
+# The folder of a design's drawing, named by the MD5 sum of the parameter file that the generator
+# reads and of the generator itself, so that a design drawn before is not drawn again and an
+# edited generator draws anew.
+proc bharal::size::drawing_folder {instances} {
+    set generator [file join $bharal::root layout tia.tcl]
+    set key [md5::md5 -hex [bharal::size::instances_text $instances][bharal::params::slurp $generator]]
+    return [file join $bharal::root build size layout [string tolower $key]]
 }
 
 # The parameter file that the generator reads: the instances alone.

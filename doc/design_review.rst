@@ -94,7 +94,7 @@ The design review of the plan, in its section on the sizer search, the predictio
      - The plan held the outputs' window of 0.85 to 0.95 V at all 15 points. The drop on RL2 follows the reference current and spreads by about 1.4 over the points, where the window allows 1.4 at most, so a continuous search would refuse designs that sign off. The drop's range also started at 0.2 V, which puts the outputs at 1.0 V.
      - high
      - The search holds the window at ss, -40 C only. Its variable for the drop on RL2 runs over the window there, from outputs at 0.95 V to outputs at 0.85 V. At every point that it reads, each tail keeps the sizer's 0.25 V and a further 15 mV, and both pairs stay saturated, with VGS from the tables. The acceptance then checks the tails and the pairs at all 15 points, and a point that misses joins the points of a second search.
-     - tests/size.test holds the window at ss, -40 C (size-headroom-3 and 4) and passes outputs above 0.95 V at ff, 85 C (size-headroom-7). The re-sized TIA's outputs sit at 0.840 V at ff, 85 C and 0.948 V at ss, -40 C in the sizer's predictions, and the design signs off in the CI run named in reports/tia/sizing.md. The sizing for tests/cases/size_limits_high_gain.toml puts its outputs at 0.835 to 0.940 V and meets every row at the 15 points on its schematic (reports/tia/sizing.md, section Other specifications).
+     - tests/size.test holds the window at ss, -40 C (size-headroom-3 and 4) and passes outputs above 0.95 V at ff, 85 C (size-headroom-7). The TIA of the layout-aware sizing puts its outputs at 0.815 V at ff, 85 C and 0.929 V at ss, -40 C in the sizer's predictions, formed from the committed params.tcl and the built tables with bharal::size::predict_point, and the design signs off in the CI run named in reports/tia/sizing.md. The layout-aware sizing for tests/cases/size_limits_high_gain.toml of the timing runs in that note puts its outputs at 0.826 to 0.935 V in the same way, and meets every row at the 15 points on its schematic (reports/tia/sizing.md, section Other specifications).
 
 Review of the layout-aware sizing
 ---------------------------------

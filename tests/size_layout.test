@@ -269,6 +269,40 @@ foreach {name result message} {
     } -returnCodes error -result $message
 }
 
+# NODE TOTALS AGAINST SIGNOFF'S NETLIST
+# reports/tia/wiring_totals.tcl on the small extraction, its nets renamed in Magic's form, and a
+# netlist of signoff's form. By hand, signoff's pieces give X (6 + 4 + 12) / 2 = 11 fF to ground and
+# (2 + 2) / 2 = 2 fF from X to its own output, while the extraction gives 21.05 and 2.20 fF.
+proc size_layout_test::totals {theirs} {
+    set ours [size_layout_test::edited magic_names {^C0 a_1# VSS 10f} {C0 a_1# VSS 10f}]
+    set text [string map {a_1# a_10_1# a_2# a_10_2#} [bharal::params::slurp $ours]]
+    set channel [open $ours w]
+    puts -nonewline $channel $text
+    close $channel
+    set status [catch {exec [info nameofexecutable] [file join $bharal::root reports tia wiring_totals.tcl] $ours $theirs 2>@1} output]
+    return [list $status $output]
+}
+
+test size-layout-totals {the node totals of both netlists, worked by hand} -body {
+    lassign [size_layout_test::totals [file join $size_layout_test::cases signoff_netlist_small.spice]] status output
+    list $status [regexp -line {^\| x to ground \| 21\.05 \| 11\.00 \|$} $output] [regexp -line {^\| x to y \| 2\.20 \| 2\.00 \|$} $output]
+} -result {0 1 1}
+
+test size-layout-totals-garbled {a capacitance of signoff's netlist that is not a number fails} -body {
+    set path [file join $size_layout_test::scratch signoff_garbled.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"OUTP__label2xt0 2e-15" "OUTP__label2xt0 2q"} \
+        [bharal::params::slurp [file join $size_layout_test::cases signoff_netlist_small.spice]]]
+    close $channel
+    lassign [size_layout_test::totals $path] status output
+    list $status [string match "*whose value is not a number*" $output]
+} -result {1 1}
+
+test size-layout-totals-missing {a missing netlist of signoff fails} -body {
+    lassign [size_layout_test::totals [file join $size_layout_test::scratch none.spice]] status output
+    list $status [string match "wiring_totals: *none.spice*" $output]
+} -result {1 1}
+
 # STRETCH ROWS
 test size-layout-stretch-miss {a stretch row that misses does not refuse, and a binding row that misses does} -body {
     set stretch {row peaking figure peaking_db bound max limit 1 target 0.3 worst 1.2 point {ss -40} met 0 kept 0 stretch 1}

@@ -262,7 +262,7 @@ tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's insta
 
 - The sizer takes 34 to 58 s with its layout passes and 9 to 13 s with --no-layout, against the aim of under a second.
 - The half circuit reads peaking 0.21 to 0.43 dB low against the ac bench with the same wiring, over the three layout-aware sizings here. The final acceptance uses that bench at ss and ff, -40 C, but the searches steer by the half circuit.
-- The stretch peaking row is met after extraction by every layout-aware sizing here, but none keeps the sizer's margin of 70 %. The sizer does not yet search again with the bench's peaking, so what the margin would cost in current is not known.
+- The stretch peaking row is met after extraction by every layout-aware sizing here, on signoff's extraction for ours and on the sizer's own for the two 1 pF sizings, but none keeps the sizer's margin of 70 %. The sizer does not yet search again with the bench's peaking, so what the margin would cost in current is not known.
 - A single twin one finger step wider can give X less capacitance than the design, as the floorplan steps. The fit then takes a slope of zero, as for our design, and the search sees no cost of width at X.
 - The search's optimum moves by up to 9 % with Nelder-Mead's first step (section Supply current).
 - tests/size_simulation.test, size-simulation-peaking, is a listed miss. The fast specification has no peaking row, and in the CI run the sizer's design of it peaked by 3.19 dB predicted against 3.96 dB on the ac bench at ff, -40 C, 0.78 dB apart, where the test allows 0.6 dB.

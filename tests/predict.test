@@ -16,7 +16,7 @@ namespace eval predict_test {
     file mkdir $scratch
 
     # Figures that meet any prediction here, since every error is 0.
-    variable exact {zt_kohm 3.7 bw_mhz 1300 in_na 136 settle_ns 3.1}
+    variable exact {zt_kohm 3.7 bw_mhz 1300 in_na 136 settle_ns 3.1 own_walk_ps 42.0}
 }
 
 # Predictions equal to EXACT at both points, with one figure set to VALUE at POINT.
@@ -91,8 +91,8 @@ test predict-limit-3 {a prediction 29.9 % above or below the simulated figure is
 } -result {{} {}}
 
 test predict-limit-4 {an error of exactly 30 % either way is met, though 1.3 / 1.0 - 1 rounds above 0.3} -body {
-    set simulated [dict create {tt 27} {zt_kohm 1.0 bw_mhz 1.0 in_na 100 settle_ns 100} {ss 85} {zt_kohm 1.0 bw_mhz 1.0 in_na 100 settle_ns 100}]
-    set predictions [dict create {tt 27} {zt_kohm 1.3 bw_mhz 0.7 in_na 130 settle_ns 70} {ss 85} {zt_kohm 1.0 bw_mhz 1.0 in_na 100 settle_ns 100}]
+    set simulated [dict create {tt 27} {zt_kohm 1.0 bw_mhz 1.0 in_na 100 settle_ns 100 own_walk_ps 40} {ss 85} {zt_kohm 1.0 bw_mhz 1.0 in_na 100 settle_ns 100 own_walk_ps 40}]
+    set predictions [dict create {tt 27} {zt_kohm 1.3 bw_mhz 0.7 in_na 130 settle_ns 70 own_walk_ps 52} {ss 85} {zt_kohm 1.0 bw_mhz 1.0 in_na 100 settle_ns 100 own_walk_ps 28}]
     list [expr {(1.3 - 1.0) / 1.0 > 0.3}] [predict_test::unmet [predict_test::compare $predictions {} $simulated]]
 } -result {1 {}}
 
@@ -177,7 +177,7 @@ test predict-decks-2 {a design sized for 0.3 pF runs copies with 0.3 pF at both 
 test predict-decks-3 {a bench with one input capacitor of 0.5 pF cannot take another source and fails} -setup {
     set folder [file join $predict_test::scratch decks]
     file mkdir $folder
-    foreach bench {startup powerdown noise ac} {
+    foreach bench $bharal::predict::benches {
         file copy -force [file join $bharal::root benches tia $bench.sp] [file join $folder $bench.sp]
     }
     set text [bharal::params::slurp [file join $folder noise.sp]]
@@ -297,31 +297,32 @@ test predict-simulated-2 {a simulated value of 0 is not compared and fails} -bod
 # COLLECTING THE RUNS
 test predict-collect-1 {a bench result without one of its figures is a failed run} -body {
     set plan [bharal::predict::plan {{tt 27}} netlist.spice]
-    set results [list {ok {settle_ns 3.1}} {ok {ipd_ua 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 peaking_db 0 idd_ma 1.0}}]
+    set results [list {ok {settle_ns 3.1}} {ok {walk_ps 307.2}} {ok {ipd_ua 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 peaking_db 0 idd_ma 1.0}}]
     set collected [bharal::predict::collect $plan $results]
+    dict set collected simulated {tt 27} own_walk_ps [format %.2f [dict get $collected simulated {tt 27} own_walk_ps]]
     list [dict get $collected simulated] [dict get $collected failures]
-} -result {{{tt 27} {settle_ns 3.1 ipd_ua 0.2 in_na 136 zt_kohm 3.7 idd_ma 1.0 peaking_db 0}} {{ac bench at tt, 27 C printed no bw_mhz}}}
+} -result {{{tt 27} {settle_ns 3.1 own_walk_ps 42.49 walk_ps 307.2 ipd_ua 0.2 in_na 136 zt_kohm 3.7 idd_ma 1.0 peaking_db 0}} {{ac bench at tt, 27 C printed no bw_mhz}}}
 
 test predict-collect-4 {a powerdown run without its figure is a failed run} -body {
     set plan [bharal::predict::plan {{tt 27}} netlist.spice]
-    set results [list {ok {settle_ns 3.1}} {ok {idd_a 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 bw_mhz 900 peaking_db 0 idd_ma 1.0}}]
+    set results [list {ok {settle_ns 3.1}} {ok {walk_ps 307.2}} {ok {idd_a 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 bw_mhz 900 peaking_db 0 idd_ma 1.0}}]
     dict get [bharal::predict::collect $plan $results] failures
 } -result {{powerdown bench at tt, 27 C printed no ipd_ua}}
 
 test predict-collect-2 {a failed run is reported with its bench, corner and temperature} -body {
     set plan [bharal::predict::plan {{ss 85}} netlist.spice]
-    set results [list {error {spice: startup.sp timed out after 1800 s, see run.log}} {ok {ipd_ua 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 bw_mhz 1300 idd_ma 1.0 peaking_db 0}}]
+    set results [list {error {spice: startup.sp timed out after 1800 s, see run.log}} {ok {walk_ps 307.2}} {ok {ipd_ua 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 bw_mhz 1300 idd_ma 1.0 peaking_db 0}}]
     dict get [bharal::predict::collect $plan $results] failures
 } -result {{startup bench at ss, 85 C failed: spice: startup.sp timed out after 1800 s, see run.log}}
 
 test predict-collect-3 {the plan runs the startup bench first, at seed 1} -body {
     lmap run [bharal::predict::plan {{tt 27} {ff -40}} netlist.spice] {list [lindex $run 0] [lindex $run 1] [file tail [lindex $run 2]] [lindex $run 4]}
-} -result {{startup {tt 27} startup.sp {-corner tt -temp 27 -seed 1}} {startup {ff -40} startup.sp {-corner ff -temp -40 -seed 1}} {powerdown {tt 27} powerdown.sp {-corner tt -temp 27 -seed 1}} {powerdown {ff -40} powerdown.sp {-corner ff -temp -40 -seed 1}} {noise {tt 27} noise.sp {-corner tt -temp 27 -seed 1}} {noise {ff -40} noise.sp {-corner ff -temp -40 -seed 1}} {ac {tt 27} ac.sp {-corner tt -temp 27 -seed 1}} {ac {ff -40} ac.sp {-corner ff -temp -40 -seed 1}}}
+} -result {{startup {tt 27} startup.sp {-corner tt -temp 27 -seed 1}} {startup {ff -40} startup.sp {-corner ff -temp -40 -seed 1}} {walk {tt 27} walk.sp {-corner tt -temp 27 -seed 1}} {walk {ff -40} walk.sp {-corner ff -temp -40 -seed 1}} {powerdown {tt 27} powerdown.sp {-corner tt -temp 27 -seed 1}} {powerdown {ff -40} powerdown.sp {-corner ff -temp -40 -seed 1}} {noise {tt 27} noise.sp {-corner tt -temp 27 -seed 1}} {noise {ff -40} noise.sp {-corner ff -temp -40 -seed 1}} {ac {tt 27} ac.sp {-corner tt -temp 27 -seed 1}} {ac {ff -40} ac.sp {-corner ff -temp -40 -seed 1}}}
 
 # ROWS ON THE SCHEMATIC
 # Benches at two points, the first a little better on every row than the second.
 proc predict_test::benched {args} {
-    set good {zt_kohm 3.5 bw_mhz 900 in_na 200 idd_ma 1.0 settle_ns 8 ipd_ua 0.2 peaking_db 0.2}
+    set good {zt_kohm 3.5 bw_mhz 900 in_na 200 idd_ma 1.0 settle_ns 8 ipd_ua 0.2 peaking_db 0.2 walk_ps 310}
     set simulated [dict create {tt 27} $good {ss 85} $good]
     foreach {point figure value} $args {
         dict set simulated $point $figure $value
@@ -419,7 +420,7 @@ test predict-child-7 {a job count of 0 fails} -body {
 test predict-read-1 {the stand-in file gives 15 points, with the figures that are carried} -body {
     set predictions [predict_test::read predict_first_cut.tcl]
     list [dict size $predictions] [dict get $predictions {tt 27}]
-} -result {15 {zt_kohm 3.772 bw_mhz 1195 peaking_db 0 in_na 135.5 idd_ma 4.528 ipd_ua 0.00749 settle_ns 3.215}}
+} -result {15 {zt_kohm 3.772 bw_mhz 1195 peaking_db 0 in_na 135.5 idd_ma 4.528 ipd_ua 0.00749 settle_ns 3.215 walk_ps 300 own_walk_ps 35.29}}
 
 test predict-read-2 {a file without predictions fails} -body {
     predict_test::read predict_no_predictions.tcl
@@ -521,7 +522,7 @@ test predict-report-1 {the unlisted cell's words stand once in the output, in th
 test predict-report-2 {without misses there is no miss table} -body {
     set report [bharal::predict::report [predict_test::compare [predict_test::predictions]] {} signoff/pending]
     list [llength $report] [lsearch $report Misses:] [lindex $report end]
-} -result {19 -1 {8 of 8 figures compared, 0 not formed, 0 runs failed, 0 misses of which 0 unlisted}}
+} -result {22 -1 {10 of 10 figures compared, 0 not formed, 0 runs failed, 0 misses of which 0 unlisted}}
 
 # PREDICTIONS NOT FORMED
 test predict-unformed-1 {a point without predictions gives a miss of each figure with its reason} -body {
@@ -530,7 +531,7 @@ test predict-unformed-1 {a point without predictions gives a miss of each figure
     set comparison [predict_test::compare $predictions {} "" $reasons]
     list [predict_test::unmet $comparison] [lmap miss [dict get $comparison misses] {lindex $miss 0}] \
         [lsort -unique [lmap miss [dict get $comparison misses] {lindex $miss 5}]]
-} -result {{{zt_kohm {ss 85} {} {not formed}} {bw_mhz {ss 85} {} {not formed}} {in_na {ss 85} {} {not formed}} {settle_ns {ss 85} {} {not formed}}} {bharal:predict:tia:transimpedance:ss_85 bharal:predict:tia:bandwidth:ss_85 bharal:predict:tia:input_noise:ss_85 bharal:predict:tia:settling:ss_85} {{devices: sg13_lv_nmos of 8 um in 2 fingers has cgd -3.347e-16 F, not positive}}}
+} -result {{{zt_kohm {ss 85} {} {not formed}} {bw_mhz {ss 85} {} {not formed}} {in_na {ss 85} {} {not formed}} {settle_ns {ss 85} {} {not formed}} {own_walk_ps {ss 85} {} {not formed}}} {bharal:predict:tia:transimpedance:ss_85 bharal:predict:tia:bandwidth:ss_85 bharal:predict:tia:input_noise:ss_85 bharal:predict:tia:settling:ss_85 bharal:predict:tia:walk:ss_85} {{devices: sg13_lv_nmos of 8 um in 2 fingers has cgd -3.347e-16 F, not positive}}}
 
 test predict-unformed-2 {a miss that was not formed prints its reason in the miss table and fails unlisted} -body {
     set reasons [dict create {ss 85} "size: the bias line at ss, 85 C does not settle in 30 steps"]
@@ -539,19 +540,19 @@ test predict-unformed-2 {a miss that was not formed prints its reason in the mis
     list [lsearch -inline $report {| bharal:predict:tia:bandwidth:ss_85 *}] \
         [lsearch -inline $report {| bharal:predict:tia:settling:ss_85 *}] \
         [lindex $report end] [bharal::predict::problems $comparison {} signoff/pending]
-} -result {{| bharal:predict:tia:bandwidth:ss_85 | not formed | 1300 |  | not in signoff/pending | size: the bias line at ss, 85 C does not settle in 30 steps |} {| bharal:predict:tia:settling:ss_85 | not formed | 3.1 |  | listed | size: the bias line at ss, 85 C does not settle in 30 steps |} {4 of 8 figures compared, 4 not formed, 0 runs failed, 4 misses of which 3 unlisted} {{bharal:predict:tia:transimpedance:ss_85 was not formed and is missing from signoff/pending} {bharal:predict:tia:bandwidth:ss_85 was not formed and is missing from signoff/pending} {bharal:predict:tia:input_noise:ss_85 was not formed and is missing from signoff/pending}}}
+} -result {{| bharal:predict:tia:bandwidth:ss_85 | not formed | 1300 |  | not in signoff/pending | size: the bias line at ss, 85 C does not settle in 30 steps |} {| bharal:predict:tia:settling:ss_85 | not formed | 3.1 |  | listed | size: the bias line at ss, 85 C does not settle in 30 steps |} {5 of 10 figures compared, 5 not formed, 0 runs failed, 5 misses of which 4 unlisted} {{bharal:predict:tia:transimpedance:ss_85 was not formed and is missing from signoff/pending} {bharal:predict:tia:bandwidth:ss_85 was not formed and is missing from signoff/pending} {bharal:predict:tia:input_noise:ss_85 was not formed and is missing from signoff/pending} {bharal:predict:tia:walk:ss_85 was not formed and is missing from signoff/pending}}}
 
 test predict-unformed-3 {a listed miss that was not formed passes, and is not met} -body {
     set reasons [dict create {tt 27} "tables: L 0.13 um is off the grid"]
-    set pending [lmap figure {transimpedance bandwidth input_noise settling} {string cat bharal:predict:tia:$figure:tt_27}]
+    set pending [lmap figure {transimpedance bandwidth input_noise settling walk} {string cat bharal:predict:tia:$figure:tt_27}]
     set comparison [predict_test::compare [dict remove [predict_test::predictions] {tt 27}] $pending "" $reasons]
     list [bharal::predict::problems $comparison {} signoff/pending] [dict size [bharal::predict::worst [dict get $comparison rows]]]
-} -result {{} 4}
+} -result {{} 5}
 
 # FRESH AGAINST WRITTEN
 # The params file writes four significant digits, so 1161.4 and 1161 agree and 1162 differs.
 test predict-drift-1 {a fresh figure that differs in the fourth digit is printed, one that differs in the fifth is not} -body {
-    set written [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 peaking_db 0 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91}]
+    set written [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 peaking_db 0 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91 walk_ps 308.7 own_walk_ps 43.99}]
     set fresh $written
     dict set fresh {tt 27} bw_mhz 1161.4
     dict set fresh {tt 27} in_na 189.6
@@ -560,8 +561,8 @@ test predict-drift-1 {a fresh figure that differs in the fourth digit is printed
 } -result {{{tt 27} in_na 189.5 189.6}}
 
 test predict-drift-2 {a figure that the params file lacks reads as absent, and a point not formed is left to the miss table} -body {
-    set written [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91} {ss 85} {}]
-    set fresh [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 peaking_db 0 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91}]
+    set written [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91 walk_ps 308.7 own_walk_ps 43.99} {ss 85} {}]
+    set fresh [dict create {tt 27} {zt_kohm 3.657 bw_mhz 1161 peaking_db 0 in_na 189.5 idd_ma 0.7734 ipd_ua 4.894e-05 settle_ns 6.91 walk_ps 308.7 own_walk_ps 43.99}]
     bharal::predict::drift $fresh $written {{tt 27} {ss 85}}
 } -result {{{tt 27} peaking_db absent 0}}
 
@@ -604,7 +605,7 @@ test predict-form-1 {the committed sizes form every written figure at a point of
     set formed [predict_test::form $predict_test::limits]
     set figures [dict get $formed predictions {tt 27}]
     list [dict get $formed reasons] [lmap figure $bharal::size::printed {bharal::tables::finite [dict get $figures $figure]}]
-} -result {{} {1 1 1 1 1 1 1}}
+} -result {{} {1 1 1 1 1 1 1 1 1}}
 
 # The header MPD is looked up with its gate at the supply, and the tables' VGS ends at 1.2 V, so
 # a corner at 1.2001 V puts that bias point 0.1 mV past the grid.
@@ -643,8 +644,8 @@ test predict-form-5 {an error of no known kind leaves the point unformed, named 
 test predict-form-6 {a compared figure that is not finite leaves the point unformed, and one that is not compared does not} -body {
     set reasons {}
     foreach values {
-        {zt_kohm 3.6 bw_mhz nan in_na 200 settle_ns 7}
-        {zt_kohm 3.6 bw_mhz 1000 in_na 200 settle_ns 7 peaking_db inf}
+        {zt_kohm 3.6 bw_mhz nan in_na 200 settle_ns 7 own_walk_ps 44}
+        {zt_kohm 3.6 bw_mhz 1000 in_na 200 settle_ns 7 own_walk_ps 44 peaking_db inf}
     } {
         lappend reasons [predict_test::with_point [list return $values] {
             dict get [bharal::predict::form {} {} {} 0.5e-12 {{tt 27}}] reasons
@@ -710,10 +711,11 @@ proc predict_test::command {args} {
 test predict-command-1 {the committed design passes at tt, 27 C, its fresh predictions equal to those written} -body {
     lassign [predict_test::command --points {tt 27}] status out err
     list $status [regexp -all -line {^\| tt, 27 C \| .* \| met \|$} $out] \
-        [string match {*4 of 4 figures compared, 0 not formed, 0 runs failed, 0 misses*} $out] \
+        [string match {*5 of 5 figures compared, 0 not formed, 0 runs failed, 0 misses*} $out] \
         [string match {*The fresh predictions equal those that designs/tia/params.tcl writes, to its precision of %.4g.*} $out] \
         [regexp -all -line {^\| [a-z_]+( \(stretch\))? \| at (least|most) [0-9.]+ \| [0-9.e+-]+ \| tt, 27 C \| met \|$} $out] $err
-} -result {0 4 1 1 7 {}}
+} -result {0 5 1 1 7 {}}
+# Of the eight rows, the stretch walk row misses at tt, 27 C on the schematic (307.2 ps against at most 300).
 
 # The committed design with RF half as long: about half the transimpedance is predicted, while
 # the committed netlist keeps the whole RF. In a run of this test the transimpedance, bandwidth and
@@ -739,7 +741,7 @@ test predict-command-3 {the exchanged tables leave every figure unformed, listed
     list $status \
         [regexp -all -line "^\\| bharal:predict:tia:\[a-z_\]+:tt_27 \\| not formed \\| \[0-9.\]+ \\|  \\| not in \[^|\]+ \\| devices: sg13_lv_nmos of 8 um in 2 fingers has cgd -3\\.\[0-9\]+e-16 F, not positive \\|\$" $out] \
         [predict_test::count $out "not in $pending"] [string match {*Error*while executing*} $out$err]
-} -result {1 4 4 0}
+} -result {1 5 5 0}
 
 # A specification at 0 and 60 C with short tables built at those temperatures, and a params file
 # that the sizer's writer writes from the committed sizes at those points.
@@ -755,7 +757,48 @@ test predict-command-4 {the points come from the params file's specification, he
     bharal::size::write $path $instances $predictions "predict.test" $limitsName 0.5e-12
 } -body {
     lassign [predict_test::command --params $path --tables $tables] status out err
-    list $status [regexp {8 runs at 2 of 2 points} $out] [regexp -all -line {^\| tt, (0|60) C \| .* \| met \|$} $out] $err
-} -result {0 1 8 {}}
+    list $status [regexp {10 runs at 2 of 2 points} $out] [regexp -all -line {^\| tt, (0|60) C \| .* \| met \|$} $out] $err
+} -result {0 1 10 {}}
 file delete -force $predict_test::scratch
 cleanupTests
+
+# THE AMPLIFIER'S OWN WALK
+# Design review R14: on the walk itself a predictor that ignores the amplifier passes, so the check
+# compares the walk less the Gaussian's own 264.7 ps. The walk bench reads 307.19 ps on the committed
+# schematic at tt, 27 C (reports/tia/timing.md, section Walk), an own walk of 42.48 ps.
+proc predict_test::walk_against_bench {} {
+    variable limits
+    set formed [predict_test::form $limits [bharal::tables::load [file join $bharal::root build tables tt.tsv]]]
+    set predicted [dict get $formed predictions {tt 27}]
+    set simulated [dict create {tt 27} [dict merge $predicted {own_walk_ps 42.476}]]
+    set comparison [bharal::predict::compare [dict create {tt 27} $predicted] $simulated {} {{tt 27}} {{tt 27}}]
+    return [lmap row [dict get $comparison rows] {
+        expr {[lindex $row 1] eq "own_walk_ps" ? [list [format %.1f [lindex $row 2]] [lindex $row 5]] : [continue]}
+    }]
+}
+
+test predict-walk-1 {the sizer's own walk meets the bench's at tt, 27 C} -body {
+    predict_test::walk_against_bench
+} -result {{43.9 met}}
+# params.tcl writes 43.94 ps at tt, 27 C, 3.4 % above the bench's 42.48 ps.
+
+test predict-walk-2 {a predictor that returns the Gaussian's 264.7 ps misses} -body {
+    rename ::bharal::pulses::walk_ps ::predict_test::sizer_walk
+    proc ::bharal::pulses::walk_ps {expansion} {
+        return [bharal::pulses::gaussian_walk_ps]
+    }
+    try {
+        predict_test::walk_against_bench
+    } finally {
+        rename ::bharal::pulses::walk_ps {}
+        rename ::predict_test::sizer_walk ::bharal::pulses::walk_ps
+    }
+} -result {{0.0 miss}}
+# Its own walk is 0 against 42.48 ps, an error of -100 %. On the walk itself it would read
+# 264.7 against 307.2 ps, -13.8 %, inside the 30 %.
+
+test predict-walk-3 {the bench's walk less the Gaussian's is the simulated own walk} -body {
+    set plan [bharal::predict::plan {{tt 27}} netlist.spice]
+    set results [list {ok {settle_ns 3.1}} {ok {walk_ps 264.71287}} {ok {ipd_ua 0.2}} {ok {in_na 136}} {ok {zt_kohm 3.7 bw_mhz 900 peaking_db 0 idd_ma 1.0}}]
+    format %.5f [dict get [bharal::predict::collect $plan $results] simulated {tt 27} own_walk_ps]
+} -result 0.00000

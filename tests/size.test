@@ -28,7 +28,7 @@ proc size_test::edited {name pattern replacement} {
 
 # Predictions at two points that differ in one figure, in the order given.
 proc size_test::predictions {figure first second} {
-    set base {zt_kohm 3.5 bw_mhz 900 peaking_db 0.1 in_na 200 idd_ma 1.0 settle_ns 8 ipd_ua 0.2}
+    set base {zt_kohm 3.5 bw_mhz 900 peaking_db 0.1 in_na 200 idd_ma 1.0 settle_ns 8 ipd_ua 0.2 walk_ps 310}
     return [dict create {tt 27} [dict replace $base $figure $first] {ss 85} [dict replace $base $figure $second]]
 }
 
@@ -46,7 +46,7 @@ test size-limits-1 {our limits file gives the five corners, three temperatures a
     set limits [bharal::size::limits $size_test::limits]
     list [dict keys [dict get $limits corners]] [dict get $limits temps] [dict keys [dict get $limits rows]] \
         [dict get $limits rows bandwidth] [dict get $limits corners ss] [dict get $limits stretch]
-} -result {{tt ff ss fs sf} {-40 27 85} {transimpedance bandwidth input_noise supply_current settling powerdown_current} {bound min limit 700} {vdd 1.2 res res_wcs cap cap_wcs} {peaking {bound max limit 1}}}
+} -result {{tt ff ss fs sf} {-40 27 85} {transimpedance bandwidth input_noise supply_current settling powerdown_current} {bound min limit 700} {vdd 1.2 res res_wcs cap cap_wcs} {walk_error {bound max limit 300} peaking {bound max limit 1}}}
 
 test size-limits-2 {the points are every corner at every temperature} -body {
     llength [bharal::size::points [bharal::size::limits $size_test::limits]]
@@ -154,6 +154,8 @@ foreach {figure row first second worst where} {
     in_na input_noise 250 200 250 {tt 27}
     idd_ma supply_current 1.0 2.0 2.0 {ss 85}
     idd_ma supply_current 2.0 1.0 2.0 {tt 27}
+    walk_ps walk_error 310 320 320 {ss 85}
+    walk_ps walk_error 320 310 320 {tt 27}
 } {
     test size-acceptance-$row-$first-$second "$row picks its worst of $first and $second" -body {
         lrange [size_test::row [bharal::size::acceptance [size_test::predictions $figure $first $second] \
@@ -182,6 +184,9 @@ foreach {figure row value result} {
     peaking_db peaking 1.01 {0 0}
     peaking_db peaking 0.301 {1 0}
     peaking_db peaking 0.299 {1 1}
+    walk_ps walk_error 300.01 {0 0}
+    walk_ps walk_error 292.95 {1 0}
+    walk_ps walk_error 292.93 {1 1}
 } {
     test size-acceptance-$row-$value "$row at $value: met and kept" -body {
         lrange [size_test::row [bharal::size::acceptance [size_test::predictions $figure $value $value] \
@@ -380,14 +385,14 @@ test size-write-1 {the written file reads back with its instances and 15 points 
     set instances [dict get [bharal::params::read [file join $bharal::root designs tia params.tcl]] instances]
     set predictions [dict create]
     foreach point [bharal::size::points [bharal::size::limits $size_test::limits]] {
-        dict set predictions $point {zt_kohm 3.5 bw_mhz 900 peaking_db 0 in_na 200 idd_ma 1 ipd_ua 0.1 settle_ns 8 out_v 0.9}
+        dict set predictions $point {zt_kohm 3.5 bw_mhz 900 peaking_db 0 in_na 200 idd_ma 1 ipd_ua 0.1 settle_ns 8 walk_ps 310 own_walk_ps 45.29 out_v 0.9}
     }
     set path [file join $size_test::scratch params.tcl]
     bharal::size::write $path $instances $predictions "bin/bharal size tia" signoff/tia.limits.toml 0.5e-12
     set read [bharal::params::read $path]
     set back [bharal::params::predictions $path]
     list [expr {[dict get $read instances] eq $instances}] [dict size $back] [dict get $back {ss 85}]
-} -result {1 15 {zt_kohm 3.5 bw_mhz 900 peaking_db 0 in_na 200 idd_ma 1 ipd_ua 0.1 settle_ns 8}}
+} -result {1 15 {zt_kohm 3.5 bw_mhz 900 peaking_db 0 in_na 200 idd_ma 1 ipd_ua 0.1 settle_ns 8 walk_ps 310 own_walk_ps 45.29}}
 
 test size-write-2 {the committed design says that the sizer wrote it, with the command} -body {
     set channel [open [file join $bharal::root designs tia params.tcl]]
@@ -413,6 +418,102 @@ test size-main-4 {a missing table fails and names it} -body {
     bharal::size::main tia --tables [file join $size_test::scratch no_tables] --out [file join $size_test::scratch out]
 } -returnCodes error -match glob -result {size: no table *no_tables/tt.tsv, run bin/bharal tables first}
 
-file delete -force $size_test::scratch
+# WALK ROW
+# The walk's margin of 20 % is taken on the amplifier's part, 300 less the Gaussian's 264.713 ps,
+# so its target is 264.713 + 0.8 x 35.287 = 292.943 ps.
+test size-walk-1 {the walk's target keeps its margin on the amplifier's part} -body {
+    format %.3f [bharal::size::target walk_error max 300]
+} -result 292.943
 
+test size-walk-2 {other rows keep their margin on the limit} -body {
+    list [bharal::size::target bandwidth min 700] [bharal::size::target input_noise max 300]
+} -result {840.0 240.0}
+
+test size-walk-3 {the walk as a binding row is refused} -body {
+    bharal::size::limits [size_test::edited walk_binding {^stretch = true\n(at = \{temp = \[-40, 27, 85\]\}\n\n\[\[spec\]\]\nname = "jitter")} {\1}]
+} -returnCodes error -match glob -result {size: * has the binding row walk_error, which the TIA sizer does not know}
+
+test size-walk-4 {a walk row that reads another figure fails} -body {
+    bharal::size::limits [size_test::edited walk_figure {^figure = "walk.walk_ps"} {figure = "walk.delay_ps"}]
+} -returnCodes error -match glob -result {size: row walk_error in * reads walk.delay_ps, not walk.walk_ps}
+
+# FIRST SIZING
+# The sizings stand in as stubs that give the rows the walk study reads, so that the choice between
+# the design sized without the walk's target and the one sized with it is seen alone.
+proc size_test::stub_rows {supply walk kept} {
+    return [list [dict create row supply_current worst $supply] \
+        [dict create row walk_error worst $walk point {ss 85} kept $kept]]
+}
+
+proc size_test::first {with} {
+    rename ::bharal::size::size ::size_test::sizer_size
+    proc ::bharal::size::size {limits tables cin {from {}}} [format {
+        if {$bharal::size::walk_target} {
+            %s
+        }
+        return [dict create design without rows [size_test::stub_rows 1.035 325.8 0]]
+    } $with]
+    try {
+        set sized [bharal::size::first [bharal::size::limits $size_test::limits] {} 0.5e-12]
+        return [list [dict get $sized design] [dict get $sized walk stands] $bharal::size::walk_target [dict get $sized walk with]]
+    } finally {
+        rename ::bharal::size::size {}
+        rename ::size_test::sizer_size ::bharal::size::size
+        set bharal::size::walk_target 0
+    }
+}
+
+test size-first-1 {a second search that meets the walk stands, and keeps the walk's target} -body {
+    size_test::first {return [dict create design with rows [size_test::stub_rows 4.5 291.0 1]]}
+} -result {with with 1 {supply_ma 4.5 walk_ps 291.0 point {ss 85} kept 1}}
+
+test size-first-2 {a second search that misses the walk leaves the first design, without the target} -body {
+    size_test::first {return [dict create design with rows [size_test::stub_rows 4.562 302.7 0]]}
+} -result {without without 0 {supply_ma 4.562 walk_ps 302.7 point {ss 85} kept 0}}
+
+test size-first-3 {a refusal of the second search leaves the first design} -body {
+    size_test::first {error "size: refused, bandwidth at ss, 85 C"}
+} -result {without without 0 {}}
+
+test size-first-4 {an error of the tool in the second search stops the sizer} -body {
+    size_test::first {error "can't read \"x\": no such variable"}
+} -returnCodes error -result {can't read "x": no such variable}
+
+test size-first-5 {a specification without a walk row searches once} -body {
+    rename ::bharal::size::size ::size_test::sizer_size
+    proc ::bharal::size::size {limits tables cin {from {}}} {
+        incr ::size_test::searches
+        return [dict create rows {}]
+    }
+    set ::size_test::searches 0
+    try {
+        set limits [bharal::size::limits $size_test::limits]
+        dict unset limits stretch walk_error
+        list [dict get [bharal::size::first $limits {} 0.5e-12] walk] $::size_test::searches
+    } finally {
+        rename ::bharal::size::size {}
+        rename ::size_test::sizer_size ::bharal::size::size
+    }
+} -result {{} 1}
+
+# WALK PRINTOUT
+set size_test::without {supply_ma 1.035 walk_ps 325.8 point {ss 85} kept 0}
+
+test size-walk-report-1 {a walk that stands with its target prints its cost} -body {
+    bharal::size::walk_lines [dict create without $size_test::without with {supply_ma 4.5 walk_ps 291.0 point {ss 85} kept 1} stands with refusal ""]
+} -result {{Walk, in the first sizing: meeting the walk row with its margin costs 3.465 mA. Without its target the design walks 325.8 ps at ss, 85 C with 1.035 mA, and with it 291 ps at ss, 85 C with 4.5 mA, the design that stands.}}
+
+test size-walk-report-2 {a walk missed with its target prints what the search bought and that the first design stands} -body {
+    bharal::size::walk_lines [dict create without $size_test::without with {supply_ma 4.562 walk_ps 302.7 point {ss 85} kept 0} stands without refusal ""]
+} -result {{Walk, in the first sizing: with the walk as a target the design misses its row with the margin, walking 302.7 ps at ss, 85 C with 4.562 mA, +3.527 mA for -23.1 ps, so the design sized without the target stands, walking 325.8 ps at ss, 85 C with 1.035 mA.}}
+
+test size-walk-report-3 {a refused second search prints its refusal} -body {
+    bharal::size::walk_lines [dict create without $size_test::without with {} stands without refusal "size: refused, bandwidth at ss, 85 C"]
+} -result {{Walk, in the first sizing: without its target the design walks 325.8 ps at ss, 85 C with 1.035 mA. With the walk as a target the sizer refused: size: refused, bandwidth at ss, 85 C}}
+
+test size-walk-report-4 {a specification without a walk row prints nothing} -body {
+    bharal::size::walk_lines {}
+} -result {}
+
+file delete -force $size_test::scratch
 cleanupTests

@@ -6,13 +6,14 @@ namespace eval bharal::predict {
         bw_mhz {bench ac name bandwidth label "bandwidth (MHz)"}
         in_na {bench noise name input_noise label "input noise (nA)"}
         settle_ns {bench startup name settling label "settling (ns)"}
+        own_walk_ps {bench walk name walk label "amplifier's own walk (ps)"}
     }
 
     # Figures that the rows read beside the compared ones, each with the bench that prints it.
-    variable row_figures {idd_ma ac peaking_db ac ipd_ua powerdown}
+    variable row_figures {idd_ma ac peaking_db ac ipd_ua powerdown walk_ps walk}
 
-    # The long startup and powerdown transients go first, so that the short runs fill the end.
-    variable benches {startup powerdown noise ac}
+    # The long transients go first, so that the short runs fill the end.
+    variable benches {startup walk powerdown noise ac}
 
     # A figure misses when its error passes 30 %. The limit carries 1e-9 of slack so that an
     # error of exactly 30 % does not become a miss through rounding, as 1.3 / 1.0 - 1 does.
@@ -29,7 +30,7 @@ namespace eval bharal::predict {
     # Signoff's extracted netlist of its last run, which --extracted compares with, and the figures
     # that the half circuit then forms with the wiring that the params file writes.
     variable extracted_netlist build/signoff/tia/netlists/tia.spice
-    variable wired_figures {zt_kohm bw_mhz peaking_db in_na}
+    variable wired_figures {zt_kohm bw_mhz peaking_db in_na walk_ps own_walk_ps}
 }
 
 # COMMAND
@@ -213,7 +214,7 @@ proc bharal::predict::key {figure point} {
 }
 
 # READ THE WRITTEN PREDICTIONS
-# Every point of KNOWN must hold the four compared figures. Other figures are carried.
+# Every point of KNOWN must hold the compared figures. Other figures are carried.
 proc bharal::predict::read_predictions {path known} {
     variable figures
     set read [bharal::params::predictions $path]
@@ -454,6 +455,11 @@ proc bharal::predict::collect {plan results} {
         if {$status ne "ok"} {
             lappend failures "$where failed: $values"
             continue
+        }
+
+        # The amplifier's own walk is the bench's walk less the Gaussian's (design review R14).
+        if {[dict exists $values walk_ps]} {
+            dict set values own_walk_ps [expr {[dict get $values walk_ps] - [bharal::pulses::gaussian_walk_ps]}]
         }
         set wanted [dict keys [dict filter $figures script {figure about} {expr {[dict get $about bench] eq $bench}}]]
         lappend wanted {*}[dict keys [dict filter $row_figures value $bench]]

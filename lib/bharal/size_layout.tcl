@@ -484,7 +484,8 @@ proc bharal::size::size_layout {limits tables cin} {
     variable layout_passes
     variable layout_model
     set layout_model ""
-    set sized [bharal::size::size $limits $tables $cin]
+    set sized [bharal::size::first $limits $tables $cin]
+    set walk [dict get $sized walk]
     set passes {}
     set settled 0
     for {set pass 1} {$pass <= $layout_passes} {incr pass} {
@@ -508,7 +509,7 @@ proc bharal::size::size_layout {limits tables cin} {
     set fitted [bharal::size::layout_fit [dict get $sized instances] final]
     set layout_model [dict get $fitted model]
     set final [bharal::size::final $limits $tables $cin [dict get $sized instances] [dict get $fitted extraction]]
-    return [dict merge $sized $final [dict create passes $passes model $layout_model]]
+    return [dict merge $sized $final [dict create passes $passes model $layout_model walk $walk]]
 }
 
 proc bharal::size::worst_figure {rows name} {

@@ -223,6 +223,16 @@ proc bharal::size::setting {limits tables cin extra} {
     if {[dict exists $limits stretch peaking]} {
         dict set targets peaking [expr {[dict get $limits stretch peaking limit] * (1 - [dict get $margins peaking]) * (1 - 5 * $search_margin)}]
     }
+
+    # The walk's target is the amplifier's own walk, held where the first sizing asks for it. A
+    # limit at or below the Gaussian's own walk cannot be met, so the search then leaves it out.
+    if {$bharal::size::walk_target && [dict exists $limits stretch walk_error]} {
+        set own [expr {([bharal::size::target walk_error max [dict get $limits stretch walk_error limit]] \
+            - [bharal::pulses::gaussian_walk_ps]) * (1 - $search_margin)}]
+        if {$own > 0} {
+            dict set targets walk_error $own
+        }
+    }
     set slow [bharal::size::extreme $limits slow]
     set cold [list [lindex $slow 0] [lindex [dict get $limits temps] 0]]
     set points [dict create slow $slow low [bharal::size::extreme $limits low] hot [bharal::size::extreme $limits hot] cold $cold]
@@ -327,7 +337,7 @@ proc bharal::size::score {args} {
             instances [dict get $judged instances] figures [dict get $judged figures]]
     }
     set binding $outside
-    foreach value [dict values [dict remove [dict get $judged shortfalls] peaking]] {
+    foreach value [dict values [dict remove [dict get $judged shortfalls] {*}$bharal::size::stretch_rows]] {
         set binding [expr {$binding + $value}]
     }
     if {$binding == 0 && ([dict get $state binding] eq "" || $score < [dict get $state binding score])} {
@@ -425,12 +435,16 @@ proc bharal::size::judge {choicesName} {
         set fast [bharal::size::search_circuit $instances $ops [dict get $points low] $cin $ends]
         set peaking [expr {max($peaking, [bharal::size::peaking $cold], [bharal::size::peaking $fast])}]
     }
+    set walk ""
+    if {[dict exists $targets walk_error]} {
+        set walk [expr {[bharal::pulses::walk_ps $expansion] - [bharal::pulses::gaussian_walk_ps]}]
+    }
     set expansion [bharal::smallsignal::expansion $hot]
     set noise [dict get [bharal::smallsignal::integrate_noise $hot $expansion $bharal::size::search_noise_sweep] input_a]
     set op [dict get $ops [dict get $points hot]]
     set supply [expr {[dict get $op iref] + [dict get $op i7] + [dict get $op i8] + [dict get $op i9]}]
     set figures [dict create bw_mhz [expr {$bandwidth / 1e6}] in_na [expr {$noise * 1e9}] peaking_db $peaking \
-        idd_ma [expr {$supply * 1e3}]]
+        idd_ma [expr {$supply * 1e3}] own_walk_ps $walk]
 
     # SHORTFALLS
     set shortfalls [dict create]
@@ -439,6 +453,9 @@ proc bharal::size::judge {choicesName} {
     dict set shortfalls supply_current [expr {max(0.0, $supply * 1e3 / [dict get $targets supply_current] - 1)}]
     if {[dict exists $targets peaking]} {
         dict set shortfalls peaking [expr {max(0.0, $peaking - [dict get $targets peaking]) / $bharal::size::peaking_scale}]
+    }
+    if {[dict exists $targets walk_error]} {
+        dict set shortfalls walk_error [expr {max(0.0, $walk / [dict get $targets walk_error] - 1)}]
     }
     set headroom 0.0
     dict for {point op} $ops {
@@ -487,7 +504,7 @@ proc bharal::size::refuse {state} {
         error [format "size: refused, no design of the search has an operating point inside the tables at %s" \
             [join [lmap point [lsort -unique [dict values $points]] {format "%s, %s C" {*}$point}] {; }]]
     }
-    set shortfalls [dict remove [dict get $nearest shortfalls] peaking]
+    set shortfalls [dict remove [dict get $nearest shortfalls] {*}$bharal::size::stretch_rows]
     set row ""
     dict for {name value} $shortfalls {
         if {$row eq "" || $value > [dict get $shortfalls $row]} {

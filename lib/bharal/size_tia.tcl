@@ -9,10 +9,16 @@ namespace eval bharal::size {
         settling {figure startup.settle_ns bound max}
         powerdown_current {figure powerdown.ipd_ua bound max}
         peaking {figure ac.peaking_db bound max}
+        walk_error {figure walk.walk_ps bound max}
     }
 
-    # Margins to each binding row, and to the stretch peaking row, in the sizer's own prediction.
+    # Rows that the sizer reads only as stretch rows.
+    variable stretch_rows {peaking walk_error}
+
+    # Margins to each binding row, and to the stretch rows, in the sizer's own prediction.
     # Extraction took 8 % of the first cut's bandwidth (reports/equations.md), so bandwidth keeps more.
+    # The walk's margin is a share of the amplifier's part of the row, the limit less the Gaussian's
+    # own walk, since no amplifier walks less than its input.
     variable margins {
         transimpedance 0.10
         bandwidth 0.20
@@ -21,6 +27,7 @@ namespace eval bharal::size {
         settling 0.50
         powerdown_current 0.50
         peaking 0.70
+        walk_error 0.20
     }
 
     # Tails, the bias diode, the header and the power-down buffer are all this long, since longer
@@ -80,12 +87,17 @@ namespace eval bharal::size {
     # Steps that move a design short of a margin, by count.
     variable adjust_steps 6
 
+    # The search holds the walk as a target only while this is 1. The first sizing searches without
+    # it and then once more with it, and keeps it for the layout passes where that search's design
+    # meets the walk row with its margin (bharal::size::first).
+    variable walk_target 0
+
     # Searches of one sizing, by count. Each one after the first also reads the points where
     # the last one's design missed its headroom.
     variable search_rounds 2
 
     # Figures written for each point, and their format.
-    variable printed {zt_kohm bw_mhz peaking_db in_na idd_ma ipd_ua settle_ns}
+    variable printed {zt_kohm bw_mhz peaking_db in_na idd_ma ipd_ua settle_ns walk_ps own_walk_ps}
     variable precision %.4g
 
     # Bisection steps of the bandwidth, by count.
@@ -176,6 +188,7 @@ proc bharal::size::value {text} {
 # Corners and binding rows, checked for what the sizer needs.
 proc bharal::size::check_limits {path corners specs} {
     variable rows
+    variable stretch_rows
     set sections $::bharal::spice::corners
     set result [dict create corners [dict create] rows [dict create] stretch [dict create] temps {}]
     foreach corner $corners {
@@ -210,12 +223,15 @@ proc bharal::size::check_limits {path corners specs} {
         }
         set name [dict get $spec name]
         if {[dict exists $spec stretch] && [dict get $spec stretch]} {
-            if {$name eq "peaking" && [dict exists $spec max]} {
-                dict set result stretch peaking [dict create bound max limit [dict get $spec max]]
+            if {$name in $stretch_rows && [dict exists $spec max]} {
+                if {[dict exists $spec figure] && [dict get $spec figure] ne [dict get $rows $name figure]} {
+                    error "size: row $name in $path reads [dict get $spec figure], not [dict get $rows $name figure]"
+                }
+                dict set result stretch $name [dict create bound max limit [dict get $spec max]]
             }
             continue
         }
-        if {![dict exists $rows $name]} {
+        if {![dict exists $rows $name] || $name in $stretch_rows} {
             error "size: $path has the binding row $name, which the TIA sizer does not know"
         }
         set bound [dict get $rows $name bound]
@@ -237,7 +253,7 @@ proc bharal::size::check_limits {path corners specs} {
         dict set result rows $name [dict create bound $bound limit [dict get $spec $bound]]
     }
     dict for {name row} $rows {
-        if {$name ne "peaking" && ![dict exists $result rows $name]} {
+        if {$name ni $stretch_rows && ![dict exists $result rows $name]} {
             error "size: $path has no binding row $name"
         }
     }
@@ -601,8 +617,12 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
     set op [bharal::size::operating_point $instances $table $corner $temp $vdd $res]
     set rf [bharal::size::rppd $instances RFP $res $temp]
     set ends [bharal::size::resistor_ends $instances]
-    set solved [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin {} $ends]]
-    set wired [bharal::smallsignal::solve [bharal::size::circuit $op $rf $temp $cin [bharal::size::wiring $instances] $ends]]
+    set circuit [bharal::size::circuit $op $rf $temp $cin {} $ends]
+    set solved [bharal::smallsignal::solve $circuit]
+    set walk [bharal::pulses::walk_ps [bharal::smallsignal::expansion $circuit]]
+    set circuit [bharal::size::circuit $op $rf $temp $cin [bharal::size::wiring $instances] $ends]
+    set wired [bharal::smallsignal::solve $circuit]
+    set wiredWalk [bharal::pulses::walk_ps [bharal::smallsignal::expansion $circuit]]
     set startup [bharal::size::startup $instances $table $op $cap $temp $rf $cin]
     set idd [expr {[dict get $op iref] + [dict get $op i7] + [dict get $op i8] + [dict get $op i9]}]
     return [dict create \
@@ -613,6 +633,8 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
         idd_ma [expr {$idd * 1e3}] \
         ipd_ua [expr {[bharal::size::leakage $instances $table $temp $vdd] * 1e6}] \
         settle_ns [expr {[dict get $startup total_s] * 1e9}] \
+        walk_ps $walk \
+        own_walk_ps [expr {$walk - [bharal::pulses::gaussian_walk_ps]}] \
         out_v [dict get $op y] \
         x_v [dict get $op x] \
         tail1_v [dict get $op tail1] \
@@ -623,7 +645,9 @@ proc bharal::size::predict_point {instances tables limits cin corner temp} {
             zt_kohm [expr {[dict get $wired zt_ohm] / 1e3}] \
             bw_mhz [expr {[dict get $wired bandwidth_hz] / 1e6}] \
             peaking_db [dict get $wired peaking_db] \
-            in_na [expr {[dict get $wired input_noise_a] * 1e9}]]]
+            in_na [expr {[dict get $wired input_noise_a] * 1e9}] \
+            walk_ps $wiredWalk \
+            own_walk_ps [expr {$wiredWalk - [bharal::pulses::gaussian_walk_ps]}]]]
 }
 
 # QUANTISED SIZES
@@ -764,7 +788,7 @@ proc bharal::size::predictions {instances tables limits cin} {
 }
 
 # ACCEPTANCE
-# Each binding row, and the stretch peaking row where the limits give it, at its worst over every
+# Each binding row, and each stretch row that the sizer reads, at its worst over every
 # point with the layout's wiring, against its limit and against its limit with the sizer's margin.
 # Returns a dict for each row, in the limits' order, with stretch 1 for a stretch row.
 proc bharal::size::acceptance {predictions limits} {
@@ -775,7 +799,7 @@ proc bharal::size::acceptance {predictions limits} {
         set figure [lindex [split [dict get $rows $name figure] .] 1]
         set bound [dict get $row bound]
         set limit [dict get $row limit]
-        set target [expr {$bound eq "min" ? $limit * (1 + [dict get $margins $name]) : $limit * (1 - [dict get $margins $name])}]
+        set target [bharal::size::target $name $bound $limit]
         set worst ""
         dict for {point figures} $predictions {
             set value [bharal::size::figure $figures $figure]
@@ -790,6 +814,17 @@ proc bharal::size::acceptance {predictions limits} {
             worst $value point $point met $met kept $kept stretch [dict exists $limits stretch $name]]
     }
     return $result
+}
+
+# A row's limit with the sizer's margin. The walk keeps its margin on the amplifier's part alone.
+proc bharal::size::target {name bound limit} {
+    variable margins
+    set margin [dict get $margins $name]
+    if {$name eq "walk_error"} {
+        set own [bharal::pulses::gaussian_walk_ps]
+        return [expr {$own + ($limit - $own) * (1 - $margin)}]
+    }
+    return [expr {$bound eq "min" ? $limit * (1 + $margin) : $limit * (1 - $margin)}]
 }
 
 # A figure from the ac bench on the sizer's extraction where the point has one, else with the
@@ -940,6 +975,50 @@ proc bharal::size::size {limits tables cin {from {}}} {
     return $sized
 }
 
+# FIRST SIZING
+# Sizes without the walk's target and, where the limits hold a walk row, once more with it. The
+# second design stands where it meets the walk row with its margin, and the first otherwise. Returns
+# the sizing that stands, with walk: the supply current, walk and its point of each design, which
+# one stands, and the second search's refusal where it refused.
+proc bharal::size::first {limits tables cin} {
+    variable walk_target
+    set walk_target 0
+    set sized [bharal::size::size $limits $tables $cin]
+    if {![dict exists $limits stretch walk_error]} {
+        return [dict merge $sized {walk {}}]
+    }
+    set walk [dict create without [bharal::size::walk_summary [dict get $sized rows]] with {} stands without refusal ""]
+    set walk_target 1
+    if {[catch {bharal::size::size $limits $tables $cin} walked options]} {
+        set walk_target 0
+        if {![string match "size: refused*" $walked]} {
+            return -options $options $walked
+        }
+        dict set walk refusal $walked
+        return [dict merge $sized [dict create walk $walk]]
+    }
+    dict set walk with [bharal::size::walk_summary [dict get $walked rows]]
+    if {[dict get $walk with kept]} {
+        dict set walk stands with
+        return [dict merge $walked [dict create walk $walk]]
+    }
+    set walk_target 0
+    return [dict merge $sized [dict create walk $walk]]
+}
+
+# The worst supply current and walk of a sizing's rows, the walk's point and whether it kept its margin.
+proc bharal::size::walk_summary {rows} {
+    set summary [dict create supply_ma [bharal::size::worst_figure $rows supply_current]]
+    foreach row $rows {
+        if {[dict get $row row] eq "walk_error"} {
+            dict set summary walk_ps [dict get $row worst]
+            dict set summary point [dict get $row point]
+            dict set summary kept [dict get $row kept]
+        }
+    }
+    return $summary
+}
+
 # One search with the extra points, then the predictions at every point, with a row short of its
 # margin moving the design by count. Returns the design and its headroom problems, each
 # {point text}, or the problems alone where a point cannot be predicted.
@@ -986,7 +1065,7 @@ proc bharal::size::accept {limits tables cin extra {from {}}} {
 proc bharal::size::refuse_rows {rows {when ""}} {
     foreach row $rows {
         if {![dict get $row kept] && ![dict get $row stretch]} {
-            set unit [dict get {ac.zt_kohm kOhm ac.bw_mhz MHz ac.peaking_db dB noise.in_na nA ac.idd_ma mA startup.settle_ns ns powerdown.ipd_ua uA} \
+            set unit [dict get {ac.zt_kohm kOhm ac.bw_mhz MHz ac.peaking_db dB noise.in_na nA ac.idd_ma mA startup.settle_ns ns powerdown.ipd_ua uA walk.walk_ps ps} \
                 [dict get $bharal::size::rows [dict get $row row] figure]]
             error [format "size: refused, %s%s at %s, %s C: best %.4g %s against %s %.4g %s with the sizer's margin (limit %.4g)" \
                 $when [dict get $row row] {*}[dict get $row point] [dict get $row worst] $unit \
@@ -1095,7 +1174,7 @@ proc bharal::size::main {args} {
         set note "Fitted from the C-only extraction of the design's layout and of its twin one finger step wider, in the sizer's last layout pass."
     } else {
         set layout_model ""
-        set sized [bharal::size::size $limits $tables $cin]
+        set sized [bharal::size::first $limits $tables $cin]
         set note "The fixed wiring estimate of one earlier extraction (--no-layout), not this design's layout."
     }
     set wiring [bharal::size::wiring [dict get $sized instances]]
@@ -1113,6 +1192,10 @@ proc bharal::size::main {args} {
     bharal::size::write $path [dict get $sized instances] [dict get $sized predictions] $command $limitsName $cin \
         [dict get $options --tables] $wiring $note
     bharal::size::report $sized $study $path
+    foreach line [bharal::size::walk_lines [dict get $sized walk]] {
+        puts ""
+        puts $line
+    }
     if {$layout} {
         bharal::size::layout_report $sized
     } else {
@@ -1154,4 +1237,26 @@ proc bharal::size::report {sized study path} {
         puts [format "Without M5/M6: A0 %.3g, fA %.3g GHz, closed-loop bandwidth %.4g MHz." \
             $plain_a0 [expr {$plain_fa_hz / 1e9}] [expr {$plain_bandwidth_hz / 1e6}]]
     }
+}
+
+# COST OF THE WALK
+# What the first sizing's second search, with the walk as a target, bought in supply current, as
+# lines to print.
+proc bharal::size::walk_lines {walk} {
+    if {[dict size $walk] == 0} {
+        return {}
+    }
+    set without [dict get $walk without]
+    set before [format "%.4g ps at %s, %s C with %.4g mA" [dict get $without walk_ps] {*}[dict get $without point] [dict get $without supply_ma]]
+    if {[dict get $walk refusal] ne ""} {
+        return [list "Walk, in the first sizing: without its target the design walks $before. With the walk as a target the sizer refused: [dict get $walk refusal]"]
+    }
+    set with [dict get $walk with]
+    set after [format "%.4g ps at %s, %s C with %.4g mA" [dict get $with walk_ps] {*}[dict get $with point] [dict get $with supply_ma]]
+    set cost [expr {[dict get $with supply_ma] - [dict get $without supply_ma]}]
+    if {[dict get $walk stands] eq "with"} {
+        return [list [format "Walk, in the first sizing: meeting the walk row with its margin costs %.4g mA. Without its target the design walks %s, and with it %s, the design that stands." $cost $before $after]]
+    }
+    return [list [format "Walk, in the first sizing: with the walk as a target the design misses its row with the margin, walking %s, %+.4g mA for %+.3g ps, so the design sized without the target stands, walking %s." \
+        $after $cost [expr {[dict get $with walk_ps] - [dict get $without walk_ps]}] $before]]
 }

@@ -307,8 +307,8 @@ proc bharal::smallsignal::evaluate {coefficients x} {
 # The stamps at omega 1 give G as the real and C as the imaginary parts. By Cramer's rule the
 # output voltage per ampere into node k is N_k/D, with D = det(G + sC) and N_k the determinant
 # with the output's column replaced by a unit current into k. Returns |D|^2 and the input's
-# |N|^2 as polynomials in omega^2, and each node's N as a polynomial in s, for noise sources
-# to combine.
+# |N|^2 as polynomials in omega^2, each node's N as a polynomial in s, for noise sources
+# to combine, and D as a polynomial in s, for the pulse response.
 proc bharal::smallsignal::expansion {circuit} {
     variable most_nodes
     set nodes [dict get $circuit nodes]
@@ -334,10 +334,13 @@ proc bharal::smallsignal::expansion {circuit} {
         lappend numerators [bharal::smallsignal::polynomial $g $c]
     }
     set input [lsearch -exact $nodes [dict get $circuit input]]
+    set characteristic [bharal::smallsignal::polynomial $conductances $capacitances]
     return [dict create \
-        denominator [bharal::smallsignal::squared [bharal::smallsignal::polynomial $conductances $capacitances]] \
+        denominator [bharal::smallsignal::squared $characteristic] \
         input [bharal::smallsignal::squared [lindex $numerators $input]] \
-        numerators $numerators]
+        numerators $numerators \
+        characteristic $characteristic \
+        input_index $input]
 }
 
 # |D(j omega)|^2 at x = omega^2. Fails where the determinant vanishes, as the general solver does.

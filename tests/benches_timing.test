@@ -1,0 +1,596 @@
+# The walk and pulse benches on stand-in circuits, and the Gaussian pulses they carry.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval benches_timing_test {
+    variable cases [file normalize [file join [file dirname [info script]] cases]]
+    variable benches [file join $bharal::root benches tia]
+    variable folder [bharal::test_folder benches_timing]
+    variable runs [dict create]
+
+    # The pulses' sigma from their 300 ps FWHM, 127.40 ps.
+    variable sigma [expr {300e-12 / (2 * sqrt(2 * log(2)))}]
+
+    # The one-pole stand-in's 1 kOhm and 0.31831 pF, 318.31 ps.
+    variable tau [expr {1e3 * 0.31831e-12}]
+
+    # The wide-band stand-in's 1 kOhm and 1.59155 fF, 1.59 ps.
+    variable wide_tau [expr {1e3 * 1.59155e-15}]
+
+    # The walk bench's pulses in uA, and the names it gives their figures.
+    variable amplitudes {2 6.3 20 63 200}
+    variable names {2u 6u3 20u 63u 200u}
+
+    # The bench measures on ngspice's time points, which the PWL's breakpoints hold at most 5 ps
+    # apart through each pulse, and interpolates linearly between them. On the wide-band stand-in
+    # it reads each Gaussian crossing, rise and width to within 0.1 ps, so 1 ps leaves room
+    # tenfold. Wrong readings lie hundreds of ps away. A falling-edge crossing of the 2 uA pulse
+    # lies near +449 ps against -53 ps on the rising edge, a doubled walk reads 594 ps against 297,
+    # and a flipped sign crosses nowhere.
+    variable tolerance_ps 1.0
+
+    # A peak read on time points 2.5 ps either side of the top of a Gaussian falls short by
+    # (2.5/127.4)^2/2 = 0.019 %, and by less on the broader one-pole pulse.
+    variable tolerance_peak 0.1%
+}
+
+# RUN A BENCH ONCE
+proc benches_timing_test::figures {deck netlist} {
+    variable runs
+    set key [list $deck $netlist]
+    if {![dict exists $runs $key]} {
+        dict set runs $key [bharal::spice::run $deck $netlist -corner tt -temp 27]
+    }
+    return [dict get $runs $key]
+}
+
+proc benches_timing_test::standin {standin} {
+    variable cases
+    return [file join $cases tia_$standin.spice]
+}
+
+proc benches_timing_test::bench {bench standin} {
+    variable benches
+    return [benches_timing_test::figures [file join $benches $bench.sp] [benches_timing_test::standin $standin]]
+}
+
+proc benches_timing_test::figure {bench standin name} {
+    return [dict get [benches_timing_test::bench $bench $standin] $name]
+}
+
+# COPY OF THE WALK BENCH
+# Copies walk.sp into its own folder under the test folder and applies the patch, if one is given.
+proc benches_timing_test::walk_copy {name {patch ""}} {
+    variable benches
+    variable cases
+    variable folder
+    set copy [file join $folder $name]
+    file delete -force $copy
+    file mkdir $copy
+    set deck [file join $copy walk.sp]
+    file copy [file join $benches walk.sp] $deck
+    if {$patch eq ""} {
+        return $deck
+    }
+    if {[auto_execok patch] eq ""} {
+        error "patch is not on the path, so $patch cannot be applied"
+    }
+    exec patch --batch --silent --no-backup-if-mismatch $deck [file join $cases $patch]
+    return $deck
+}
+
+# MATCH WITHIN A TOLERANCE
+# The expected result is a value and a tolerance, absolute or in percent.
+proc benches_timing_test::within {expected actual} {
+    lassign $expected value tolerance
+    if {![string is double -strict $actual]} {
+        return 0
+    }
+    if {[string match *% $tolerance]} {
+        set tolerance [expr {abs($value) * [string trimright $tolerance %] / 100.0}]
+    }
+    return [expr {abs($actual - $value) <= $tolerance}]
+}
+customMatch benches_timing_within benches_timing_test::within
+
+# MATCH A LIST WITHIN TOLERANCES
+# The expected result holds a value and a tolerance for each value of the list.
+proc benches_timing_test::each_within {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pair $expected value $actual {
+        if {![benches_timing_test::within $pair $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch benches_timing_each_within benches_timing_test::each_within
+
+# HAND CALCULATION
+# tcllib's math::special::erfc (math::special 0.5.4) gave 1.53777e-12 at 5 against 1.53746e-12
+# and 3.85e-16 at 6 against 2.152e-17, so erfc is integrated here by Simpson's rule instead. The
+# integral runs 10 past the argument, where exp(-s^2) has fallen below exp(-100) of its value there.
+proc benches_timing_test::erfc {argument} {
+    if {$argument < 0} {
+        return [expr {2 - [benches_timing_test::erfc [expr {-$argument}]]}]
+    }
+    set intervals 2000
+    set step [expr {10.0 / $intervals}]
+    set end [expr {$argument + 10}]
+    set sum [expr {exp(-$argument * $argument) + exp(-$end * $end)}]
+    for {set index 1} {$index < $intervals} {incr index} {
+        set value [expr {$argument + $index * $step}]
+        set sum [expr {$sum + ($index % 2 ? 4 : 2) * exp(-$value * $value)}]
+    }
+    return [expr {2 / sqrt(acos(-1)) * $sum * $step / 3}]
+}
+
+# The Gaussian of unit peak convolved with (1/tau) exp(-t/tau), t seconds from its centre.
+# This exponentially modified Gaussian is
+# y(t) = (sigma/tau) sqrt(pi/2) exp(sigma^2/(2 tau^2) - t/tau) erfc((sigma/tau - t/sigma)/sqrt(2)).
+proc benches_timing_test::one_pole_response {time} {
+    variable sigma
+    variable tau
+    set argument [expr {($sigma / $tau - $time / $sigma) / sqrt(2)}]
+    return [expr {$sigma / $tau * sqrt(acos(-1) / 2) * exp($sigma * $sigma / (2 * $tau * $tau) - $time / $tau)
+        * [benches_timing_test::erfc $argument]}]
+}
+
+# The slope of the response, less a positive factor.
+proc benches_timing_test::one_pole_slope {time} {
+    variable sigma
+    variable tau
+    set argument [expr {($sigma / $tau - $time / $sigma) / sqrt(2)}]
+    return [expr {sqrt(2 / acos(-1)) / $sigma * exp(-$argument * $argument)
+        - [benches_timing_test::erfc $argument] / $tau}]
+}
+
+proc benches_timing_test::one_pole_above {level time} {
+    return [expr {[benches_timing_test::one_pole_response $time] - $level}]
+}
+
+# Where the function changes sign between low and high. Sixty halvings take a bracket of a few ns
+# below 1e-20 s.
+proc benches_timing_test::bisect {function low high} {
+    set sign_low [expr {[{*}$function $low] < 0}]
+    if {$sign_low == ([{*}$function $high] < 0)} {
+        error "hand calculation: $function keeps its sign from $low s to $high s"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {([{*}$function $middle] < 0) == $sign_low} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# The walk and pulse figures of the one-pole stand-in, each pulse's peak relative to the Gaussian's.
+proc benches_timing_test::one_pole {} {
+    variable sigma
+    variable tau
+    variable amplitudes
+    variable names
+    variable hand
+    if {[info exists hand]} {
+        return $hand
+    }
+
+    # Peak
+    set peak_time [benches_timing_test::bisect one_pole_slope [expr {-3 * $sigma}] [expr {6 * $sigma}]]
+    set peak [benches_timing_test::one_pole_response $peak_time]
+    set early [expr {-6 * $sigma}]
+    set late [expr {$peak_time + 20 * $tau}]
+
+    # Walk crossings
+    # Half the 2 uA pulse's peak is 0.5 * 2/A of the peak of a pulse of A uA.
+    set crossings {}
+    foreach amplitude $amplitudes name $names {
+        set level [expr {$peak * 0.5 * 2 / $amplitude}]
+        set crossing [benches_timing_test::bisect [list one_pole_above $level] $early $peak_time]
+        dict set hand cross_${name}_ps [expr {$crossing * 1e12}]
+        lappend crossings $crossing
+    }
+    dict set hand walk_ps [expr {([tcl::mathfunc::max {*}$crossings] - [tcl::mathfunc::min {*}$crossings]) * 1e12}]
+
+    # Rise and width
+    set low [benches_timing_test::bisect [list one_pole_above [expr {0.1 * $peak}]] $early $peak_time]
+    set high [benches_timing_test::bisect [list one_pole_above [expr {0.9 * $peak}]] $early $peak_time]
+    set lead [benches_timing_test::bisect [list one_pole_above [expr {0.5 * $peak}]] $early $peak_time]
+    set trail [benches_timing_test::bisect [list one_pole_above [expr {0.5 * $peak}]] $peak_time $late]
+    dict set hand rise_ps [expr {($high - $low) * 1e12}]
+    dict set hand fwhm_ps [expr {($trail - $lead) * 1e12}]
+    dict set hand peak $peak
+    return $hand
+}
+
+proc benches_timing_test::hand {name} {
+    return [dict get [benches_timing_test::one_pole] $name]
+}
+
+# WALK AGAINST THE HAND CALCULATION
+# Names each crossing and the walk that the figures lack or that lies outside the tolerance.
+proc benches_timing_test::walk_misses {figures} {
+    variable names
+    variable tolerance_ps
+    set misses {}
+    foreach name [list {*}[lmap name $names {string cat cross_ $name _ps}] walk_ps] {
+        if {![dict exists $figures $name]
+                || ![benches_timing_test::within [list [benches_timing_test::hand $name] $tolerance_ps] [dict get $figures $name]]} {
+            lappend misses $name
+        }
+    }
+    return $misses
+}
+
+# The walk of a copy of the bench on the one-pole stand-in. A run that fails gives no figures.
+proc benches_timing_test::walk_copy_misses {deck} {
+    if {[catch {benches_timing_test::figures $deck [benches_timing_test::standin ac_pole]} figures]} {
+        set figures {}
+    }
+    return [benches_timing_test::walk_misses $figures]
+}
+
+# PULSE SAMPLES
+# Times and currents of the deck's samples within 1 ns of the centre.
+proc benches_timing_test::near {deck centre} {
+    set near {}
+    foreach {time current} [bharal::pulses::samples $deck] {
+        if {abs($time - $centre) < 1e-9} {
+            lappend near $time $current
+        }
+    }
+    return $near
+}
+
+# Where the samples first pass the level upward, and where they then pass it downward, each
+# interpolated linearly between the two samples either side.
+proc benches_timing_test::half_points {samples level} {
+    set points {}
+    set rising 1
+    foreach {time current} [lrange $samples 2 end] {previous_time previous_current} [lrange $samples 0 end-2] {
+        set above [expr {$current >= $level}]
+        set was_above [expr {$previous_current >= $level}]
+        if {$above != $was_above && $above == $rising} {
+            lappend points [expr {$previous_time + ($level - $previous_current)
+                * ($time - $previous_time) / ($current - $previous_current)}]
+            set rising [expr {!$rising}]
+        }
+    }
+    return $points
+}
+
+# SCRATCH ROOT
+# A root with copies of both decks, walk.sp edited by the string map, for bharal pulses to work in.
+proc benches_timing_test::scratch_root {name edit} {
+    variable benches
+    variable folder
+    set root [file join $folder $name]
+    file delete -force $root
+    file mkdir [file join $root benches tia]
+    file copy [file join $benches pulse.sp] [file join $root benches tia pulse.sp]
+    set text [bharal::params::slurp [file join $benches walk.sp]]
+    set edited [string map $edit $text]
+    if {$edited eq $text} {
+        error "the edit $edit leaves walk.sp as it was"
+    }
+    set channel [open [file join $root benches tia walk.sp] w]
+    puts -nonewline $channel $edited
+    close $channel
+    return $root
+}
+
+proc benches_timing_test::pulses_in {root args} {
+    set repository $bharal::root
+    set bharal::root $root
+    try {
+        return [bharal::pulses::main {*}$args]
+    } finally {
+        set bharal::root $repository
+    }
+}
+
+# HAND CALCULATION CHECKS
+# Reference values from Python's math.erfc.
+test benches-timing-hand-1.1 {erfc by Simpson's rule matches known values up to 6} -body {
+    lmap x {-1 0.5 3 5 6} {
+        benches_timing_test::erfc $x
+    }
+} -match benches_timing_each_within -result {
+    {1.8427007929497148 0.001%} {0.4795001221869535 0.001%} {2.2090496998585438e-05 0.001%}
+    {1.5374597944280351e-12 0.001%} {2.1519736712498916e-17 0.001%}
+}
+# The hand calculation takes erfc of arguments up to 4.6, and of negative ones through 2 - erfc(-x).
+
+# The closed form at the peak against (1/tau) exp(-u/tau) exp(-(t - u)^2/(2 sigma^2)) integrated by
+# Simpson's rule over u from 0 to 20 tau.
+test benches-timing-hand-1.2 {the closed form is the convolution it stands for} -body {
+    set time 143.45e-12
+    set tau $benches_timing_test::tau
+    set sigma $benches_timing_test::sigma
+    set intervals 4000
+    set step [expr {20 * $tau / $intervals}]
+    set sum 0
+    for {set index 0} {$index <= $intervals} {incr index} {
+        set delay [expr {$index * $step}]
+        set weight [expr {$index == 0 || $index == $intervals ? 1 : ($index % 2 ? 4 : 2)}]
+        set offset [expr {$time - $delay}]
+        set sum [expr {$sum + $weight * exp(-$delay / $tau) / $tau * exp(-$offset * $offset / (2 * $sigma * $sigma))}]
+    }
+    expr {$sum * $step / 3}
+} -match benches_timing_within -result [list [benches_timing_test::one_pole_response 143.45e-12] 1e-6]
+# 0.53052 both ways.
+
+# WALK BENCH, WIDE BAND
+# The 100 GHz pole delays a pulse of 127.4 ps sigma by its 1.59 ps time constant and barely
+# widens it, so each crossing is the Gaussian's own at 1/A of its peak, -sigma sqrt(2 ln A), plus 1.59 ps.
+test benches-timing-walk-1.1 {wide band: walk is the Gaussian's own} -body {
+    benches_timing_test::figure walk walk_wideband walk_ps
+} -match benches_timing_within -result [list [expr {(sqrt(2 * log(200)) - sqrt(2 * log(2))) * $benches_timing_test::sigma * 1e12}] 2.0]
+# (sqrt(2 ln 200) - sqrt(2 ln 2)) sigma = (3.2552 - 1.1774) x 127.40 ps = 264.71 ps.
+
+test benches-timing-walk-1.2 {wide band: the 2 uA pulse crosses half its peak 150 ps early} -body {
+    benches_timing_test::figure walk walk_wideband cross_2u_ps
+} -match benches_timing_within -result [list [expr {(-sqrt(2 * log(2)) * $benches_timing_test::sigma + $benches_timing_test::wide_tau) * 1e12}] 1.0]
+# -sqrt(2 ln 2) sigma + tau = -150.00 + 1.59 = -148.41 ps.
+
+test benches-timing-walk-1.3 {wide band: the 200 uA pulse crosses 1/200 of its peak} -body {
+    benches_timing_test::figure walk walk_wideband cross_200u_ps
+} -match benches_timing_within -result [list [expr {(-sqrt(2 * log(200)) * $benches_timing_test::sigma + $benches_timing_test::wide_tau) * 1e12}] 1.0]
+# -sqrt(2 ln 200) sigma + tau = -3.2552 x 127.40 + 1.59 = -414.71 + 1.59 = -413.12 ps.
+
+test benches-timing-walk-1.4 {wide band: the peaks are linear in the current} -body {
+    lmap name $benches_timing_test::names {
+        benches_timing_test::figure walk walk_wideband peak_${name}_mv
+    }
+} -match benches_timing_each_within -result {{8 0.1%} {25.2 0.1%} {80 0.1%} {252 0.1%} {800 0.1%}}
+# 4 kOhm times 2, 6.3, 20, 63 and 200 uA.
+
+test benches-timing-walk-1.5 {wide band: the bench returns only its figures} -body {
+    lsort [dict keys [benches_timing_test::bench walk walk_wideband]]
+} -result {cross_200u_ps cross_20u_ps cross_2u_ps cross_63u_ps cross_6u3_ps peak_200u_mv peak_20u_mv peak_2u_mv peak_63u_mv peak_6u3_mv walk_ps}
+
+# PULSE BENCH, WIDE BAND
+# The 1.59 ps delay cancels in the rise and the width, so both are the Gaussian's own.
+test benches-timing-pulse-1.1 {wide band: small pulse rise is the Gaussian's 10-90 % rise} -body {
+    benches_timing_test::figure pulse walk_wideband rise_small_ps
+} -match benches_timing_within -result [list [expr {(sqrt(2 * log(10)) - sqrt(2 * log(10 / 9.0))) * $benches_timing_test::sigma * 1e12}] 1.0]
+# (sqrt(2 ln 10) - sqrt(2 ln (10/9))) sigma = (2.1460 - 0.4590) x 127.40 ps = 214.91 ps.
+
+test benches-timing-pulse-1.2 {wide band: small pulse width is the 300 ps FWHM} -body {
+    benches_timing_test::figure pulse walk_wideband fwhm_small_ps
+} -match benches_timing_within -result {300 1.0}
+
+test benches-timing-pulse-1.3 {wide band: large pulse rise and width as the small one's} -body {
+    list [benches_timing_test::figure pulse walk_wideband rise_large_ps] \
+        [benches_timing_test::figure pulse walk_wideband fwhm_large_ps]
+} -match benches_timing_each_within -result [list [list [expr {(sqrt(2 * log(10)) - sqrt(2 * log(10 / 9.0))) * $benches_timing_test::sigma * 1e12}] 1.0] {300 1.0}]
+# 214.91 ps and 300 ps, since the stand-in is linear.
+
+test benches-timing-pulse-1.4 {wide band: peaks are 4 kOhm times the current} -body {
+    list [benches_timing_test::figure pulse walk_wideband peak_small_mv] \
+        [benches_timing_test::figure pulse walk_wideband peak_large_mv]
+} -match benches_timing_each_within -result {{8 0.1%} {800 0.1%}}
+# 4 kOhm x 2 uA = 8 mV and 4 kOhm x 200 uA = 800 mV.
+
+test benches-timing-pulse-1.5 {wide band: the bench returns only its figures} -body {
+    lsort [dict keys [benches_timing_test::bench pulse walk_wideband]]
+} -result {fwhm_large_ps fwhm_small_ps peak_large_mv peak_small_mv rise_large_ps rise_small_ps}
+
+# WALK BENCH, ONE POLE
+# The 500 MHz pole of tia_ac_pole.spice turns the Gaussian into the exponentially modified
+# Gaussian of benches_timing_test::one_pole_response, with sigma = 127.40 ps and tau = 318.31 ps.
+# Its peak, 0.53052 of the Gaussian's, lies 143.45 ps after the centre. Bisection on that curve
+# puts its rising edge through 1/A of the peak at -53.35, -163.13, -238.49, -298.63 and -350.54 ps
+# for A = 2, 6.3, 20, 63 and 200, a walk of 297.19 ps.
+test benches-timing-walk-2.1 {one pole: walk from the hand calculation} -body {
+    benches_timing_test::figure walk ac_pole walk_ps
+} -match benches_timing_within -result [list [benches_timing_test::hand walk_ps] $benches_timing_test::tolerance_ps]
+# -53.35 - (-350.54) = 297.19 ps, against 264.71 ps for the Gaussian alone.
+
+test benches-timing-walk-2.2 {one pole: 2 uA crossing} -body {
+    benches_timing_test::figure walk ac_pole cross_2u_ps
+} -match benches_timing_within -result [list [benches_timing_test::hand cross_2u_ps] $benches_timing_test::tolerance_ps]
+# -53.35 ps.
+
+test benches-timing-walk-2.3 {one pole: 6.3 uA crossing} -body {
+    benches_timing_test::figure walk ac_pole cross_6u3_ps
+} -match benches_timing_within -result [list [benches_timing_test::hand cross_6u3_ps] $benches_timing_test::tolerance_ps]
+# -163.13 ps.
+
+test benches-timing-walk-2.4 {one pole: 20 uA crossing} -body {
+    benches_timing_test::figure walk ac_pole cross_20u_ps
+} -match benches_timing_within -result [list [benches_timing_test::hand cross_20u_ps] $benches_timing_test::tolerance_ps]
+# -238.49 ps.
+
+test benches-timing-walk-2.5 {one pole: 63 uA crossing} -body {
+    benches_timing_test::figure walk ac_pole cross_63u_ps
+} -match benches_timing_within -result [list [benches_timing_test::hand cross_63u_ps] $benches_timing_test::tolerance_ps]
+# -298.63 ps.
+
+test benches-timing-walk-2.6 {one pole: 200 uA crossing} -body {
+    benches_timing_test::figure walk ac_pole cross_200u_ps
+} -match benches_timing_within -result [list [benches_timing_test::hand cross_200u_ps] $benches_timing_test::tolerance_ps]
+# -350.54 ps.
+
+test benches-timing-walk-2.7 {one pole: the peaks are 4 kOhm times the current times the pole's loss} -body {
+    lmap name $benches_timing_test::names {
+        benches_timing_test::figure walk ac_pole peak_${name}_mv
+    }
+} -match benches_timing_each_within -result [lmap amplitude $benches_timing_test::amplitudes {
+    list [expr {4e3 * $amplitude * 1e-6 * [benches_timing_test::hand peak] * 1e3}] $benches_timing_test::tolerance_peak
+}]
+# 4 kOhm x 2 uA x 0.53052 = 4.2442 mV, and in proportion up to 424.42 mV at 200 uA.
+
+test benches-timing-walk-2.8 {one pole: the walk check finds no miss} -body {
+    benches_timing_test::walk_misses [benches_timing_test::bench walk ac_pole]
+} -result {}
+
+# PULSE BENCH, ONE POLE
+# The same hand calculation at 10, 50 and 90 % of the peak.
+test benches-timing-pulse-2.1 {one pole: peaks from the hand calculation} -body {
+    list [benches_timing_test::figure pulse ac_pole peak_small_mv] \
+        [benches_timing_test::figure pulse ac_pole peak_large_mv]
+} -match benches_timing_each_within -result [list \
+    [list [expr {4e3 * 2e-6 * [benches_timing_test::hand peak] * 1e3}] $benches_timing_test::tolerance_peak] \
+    [list [expr {4e3 * 200e-6 * [benches_timing_test::hand peak] * 1e3}] $benches_timing_test::tolerance_peak]]
+# 4 kOhm x 2 uA x 0.53052 = 4.2442 mV and 4 kOhm x 200 uA x 0.53052 = 424.42 mV.
+
+test benches-timing-pulse-2.2 {one pole: rise from the hand calculation} -body {
+    list [benches_timing_test::figure pulse ac_pole rise_small_ps] \
+        [benches_timing_test::figure pulse ac_pole rise_large_ps]
+} -match benches_timing_each_within -result [lrepeat 2 [list [benches_timing_test::hand rise_ps] $benches_timing_test::tolerance_ps]]
+# 10-90 % rise 257.28 ps, against 214.91 ps for the Gaussian alone.
+
+test benches-timing-pulse-2.3 {one pole: width from the hand calculation} -body {
+    list [benches_timing_test::figure pulse ac_pole fwhm_small_ps] \
+        [benches_timing_test::figure pulse ac_pole fwhm_large_ps]
+} -match benches_timing_each_within -result [lrepeat 2 [list [benches_timing_test::hand fwhm_ps] $benches_timing_test::tolerance_ps]]
+# Half the peak at -53.35 ps and +448.65 ps, 502.00 ps apart.
+
+# PLANTED BUGS
+# Each patch goes onto a copy of walk.sp. The unpatched copy must pass first, so that a run that
+# cannot start does not pass for a caught bug.
+test benches-timing-walk-3.1 {planted bugs: the unpatched copy agrees with the hand calculation} -body {
+    benches_timing_test::walk_copy_misses [benches_timing_test::walk_copy unpatched]
+} -result {}
+
+test benches-timing-walk-3.2 {planted bugs: crossings on the falling edge are caught} -body {
+    benches_timing_test::walk_copy_misses [benches_timing_test::walk_copy falling_edge walk_falling_edge.patch]
+} -result {cross_2u_ps cross_6u3_ps cross_20u_ps cross_63u_ps cross_200u_ps walk_ps}
+
+test benches-timing-walk-3.3 {planted bugs: a flipped sign is caught} -body {
+    benches_timing_test::walk_copy_misses [benches_timing_test::walk_copy sign walk_sign.patch]
+} -result {cross_2u_ps cross_6u3_ps cross_20u_ps cross_63u_ps cross_200u_ps walk_ps}
+
+# NEGATIVE-GOING OUTPUT
+test benches-timing-walk-4.1 {sign error: the bench refuses the walk in its own words} -body {
+    benches_timing_test::figures [benches_timing_test::walk_copy refused walk_sign.patch] [benches_timing_test::standin ac_pole]
+} -returnCodes error -match glob -result {*walk bench: the 2 uA pulse is negative-going*}
+
+# PULSE SOURCES
+test benches-timing-pulses-1.1 {the committed decks carry the sources bharal pulses writes} -body {
+    bharal::pulses::main --check
+} -result {}
+
+test benches-timing-pulses-1.2 {walk: the greatest current is 200 uA at 85 ns} -body {
+    set greatest {0 0}
+    foreach {time current} [bharal::pulses::samples walk] {
+        if {$current > [lindex $greatest 1]} {
+            set greatest [list $time $current]
+        }
+    }
+    return $greatest
+} -match benches_timing_each_within -result {{85e-9 1e-18} {200e-6 1e-12}}
+
+# The samples of each pulse must climb strictly to its centre and fall strictly after: 128 samples
+# each side, and the zero one step beyond each end.
+test benches-timing-pulses-1.3 {walk: the samples rise then fall around each centre} -body {
+    lmap centre {5e-9 25e-9 45e-9 65e-9 85e-9} {
+        set rises 0
+        set falls 0
+        set breaks 0
+        foreach {time current} [lrange [benches_timing_test::near walk $centre] 2 end] \
+                {previous_time previous_current} [lrange [benches_timing_test::near walk $centre] 0 end-2] {
+            if {$time <= $centre && $current > $previous_current} {
+                incr rises
+            } elseif {$previous_time >= $centre && $current < $previous_current} {
+                incr falls
+            } else {
+                incr breaks
+            }
+        }
+        list $rises $falls $breaks
+    }
+} -result {{129 129 0} {129 129 0} {129 129 0} {129 129 0} {129 129 0}}
+
+# Linear interpolation between 5 ps samples moves each half point by under 0.01 ps, since the
+# Gaussian's curvature there, 0.19/sigma^2 of its peak, bends it by (5 ps)^2/8 x 0.19/sigma^2 =
+# 3.7e-5 of the peak, where it falls 0.0046 of the peak per ps. 0.1 ps holds that, while a sigma
+# 1 % off moves the width 3 ps.
+# Between two pulses the source holds zero, from one step after the last sample of one (5.645 ns) to one
+# step before the first of the next (24.355 ns), and nothing else lies between.
+test benches-timing-pulses-1.3.1 {walk: zero between the pulses} -body {
+    set samples [bharal::pulses::samples walk]
+    lmap {time current} $samples {
+        expr {$time > 5.644e-9 && $time < 24.356e-9 ? $current : [continue]}
+    }
+} -result {0 0}
+
+test benches-timing-pulses-1.3.2 {overlapping pulses fail} -body {
+    set saved $bharal::pulses::decks
+    dict set bharal::pulses::decks walk pulses {{2e-6 5e-9} {6.3e-6 6.2e-9}}
+    try {
+        bharal::pulses::samples walk
+    } finally {
+        set bharal::pulses::decks $saved
+    }
+} -returnCodes error -result {pulses: the walk deck's pulse at 6.2e-09 s starts before the last one ends}
+
+test benches-timing-pulses-1.3.3 {a pulse too near time zero fails} -body {
+    set saved $bharal::pulses::decks
+    dict set bharal::pulses::decks walk pulses {{2e-6 0.6e-9}}
+    try {
+        bharal::pulses::samples walk
+    } finally {
+        set bharal::pulses::decks $saved
+    }
+} -returnCodes error -result {pulses: the walk deck's pulse at 6e-10 s starts before the last one ends}
+
+test benches-timing-pulses-1.3.4 {a deck that ends within its last pulse fails} -body {
+    set saved $bharal::pulses::decks
+    dict set bharal::pulses::decks walk end 85.5e-9
+    try {
+        bharal::pulses::samples walk
+    } finally {
+        set bharal::pulses::decks $saved
+    }
+} -returnCodes error -result {pulses: the walk deck ends at 8.55e-08 s, before its last pulse}
+
+test benches-timing-pulses-1.4 {walk: the 2 uA pulse's half points lie 300 ps apart} -body {
+    lassign [benches_timing_test::half_points [benches_timing_test::near walk 5e-9] 1e-6] lead trail
+    expr {($trail - $lead) * 1e12}
+} -match benches_timing_within -result {300 0.1}
+
+test benches-timing-pulses-1.5 {an unknown deck fails} -body {
+    bharal::pulses::samples nodeck
+} -returnCodes error -match glob -result {*no pulses for the deck nodeck*}
+
+test benches-timing-pulses-1.6 {a text without an IIN line fails} -body {
+    bharal::pulses::replace walk "TIA walk bench\nXdut INP INN OUTP OUTN PD VDD VSS tia\n.end\n"
+} -returnCodes error -match glob -result {*walk deck has no IIN line*}
+
+test benches-timing-pulses-1.7 {a hand-edited source is rewritten as committed} -body {
+    set committed [bharal::params::slurp [file join $benches_timing_test::benches walk.sp]]
+    set edited [string map {{4.995e-09 1.99846e-06 5e-09 2e-06} {4.995e-09 1.99846e-06 5e-09 2.1e-06}} $committed]
+    set written [bharal::pulses::replace walk $edited]
+    list [expr {$edited ne $committed}] [expr {$written ne $edited}] [expr {$written eq $committed}]
+} -result {1 1 1}
+
+test benches-timing-pulses-1.8 {--check fails on a hand-edited deck and names only that deck} -body {
+    benches_timing_test::pulses_in [benches_timing_test::scratch_root edited \
+        {{4.995e-09 1.99846e-06 5e-09 2e-06} {4.995e-09 1.99846e-06 5e-09 2.1e-06}}] --check
+} -returnCodes error -match regexp -result {^pulses: \S+/edited/benches/tia/walk\.sp differ from what bharal pulses writes$}
+
+test benches-timing-pulses-1.9 {without --check the edited deck is written back as committed} -body {
+    set root [benches_timing_test::scratch_root rewritten \
+        {{4.995e-09 1.99846e-06 5e-09 2e-06} {4.995e-09 1.99846e-06 5e-09 2.1e-06}}]
+    benches_timing_test::pulses_in $root
+    expr {[bharal::params::slurp [file join $root benches tia walk.sp]]
+        eq [bharal::params::slurp [file join $benches_timing_test::benches walk.sp]]}
+} -match glob -output {bharal pulses: wrote */rewritten/benches/tia/walk.sp
+} -result 1
+
+test benches-timing-pulses-1.10 {an unknown option fails} -body {
+    bharal::pulses::main --nooption
+} -returnCodes error -match glob -result {*unknown option --nooption*}
+
+file delete -force $benches_timing_test::folder
+
+cleanupTests

@@ -12,7 +12,7 @@ BENCHES := ac noise startup powerdown walk
 # their results and does not fail on them.
 LISTED_MISSES := devices.test:devices-simulation-wide-2 size_simulation.test:size-simulation-peaking
 
-.PHONY: all size predict predict-extracted netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
+.PHONY: all size predict predict-extracted timing netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
 
 all: size netlist layout benches
 
@@ -28,6 +28,10 @@ predict: netlist/tia.spice
 
 predict-extracted:
 	bin/bharal predict tia --extracted
+
+# The tables of reports/tia/timing.md and its plot, from signoff's last run.
+timing: netlist/tia.spice
+	tclsh reports/tia/timing.tcl
 
 # SCHEMATIC AND NETLIST
 netlist: netlist/tia.spice

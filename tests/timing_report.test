@@ -1,0 +1,78 @@
+# The timing report's script on inputs that it must refuse before any run.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require bharal
+
+namespace eval timing_report_test {
+    variable fixtures [file normalize [file join [file dirname [info script]] fixtures]]
+    variable script [file join $bharal::root reports tia timing.tcl]
+    variable folder [bharal::test_folder timing_report]
+}
+
+# SIGNOFF FOLDER
+# A folder as signoff leaves it, from the fixtures: values.csv of a sign-off run with its 15 walk
+# figures and 15 transimpedance figures, and one walk run's log, trimmed to its figures, at every
+# point. EDIT is a string map on values.csv, and DROP a figure left out of the log at ss, 85 C.
+proc timing_report_test::signoff {name {edit {}} {drop ""}} {
+    variable fixtures
+    variable folder
+    set root [file join $folder $name]
+    file delete -force $root
+    file mkdir [file join $root spec]
+    set values [bharal::params::slurp [file join $fixtures timing_values.csv]]
+    set edited [string map $edit $values]
+    if {[llength $edit] > 0 && $edited eq $values} {
+        error "the edit $edit leaves values.csv as it was"
+    }
+    set channel [open [file join $root spec values.csv] w]
+    puts -nonewline $channel $edited
+    close $channel
+    set log [bharal::params::slurp [file join $fixtures timing_walk_tt_27.log]]
+    foreach corner {tt ff ss fs sf} {
+        foreach temp {-40 27 85} {
+            set run [file join $root spec walk ${corner}_temp_$temp]
+            file mkdir $run
+            set text $log
+            if {$drop ne "" && "$corner $temp" eq "ss 85"} {
+                regsub -line "^$drop = .*\n" $text {} text
+            }
+            set channel [open [file join $run run.log] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+    }
+    return $root
+}
+
+proc timing_report_test::run {args} {
+    variable script
+    exec [info nameofexecutable] $script {*}$args 2>@1
+}
+
+test timing-report-1 {a folder without values.csv fails} -body {
+    timing_report_test::run --signoff [file join $timing_report_test::folder nowhere]
+} -returnCodes error -match glob -result {timing: cannot read *nowhere/spec/values.csv, run signoff run signoff/tia.toml first*}
+
+test timing-report-2 {a garbled walk line fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff garbled {{walk_error,ss temp=85,327.958} {walk_error,ss temp=85,3x27.958}}]
+} -returnCodes error -match glob -result {timing: cannot read the line "walk_error,ss temp=85,3x27.958,ps,layout"*}
+
+test timing-report-3 {a walk figure from the schematic fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff schematic {{walk_error,tt temp=27,320.486,ps,layout} {walk_error,tt temp=27,320.486,ps,schematic}}]
+} -returnCodes error -match glob -result {timing: cannot read the line "walk_error,tt temp=27,320.486,ps,schematic"*}
+
+test timing-report-4 {a point without its walk fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff missing {{walk_error,ss temp=85,327.958,ps,layout} {}}]
+} -returnCodes error -match glob -result {timing: *values.csv has no walk at ss, 85 C*}
+
+test timing-report-5 {a walk log without a pulse's crossing fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff crossing {} cross_63u_ps]
+} -returnCodes error -match glob -result {timing: *ss_temp_85/run.log prints no cross_63u_ps*}
+
+test timing-report-6 {an unknown option fails with the usage} -body {
+    timing_report_test::run --corner tt
+} -returnCodes error -match glob -result {usage: tclsh reports/tia/timing.tcl ?--signoff DIR? ?--jobs N?*}
+
+file delete -force $timing_report_test::folder
+cleanupTests

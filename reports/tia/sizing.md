@@ -16,6 +16,7 @@ The sizer sizes the topology of the plan. It checks every design with the half-c
 - **Variables.** lib/bharal/size_search.tcl searches eleven variables in a unit cube: the input pair's current per side (0.03 to 6 mA, on a log scale), the gm/ID of the input pair (7 to 20) and of the core pair (7 to 18), the lengths of the input, core and feedback pairs (0.13 to 0.5 um, interpolated between the tables' lengths), the core and feedback pairs' currents over the input pair's (0.15 to 6 and 0.01 to 0.5), the drop across RL1 (0.1 to 0.65 V), the drop across RL2, and the loads' width per mA (1.5 to 6 um). The drop across RL2 runs over the output window at ss, -40 C, from outputs at 0.95 V to outputs at 0.85 V (design review R13).
 - **RF.** Each design takes the RF that puts its lower transimpedance of ff, -40 C and ff, 85 C on the target, in a few steps.
 - **Score.** A design scores its supply current at ff, 85 C over the limit, plus ten times the sum of its shortfalls: bandwidth at ss, 85 C, noise at ff, 85 C, peaking at ss, 85 C, ss, -40 C and ff, -40 C where the limits give the stretch row, and headroom. Headroom asks at each of the search's points for 0.265 V across every tail (the acceptance's 0.25 V and 15 mV for the layout's grid), both pairs in saturation, and the outputs 5 mV inside the window at ss, -40 C, since the layout's grid moves them by a few mV. The targets are the limits with the sizer's margins (transimpedance 10 %, bandwidth 20 %, noise 20 %, peaking 70 % of the stretch row), and the search aims 2 % further, 10 % for peaking.
+- **Walk.** Where the limits hold a walk row, the first sizing searches twice: without the walk's target, then with it. The walk's target is the amplifier's own walk, the walk less the 264.7 ps that the Gaussian input walks alone, with the margin of 20 % taken on the row's 35.3 ps left to the amplifier, so 292.9 ps, and the search aims 2 % further. Its shortfall is read at ss, 85 C from the half circuit's response to the walk bench's pulses (lib/bharal/pulses.tcl). The second design stands, and the layout passes keep the target, only where it meets the walk row with its margin. Otherwise the first stands, and the sizer prints what the second bought. reports/tia/timing.md gives the walk and its cost.
 - **Search.** The first search tries three shapes at five input-pair currents and starts from the one of least score. From there it runs tcllib's math::optimize::nelderMead twice, with first steps of 0.3 and 0.15 in the unit cube, each in two passes of 150 iterations. Each layout pass then searches again from the last design with one run of first step 0.05, so that it follows the change of wiring rather than land on another of the many designs of nearly equal current. The search keeps the best design that meets every target, or where none does, the best that meets the binding rows' targets, since a stretch row never refuses.
 - **Acceptance.** The sizer puts the best design on the layout's grid (fingers of 0.1 um steps, lengths to 0.01 um, resistors to 0.05 um), predicts every figure at all 15 points, and accepts it only if each binding row meets its margin at its worst point. A row short of its margin moves RF or the input pair's current, by count. It then checks every tail at 0.25 V and both pairs in saturation at all 15 points. A point that misses joins the search's points for a second search. What still misses refuses the sizing. A stretch row that misses is printed as missed, and the sizing stands (tests/size_simulation.test, size-simulation-stretch-miss).
 - **Refusal.** Where no design of the search meets the binding rows' targets, the sizer names the binding row that fell shortest in the design nearest to meeting them, its point and its best figure. At that point it gives that design's transimpedance limit A0 fA / (2 pi CT f3dB^2) against its own transimpedance per side, and its gain-limited bandwidth sqrt(2) A0 / (2 pi RF CT) with A0, RF and CT.
@@ -256,11 +257,12 @@ tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's insta
   | size_limits_large_source | 57.90 s, 10 drawings in 16.22 s | | 9.32 s |
 
   The tables took 0.57 to 0.86 s to read besides. A drawing costs 1.3 to 1.6 s of Magic, of which the flat C-only extraction in the generator's session took 0.05 to 0.11 s in runs of a copy of the generator outside the repository. The rest of the layout passes' time is the local searches and the two ac runs of the final acceptance, which were not timed apart. Design review R21 expected about 35 s against 6 s. The aim of sizing in under a second, which applies to --no-layout, stays missed, and bharal:equations:sizer_seconds stands in signoff/pending with these figures.
+  The walk's second search came after these runs. Timed once each in a clean copy of commit 7c13bdf with the built tables, on the otherwise idle machine, our specification sized in 58.80 s with the layout passes and the drawings' cache empty (8 drawings in 10.73 s of Magic), in 35.23 s with it full, and in 19.82 s with --no-layout. tests/cases/size_limits_high_gain.toml, which has no walk row, sized in 9.02 s with --no-layout.
 - **CI.** `.ci/run` took 9 min 39 s of wall time on 8 cores in the CI run, with the prediction check at 14.1 s, signoff's spec check at 78 s and the fault at 215.3 s. The layout-aware sizings of three specifications in tests/size_simulation.test draw their layouts afresh in a clean clone.
 
 ## Known misses and limits
 
-- The sizer takes 34 to 58 s with its layout passes and 9 to 13 s with --no-layout, against the aim of under a second.
+- The sizer takes 34 to 59 s with its layout passes and 9 to 20 s with --no-layout, against the aim of under a second.
 - The half circuit reads peaking 0.21 to 0.43 dB low against the ac bench with the same wiring, over the three layout-aware sizings here. The final acceptance uses that bench at ss and ff, -40 C, but the searches steer by the half circuit.
 - The stretch peaking row is met after extraction by every layout-aware sizing here, on signoff's extraction for ours and on the sizer's own for the two 1 pF sizings, but none keeps the sizer's margin of 70 %. The sizer does not yet search again with the bench's peaking, so what the margin would cost in current is not known.
 - A single twin one finger step wider can give X less capacitance than the design, as the floorplan steps. The fit then takes a slope of zero, as for our design, and the search sees no cost of width at X.

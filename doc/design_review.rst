@@ -79,7 +79,7 @@ First review
 Review of the sizer search
 --------------------------
 
-The design review of the plan, in its section on the sizer search, the prediction check and the timing benches, adds the finding below, which the sizer-search issue answers. Its findings on the walk, the jitter bench and trnoise (R14 to R16) belong to the timing benches, which are not built yet.
+The design review of the plan, in its section on the sizer search, the prediction check and the timing benches, adds the findings below. The sizer-search issue answers R13 and the walk issue answers R14. Its findings on the jitter bench and trnoise (R15 and R16) belong to the jitter bench, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +95,11 @@ The design review of the plan, in its section on the sizer search, the predictio
      - high
      - The search holds the window at ss, -40 C only. Its variable for the drop on RL2 runs over the window there, from outputs at 0.95 V to outputs at 0.85 V. At every point that it reads, each tail keeps the sizer's 0.25 V and a further 15 mV, and both pairs stay saturated, with VGS from the tables. The acceptance then checks the tails and the pairs at all 15 points, and a point that misses joins the points of a second search.
      - tests/size.test holds the window at ss, -40 C (size-headroom-3 and 4) and passes outputs above 0.95 V at ff, 85 C (size-headroom-7). The TIA of the layout-aware sizing puts its outputs at 0.815 V at ff, 85 C and 0.929 V at ss, -40 C in the sizer's predictions, formed from the committed params.tcl and the built tables with bharal::size::predict_point, and the design signs off in the CI run named in reports/tia/sizing.md. The layout-aware sizing for tests/cases/size_limits_high_gain.toml of the timing runs in that note puts its outputs at 0.826 to 0.935 V in the same way, and meets every row at the 15 points on its schematic (reports/tia/sizing.md, section Other specifications).
+   * - R14
+     - The walk prediction within 30 % cannot fail. The schematic walks 300.4 to 313.5 ps, and a predictor that ignores the amplifier and prints the Gaussian's own 264.7 ps is off by only 12 to 16 %.
+     - medium
+     - The prediction check compares the amplifier's own walk, the walk less the 264.7 ps that the Gaussian input walks alone, as its fifth figure. The sizer predicts the walk from its half circuit's response to the walk bench's pulses (lib/bharal/pulses.tcl).
+     - tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.7 ps and misses by -100 % at tt, 27 C, where predict-walk-1 meets the bench's 42.48 ps with the sizer's 43.94 ps. `bin/bharal predict tia` compares the own walk at all 15 points in every CI run (reports/tia/timing.md, section Prediction check).
 
 Review of the layout-aware sizing
 ---------------------------------

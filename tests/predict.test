@@ -635,6 +635,12 @@ proc predict_test::with_point {body script} {
     }
 }
 
+test predict-form-5.1 {a pulse response that cannot be formed leaves the point unformed with its reason} -body {
+    predict_test::with_point {error "pulses: the pulse response is not positive"} {
+        dict get [bharal::predict::form {} {} {} 0.5e-12 {{tt 27}}] reasons
+    }
+} -result {{tt 27} {pulses: the pulse response is not positive}}
+
 test predict-form-5 {an error of no known kind leaves the point unformed, named as unexpected, with its first line} -body {
     predict_test::with_point {error "can't read \"x\": no such variable\nwhile executing"} {
         dict get [bharal::predict::form {} {} {} 0.5e-12 {{tt 27}}] reasons

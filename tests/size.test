@@ -448,18 +448,18 @@ proc size_test::stub_rows {supply walk kept} {
 proc size_test::first {with} {
     rename ::bharal::size::size ::size_test::sizer_size
     proc ::bharal::size::size {limits tables cin {from {}}} [format {
-        if {$bharal::size::walk_target} {
+        if {$::bharal::size::walk_target} {
             %s
         }
         return [dict create design without rows [size_test::stub_rows 1.035 325.8 0]]
     } $with]
     try {
         set sized [bharal::size::first [bharal::size::limits $size_test::limits] {} 0.5e-12]
-        return [list [dict get $sized design] [dict get $sized walk stands] $bharal::size::walk_target [dict get $sized walk with]]
+        return [list [dict get $sized design] [dict get $sized walk stands] $::bharal::size::walk_target [dict get $sized walk with]]
     } finally {
         rename ::bharal::size::size {}
         rename ::size_test::sizer_size ::bharal::size::size
-        set bharal::size::walk_target 0
+        set ::bharal::size::walk_target 0
     }
 }
 
@@ -514,6 +514,76 @@ test size-walk-report-3 {a refused second search prints its refusal} -body {
 test size-walk-report-4 {a specification without a walk row prints nothing} -body {
     bharal::size::walk_lines {}
 } -result {}
+
+# WALK IN THE SEARCH
+# One design of the search's first shape at the middle start current, judged with the walk as a
+# target on the built tables.
+proc size_test::judge_walk {} {
+    set limits [bharal::size::limits $size_test::limits]
+    set tables [bharal::predict::tables [file join $bharal::root build tables] [dict keys [dict get $limits corners]]]
+    set ::bharal::size::walk_target 1
+    set ::bharal::size::layout_model ""
+    try {
+        set ::bharal::size::state [bharal::size::setting $limits $tables 0.5e-12 {}]
+        set unit [linsert [lindex $::bharal::size::shapes 0] 0 [lindex $::bharal::size::start_currents 2]]
+        lassign [bharal::size::choices $::bharal::size::state $unit] choices outside
+        set judged [bharal::size::judge choices]
+    } finally {
+        set ::bharal::size::walk_target 0
+    }
+    return [list [dict get $::bharal::size::state targets walk_error] [dict get $judged figures own_walk_ps] [dict get $judged shortfalls walk_error]]
+}
+
+test size-walk-judge-1 {the search reads an own walk against the target of 27.67 ps} -body {
+    lassign [size_test::judge_walk] target own shortfall
+    list [format %.2f $target] [expr {$own > 0 && $own < 200}]
+} -result {27.67 1}
+# (300 - 264.713) x 0.8 x 0.98 = 27.665 ps.
+
+test size-walk-judge-2 {the shortfall is the own walk over the target, less one} -body {
+    lassign [size_test::judge_walk] target own shortfall
+    expr {abs($shortfall - max(0.0, $own / $target - 1)) < 1e-12}
+} -result 1
+
+test size-walk-judge-3 {a pulse response that cannot be formed counts as twice the walk's target} -body {
+    rename ::bharal::pulses::walk_ps ::size_test::sizer_walk
+    proc ::bharal::pulses::walk_ps {expansion} {
+        error "pulses: the pulse response is not positive"
+    }
+    try {
+        lassign [size_test::judge_walk] target own shortfall
+    } finally {
+        rename ::bharal::pulses::walk_ps {}
+        rename ::size_test::sizer_walk ::bharal::pulses::walk_ps
+    }
+    list [expr {$own / $target}] $shortfall
+} -result {2.0 1.0}
+
+test size-walk-judge-4 {another error of the pulse response stops the search} -body {
+    rename ::bharal::pulses::walk_ps ::size_test::sizer_walk
+    proc ::bharal::pulses::walk_ps {expansion} {
+        error "can't read \"x\": no such variable"
+    }
+    try {
+        size_test::judge_walk
+    } finally {
+        rename ::bharal::pulses::walk_ps {}
+        rename ::size_test::sizer_walk ::bharal::pulses::walk_ps
+    }
+} -returnCodes error -result {can't read "x": no such variable}
+
+test size-walk-formed-1 {a walk that cannot be formed at a point leaves the point unformed} -body {
+    rename ::bharal::size::predict_point ::size_test::sizer_point
+    proc ::bharal::size::predict_point {instances tables limits cin corner temp} {
+        error "pulses: the pulse response is not positive"
+    }
+    try {
+        lindex [dict get [bharal::size::formed {} {} [bharal::size::limits $size_test::limits] 0.5e-12] unformed] 0
+    } finally {
+        rename ::bharal::size::predict_point {}
+        rename ::size_test::sizer_point ::bharal::size::predict_point
+    }
+} -result {{tt -40} {the design cannot be predicted at tt, -40 C: pulses: the pulse response is not positive}}
 
 file delete -force $size_test::scratch
 cleanupTests

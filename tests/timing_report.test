@@ -28,7 +28,7 @@ proc timing_report_test::signoff {name {edit {}} {drop ""}} {
     set channel [open [file join $root spec values.csv] w]
     puts -nonewline $channel $edited
     close $channel
-    set log [bharal::params::slurp [file join $fixtures timing_walk_tt_27.log]]
+    set log [bharal::params::slurp [file join $fixtures timing_walk_tt_27.txt]]
     foreach corner {tt ff ss fs sf} {
         foreach temp {-40 27 85} {
             set run [file join $root spec walk ${corner}_temp_$temp]

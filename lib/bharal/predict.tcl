@@ -23,9 +23,9 @@ namespace eval bharal::predict {
     # The source capacitance per input that the benches hold, in pF.
     variable bench_source [expr {$::bharal::smallsignal::source_capacitance * 1e12}]
 
-    # Errors of the lookups, the sizer's operating point and the solver, which leave a prediction
-    # unformed. Any other error is named as unexpected in its reason.
-    variable lookup_errors {^(devices|tables|size|smallsignal): }
+    # Errors of the lookups, the sizer's operating point, the solver and the pulse response, which
+    # leave a prediction unformed. Any other error is named as unexpected in its reason.
+    variable lookup_errors {^(devices|tables|size|smallsignal|pulses): }
 
     # Signoff's extracted netlist of its last run, which --extracted compares with, and the figures
     # that the half circuit then forms with the wiring that the params file writes.

@@ -202,8 +202,9 @@ proc bharal::pulses::transfer {expansion} {
 # PULSE RESPONSE
 # The differential output for a Gaussian of unit peak current centred at time zero, in V per A of
 # peak, as {time output} pairs from 5 sigma before the centre until, after the centre, the output has
-# fallen below a share of its greatest value. The transfer stands in controllable canonical form, with x_n' = u - sum a_i x_i
-# and y = sum (b_i - b_n a_i) x_i + b_n u, and steps by the trapezoidal rule.
+# fallen below a share of its greatest value. The transfer stands in controllable canonical form,
+# with x_n' = u - sum a_i x_i and y = sum (b_i - b_n a_i) x_i + b_n u, and steps by the trapezoidal
+# rule.
 proc bharal::pulses::response {expansion} {
     variable fallen
     variable response_step
@@ -217,24 +218,25 @@ proc bharal::pulses::response {expansion} {
     set output [lmap b [lrange $numerator 0 end-1] a [lrange $denominator 0 end-1] {expr {$b - $direct * $a}}]
 
     # STEP MATRICES
+    # (I - h A / 2) x' = (I + h A / 2) x + h B (u + u') / 2, with A the companion matrix.
     set h [expr {$response_step / $time_scale}]
     set before {}
     set after {}
     for {set row 0} {$row < $order} {incr row} {
-        set entries {}
+        set left {}
+        set right {}
         for {set column 0} {$column < $order} {incr column} {
             if {$row == $order - 1} {
-                lappend entries [expr {-[lindex $denominator $column]}]
+                set entry [expr {-[lindex $denominator $column]}]
             } else {
-                lappend entries [expr {$column == $row + 1 ? 1.0 : 0.0}]
+                set entry [expr {$column == $row + 1 ? 1.0 : 0.0}]
             }
+            set unit [expr {$column == $row ? 1.0 : 0.0}]
+            lappend left [expr {$unit - $h / 2 * $entry}]
+            lappend right [expr {$unit + $h / 2 * $entry}]
         }
-        lappend before [lmap entry $entries column [lsearch -all $entries *] {
-            expr {($column == $row ? 1.0 : 0.0) - $h / 2 * $entry}
-        }]
-        lappend after [lmap entry $entries column [lsearch -all $entries *] {
-            expr {($column == $row ? 1.0 : 0.0) + $h / 2 * $entry}
-        }]
+        lappend before $left
+        lappend after $right
     }
     set drive [lrepeat $order 0.0]
     lset drive end [expr {$h / 2}]

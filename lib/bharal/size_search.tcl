@@ -435,9 +435,18 @@ proc bharal::size::judge {choicesName} {
         set fast [bharal::size::search_circuit $instances $ops [dict get $points low] $cin $ends]
         set peaking [expr {max($peaking, [bharal::size::peaking $cold], [bharal::size::peaking $fast])}]
     }
+    # A pulse response that cannot be formed, as of a loop that does not settle, counts as twice
+    # the walk's target.
     set walk ""
     if {[dict exists $targets walk_error]} {
-        set walk [expr {[bharal::pulses::walk_ps $expansion] - [bharal::pulses::gaussian_walk_ps]}]
+        if {[catch {bharal::pulses::walk_ps $expansion} total options]} {
+            if {![string match "pulses: *" $total]} {
+                return -options $options $total
+            }
+            set walk [expr {2 * [dict get $targets walk_error]}]
+        } else {
+            set walk [expr {$total - [bharal::pulses::gaussian_walk_ps]}]
+        }
     }
     set expansion [bharal::smallsignal::expansion $hot]
     set noise [dict get [bharal::smallsignal::integrate_noise $hot $expansion $bharal::size::search_noise_sweep] input_a]

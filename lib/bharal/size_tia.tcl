@@ -760,14 +760,14 @@ proc bharal::size::peaking {circuit {expansion {}}} {
 }
 
 # The predictions at every point, and each point whose operating point or figures cannot be formed
-# as {point text}. Any error other than a lookup's, the operating point's or the solver's is the
-# tool's own and stops the sizer.
+# as {point text}. Any error other than a lookup's, the operating point's, the solver's or the pulse
+# response's is the tool's own and stops the sizer.
 proc bharal::size::formed {instances tables limits cin} {
     set predictions [dict create]
     set unformed {}
     foreach point [bharal::size::points $limits] {
         if {[catch {bharal::size::predict_point $instances $tables $limits $cin {*}$point} figures options]} {
-            if {![regexp {^(devices|tables|size|smallsignal): } $figures]} {
+            if {![regexp {^(devices|tables|size|smallsignal|pulses): } $figures]} {
                 return -options $options $figures
             }
             lappend unformed [list $point [format "the design cannot be predicted at %s, %s C: %s" {*}$point [lindex [split $figures \n] 0]]]

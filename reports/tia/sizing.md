@@ -87,7 +87,7 @@ The layout is 3392 um^2 in the CI run's sign-off, against 3402 um^2 for the desi
 
 ## Predictions against the benches
 
-`bin/bharal predict tia` forms the predictions afresh from the sizes in params.tcl, the tables and the sizer's equations, at the points of the specification that params.tcl names. It runs the ac, noise, startup and powerdown benches on netlist/tia.spice at those points and compares transimpedance, bandwidth, noise and settling, and it prints each row of the specification at its worst on the schematic. In the CI run it took 14.1 s on 8 jobs, all 60 figures were within 30 %, the fresh predictions equalled those written, and every row was met on the schematic. Each cell is predicted / simulated (error), regrouped by point from the command's table with reports/tia/predictions.tcl.
+`bin/bharal predict tia` forms the predictions afresh from the sizes in params.tcl, the tables and the sizer's equations, at the points of the specification that params.tcl names. It runs the ac, noise, startup and powerdown benches on netlist/tia.spice at those points and compares transimpedance, bandwidth, noise and settling, and it prints each row of the specification at its worst on the schematic. In the CI run it took 14.1 s on 8 jobs, all 60 figures were within 30 %, the fresh predictions equalled those written, and every row was met on the schematic. Each cell is predicted / simulated (error), regrouped by point from the command's table with reports/tia/predictions.tcl. Since the walk issue the check also runs the walk bench and compares the amplifier's own walk as a fifth figure (reports/tia/timing.md, section Prediction check).
 
 | point | transimpedance (kOhm) | bandwidth (MHz) | input noise (nA) | settling (ns) |
 |---|---|---|---|---|

@@ -1,0 +1,79 @@
+# TIA timing
+
+The TIA of designs/tia/params.tcl is judged for time-of-flight work by its response to a laser pulse. The APD widens a 100 ps laser pulse to about 300 ps (the thesis on CMOS receivers for sub-ns pulsed TOF rangefinding, section 3.1), so two benches drive the floating source with Gaussian current pulses of 300 ps FWHM. benches/tia/pulse.sp gives the output's shape for the datasheet. benches/tia/walk.sp gives walk_ps, which signoff holds to the stretch row walk_error at the 15 points after extraction. This note gives the benches, the pulse shapes, the walk at every point against the sizer's prediction, the comparison with a measurement outside the project, and what meeting the row would cost.
+
+## The runs
+
+- **CI run.** `.ci/run` on a clean clone of commit COMMIT with an empty HOME, held to two cores (`taskset -c 0,1`), on the 8-core machine. It ran the tcltest suite, the prediction check and `signoff run signoff/tia.toml` (signoff 1.6c), whose extraction takes wire resistance and capacitance. The walk after extraction, each pulse's peak and crossing, and the prediction check's table come from this run.
+- **Report run.** `tclsh reports/tia/timing.tcl --signoff DIR`, with DIR that run's build/signoff/tia, read signoff's values.csv and walk logs, formed the sizer's predictions afresh from params.tcl and the built tables, and ran the walk bench on the schematic at the 15 points, the pulse bench at tt, 27 C on the schematic and on signoff's extracted netlist, and a copy of the walk bench on that netlist that writes its output for the plot. Its tables are pasted below as it printed them.
+- **Sizer runs.** `bin/bharal size tia --no-layout` on our specification and on tests/cases/size_limits_walk_free.toml, timed in reports/tia/sizing.md, section Time, and run once each in a clean copy of commit 7c13bdf with the built tables.
+
+## Benches
+
+Both benches drive the floating source from INN to INP with 0.5 pF per input and 50 fF per output, as the other benches do, and start from the operating point.
+
+- **Pulses.** Each pulse is a Gaussian of sigma = 300 ps / (2 sqrt(2 ln 2)) = 127.40 ps. `bin/bharal pulses` writes it into each deck as a PWL from lib/bharal/pulses.tcl, sampled every 5 ps within 640 ps (5 sigma) of its centre, and zero one step beyond and between pulses. The breakpoints hold ngspice to 5 ps steps through each pulse, and between pulses it steps up to 200 ps. With the Gaussian as a B source and 5 ps steps throughout, the walk bench read the same walk within 0.07 ps on the schematic and took 8.2 s against 1.9 s. `bin/bharal pulses --check` fails when a committed deck differs from what the generator writes, and tests/benches_timing.test runs it.
+- **Pulse bench.** A 2 uA pulse at 5 ns and a 200 uA pulse at 25 ns. It prints each one's output peak, 10 to 90 % rise time and FWHM, all from the differential output less its value at 2 ns. Signoff runs only the benches that a row reads, so this bench runs in the report run and in `make characterise` when it is built, not in signoff.
+- **Walk bench.** Pulses of 2, 6.3, 20, 63 and 200 uA peak at 5, 25, 45, 65 and 85 ns. The threshold is half the output peak of the 2 uA pulse. Each pulse's crossing is its first rising-edge crossing of the threshold within its own 20 ns window, less its centre, and walk_ps is the greatest crossing less the least. The bench prints each pulse's output peak beside its crossing. A 2 uA pulse that goes negative at the output prints no walk, and its echoed line fails the run.
+
+The Gaussian alone crosses A1 / (2 A) of its peak sqrt(2 ln(2 A / A1)) sigma before its centre, so over these pulses it walks (3.2552 - 1.1774) sigma = 264.71 ps. That leaves the amplifier 35.29 ps of the 300 ps row.
+
+tests/benches_timing.test checks both benches on stand-ins of tests/cases:
+
+| stand-in | figure | hand calculation | bench |
+|---|---|---|---|
+| 4 kOhm, one pole at 100 GHz | walk | 264.71 ps | 264.77 ps |
+| | crossing of 2 uA | -148.41 ps | -148.44 ps |
+| | rise, FWHM | 214.91, 300.00 ps | 214.97, 300.06 ps |
+| 4 kOhm, one pole at 500 MHz | walk | 297.19 ps | 297.26 ps |
+| | crossing of 2 uA, of 200 uA | -53.35, -350.54 ps | -53.38, -350.64 ps |
+| | rise, FWHM | 257.28, 502.00 ps | 257.31, 502.05 ps |
+| | peak of 2 uA | 4.2442 mV | 4.2437 mV |
+
+The one-pole figures are those of the exponentially modified Gaussian, the Gaussian convolved with exp(-t / tau) / tau, solved in the test by bisection with erfc integrated by Simpson's rule. Two deliberate test bugs, applied to copies of the walk bench as patches, take the crossings on the falling edge and flip the output's sign. The first puts all five crossings and the walk outside the test's 1 ps, and the second makes the run fail with the bench's own line.
+
+## Pulse shapes
+
+PULSE_TABLE
+
+The plot shows the walk bench's output on signoff's extracted netlist at tt, 27 C, each pulse from its own centre on a log scale, with the threshold (reports/tia/timing_pulses.png, drawn by reports/tia/timing.gp from the report run).
+
+![Output of the walk bench's five pulses at tt, 27 C after extraction](timing_pulses.png)
+
+The amplifier stays linear to 20 uA. At tt, 27 C after extraction the 20 uA pulse peaks at 54.62 mV, 9.96 times the 2 uA pulse's 5.486 mV, and the 63 uA pulse at 165.0 mV, 30.1 times against 31.5 for a linear amplifier, 4.5 % short. The 200 uA pulse peaks at 310.7 mV, 57 times, so the outputs limit there. Every crossing still lies on the leading edge below 3 mV, where all five pulses are linear, so the walk is the linear response's.
+
+## Walk after extraction
+
+WALK_TABLE
+
+The row holds nowhere. The walk after extraction runs from 312.1 ps at ff, -40 C to 327.96 ps at ss, 85 C, against at most 300 ps. The amplifier's own part is 47.3 to 63.2 ps, where the row leaves it 35.29 ps. The extraction adds 12 to 15 ps to the schematic's walk at every point, and the sizer's half circuit with the wiring of params.tcl predicts the walk after extraction within 1 ps, its own part 1.2 to 1.5 % low.
+
+PEAK_TABLE
+
+## Prediction check
+
+The prediction check compares the amplifier's own walk, the walk bench's walk less 264.71 ps, as its fifth figure (design review R14). In the CI run it held the sizer's own walk within 3.13 to 4.27 % of the schematic's at all 15 points, for example 43.94 ps against 42.48 ps at tt, 27 C. tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.71 ps, and the check misses by -100 %. On the walk itself it would have read -13.8 %, inside the 30 %.
+
+The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. It takes about 2 ms a point.
+
+## Against the measurement outside the project
+
+A deck with the same definitions, run outside the project on the committed schematic at e483dad, read 307 ps at tt, 27 C and 313 ps at ss, 85 C. The project's walk bench on that commit's netlist/tia.spice, run once each with bharal::spice::run, reads 307.47 ps at tt, 27 C and 313.46 ps at ss, 85 C, within half a picosecond of both. The design has since been re-sized by the layout-aware sizer. On the committed schematic the bench reads 307.2 ps at tt, 27 C and 313.2 ps at ss, 85 C (table above), 0.3 ps less than at e483dad. Signoff's figures are larger, 320.5 and 327.96 ps, because they are taken after extraction, whose wiring slows the amplifier's edge.
+
+## What meeting the row would cost
+
+The sizer takes walk_error as a target where the binding rows allow it (reports/tia/sizing.md, section How the sizer searches). In the sizer run on our specification, the search with the walk as a target raised the supply current from 1.035 mA to 4.562 mA and reached 302.7 ps at ss, 85 C in its half circuit with the fixed wiring estimate, where the design without the target walks 325.8 ps. It missed the target of 292.9 ps, and the design without the target stands. The same search, run once more from a script with bharal::size::size and bharal::size::study, puts the extra current into a faster core: A0 5.71 and fA 3.06 GHz at ss, 85 C, against 4.4 and 1.77 GHz for the design that stands, with M1 and M2 of 75.2 um and M7 of 208 um. Its bandwidth there barely moves, 854 MHz against 816.5 MHz in the half circuit without wiring, since with 0.5 pF per input the loop is gain-limited (reports/tia/sizing.md, section Transimpedance limit and active feedback). The walk follows the response's shape more than its bandwidth: the one-pole stand-in at 500 MHz walks only 297.19 ps.
+
+Peaking does not buy it either. On tests/cases/size_limits_walk_free.toml, ours without the stretch peaking row, the search with the walk as a target reached 302.0 ps with 5.622 mA, and the design without the target, which peaks freely, walks 342.3 ps at ss, -40 C with 0.674 mA.
+
+So within the binding rows the sizer's search finds no design that meets the row with its margin, even at four to five times the current. The extraction adds a further 12 to 15 ps. bharal:stretch:tia:walk_error stays open in signoff/pending with the worst figure after extraction, 327.96 ps at ss, 85 C. These are one search of the sizer each, not the three recorded attempts that would show the row out of reach.
+
+## CI time
+
+CI_TIME
+
+## Known misses and limits
+
+- The walk row misses at all 15 points after extraction, by 12.1 to 28.0 ps (section Walk after extraction).
+- The pulse bench is not in signoff's configuration, since signoff runs only the benches that a row reads. Its figures here are at tt, 27 C only.
+- The sizer's walk search costs a second search in the first sizing of a specification with a walk row, and that search is not repeated in the layout passes, so the cost above holds for the fixed wiring estimate.

@@ -10,7 +10,7 @@ set yrange [0.1:500]
 set xrange [-600:750]
 set xlabel "time from the pulse's centre (ps)"
 set ylabel "differential output (mV)"
-set key top right title "peak input"
+set key top left title "peak input"
 amplitudes = "2 6.3 20 63 200"
 plot for [i=0:4] data index i using 1:2 with lines title word(amplitudes, i + 1)." uA", \
      threshold with lines dashtype 2 lc rgb "black" title sprintf("threshold %.2f mV", threshold)

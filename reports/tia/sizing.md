@@ -15,7 +15,7 @@ The sizer sizes the topology of the plan. It checks every design with the half-c
 - **Fixed parts.** The tails and the bias diode run at gm/ID 12 at tt, 27 C, and they, the header and the power-down buffer are 0.13 um long (design review R5). MB is 8 um in two fingers, and RB sets the reference current from the diode's VGS. The bias line depends on these alone, so the search solves it once at each of its points.
 - **Variables.** lib/bharal/size_search.tcl searches eleven variables in a unit cube: the input pair's current per side (0.03 to 6 mA, on a log scale), the gm/ID of the input pair (7 to 20) and of the core pair (7 to 18), the lengths of the input, core and feedback pairs (0.13 to 0.5 um, interpolated between the tables' lengths), the core and feedback pairs' currents over the input pair's (0.15 to 6 and 0.01 to 0.5), the drop across RL1 (0.1 to 0.65 V), the drop across RL2, and the loads' width per mA (1.5 to 6 um). The drop across RL2 runs over the output window at ss, -40 C, from outputs at 0.95 V to outputs at 0.85 V (design review R13).
 - **RF.** Each design takes the RF that puts its lower transimpedance of ff, -40 C and ff, 85 C on the target, in a few steps.
-- **Score.** A design scores its supply current at ff, 85 C over the limit, plus ten times the sum of its shortfalls: bandwidth at ss, 85 C, noise at ff, 85 C, peaking at ss, 85 C, ss, -40 C and ff, -40 C where the limits give the stretch row, and headroom. Headroom asks at each of the search's points for 0.265 V across every tail (the acceptance's 0.25 V and 15 mV for the layout's grid), both pairs in saturation, and the outputs 5 mV inside the window at ss, -40 C, since the layout's grid moves them by a few mV. The targets are the limits with the sizer's margins (transimpedance 10 %, bandwidth 20 %, noise 20 %, peaking 70 % of the stretch row), and the search aims 2 % further, 10 % for peaking.
+- **Score.** A design scores its supply current at ff, 85 C over the limit, plus ten times the sum of its shortfalls: bandwidth at ss, 85 C, noise at ff, 85 C, peaking at ss, 85 C, ss, -40 C and ff, -40 C where the limits give the stretch row, the walk at ss, 85 C where the search holds it (below), and headroom. Headroom asks at each of the search's points for 0.265 V across every tail (the acceptance's 0.25 V and 15 mV for the layout's grid), both pairs in saturation, and the outputs 5 mV inside the window at ss, -40 C, since the layout's grid moves them by a few mV. The targets are the limits with the sizer's margins (transimpedance 10 %, bandwidth 20 %, noise 20 %, peaking 70 % of the stretch row), and the search aims 2 % further, 10 % for peaking.
 - **Walk.** Where the limits hold a walk row, the first sizing searches twice: without the walk's target, then with it. The walk's target is the amplifier's own walk, the walk less the 264.7 ps that the Gaussian input walks alone, with the margin of 20 % taken on the row's 35.3 ps left to the amplifier, so 292.9 ps, and the search aims 2 % further. Its shortfall is read at ss, 85 C from the half circuit's response to the walk bench's pulses (lib/bharal/pulses.tcl). The second design stands, and the layout passes keep the target, only where it meets the walk row with its margin. Otherwise the first stands, and the sizer prints what the second bought. reports/tia/timing.md gives the walk and its cost.
 - **Search.** The first search tries three shapes at five input-pair currents and starts from the one of least score. From there it runs tcllib's math::optimize::nelderMead twice, with first steps of 0.3 and 0.15 in the unit cube, each in two passes of 150 iterations. Each layout pass then searches again from the last design with one run of first step 0.05, so that it follows the change of wiring rather than land on another of the many designs of nearly equal current. The search keeps the best design that meets every target, or where none does, the best that meets the binding rows' targets, since a stretch row never refuses.
 - **Acceptance.** The sizer puts the best design on the layout's grid (fingers of 0.1 um steps, lengths to 0.01 um, resistors to 0.05 um), predicts every figure at all 15 points, and accepts it only if each binding row meets its margin at its worst point. A row short of its margin moves RF or the input pair's current, by count. It then checks every tail at 0.25 V and both pairs in saturation at all 15 points. A point that misses joins the search's points for a second search. What still misses refuses the sizing. A stretch row that misses is printed as missed, and the sizing stands (tests/size_simulation.test, size-simulation-stretch-miss).
@@ -185,7 +185,7 @@ The search's optimum moves with Nelder-Mead's first step, by up to 9 % for our s
 | power-down current | at most 5 uA | 0.17771 | ff, 85 C | 0.0010631 | 0.17771 | met |
 | peaking (stretch) | at most 1 dB | 0.59230 | ss, -40 C | 0.043117 | 0.59230 | met |
 
-drc, lvs, pex, rebuilt and faults passed.
+drc, lvs, pex, rebuilt and faults passed. The walk bench came later, and the stretch walk row misses at every point after extraction, 312.06 to 327.96 ps against at most 300 ps (reports/tia/timing.md, section Walk after extraction).
 
 ## Other specifications
 

@@ -4,7 +4,7 @@ The TIA of designs/tia/params.tcl is judged for time-of-flight work by its respo
 
 ## The runs
 
-- **CI run.** `.ci/run` on a clean clone of commit COMMIT with an empty HOME, held to two cores (`taskset -c 0,1`), on the 8-core machine. It ran the tcltest suite, the prediction check and `signoff run signoff/tia.toml` (signoff 1.6c), whose extraction takes wire resistance and capacitance. The walk after extraction, each pulse's peak and crossing, and the prediction check's table come from this run.
+- **CI run.** `.ci/run` on a clean clone of commit 8e7f08b with an empty HOME, held to two cores (`taskset -c 2,3`), on the 8-core machine. It ran the tcltest suite, the prediction check and `signoff run signoff/tia.toml` (signoff 1.6c), whose extraction takes wire resistance and capacitance. The walk after extraction, each pulse's peak and crossing, and the prediction check's table come from this run.
 - **Report run.** `tclsh reports/tia/timing.tcl --signoff DIR`, with DIR that run's build/signoff/tia, read signoff's values.csv and walk logs, formed the sizer's predictions afresh from params.tcl and the built tables, and ran the walk bench on the schematic at the 15 points, the pulse bench at tt, 27 C on the schematic and on signoff's extracted netlist, and a copy of the walk bench on that netlist that writes its output for the plot. Its tables are pasted below as it printed them.
 - **Sizer runs.** `bin/bharal size tia --no-layout` on our specification and on tests/cases/size_limits_walk_free.toml, timed in reports/tia/sizing.md, section Time, and run once each in a clean copy of commit 7c13bdf with the built tables.
 
@@ -12,21 +12,21 @@ The TIA of designs/tia/params.tcl is judged for time-of-flight work by its respo
 
 Both benches drive the floating source from INN to INP with 0.5 pF per input and 50 fF per output, as the other benches do, and start from the operating point.
 
-- **Pulses.** Each pulse is a Gaussian of sigma = 300 ps / (2 sqrt(2 ln 2)) = 127.40 ps. `bin/bharal pulses` writes it into each deck as a PWL from lib/bharal/pulses.tcl, sampled every 5 ps within 640 ps (5 sigma) of its centre, and zero one step beyond and between pulses. The breakpoints hold ngspice to 5 ps steps through each pulse, and between pulses it steps up to 200 ps. With the Gaussian as a B source and 5 ps steps throughout, the walk bench read the same walk within 0.07 ps on the schematic and took 8.2 s against 1.9 s. `bin/bharal pulses --check` fails when a committed deck differs from what the generator writes, and tests/benches_timing.test runs it.
+- **Pulses.** Each pulse is a Gaussian of sigma = 300 ps / (2 sqrt(2 ln 2)) = 127.40 ps. `bin/bharal pulses` writes it into each deck as a PWL from lib/bharal/pulses.tcl, sampled every 5 ps within 640 ps (5 sigma) of its centre, and zero one step beyond and between pulses. The breakpoints hold ngspice to 5 ps steps through each pulse, and between pulses it steps up to 200 ps. A trial copy of the deck outside the repository, with the Gaussians as one B source and ngspice's steps held to 5 ps throughout, read the same walk within 0.07 ps on the schematic at tt, 27 C and took 8.2 s against 1.9 s. `bin/bharal pulses --check` fails when a committed deck differs from what the generator writes, and tests/benches_timing.test runs it.
 - **Pulse bench.** A 2 uA pulse at 5 ns and a 200 uA pulse at 25 ns. It prints each one's output peak, 10 to 90 % rise time and FWHM, all from the differential output less its value at 2 ns. Signoff runs only the benches that a row reads, so this bench runs in the report run and in `make characterise` when it is built, not in signoff.
 - **Walk bench.** Pulses of 2, 6.3, 20, 63 and 200 uA peak at 5, 25, 45, 65 and 85 ns. The threshold is half the output peak of the 2 uA pulse. Each pulse's crossing is its first rising-edge crossing of the threshold within its own 20 ns window, less its centre, and walk_ps is the greatest crossing less the least. The bench prints each pulse's output peak beside its crossing. A 2 uA pulse that goes negative at the output prints no walk, and its echoed line fails the run.
 
 The Gaussian alone crosses A1 / (2 A) of its peak sqrt(2 ln(2 A / A1)) sigma before its centre, so over these pulses it walks (3.2552 - 1.1774) sigma = 264.71 ps. That leaves the amplifier 35.29 ps of the 300 ps row.
 
-tests/benches_timing.test checks both benches on stand-ins of tests/cases:
+tests/benches_timing.test checks both benches on stand-ins of tests/cases. The bench's figures below are from one run of each deck on each stand-in at the commit of the CI run:
 
 | stand-in | figure | hand calculation | bench |
 |---|---|---|---|
 | 4 kOhm, one pole at 100 GHz | walk | 264.71 ps | 264.77 ps |
 | | crossing of 2 uA | -148.41 ps | -148.44 ps |
-| | rise, FWHM | 214.91, 300.00 ps | 214.97, 300.06 ps |
-| 4 kOhm, one pole at 500 MHz | walk | 297.19 ps | 297.26 ps |
-| | crossing of 2 uA, of 200 uA | -53.35, -350.54 ps | -53.38, -350.64 ps |
+| | rise, FWHM | 214.91, 300.00 ps | 214.98, 300.06 ps |
+| 4 kOhm, one pole at 500 MHz | walk | 297.19 ps | 297.23 ps |
+| | crossing of 2 uA, of 200 uA | -53.35, -350.54 ps | -53.38, -350.61 ps |
 | | rise, FWHM | 257.28, 502.00 ps | 257.31, 502.05 ps |
 | | peak of 2 uA | 4.2442 mV | 4.2437 mV |
 
@@ -34,27 +34,68 @@ The one-pole figures are those of the exponentially modified Gaussian, the Gauss
 
 ## Pulse shapes
 
-PULSE_TABLE
+The pulse bench in the report run, at tt, 27 C, on the schematic and on signoff's extracted netlist. The input Gaussian alone rises in 214.9 ps (10 to 90 %) and is 300 ps wide.
+
+| netlist | small peak (mV) | small rise (ps) | small FWHM (ps) | large peak (mV) | large rise (ps) | large FWHM (ps) |
+|---|---|---|---|---|---|---|
+| schematic | 5.507 | 263.5 | 419.4 | 312.0 | 253.6 | 711.1 |
+| extraction | 5.486 | 281.0 | 454.2 | 310.7 | 284.4 | 753.0 |
 
 The plot shows the walk bench's output on signoff's extracted netlist at tt, 27 C, each pulse from its own centre on a log scale, with the threshold (reports/tia/timing_pulses.png, drawn by reports/tia/timing.gp from the report run).
 
 ![Output of the walk bench's five pulses at tt, 27 C after extraction](timing_pulses.png)
 
-The amplifier stays linear to 20 uA. At tt, 27 C after extraction the 20 uA pulse peaks at 54.62 mV, 9.96 times the 2 uA pulse's 5.486 mV, and the 63 uA pulse at 165.0 mV, 30.1 times against 31.5 for a linear amplifier, 4.5 % short. The 200 uA pulse peaks at 310.7 mV, 57 times, so the outputs limit there. Every crossing still lies on the leading edge below 3 mV, where all five pulses are linear, so the walk is the linear response's.
+The amplifier leaves its linear range between the 20 and the 63 uA pulse. At tt, 27 C after extraction the 20 uA pulse peaks at 54.62 mV, 9.96 times the 2 uA pulse's 5.486 mV, and the 63 uA pulse at 165.0 mV, 30.1 times against 31.5 for a linear amplifier, 4.5 % short. The 200 uA pulse peaks at 310.7 mV, 57 times, so the outputs limit there. Over the 15 points (table in section Walk after extraction) the 20 uA pulse stays within 0.9 % of linear, the 63 uA pulse falls 3.0 to 8.2 % short, most at ss, -40 C, and the 200 uA pulse reaches 43 to 69 % of its linear peak. Every crossing lies on the leading edge at 2.6 to 3.1 mV, where all five pulses are still linear, so the walk is that of the linear response.
 
 ## Walk after extraction
 
-WALK_TABLE
+The report run's first table. The extraction's column is signoff's walk_ps, and the own walk is the walk less 264.71 ps. The last column gives the sizer's own walk with the wiring of params.tcl, and in brackets its error against the extraction's.
+
+| point | extraction | predicted with wiring | schematic | predicted without wiring | extraction's own walk | predicted own walk |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 319.6 | 319.0 | 306.1 | 307.7 | 54.9 | 54.3 (-1.2 %) |
+| tt, 27 C | 320.5 | 319.8 | 307.2 | 308.7 | 55.8 | 55.1 (-1.3 %) |
+| tt, 85 C | 321.6 | 320.9 | 308.5 | 309.9 | 56.9 | 56.2 (-1.3 %) |
+| ff, -40 C | 312.1 | 311.5 | 300.2 | 301.7 | 47.3 | 46.7 (-1.3 %) |
+| ff, 27 C | 313.1 | 312.4 | 301.4 | 302.8 | 48.4 | 47.7 (-1.3 %) |
+| ff, 85 C | 314.5 | 313.9 | 302.9 | 304.3 | 49.8 | 49.2 (-1.2 %) |
+| ss, -40 C | 325.6 | 324.7 | 310.3 | 311.8 | 60.9 | 60.0 (-1.5 %) |
+| ss, 27 C | 326.8 | 326.0 | 311.7 | 313.3 | 62.1 | 61.3 (-1.3 %) |
+| ss, 85 C | 328.0 | 327.1 | 313.2 | 314.7 | 63.2 | 62.4 (-1.3 %) |
+| fs, -40 C | 318.2 | 317.6 | 304.9 | 306.4 | 53.5 | 52.9 (-1.2 %) |
+| fs, 27 C | 319.1 | 318.4 | 306.0 | 307.5 | 54.4 | 53.7 (-1.3 %) |
+| fs, 85 C | 320.4 | 319.7 | 307.4 | 308.9 | 55.7 | 55.0 (-1.2 %) |
+| sf, -40 C | 320.2 | 319.4 | 306.4 | 308.0 | 55.5 | 54.7 (-1.4 %) |
+| sf, 27 C | 321.3 | 320.5 | 307.7 | 309.2 | 56.6 | 55.7 (-1.4 %) |
+| sf, 85 C | 322.4 | 321.7 | 309.1 | 310.4 | 57.7 | 57.0 (-1.3 %) |
 
 The row holds nowhere. The walk after extraction runs from 312.1 ps at ff, -40 C to 327.96 ps at ss, 85 C, against at most 300 ps. The amplifier's own part is 47.3 to 63.2 ps, where the row leaves it 35.29 ps. The extraction adds 12 to 15 ps to the schematic's walk at every point, and the sizer's half circuit with the wiring of params.tcl predicts the walk after extraction within 1 ps, its own part 1.2 to 1.5 % low.
 
-PEAK_TABLE
+Each pulse's output peak (mV) and its crossing from its centre (ps) on signoff's extracted netlist, from the walk logs of the CI run:
+
+| point | 2 uA | 6.3 uA | 20 uA | 63 uA | 200 uA |
+|---|---|---|---|---|---|
+| tt, -40 C | 5.79, +72.8 | 18.23, -46.6 | 57.59, -127.7 | 171.92, -191.9 | 294.31, -246.8 |
+| tt, 27 C | 5.49, +74.4 | 17.28, -45.5 | 54.62, -126.8 | 165.02, -191.1 | 310.72, -246.1 |
+| tt, 85 C | 5.19, +77.3 | 16.33, -43.3 | 51.67, -124.9 | 157.43, -189.2 | 324.39, -244.3 |
+| ff, -40 C | 5.78, +52.2 | 18.20, -63.2 | 57.55, -142.5 | 174.31, -205.6 | 332.80, -259.9 |
+| ff, 27 C | 5.49, +54.1 | 17.30, -62.0 | 54.75, -141.5 | 167.03, -204.7 | 348.31, -259.0 |
+| ff, 85 C | 5.20, +57.4 | 16.36, -59.5 | 51.80, -139.3 | 158.87, -202.7 | 358.13, -257.1 |
+| ss, -40 C | 6.16, +88.5 | 19.38, -34.0 | 61.08, -116.6 | 178.19, -181.6 | 264.08, -237.1 |
+| ss, 27 C | 5.74, +91.5 | 18.06, -31.8 | 57.02, -114.6 | 169.36, -179.7 | 277.59, -235.2 |
+| ss, 85 C | 5.37, +95.1 | 16.91, -29.0 | 53.46, -112.1 | 160.85, -177.3 | 291.43, -232.8 |
+| fs, -40 C | 6.01, +68.4 | 18.92, -50.2 | 59.79, -131.0 | 179.22, -194.9 | 314.37, -249.8 |
+| fs, 27 C | 5.70, +70.1 | 17.95, -49.1 | 56.75, -130.1 | 171.89, -194.2 | 330.91, -249.1 |
+| fs, 85 C | 5.39, +73.1 | 16.96, -46.8 | 53.68, -128.1 | 163.79, -192.3 | 344.00, -247.3 |
+| sf, -40 C | 5.79, +74.7 | 18.22, -45.0 | 57.49, -126.2 | 170.54, -190.5 | 279.07, -245.5 |
+| sf, 27 C | 5.44, +77.1 | 17.14, -43.3 | 54.15, -124.8 | 162.81, -189.1 | 293.98, -244.2 |
+| sf, 85 C | 5.12, +80.4 | 16.13, -40.8 | 51.01, -122.5 | 154.86, -187.0 | 307.46, -242.1 |
 
 ## Prediction check
 
 The prediction check compares the amplifier's own walk, the walk bench's walk less 264.71 ps, as its fifth figure (design review R14). In the CI run it held the sizer's own walk within 3.13 to 4.27 % of the schematic's at all 15 points, for example 43.94 ps against 42.48 ps at tt, 27 C. tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.71 ps, and the check misses by -100 %. On the walk itself it would have read -13.8 %, inside the 30 %.
 
-The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. It takes about 2 ms a point.
+The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. It took about 2 ms a point in runs on this machine.
 
 ## Against the measurement outside the project
 
@@ -62,15 +103,17 @@ A deck with the same definitions, run outside the project on the committed schem
 
 ## What meeting the row would cost
 
-The sizer takes walk_error as a target where the binding rows allow it (reports/tia/sizing.md, section How the sizer searches). In the sizer run on our specification, the search with the walk as a target raised the supply current from 1.035 mA to 4.562 mA and reached 302.7 ps at ss, 85 C in its half circuit with the fixed wiring estimate, where the design without the target walks 325.8 ps. It missed the target of 292.9 ps, and the design without the target stands. The same search, run once more from a script with bharal::size::size and bharal::size::study, puts the extra current into a faster core: A0 5.71 and fA 3.06 GHz at ss, 85 C, against 4.4 and 1.77 GHz for the design that stands, with M1 and M2 of 75.2 um and M7 of 208 um. Its bandwidth there barely moves, 854 MHz against 816.5 MHz in the half circuit without wiring, since with 0.5 pF per input the loop is gain-limited (reports/tia/sizing.md, section Transimpedance limit and active feedback). The walk follows the response's shape more than its bandwidth: the one-pole stand-in at 500 MHz walks only 297.19 ps.
+The sizer takes walk_error as a target where the binding rows allow it (reports/tia/sizing.md, section How the sizer searches). In the sizer run on our specification, the search with the walk as a target raised the supply current from 1.035 mA to 4.562 mA and reached 302.7 ps at ss, 85 C in its half circuit with the fixed wiring estimate, where the design without the target walks 325.8 ps. It missed the target of 292.9 ps, and the design without the target stands. The same search, run once more from a script with bharal::size::size and bharal::size::study, puts the extra current into a faster core. Its A0 is 5.71 and its fA 3.06 GHz at ss, 85 C, against 4.4 and 1.77 GHz for the design that stands, with M1 and M2 of 75.2 um and M7 of 208 um. Its bandwidth there barely moves, 854 MHz against 816.5 MHz in the half circuit without wiring, since with 0.5 pF per input the loop is gain-limited (reports/tia/sizing.md, section Transimpedance limit and active feedback). The walk follows the response's shape more than its bandwidth. The one-pole stand-in at 500 MHz walks only 297.19 ps.
 
-Peaking does not buy it either. On tests/cases/size_limits_walk_free.toml, ours without the stretch peaking row, the search with the walk as a target reached 302.0 ps with 5.622 mA, and the design without the target, which peaks freely, walks 342.3 ps at ss, -40 C with 0.674 mA.
+Peaking does not buy it either. On tests/cases/size_limits_walk_free.toml, ours without the stretch peaking row, the search with the walk as a target reached 302.0 ps with 5.622 mA, and the design without the target, sized with no peaking target at all, walks 342.3 ps at ss, -40 C with 0.674 mA.
 
 So within the binding rows the sizer's search finds no design that meets the row with its margin, even at four to five times the current. The extraction adds a further 12 to 15 ps. bharal:stretch:tia:walk_error stays open in signoff/pending with the worst figure after extraction, 327.96 ps at ss, 85 C. These are one search of the sizer each, not the three recorded attempts that would show the row out of reach.
 
 ## CI time
 
-CI_TIME
+The CI run took 14 min 52 s of wall time on two cores, against 10 min 8 s before the walk bench, the figure that the walk issue gives. 981 tests passed and none failed, the two listed misses ran apart, and the verdict was SIGNOFF PASS. Within the run signoff's spec check took 309 s and its fault 258 s, and the prediction check 60.9 s on 2 jobs.
+
+The walk bench adds 15 runs on the extracted netlist to the spec check, which took 11.0 s at tt, 27 C and 14.0 s at ss, 85 C on one core in runs of this issue's work, and 15 runs on the schematic, about 2 to 3 s each, to the prediction check and again to the fault, which runs the prediction check on exchanged tables. The first sizing of our specification now searches twice in tests/size_simulation.test. The run stays well within the plan's 45 minutes on a two-core machine.
 
 ## Known misses and limits
 

@@ -3,6 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
 package require bharal
+source [file join [file dirname [info script]] matches.tcl]
 
 namespace eval benches_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
@@ -41,35 +42,6 @@ proc benches_test::run {deck args} {
     return [bharal::spice::run [file join $cases $deck] [file join $cases runner_divider.spice] {*}$args]
 }
 
-# MATCH WITHIN A TOLERANCE
-# The expected result is a value and a tolerance, absolute or in percent.
-proc benches_test::within {expected actual} {
-    lassign $expected value tolerance
-    if {![string is double -strict $actual]} {
-        return 0
-    }
-    if {[string match *% $tolerance]} {
-        set tolerance [expr {abs($value) * [string trimright $tolerance %] / 100.0}]
-    }
-    return [expr {abs($actual - $value) <= $tolerance}]
-}
-customMatch benches_within benches_test::within
-
-# MATCH A LIST WITHIN TOLERANCES
-# The expected result holds a value and a tolerance for each value of the list.
-proc benches_test::each_within {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-        return 0
-    }
-    foreach pair $expected value $actual {
-        if {![benches_test::within $pair $value]} {
-            return 0
-        }
-    }
-    return 1
-}
-customMatch benches_each_within benches_test::each_within
-
 # MATCH BETWEEN TWO BOUNDS
 # The expected result is a lower and an upper bound, both excluded.
 proc benches_test::between {expected actual} {
@@ -98,45 +70,45 @@ proc benches_test::read_log {log} {
 # At 10 MHz, x = 0.01 and |H|^-2 = (1 - x^2)^2 + x^2 = 0.99990001, so |H| = 1.0000500.
 test benches-ac-1.1 {resonance: differential transimpedance at 10 MHz} -body {
     benches_test::figure ac ac_resonance zt_kohm
-} -match benches_within -result {3.00015 1%}
+} -match within -result {3.00015 1%}
 # 2 x 1.5 kOhm x 1.0000500. A single-ended reading would be half.
 
 test benches-ac-1.2 {resonance: single-ended transimpedance at 10 MHz} -body {
     benches_test::figure ac ac_resonance zt_se_kohm
-} -match benches_within -result {1.500075 1%}
+} -match within -result {1.500075 1%}
 # 1.5 kOhm x 1.0000500, the INN side carries no current.
 
 test benches-ac-1.3 {resonance: bandwidth} -body {
     benches_test::figure ac ac_resonance bw_mhz
-} -match benches_within -result {1271.15 1%}
+} -match within -result {1271.15 1%}
 # With u = x^2, |H|^-2 = (1 - u)^2 + u = 10^0.3/1.0001 = 1.995063, so u = (1 + sqrt(4 x 1.995063 - 3))/2 = 1.615824
 # and f = 1 GHz x sqrt(u) = 1271.15 MHz.
 
 test benches-ac-1.4 {resonance: peaking is positive} -body {
     benches_test::figure ac ac_resonance peaking_db
-} -match benches_within -result {1.2490 0.05}
+} -match within -result {1.2490 0.05}
 # |H|max = Q/sqrt(1 - 1/(4 Q^2)) = 1.1547005, over 1.0000500 at 10 MHz: 20 log10(1.1546428) = 1.2490 dB.
 
 test benches-ac-1.5 {resonance: supply current from VDD is positive} -body {
     benches_test::figure ac ac_resonance idd_ma
-} -match benches_within -result {5.0 1%}
+} -match within -result {5.0 1%}
 # 1.2 V across 240 Ohm.
 
 test benches-ac-1.6 {resonance: output DC level is the mean of both outputs} -body {
     benches_test::figure ac ac_resonance out_dc_v
-} -match benches_within -result {0.85 0.1%}
+} -match within -result {0.85 0.1%}
 # (0.9 V + 0.8 V)/2.
 
 test benches-ac-1.7 {resonance: core DC level is the mean of XP and XN} -body {
     benches_test::figure ac ac_resonance x_dc_v
-} -match benches_within -result {0.78 0.1%}
+} -match within -result {0.78 0.1%}
 # (0.7 + 0.6)/2 x 1.2 V. XP alone would read 0.84 V, XN alone 0.72 V.
 
 test benches-ac-1.8 {resonance: tail drains, each on its own node} -body {
     list [benches_test::figure ac ac_resonance tail1_v] \
         [benches_test::figure ac ac_resonance tail2_v] \
         [benches_test::figure ac ac_resonance tail3_v]
-} -match benches_each_within -result {{0.3 0.001} {0.24 0.001} {0.36 0.001}}
+} -match each_within -result {{0.3 0.001} {0.24 0.001} {0.36 0.001}}
 # 0.25, 0.2 and 0.3 of 1.2 V. The nodes lie 60 mV apart or more, so 1 mV tells them apart.
 
 test benches-ac-1.9 {resonance: the bench returns only its figures} -body {
@@ -146,26 +118,26 @@ test benches-ac-1.9 {resonance: the bench returns only its figures} -body {
 # Pole: each input current through 2 kOhm and one pole at 500 MHz.
 test benches-ac-2.1 {pole: differential transimpedance at 10 MHz} -body {
     benches_test::figure ac ac_pole zt_kohm
-} -match benches_within -result {3.9992 1%}
+} -match within -result {3.9992 1%}
 # 4 kOhm/sqrt(1 + (10/500)^2) = 4 kOhm/1.0002 = 3.9992 kOhm.
 
 test benches-ac-2.2 {pole: single-ended transimpedance at 10 MHz} -body {
     benches_test::figure ac ac_pole zt_se_kohm
-} -match benches_within -result {1.9996 1%}
+} -match within -result {1.9996 1%}
 
 test benches-ac-2.3 {pole: bandwidth} -body {
     benches_test::figure ac ac_pole bw_mhz
-} -match benches_within -result {499.014 1%}
+} -match within -result {499.014 1%}
 # 1 + (f/fp)^2 = 10^0.3 x (1 + 0.02^2) = 1.996060, so f = 500 MHz x 0.998028 = 499.014 MHz.
 
 test benches-ac-2.4 {pole: no peaking reads 0} -body {
     benches_test::figure ac ac_pole peaking_db
-} -match benches_within -result {0 0.01}
+} -match within -result {0 0.01}
 # The magnitude falls from 10 MHz on.
 
 test benches-ac-2.5 {pole: supply current} -body {
     benches_test::figure ac ac_pole idd_ma
-} -match benches_within -result {2.0 1%}
+} -match within -result {2.0 1%}
 # 1.2 V across 600 Ohm.
 
 # Late bump: each input current through 1 kOhm into H = 1/(1 + jf/100 MHz) + 1.2 B, where B is a series RLC
@@ -174,16 +146,16 @@ test benches-ac-2.5 {pole: supply current} -body {
 # We solved |H(f)|/|H(10 MHz)| = 10^(-3/20) and its maximum numerically from this expression.
 test benches-ac-3.1 {late bump: transimpedance at 10 MHz} -body {
     benches_test::figure ac ac_late_bump zt_kohm
-} -match benches_within -result {1.98981 1%}
+} -match within -result {1.98981 1%}
 # 2 kOhm x |1/(1 + 0.1j) + 1.2 B(10 MHz)| = 2 kOhm x 0.994907.
 
 test benches-ac-3.2 {late bump: bandwidth is the first fall, not the last} -body {
     benches_test::figure ac ac_late_bump bw_mhz
-} -match benches_within -result {98.238 1%}
+} -match within -result {98.238 1%}
 
 test benches-ac-3.3 {late bump: peaking is the maximum over the whole sweep} -body {
     benches_test::figure ac ac_late_bump peaking_db
-} -match benches_within -result {1.6425 0.05}
+} -match within -result {1.6425 0.05}
 # |H| = 1.2022 at 3.01 GHz, over 0.994907 at 10 MHz.
 
 test benches-ac-4.1 {flat: a bandwidth beyond the sweep fails the run} -body {
@@ -196,7 +168,7 @@ test benches-ac-4.1 {flat: a bandwidth beyond the sweep fails the run} -body {
 # Transimpedance: 2 kOhm/sqrt(1 + (10/318.31)^2) = 1999.01 Ohm. in = 122.109 uV/1999.01 Ohm = 61.084 nA.
 test benches-noise-1.1 {resistors: input noise against the differential transimpedance} -body {
     benches_test::figure noise noise_resistors in_na
-} -match benches_within -result {61.084 1%}
+} -match within -result {61.084 1%}
 # Referred to the single-ended transimpedance it would read 122 nA.
 
 test benches-noise-1.2 {resistors: the bench returns only its figure} -body {
@@ -208,12 +180,12 @@ test benches-noise-1.2 {resistors: the bench returns only its figure} -body {
 # A step of size A settles into 2 % of its final value F after tau ln(A/(0.02 F)) = tau ln 50 for both.
 test benches-startup-1.1 {OUTN slower: settling counts from release, the later output sets it} -body {
     benches_test::figure startup startup_outn_slower settle_ns
-} -match benches_within -result {117.36 1%}
+} -match within -result {117.36 1%}
 # 30 ns x ln 50 = 117.36 ns. Counted from t = 0 it would read 127.36, and OUTP alone gives 78.24.
 
 test benches-startup-1.2 {OUTP slower: the later output sets it} -body {
     benches_test::figure startup startup_outp_slower settle_ns
-} -match benches_within -result {117.36 1%}
+} -match within -result {117.36 1%}
 # 30 ns x ln 50 again, now on OUTP. OUTN alone gives 78.24.
 
 test benches-startup-1.3 {OUTN slower: the bench returns only its figure} -body {
@@ -227,12 +199,12 @@ test benches-startup-2.1 {stuck: outputs that never leave the band fail the run}
 # POWERDOWN BENCH
 test benches-powerdown-1.1 {switch: only the leak is left, and it reads positive} -body {
     benches_test::figure powerdown powerdown_switch ipd_ua
-} -match benches_within -result {1.0 1%}
+} -match within -result {1.0 1%}
 # 1.2 V across 1.2 MOhm. The 5 mA branch is off once PD is at VDD.
 
 test benches-powerdown-1.2 {decay: the average is taken 1.9 to 2 us after PD rises} -body {
     benches_test::figure powerdown powerdown_decay ipd_ua
-} -match benches_within -result {1.7655 1%}
+} -match within -result {1.7655 1%}
 # 1 uA + 100 uA x (400 ns/100 ns) x (exp(-1.9/0.4) - exp(-2.0/0.4)) = 1 uA + 0.7655 uA.
 # Taken 1.9 to 2 us after t = 0 it would read 2.262 uA.
 
@@ -322,7 +294,7 @@ test benches-tia-1.1 {ac returns its figures} -body {
 
 test benches-tia-1.2 {ac: transimpedance near 3.8 kOhm} -body {
     dict get [benches_test::tia ac] zt_kohm
-} -match benches_within -result {3.8 5%}
+} -match within -result {3.8 5%}
 
 test benches-tia-2.1 {noise returns its figure} -body {
     dict keys [benches_test::tia noise]

@@ -3,6 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
 package require bharal
+source [file join [file dirname [info script]] matches.tcl]
 
 namespace eval benches_timing_test {
     variable cases [file normalize [file join [file dirname [info script]] cases]]
@@ -80,35 +81,6 @@ proc benches_timing_test::walk_copy {name {patch ""}} {
     exec patch --batch --silent --no-backup-if-mismatch $deck [file join $cases $patch]
     return $deck
 }
-
-# MATCH WITHIN A TOLERANCE
-# The expected result is a value and a tolerance, absolute or in percent.
-proc benches_timing_test::within {expected actual} {
-    lassign $expected value tolerance
-    if {![string is double -strict $actual]} {
-        return 0
-    }
-    if {[string match *% $tolerance]} {
-        set tolerance [expr {abs($value) * [string trimright $tolerance %] / 100.0}]
-    }
-    return [expr {abs($actual - $value) <= $tolerance}]
-}
-customMatch benches_timing_within benches_timing_test::within
-
-# MATCH A LIST WITHIN TOLERANCES
-# The expected result holds a value and a tolerance for each value of the list.
-proc benches_timing_test::each_within {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-        return 0
-    }
-    foreach pair $expected value $actual {
-        if {![benches_timing_test::within $pair $value]} {
-            return 0
-        }
-    }
-    return 1
-}
-customMatch benches_timing_each_within benches_timing_test::each_within
 
 # HAND CALCULATION
 # tcllib's math::special::erfc (math::special 0.5.4) gave 1.53777e-12 at 5 against 1.53746e-12
@@ -222,7 +194,7 @@ proc benches_timing_test::walk_misses {figures} {
     set misses {}
     foreach name [list {*}[lmap name $names {string cat cross_ $name _ps}] walk_ps] {
         if {![dict exists $figures $name]
-                || ![benches_timing_test::within [list [benches_timing_test::hand $name] $tolerance_ps] [dict get $figures $name]]} {
+                || ![matches::within [list [benches_timing_test::hand $name] $tolerance_ps] [dict get $figures $name]]} {
             lappend misses $name
         }
     }
@@ -302,7 +274,7 @@ test benches-timing-hand-1.1 {erfc by Simpson's rule matches known values up to 
     lmap x {-1 0.5 3 5 6} {
         benches_timing_test::erfc $x
     }
-} -match benches_timing_each_within -result {
+} -match each_within -result {
     {1.8427007929497148 0.001%} {0.4795001221869535 0.001%} {2.2090496998585438e-05 0.001%}
     {1.5374597944280351e-12 0.001%} {2.1519736712498916e-17 0.001%}
 }
@@ -324,7 +296,7 @@ test benches-timing-hand-1.2 {the closed form is the convolution it stands for} 
         set sum [expr {$sum + $weight * exp(-$delay / $tau) / $tau * exp(-$offset * $offset / (2 * $sigma * $sigma))}]
     }
     expr {$sum * $step / 3}
-} -match benches_timing_within -result [list [benches_timing_test::one_pole_response 143.45e-12] 1e-6]
+} -match within -result [list [benches_timing_test::one_pole_response 143.45e-12] 1e-6]
 # 0.53052 both ways.
 
 # WALK BENCH, WIDE BAND
@@ -332,24 +304,24 @@ test benches-timing-hand-1.2 {the closed form is the convolution it stands for} 
 # widens it, so each crossing is the Gaussian's own at 1/A of its peak, -sigma sqrt(2 ln A), plus 1.59 ps.
 test benches-timing-walk-1.1 {wide band: walk is the Gaussian's own} -body {
     benches_timing_test::figure walk walk_wideband walk_ps
-} -match benches_timing_within -result [list [expr {(sqrt(2 * log(200)) - sqrt(2 * log(2))) * $benches_timing_test::sigma * 1e12}] 2.0]
+} -match within -result [list [expr {(sqrt(2 * log(200)) - sqrt(2 * log(2))) * $benches_timing_test::sigma * 1e12}] 2.0]
 # (sqrt(2 ln 200) - sqrt(2 ln 2)) sigma = (3.2552 - 1.1774) x 127.40 ps = 264.71 ps.
 
 test benches-timing-walk-1.2 {wide band: the 2 uA pulse crosses half its peak 150 ps early} -body {
     benches_timing_test::figure walk walk_wideband cross_2u_ps
-} -match benches_timing_within -result [list [expr {(-sqrt(2 * log(2)) * $benches_timing_test::sigma + $benches_timing_test::wide_tau) * 1e12}] 1.0]
+} -match within -result [list [expr {(-sqrt(2 * log(2)) * $benches_timing_test::sigma + $benches_timing_test::wide_tau) * 1e12}] 1.0]
 # -sqrt(2 ln 2) sigma + tau = -150.00 + 1.59 = -148.41 ps.
 
 test benches-timing-walk-1.3 {wide band: the 200 uA pulse crosses 1/200 of its peak} -body {
     benches_timing_test::figure walk walk_wideband cross_200u_ps
-} -match benches_timing_within -result [list [expr {(-sqrt(2 * log(200)) * $benches_timing_test::sigma + $benches_timing_test::wide_tau) * 1e12}] 1.0]
+} -match within -result [list [expr {(-sqrt(2 * log(200)) * $benches_timing_test::sigma + $benches_timing_test::wide_tau) * 1e12}] 1.0]
 # -sqrt(2 ln 200) sigma + tau = -3.2552 x 127.40 + 1.59 = -414.71 + 1.59 = -413.12 ps.
 
 test benches-timing-walk-1.4 {wide band: the peaks are linear in the current} -body {
     lmap name $benches_timing_test::names {
         benches_timing_test::figure walk walk_wideband peak_${name}_mv
     }
-} -match benches_timing_each_within -result {{8 0.1%} {25.2 0.1%} {80 0.1%} {252 0.1%} {800 0.1%}}
+} -match each_within -result {{8 0.1%} {25.2 0.1%} {80 0.1%} {252 0.1%} {800 0.1%}}
 # 4 kOhm times 2, 6.3, 20, 63 and 200 uA.
 
 test benches-timing-walk-1.5 {wide band: the bench returns only its figures} -body {
@@ -360,23 +332,23 @@ test benches-timing-walk-1.5 {wide band: the bench returns only its figures} -bo
 # The 1.59 ps delay cancels in the rise and the width, so both are the Gaussian's own.
 test benches-timing-pulse-1.1 {wide band: small pulse rise is the Gaussian's 10-90 % rise} -body {
     benches_timing_test::figure pulse walk_wideband rise_small_ps
-} -match benches_timing_within -result [list [expr {(sqrt(2 * log(10)) - sqrt(2 * log(10 / 9.0))) * $benches_timing_test::sigma * 1e12}] 1.0]
+} -match within -result [list [expr {(sqrt(2 * log(10)) - sqrt(2 * log(10 / 9.0))) * $benches_timing_test::sigma * 1e12}] 1.0]
 # (sqrt(2 ln 10) - sqrt(2 ln (10/9))) sigma = (2.1460 - 0.4590) x 127.40 ps = 214.91 ps.
 
 test benches-timing-pulse-1.2 {wide band: small pulse width is the 300 ps FWHM} -body {
     benches_timing_test::figure pulse walk_wideband fwhm_small_ps
-} -match benches_timing_within -result {300 1.0}
+} -match within -result {300 1.0}
 
 test benches-timing-pulse-1.3 {wide band: large pulse rise and width as the small one's} -body {
     list [benches_timing_test::figure pulse walk_wideband rise_large_ps] \
         [benches_timing_test::figure pulse walk_wideband fwhm_large_ps]
-} -match benches_timing_each_within -result [list [list [expr {(sqrt(2 * log(10)) - sqrt(2 * log(10 / 9.0))) * $benches_timing_test::sigma * 1e12}] 1.0] {300 1.0}]
+} -match each_within -result [list [list [expr {(sqrt(2 * log(10)) - sqrt(2 * log(10 / 9.0))) * $benches_timing_test::sigma * 1e12}] 1.0] {300 1.0}]
 # 214.91 ps and 300 ps, since the stand-in is linear.
 
 test benches-timing-pulse-1.4 {wide band: peaks are 4 kOhm times the current} -body {
     list [benches_timing_test::figure pulse walk_wideband peak_small_mv] \
         [benches_timing_test::figure pulse walk_wideband peak_large_mv]
-} -match benches_timing_each_within -result {{8 0.1%} {800 0.1%}}
+} -match each_within -result {{8 0.1%} {800 0.1%}}
 # 4 kOhm x 2 uA = 8 mV and 4 kOhm x 200 uA = 800 mV.
 
 test benches-timing-pulse-1.5 {wide band: the bench returns only its figures} -body {
@@ -391,39 +363,39 @@ test benches-timing-pulse-1.5 {wide band: the bench returns only its figures} -b
 # for A = 2, 6.3, 20, 63 and 200, a walk of 297.19 ps.
 test benches-timing-walk-2.1 {one pole: walk from the hand calculation} -body {
     benches_timing_test::figure walk ac_pole walk_ps
-} -match benches_timing_within -result [list [benches_timing_test::hand walk_ps] $benches_timing_test::tolerance_ps]
+} -match within -result [list [benches_timing_test::hand walk_ps] $benches_timing_test::tolerance_ps]
 # -53.35 - (-350.54) = 297.19 ps, against 264.71 ps for the Gaussian alone.
 
 test benches-timing-walk-2.2 {one pole: 2 uA crossing} -body {
     benches_timing_test::figure walk ac_pole cross_2u_ps
-} -match benches_timing_within -result [list [benches_timing_test::hand cross_2u_ps] $benches_timing_test::tolerance_ps]
+} -match within -result [list [benches_timing_test::hand cross_2u_ps] $benches_timing_test::tolerance_ps]
 # -53.35 ps.
 
 test benches-timing-walk-2.3 {one pole: 6.3 uA crossing} -body {
     benches_timing_test::figure walk ac_pole cross_6u3_ps
-} -match benches_timing_within -result [list [benches_timing_test::hand cross_6u3_ps] $benches_timing_test::tolerance_ps]
+} -match within -result [list [benches_timing_test::hand cross_6u3_ps] $benches_timing_test::tolerance_ps]
 # -163.13 ps.
 
 test benches-timing-walk-2.4 {one pole: 20 uA crossing} -body {
     benches_timing_test::figure walk ac_pole cross_20u_ps
-} -match benches_timing_within -result [list [benches_timing_test::hand cross_20u_ps] $benches_timing_test::tolerance_ps]
+} -match within -result [list [benches_timing_test::hand cross_20u_ps] $benches_timing_test::tolerance_ps]
 # -238.49 ps.
 
 test benches-timing-walk-2.5 {one pole: 63 uA crossing} -body {
     benches_timing_test::figure walk ac_pole cross_63u_ps
-} -match benches_timing_within -result [list [benches_timing_test::hand cross_63u_ps] $benches_timing_test::tolerance_ps]
+} -match within -result [list [benches_timing_test::hand cross_63u_ps] $benches_timing_test::tolerance_ps]
 # -298.63 ps.
 
 test benches-timing-walk-2.6 {one pole: 200 uA crossing} -body {
     benches_timing_test::figure walk ac_pole cross_200u_ps
-} -match benches_timing_within -result [list [benches_timing_test::hand cross_200u_ps] $benches_timing_test::tolerance_ps]
+} -match within -result [list [benches_timing_test::hand cross_200u_ps] $benches_timing_test::tolerance_ps]
 # -350.54 ps.
 
 test benches-timing-walk-2.7 {one pole: the peaks are 4 kOhm times the current times the pole's loss} -body {
     lmap name $benches_timing_test::names {
         benches_timing_test::figure walk ac_pole peak_${name}_mv
     }
-} -match benches_timing_each_within -result [lmap amplitude $benches_timing_test::amplitudes {
+} -match each_within -result [lmap amplitude $benches_timing_test::amplitudes {
     list [expr {4e3 * $amplitude * 1e-6 * [benches_timing_test::hand peak] * 1e3}] $benches_timing_test::tolerance_peak
 }]
 # 4 kOhm x 2 uA x 0.53052 = 4.2442 mV, and in proportion up to 424.42 mV at 200 uA.
@@ -437,7 +409,7 @@ test benches-timing-walk-2.8 {one pole: the walk check finds no miss} -body {
 test benches-timing-pulse-2.1 {one pole: peaks from the hand calculation} -body {
     list [benches_timing_test::figure pulse ac_pole peak_small_mv] \
         [benches_timing_test::figure pulse ac_pole peak_large_mv]
-} -match benches_timing_each_within -result [list \
+} -match each_within -result [list \
     [list [expr {4e3 * 2e-6 * [benches_timing_test::hand peak] * 1e3}] $benches_timing_test::tolerance_peak] \
     [list [expr {4e3 * 200e-6 * [benches_timing_test::hand peak] * 1e3}] $benches_timing_test::tolerance_peak]]
 # 4 kOhm x 2 uA x 0.53052 = 4.2442 mV and 4 kOhm x 200 uA x 0.53052 = 424.42 mV.
@@ -445,13 +417,13 @@ test benches-timing-pulse-2.1 {one pole: peaks from the hand calculation} -body 
 test benches-timing-pulse-2.2 {one pole: rise from the hand calculation} -body {
     list [benches_timing_test::figure pulse ac_pole rise_small_ps] \
         [benches_timing_test::figure pulse ac_pole rise_large_ps]
-} -match benches_timing_each_within -result [lrepeat 2 [list [benches_timing_test::hand rise_ps] $benches_timing_test::tolerance_ps]]
+} -match each_within -result [lrepeat 2 [list [benches_timing_test::hand rise_ps] $benches_timing_test::tolerance_ps]]
 # 10-90 % rise 257.28 ps, against 214.91 ps for the Gaussian alone.
 
 test benches-timing-pulse-2.3 {one pole: width from the hand calculation} -body {
     list [benches_timing_test::figure pulse ac_pole fwhm_small_ps] \
         [benches_timing_test::figure pulse ac_pole fwhm_large_ps]
-} -match benches_timing_each_within -result [lrepeat 2 [list [benches_timing_test::hand fwhm_ps] $benches_timing_test::tolerance_ps]]
+} -match each_within -result [lrepeat 2 [list [benches_timing_test::hand fwhm_ps] $benches_timing_test::tolerance_ps]]
 # Half the peak at -53.35 ps and +448.65 ps, 502.00 ps apart.
 
 # PLANTED BUGS
@@ -487,7 +459,7 @@ test benches-timing-pulses-1.2 {walk: the greatest current is 200 uA at 85 ns} -
         }
     }
     return $greatest
-} -match benches_timing_each_within -result {{85e-9 1e-18} {200e-6 1e-12}}
+} -match each_within -result {{85e-9 1e-18} {200e-6 1e-12}}
 
 # The samples of each pulse must climb strictly to its centre and fall strictly after: 128 samples
 # each side, and the zero one step beyond each end.
@@ -556,7 +528,7 @@ test benches-timing-pulses-1.3.4 {a deck that ends within its last pulse fails} 
 test benches-timing-pulses-1.4 {walk: the 2 uA pulse's half points lie 300 ps apart} -body {
     lassign [benches_timing_test::half_points [benches_timing_test::near walk 5e-9] 1e-6] lead trail
     expr {($trail - $lead) * 1e12}
-} -match benches_timing_within -result {300 0.1}
+} -match within -result {300 0.1}
 
 test benches-timing-pulses-1.5 {an unknown deck fails} -body {
     bharal::pulses::samples nodeck

@@ -3,6 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
 package require bharal
+source [file join [file dirname [info script]] matches.tcl]
 
 namespace eval pulses_test {}
 
@@ -14,34 +15,12 @@ proc pulses_test::pole {{resistance 2000.0} {capacitance 159.155e-15}} {
         elements [list [list resistor R in 0 $resistance] [list capacitor C in 0 $capacitance]]]]
 }
 
-proc pulses_test::within {expected actual} {
-    lassign $expected value tolerance
-    if {![string is double -strict $actual]} {
-        return 0
-    }
-    return [expr {abs($actual - $value) <= $tolerance}]
-}
-customMatch pulses_within pulses_test::within
-
-proc pulses_test::each_within {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-        return 0
-    }
-    foreach pair $expected value $actual {
-        if {![pulses_test::within $pair $value]} {
-            return 0
-        }
-    }
-    return 1
-}
-customMatch pulses_each_within pulses_test::each_within
-
 # THE GAUSSIAN'S OWN WALK
 # sigma = 300 ps / (2 sqrt(2 ln 2)) = 127.398 ps, and (sqrt(2 ln 200) - sqrt(2 ln 2)) sigma
 # = (3.25524 - 1.17741) x 127.398 ps = 264.713 ps.
 test pulses-gaussian-1 {the Gaussian walks 264.71 ps over the walk bench's pulses} -body {
     bharal::pulses::gaussian_walk_ps
-} -match pulses_within -result {264.713 0.001}
+} -match within -result {264.713 0.001}
 
 # WALK OF ONE POLE
 # The Gaussian through one pole is the exponentially modified Gaussian, proportional to
@@ -52,23 +31,23 @@ test pulses-gaussian-1 {the Gaussian walks 264.71 ps over the walk bench's pulse
 # 0.1 ps (tests/benches_timing.test).
 test pulses-walk-1.1 {one pole: the crossings from the pulses' centres} -body {
     lmap crossing [dict get [bharal::pulses::walk [pulses_test::pole]] crossings_s] {expr {$crossing * 1e12}}
-} -match pulses_each_within -result {{-53.35 0.2} {-163.13 0.2} {-238.49 0.2} {-298.63 0.2} {-350.54 0.2}}
+} -match each_within -result {{-53.35 0.2} {-163.13 0.2} {-238.49 0.2} {-298.63 0.2} {-350.54 0.2}}
 # The trapezoidal steps of 5 ps and the linear reading between them stay within 0.1 ps of the
 # closed form. Twice the tau moves the first crossing to -35.35 ps and the walk to 306.75 ps.
 
 test pulses-walk-1.2 {one pole: the walk} -body {
     bharal::pulses::walk_ps [pulses_test::pole]
-} -match pulses_within -result {297.19 0.2}
+} -match within -result {297.19 0.2}
 
 test pulses-walk-1.3 {one pole: the peak per ampere and its time} -body {
     set walk [bharal::pulses::walk [pulses_test::pole]]
     list [dict get $walk peak_ohm] [expr {[dict get $walk peak_s] * 1e12}]
-} -match pulses_each_within -result {{2122.08 0.5} {143.45 5}}
+} -match each_within -result {{2122.08 0.5} {143.45 5}}
 # 4 kOhm x 0.53052 = 2122.08 V/A. The peak is read on the 5 ps steps.
 
 test pulses-walk-1.4 {a pole ten times faster walks 4.2 ps more than the Gaussian alone} -body {
     bharal::pulses::walk_ps [pulses_test::pole 2000.0 15.9155e-15]
-} -match pulses_within -result {268.91 0.2}
+} -match within -result {268.91 0.2}
 # tau 31.83 ps: the same closed form gives 268.91 ps.
 
 # ORDER OF THE PULSES
@@ -82,7 +61,7 @@ test pulses-walk-2.1 {the pulses listed largest first give the same walk} -body 
     } finally {
         set bharal::pulses::decks $saved
     }
-} -match pulses_within -result {297.19 0.2}
+} -match within -result {297.19 0.2}
 
 # RESPONSES THAT FAIL
 test pulses-fail-1 {an inverting transfer fails} -body {

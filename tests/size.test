@@ -585,5 +585,36 @@ test size-walk-formed-1 {a walk that cannot be formed at a point leaves the poin
     }
 } -result {{tt -40} {the design cannot be predicted at tt, -40 C: pulses: the pulse response is not positive}}
 
+# The search's targets with the walk asked for, for a limits file.
+proc size_test::walk_target {path} {
+    set limits [bharal::size::limits $path]
+    set tables [bharal::predict::tables [file join $bharal::root build tables] [dict keys [dict get $limits corners]]]
+    set ::bharal::size::walk_target 1
+    try {
+        set targets [dict get [bharal::size::setting $limits $tables 0.5e-12 {}] targets]
+    } finally {
+        set ::bharal::size::walk_target 0
+    }
+    if {![dict exists $targets walk_error]} {
+        return none
+    }
+    return [format %.3f [dict get $targets walk_error]]
+}
+
+test size-walk-target-1 {a walk limit just above the Gaussian's own walk gives a small target} -body {
+    size_test::walk_target [size_test::edited walk_265 {(figure = "walk.walk_ps"\n)max = 300} {\1max = 265}]
+} -result 0.225
+# (265 - 264.713) x 0.8 x 0.98 = 0.225 ps.
+
+test size-walk-target-2 {a walk limit just below the Gaussian's own walk gives the search no target} -body {
+    size_test::walk_target [size_test::edited walk_264 {(figure = "walk.walk_ps"\n)max = 300} {\1max = 264.7}]
+} -result none
+
+test size-walk-target-3 {without the walk asked for the search has no walk target} -body {
+    set limits [bharal::size::limits $size_test::limits]
+    set tables [bharal::predict::tables [file join $bharal::root build tables] [dict keys [dict get $limits corners]]]
+    dict exists [bharal::size::setting $limits $tables 0.5e-12 {}] targets walk_error
+} -result 0
+
 file delete -force $size_test::scratch
 cleanupTests

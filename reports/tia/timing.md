@@ -12,7 +12,7 @@ The TIA of designs/tia/params.tcl is judged for time-of-flight work by its respo
 
 Both benches drive the floating source from INN to INP with 0.5 pF per input and 50 fF per output, as the other benches do, and start from the operating point.
 
-- **Pulses.** Each pulse is a Gaussian of sigma = 300 ps / (2 sqrt(2 ln 2)) = 127.40 ps. `bin/bharal pulses` writes it into each deck as a PWL from lib/bharal/pulses.tcl, sampled every 5 ps within 640 ps (5 sigma) of its centre, and zero one step beyond and between pulses. The breakpoints hold ngspice to 5 ps steps through each pulse, and between pulses it steps up to 200 ps. A trial copy of the deck outside the repository, with the Gaussians as one B source and ngspice's steps held to 5 ps throughout, read the same walk within 0.07 ps on the schematic at tt, 27 C and took 8.2 s against 1.9 s. `bin/bharal pulses --check` fails when a committed deck differs from what the generator writes, and tests/benches_timing.test runs it.
+- **Pulses.** Each pulse is a Gaussian of sigma = 300 ps / (2 sqrt(2 ln 2)) = 127.40 ps. `bin/bharal pulses` writes it into each deck as a PWL from lib/bharal/pulses.tcl, sampled every 5 ps within 640 ps (5 sigma) of its centre, and zero one step beyond and between pulses. The breakpoints hold ngspice to 5 ps steps through each pulse, and between pulses it steps up to 200 ps. Two trial copies of the deck outside the repository, one with the Gaussians as a B source and ngspice's steps held to 5 ps throughout and one with this PWL, read the same walk within 0.07 ps on the schematic at tt, 27 C, and took 8.2 s and 1.9 s. `bin/bharal pulses --check` fails when a committed deck differs from what the generator writes, and tests/benches_timing.test runs it.
 - **Pulse bench.** A 2 uA pulse at 5 ns and a 200 uA pulse at 25 ns. It prints each one's output peak, 10 to 90 % rise time and FWHM, all from the differential output less its value at 2 ns. Signoff runs only the benches that a row reads, so this bench runs in the report run and in `make characterise` when it is built, not in signoff.
 - **Walk bench.** Pulses of 2, 6.3, 20, 63 and 200 uA peak at 5, 25, 45, 65 and 85 ns. The threshold is half the output peak of the 2 uA pulse. Each pulse's crossing is its first rising-edge crossing of the threshold within its own 20 ns window, less its centre, and walk_ps is the greatest crossing less the least. The bench prints each pulse's output peak beside its crossing. A 2 uA pulse that goes negative at the output prints no walk, and its echoed line fails the run.
 
@@ -95,7 +95,7 @@ Each pulse's output peak (mV) and its crossing from its centre (ps) on signoff's
 
 The prediction check compares the amplifier's own walk, the walk bench's walk less 264.71 ps, as its fifth figure (design review R14). In the CI run it held the sizer's own walk within 3.13 to 4.27 % of the schematic's at all 15 points, for example 43.94 ps against 42.48 ps at tt, 27 C. tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.71 ps, and the check misses by -100 %. On the walk itself it would have read -13.8 %, inside the 30 %.
 
-The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. It took about 2 ms a point in runs on this machine.
+The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. Tcl's `time` of five calls at ss, 85 C with the committed design and its wiring gave 2.2 ms a call.
 
 ## Against the measurement outside the project
 
@@ -113,7 +113,7 @@ So within the binding rows the sizer's search finds no design that meets the row
 
 The CI run took 14 min 52 s of wall time on two cores, against 10 min 8 s before the walk bench, the figure that the walk issue gives. 981 tests passed and none failed, the two listed misses ran apart, and the verdict was SIGNOFF PASS. Within the run signoff's spec check took 309 s and its fault 258 s, and the prediction check 60.9 s on 2 jobs.
 
-The walk bench adds 15 runs on the extracted netlist to the spec check, which took 11.0 s at tt, 27 C and 14.0 s at ss, 85 C on one core in runs of this issue's work, and 15 runs on the schematic, about 2 to 3 s each, to the prediction check and again to the fault, which runs the prediction check on exchanged tables. The first sizing of our specification now searches twice in tests/size_simulation.test. The run stays well within the plan's 45 minutes on a two-core machine.
+The walk bench adds 15 runs on the extracted netlist to the spec check, which took 11.0 s at tt, 27 C and 14.0 s at ss, 85 C on one core, one run each with bharal::spice::run on the extracted netlist of a sign-off of this layout made before 7c13bdf in a copy of the working tree, and 15 runs on the schematic, about 2 to 3 s each, to the prediction check and again to the fault, which runs the prediction check on exchanged tables. The first sizing of our specification now searches twice in tests/size_simulation.test. The run stays well within the plan's 45 minutes on a two-core machine.
 
 ## Known misses and limits
 

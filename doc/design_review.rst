@@ -79,7 +79,7 @@ First review
 Review of the sizer search
 --------------------------
 
-The design review of the plan, in its section on the sizer search, the prediction check and the timing benches, adds the findings below. The sizer-search issue answers R13 and the walk issue answers R14. Its findings on the jitter bench and trnoise (R15 and R16) belong to the jitter bench, which is not built yet.
+The design review of the plan, in its section on the sizer search, the prediction check and the timing benches, adds the findings below. The sizer-search issue answers R13, the walk issue R14, and the jitter issue R15 and R16.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +100,16 @@ The design review of the plan, in its section on the sizer search, the predictio
      - medium
      - The prediction check compares the amplifier's own walk, the walk less the 264.7 ps that the Gaussian input walks alone, as its fifth figure. The sizer predicts the walk from its half circuit's response to the walk bench's pulses (lib/bharal/pulses.tcl).
      - tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.7 ps and misses by -100 % at tt, 27 C, where predict-walk-1 meets the bench's 42.48 ps with the sizer's 43.94 ps. `bin/bharal predict tia` compares the own walk at all 15 points in every CI run (reports/tia/timing.md, section Prediction check).
+   * - R15
+     - 200 jitter pulses at the walk bench's 20 ns spacing make 4 us of transient with 50 ps noise steps, about 9.7 minutes a run on the schematic, before extraction slows it.
+     - medium
+     - The pulses come 5 ns apart, 1 us in all, since the output settles within 3 ns of even the 200 uA pulse. The bench also writes its Gaussian as a closed form of time instead of a PWL. A PWL's breakpoints every 5 ps cost ngspice about five steps each. In a trial copy, 40 ns of the static case on signoff's extracted netlist took 17444 time points with the PWL and 3995 with the closed form. The bench is timed on the extracted netlist before it joins signoff.
+     - reports/tia/timing.md, section Jitter, gives the bench's time on one core on signoff's extracted netlist and on the schematic, and CI's time on two cores with the bench in signoff.
+   * - R16
+     - trnoise does not repeat under a seed: two runs of the same TIA deck gave 20.82 and 21.18 mV rms. A repeatability test that allows "say why not" can never fail.
+     - low
+     - The gated bench uses Gaussian trrandom sources with a 50 ps step, which repeat, and says why in its deck. trnoise runs once in the characterisation as a cross-check.
+     - tests/benches_timing.test: benches-timing-jitter-2.1 runs the bench twice on its stand-in and gets the same static rms, jitter and mean crossing, and benches-timing-jitter-2.2 runs a trnoise deck twice and gets two figures. The trnoise cross-check belongs to the characterisation, which is not built yet.
 
 Review of the layout-aware sizing
 ---------------------------------

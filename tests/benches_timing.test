@@ -61,17 +61,18 @@ proc benches_timing_test::figure {bench standin name} {
     return [dict get [benches_timing_test::bench $bench $standin] $name]
 }
 
-# COPY OF THE WALK BENCH
-# Copies walk.sp into its own folder under the test folder and applies the patch, if one is given.
-proc benches_timing_test::walk_copy {name {patch ""}} {
+# COPY OF A BENCH
+# Copies the bench's deck into its own folder under the test folder and applies the patch, if one
+# is given.
+proc benches_timing_test::bench_copy {bench name {patch ""}} {
     variable benches
     variable cases
     variable folder
     set copy [file join $folder $name]
     file delete -force $copy
     file mkdir $copy
-    set deck [file join $copy walk.sp]
-    file copy [file join $benches walk.sp] $deck
+    set deck [file join $copy $bench.sp]
+    file copy [file join $benches $bench.sp] $deck
     if {$patch eq ""} {
         return $deck
     }
@@ -239,20 +240,23 @@ proc benches_timing_test::half_points {samples level} {
 }
 
 # SCRATCH ROOT
-# A root with copies of both decks, walk.sp edited by the string map, for bharal pulses to work in.
-proc benches_timing_test::scratch_root {name edit} {
+# A root with copies of the three decks, one of them edited by the string map, for bharal pulses to
+# work in.
+proc benches_timing_test::scratch_root {name edit {deck walk}} {
     variable benches
     variable folder
     set root [file join $folder $name]
     file delete -force $root
     file mkdir [file join $root benches tia]
-    file copy [file join $benches pulse.sp] [file join $root benches tia pulse.sp]
-    set text [bharal::params::slurp [file join $benches walk.sp]]
+    foreach other {pulse walk jitter} {
+        file copy [file join $benches $other.sp] [file join $root benches tia $other.sp]
+    }
+    set text [bharal::params::slurp [file join $benches $deck.sp]]
     set edited [string map $edit $text]
     if {$edited eq $text} {
-        error "the edit $edit leaves walk.sp as it was"
+        error "the edit $edit leaves $deck.sp as it was"
     }
-    set channel [open [file join $root benches tia walk.sp] w]
+    set channel [open [file join $root benches tia $deck.sp] w]
     puts -nonewline $channel $edited
     close $channel
     return $root
@@ -430,21 +434,221 @@ test benches-timing-pulse-2.3 {one pole: width from the hand calculation} -body 
 # Each patch goes onto a copy of walk.sp. The unpatched copy must pass first, so that a run that
 # cannot start does not pass for a caught bug.
 test benches-timing-walk-3.1 {planted bugs: the unpatched copy agrees with the hand calculation} -body {
-    benches_timing_test::walk_copy_misses [benches_timing_test::walk_copy unpatched]
+    benches_timing_test::walk_copy_misses [benches_timing_test::bench_copy walk unpatched]
 } -result {}
 
 test benches-timing-walk-3.2 {planted bugs: crossings on the falling edge are caught} -body {
-    benches_timing_test::walk_copy_misses [benches_timing_test::walk_copy falling_edge walk_falling_edge.patch]
+    benches_timing_test::walk_copy_misses [benches_timing_test::bench_copy walk falling_edge walk_falling_edge.patch]
 } -result {cross_2u_ps cross_6u3_ps cross_20u_ps cross_63u_ps cross_200u_ps walk_ps}
 
 test benches-timing-walk-3.3 {planted bugs: a flipped sign is caught} -body {
-    benches_timing_test::walk_copy_misses [benches_timing_test::walk_copy sign walk_sign.patch]
+    benches_timing_test::walk_copy_misses [benches_timing_test::bench_copy walk sign walk_sign.patch]
 } -result {cross_2u_ps cross_6u3_ps cross_20u_ps cross_63u_ps cross_200u_ps walk_ps}
 
 # NEGATIVE-GOING OUTPUT
 test benches-timing-walk-4.1 {sign error: the bench refuses the walk in its own words} -body {
-    benches_timing_test::figures [benches_timing_test::walk_copy refused walk_sign.patch] [benches_timing_test::standin ac_pole]
+    benches_timing_test::figures [benches_timing_test::bench_copy walk refused walk_sign.patch] [benches_timing_test::standin ac_pole]
 } -returnCodes error -match glob -result {*walk bench: the 2 uA pulse is negative-going*}
+
+# JITTER BENCH
+# tia_jitter_pole.spice is the one-pole stand-in with the thermal noise of 1 kOhm sensed at each
+# input. The bench sizes its sources from the stand-in's noise, sets the pulse to SNR 100, and the
+# one-pole hand calculation above gives each figure.
+
+# Output rms from 1 kHz to 2 GHz: each side adds (2 kOhm)^2 x 4kT/1 kOhm over the pole, so
+# v^2 = 2 x 4e6 x 4kT/1e3 x f_p (atan(2 GHz/f_p) - atan(1 kHz/f_p)), f_p = 1/(2 pi tau) = 500 MHz.
+proc benches_timing_test::jitter_noise_v {} {
+    variable tau
+    set pole [expr {1 / (2 * acos(-1) * $tau)}]
+    set thermal [expr {4 * 1.380649e-23 * 300.15 / 1e3}]
+    return [expr {sqrt(2 * 4e6 * $thermal * $pole * (atan(2e9 / $pole) - atan(1e3 / $pole)))}]
+}
+
+# Each source's density makes the held steps' output power that rms: density^2 times the integral
+# of sinc^2(pi f 50 ps) x 2 x (2 kOhm)^2 / (1 + (f/f_p)^2) from 1 kHz to 20 GHz. Simpson's rule in
+# steps of 1 MHz, a five-hundredth of the pole.
+proc benches_timing_test::jitter_density_pa {} {
+    variable tau
+    set pole [expr {1 / (2 * acos(-1) * $tau)}]
+    set intervals 20000
+    set low 1e3
+    set step [expr {(20e9 - $low) / $intervals}]
+    set sum 0
+    for {set index 0} {$index <= $intervals} {incr index} {
+        set frequency [expr {$low + $index * $step}]
+        set x [expr {acos(-1) * $frequency * 50e-12}]
+        set value [expr {(sin($x) / $x) ** 2 * 2 * 4e6 / (1 + ($frequency / $pole) ** 2)}]
+        set weight [expr {$index == 0 || $index == $intervals ? 1 : ($index % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $weight * $value}]
+    }
+    set power [expr {$sum * $step / 3}]
+    return [expr {[benches_timing_test::jitter_noise_v] / sqrt($power) * 1e12}]
+}
+
+# The response's slope, the closed form's derivative.
+proc benches_timing_test::one_pole_derivative {time} {
+    variable sigma
+    variable tau
+    return [expr {$sigma / $tau * sqrt(acos(-1) / 2) * exp($sigma * $sigma / (2 * $tau * $tau) - $time / $tau)
+        * [benches_timing_test::one_pole_slope $time]}]
+}
+
+# The jitter figures by hand. At SNR 100 the output peaks at 100 v, so sigma_t = v / slope is the
+# peak over 100 times the response's derivative at its half point. The bench's slope is the chord
+# from 45 to 55 % of the peak.
+proc benches_timing_test::jitter_hand {} {
+    variable sigma
+    variable tau
+    set peak [benches_timing_test::hand peak]
+    set noise [benches_timing_test::jitter_noise_v]
+    set peak_time [benches_timing_test::bisect one_pole_slope [expr {-3 * $sigma}] [expr {6 * $sigma}]]
+    set early [expr {-6 * $sigma}]
+    set half [benches_timing_test::bisect [list one_pole_above [expr {0.5 * $peak}]] $early $peak_time]
+    set below [benches_timing_test::bisect [list one_pole_above [expr {0.45 * $peak}]] $early $peak_time]
+    set above [benches_timing_test::bisect [list one_pole_above [expr {0.55 * $peak}]] $early $peak_time]
+    return [dict create \
+        noise_mv [expr {$noise * 1e3}] \
+        amplitude_ua [expr {100 * $noise / (4e3 * $peak) * 1e6}] \
+        peak_mv [expr {100 * $noise * 1e3}] \
+        clean_cross_ps [expr {$half * 1e12}] \
+        slope_mv_per_ps [expr {0.1 * 100 * $noise * 1e3 / (($above - $below) * 1e12)}] \
+        jitter_ps [expr {$peak / (100 * [benches_timing_test::one_pole_derivative $half]) * 1e12}]]
+}
+
+# The bench reads the noise and the density within 0.5 %, which leaves room for ngspice's
+# integration of the noise and of the transfers on 100 points a decade. A wrong sinc or a density
+# taken once instead of twice misses by 2 % or more. The jitter of 200 pulses carries a statistical
+# error of 1/sqrt(398), 5 %, so it is held within 15 %, where a factor of 2 fails.
+test benches-timing-jitter-1.1 {one pole: the noise analysis' output rms by hand} -body {
+    benches_timing_test::figure jitter jitter_pole noise_mv
+} -match within -result [list [dict get [benches_timing_test::jitter_hand] noise_mv] 0.5%]
+# 0.29649 mV.
+
+test benches-timing-jitter-1.2 {one pole: each source's density by hand} -body {
+    benches_timing_test::figure jitter jitter_pole density_pa
+} -match within -result [list [benches_timing_test::jitter_density_pa] 0.5%]
+# 3.838 pA/sqrt(Hz), below the resistors' own 4.071 pA/sqrt(Hz), since the transient's noise
+# reaches past 2 GHz and the noise analysis stops there.
+
+test benches-timing-jitter-1.3 {one pole: the static rms within 10 % of the hand calculation} -body {
+    benches_timing_test::figure jitter jitter_pole static_mv
+} -match within -result [list [dict get [benches_timing_test::jitter_hand] noise_mv] 10%]
+
+test benches-timing-jitter-1.4 {one pole: the static ratio is the static rms over the noise analysis'} -body {
+    set figures [benches_timing_test::bench jitter jitter_pole]
+    expr {[dict get $figures static_ratio] * [dict get $figures noise_mv] / [dict get $figures static_mv]}
+} -match within -result {1 0.01%}
+
+test benches-timing-jitter-1.5 {one pole: SNR 100, the peak and the amplitude that give it} -body {
+    lmap name {snr peak_mv amplitude_ua} {
+        benches_timing_test::figure jitter jitter_pole $name
+    }
+} -match each_within -result [list {100 0.1%} \
+    [list [dict get [benches_timing_test::jitter_hand] peak_mv] 0.5%] \
+    [list [dict get [benches_timing_test::jitter_hand] amplitude_ua] 0.5%]]
+# 29.649 mV from 13.972 uA, 4 kOhm x 0.53052 x 13.972 uA.
+
+test benches-timing-jitter-1.6 {one pole: the noiseless crossing and the slope there} -body {
+    list [benches_timing_test::figure jitter jitter_pole clean_cross_ps] \
+        [benches_timing_test::figure jitter jitter_pole slope_mv_per_ps]
+} -match each_within -result [list \
+    [list [dict get [benches_timing_test::jitter_hand] clean_cross_ps] $benches_timing_test::tolerance_ps] \
+    [list [dict get [benches_timing_test::jitter_hand] slope_mv_per_ps] 1%]]
+# -53.35 ps, as the walk bench's 2 uA pulse, and 0.1142 mV/ps.
+
+test benches-timing-jitter-1.7 {one pole: the jitter by hand} -body {
+    benches_timing_test::figure jitter jitter_pole jitter_ps
+} -match within -result [list [dict get [benches_timing_test::jitter_hand] jitter_ps] 15%]
+# 2.595 ps.
+
+test benches-timing-jitter-1.8 {one pole: the crossings' mean lies at the noiseless crossing} -body {
+    benches_timing_test::figure jitter jitter_pole cross_ps
+} -match within -result [list [dict get [benches_timing_test::jitter_hand] clean_cross_ps] 1.0]
+
+test benches-timing-jitter-1.9 {one pole: the bench returns only its figures} -body {
+    lsort [dict keys [benches_timing_test::bench jitter jitter_pole]]
+} -result {amplitude_ua clean_cross_ps cross_ps density_pa jitter_ps noise_mv peak_mv slope_mv_per_ps snr static_mv static_ratio}
+
+test benches-timing-jitter-1.10 {one pole: the jitter check passes with the pulse bench's rise} -body {
+    set checked [bharal::jitter::check [benches_timing_test::bench jitter jitter_pole] \
+        [benches_timing_test::figure pulse jitter_pole rise_small_ps]]
+    list [dict get $checked rule_ps] [dict get $checked slope_ps]
+} -match each_within -result {{2.573 0.5%} {2.595 1.5%}}
+# 257.28 ps / 100, and 0.29649 mV over the 0.1142 mV/ps chord, 2.595 ps.
+
+# REPEATS
+# Two runs of one deck under seed 1, each run afresh.
+proc benches_timing_test::twice {deck names} {
+    set figures {}
+    foreach run {1 2} {
+        set printed [bharal::spice::run $deck [benches_timing_test::standin jitter_pole] -corner tt -temp 27 -seed 1]
+        lappend figures [lmap name $names {dict get $printed $name}]
+    }
+    return $figures
+}
+
+test benches-timing-jitter-2.1 {the bench gives the same figures on two runs} -body {
+    lassign [benches_timing_test::twice [file join $benches_timing_test::benches jitter.sp] {static_mv jitter_ps cross_ps}] first second
+    expr {$first eq $second ? "same" : "$first against $second"}
+} -result same
+
+test benches-timing-jitter-2.2 {a trnoise deck differs between two runs} -body {
+    lassign [benches_timing_test::twice [file join $benches_timing_test::cases jitter_trnoise.sp] trnoise_mv] first second
+    expr {$first != $second}
+} -result 1
+
+# PLANTED BUGS AND THE STATIC GATE
+# Each patch or edit goes onto a copy of jitter.sp.
+proc benches_timing_test::jitter_checked {deck} {
+    set figures [benches_timing_test::figures $deck [benches_timing_test::standin jitter_pole]]
+    return [bharal::jitter::check $figures [benches_timing_test::figure pulse jitter_pole rise_small_ps]]
+}
+
+test benches-timing-jitter-3.1 {planted bugs: the unpatched copy passes the check} -body {
+    dict keys [benches_timing_test::jitter_checked [benches_timing_test::bench_copy jitter jitter_unpatched]]
+} -result {rule_ps rule_ratio slope_ps slope_ratio}
+
+test benches-timing-jitter-3.2 {planted bugs: crossings on the falling edge are caught} -body {
+    benches_timing_test::jitter_checked [benches_timing_test::bench_copy jitter jitter_falling jitter_falling_edge.patch]
+} -returnCodes error -match glob -result {jitter: *the crossings' mean * lies * ps from the noiseless crossing at -53.* ps}
+
+test benches-timing-jitter-3.3 {planted bugs: a jitter twice too large is caught by both estimates} -body {
+    benches_timing_test::jitter_checked [benches_timing_test::bench_copy jitter jitter_doubled jitter_doubled.patch]
+} -returnCodes error -match glob -result {jitter: the jitter * ps is 2.0* times t_r / SNR = *; the jitter * ps is 2.0* times sigma_v / slope = *}
+
+# A copy whose sources are scaled by a factor gives a static ratio that factor times the bench's
+# own, since the stand-in is linear and the seed holds the random steps. The factors put the ratio
+# at 0.89, 0.91, 1.09 and 1.11.
+proc benches_timing_test::static_scaled {name target} {
+    set ratio [benches_timing_test::figure jitter jitter_pole static_ratio]
+    set factor [expr {$target / $ratio}]
+    set deck [benches_timing_test::bench_copy jitter $name]
+    set text [bharal::params::slurp $deck]
+    set edited [string map [list {set noise_gain = $&sigma_a} "let sigma_a = sigma_a*$factor\nset noise_gain = \$&sigma_a"] $text]
+    if {$edited eq $text} {
+        error "the edit leaves the copy of jitter.sp as it was"
+    }
+    set channel [open $deck w]
+    puts -nonewline $channel $edited
+    close $channel
+    return [dict get [benches_timing_test::figures $deck [benches_timing_test::standin jitter_pole]] static_ratio]
+}
+
+test benches-timing-jitter-4.1 {static gate: a ratio of 1.11 fails the run} -body {
+    benches_timing_test::static_scaled static_high_past 1.11
+} -returnCodes error -match glob -result {*jitter bench: the static rms is outside 10 %*}
+
+test benches-timing-jitter-4.2 {static gate: a ratio of 1.09 passes} -body {
+    benches_timing_test::static_scaled static_high_inside 1.09
+} -match within -result {1.09 0.001}
+
+test benches-timing-jitter-4.3 {static gate: a ratio of 0.89 fails the run} -body {
+    benches_timing_test::static_scaled static_low_past 0.89
+} -returnCodes error -match glob -result {*jitter bench: the static rms is outside 10 %*}
+
+test benches-timing-jitter-4.4 {static gate: a ratio of 0.91 passes} -body {
+    benches_timing_test::static_scaled static_low_inside 0.91
+} -match within -result {0.91 0.001}
 
 # PULSE SOURCES
 test benches-timing-pulses-1.1 {the committed decks carry the sources bharal pulses writes} -body {
@@ -562,6 +766,20 @@ test benches-timing-pulses-1.9 {without --check the edited deck is written back 
 test benches-timing-pulses-1.10 {an unknown option fails} -body {
     bharal::pulses::main --nooption
 } -returnCodes error -match glob -result {*unknown option --nooption*}
+
+# TRAIN SOURCE
+test benches-timing-pulses-2.1 {jitter: the train is the pulses' Gaussian once a period} -body {
+    bharal::pulses::train
+} -result {{BSHAPE SHAPE 0 V = exp(-pwr(abs(time - {period}*floor(time/{period}) - {period}/2), 2)/(2*pwr(1.27398e-10, 2))) * (time > {period})}}
+# sigma = 300 ps / (2 sqrt(2 ln 2)) = 127.398 ps.
+
+test benches-timing-pulses-2.2 {--check fails on a hand-edited train and names only jitter.sp} -body {
+    benches_timing_test::pulses_in [benches_timing_test::scratch_root train_edited {1.27398e-10 1.3e-10} jitter] --check
+} -returnCodes error -match regexp -result {^pulses: \S+/train_edited/benches/tia/jitter\.sp differ from what bharal pulses writes$}
+
+test benches-timing-pulses-2.3 {a text without a BSHAPE line fails} -body {
+    bharal::pulses::replace jitter "TIA jitter bench\nXdut INP INN OUTP OUTN PD VDD VSS tia\n.end\n"
+} -returnCodes error -match glob -result {*jitter deck has no BSHAPE line*}
 
 file delete -force $benches_timing_test::folder
 

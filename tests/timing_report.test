@@ -12,9 +12,10 @@ namespace eval timing_report_test {
 
 # SIGNOFF FOLDER
 # A folder as signoff leaves it, from the fixtures: values.csv of a sign-off run with its 15 walk
-# figures and 15 transimpedance figures, and one walk run's log, trimmed to its figures, at every
-# point. EDIT is a string map on values.csv, and DROP a figure left out of the log at ss, 85 C.
-proc timing_report_test::signoff {name {edit {}} {drop ""}} {
+# figures, 15 transimpedance figures and its jitter figure, one walk run's log at every point and
+# the jitter run's log at tt, 27 C, each trimmed to its figures. EDIT is a string map on values.csv,
+# DROP a figure left out of the walk log at ss, 85 C, and JITTER_EDIT a string map on the jitter log.
+proc timing_report_test::signoff {name {edit {}} {drop ""} {jitter_edit {}}} {
     variable fixtures
     variable folder
     set root [file join $folder $name]
@@ -42,6 +43,16 @@ proc timing_report_test::signoff {name {edit {}} {drop ""}} {
             close $channel
         }
     }
+    set log [bharal::params::slurp [file join $fixtures timing_jitter_tt_27.txt]]
+    set text [string map $jitter_edit $log]
+    if {[llength $jitter_edit] > 0 && $text eq $log} {
+        error "the edit $jitter_edit leaves the jitter log as it was"
+    }
+    set run [file join $root spec jitter tt_temp_27]
+    file mkdir $run
+    set channel [open [file join $run run.log] w]
+    puts -nonewline $channel $text
+    close $channel
     return $root
 }
 
@@ -69,6 +80,26 @@ test timing-report-4 {a point without its walk fails} -body {
 test timing-report-5 {a walk log without a pulse's crossing fails} -body {
     timing_report_test::run --signoff [timing_report_test::signoff crossing {} cross_63u_ps]
 } -returnCodes error -match glob -result {timing: *ss_temp_85/run.log prints no cross_63u_ps*}
+
+test timing-report-jitter-1 {values.csv without the jitter fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff no_jitter {{jitter,tt temp=27,2.7083372552,ps,layout} {}}]
+} -returnCodes error -match glob -result {timing: *values.csv holds 0 jitter lines, not one at tt, 27 C*}
+
+test timing-report-jitter-2 {a jitter at another point fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff jitter_ss {{jitter,tt temp=27} {jitter,ss temp=27}}]
+} -returnCodes error -match glob -result {timing: cannot read the line "jitter,ss temp=27,2.7083372552,ps,layout"*}
+
+test timing-report-jitter-3 {a garbled jitter fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff jitter_garbled {{jitter,tt temp=27,2.7083372552} {jitter,tt temp=27,2.7O83372552}}]
+} -returnCodes error -match glob -result {timing: cannot read the line "jitter,tt temp=27,2.7O83372552,ps,layout"*}
+
+test timing-report-jitter-4 {a jitter log without its static rms fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff jitter_no_static {} {} {{static_mv = 7.6721413458e-01} {}}]
+} -returnCodes error -match glob -result {timing: *jitter/tt_temp_27/run.log prints no static_mv*}
+
+test timing-report-jitter-5 {a jitter log that differs from values.csv fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff jitter_differs {} {} {{jitter_ps = 2.7083372552e+00} {jitter_ps = 2.8083372552e+00}}]
+} -returnCodes error -match glob -result {timing: *prints a jitter of 2.8083372552e+00 ps, not the 2.7083372552 ps of *values.csv*}
 
 test timing-report-6 {an unknown option fails with the usage} -body {
     timing_report_test::run --corner tt

@@ -1,5 +1,5 @@
-# Gaussian current pulses of the pulse and walk benches, written into the decks as PWL sources, and
-# the half circuit's response to them.
+# Gaussian current pulses of the pulse, walk and jitter benches, written into the decks, and the half
+# circuit's response to them.
 package require math::linearalgebra
 
 namespace eval bharal::pulses {
@@ -19,6 +19,11 @@ namespace eval bharal::pulses {
 
     # Samples on each continued line of the source.
     variable per_line 6
+
+    # Decks whose pulses are a closed form of time, one a period from the deck's own period
+    # parameter. A PWL's breakpoints every 5 ps cost ngspice five time steps each, which made the
+    # 200 pulses of the jitter bench five times slower.
+    variable trains {jitter}
 
     # The half circuit's pulse response in trapezoidal steps, which stay stable for the fast poles
     # of small nodes, by count from 5 sigma before the centre. The response counts s in units of
@@ -99,26 +104,43 @@ proc bharal::pulses::source {deck} {
     return $lines
 }
 
+# TRAIN SOURCE
+# BSHAPE is a Gaussian of unit peak in volts, centred in every period but the first. ngspice's pwr
+# keeps the sign of its base, so the base is taken absolute.
+proc bharal::pulses::train {} {
+    set sigma [format %.6g [bharal::pulses::sigma]]
+    return [list "BSHAPE SHAPE 0 V = exp(-pwr(abs(time - {period}*floor(time/{period}) - {period}/2), 2)/(2*pwr($sigma, 2))) * (time > {period})"]
+}
+
 # DECK WITH ITS SOURCE
-# Replaces the IIN line of the deck's text and its continued lines with the generated source.
+# Replaces the deck's source line, IIN or BSHAPE, and its continued lines with the generated source.
 proc bharal::pulses::replace {deck text} {
+    variable trains
+    if {$deck in $trains} {
+        set name BSHAPE
+        set source [bharal::pulses::train]
+    } else {
+        set name IIN
+        set source [bharal::pulses::source $deck]
+    }
     set lines [split $text \n]
-    set first [lsearch -regexp $lines {^IIN }]
+    set first [lsearch -regexp $lines "^$name "]
     if {$first < 0} {
-        error "pulses: the $deck deck has no IIN line to replace"
+        error "pulses: the $deck deck has no $name line to replace"
     }
     set last $first
     while {$last + 1 < [llength $lines] && [string match +* [lindex $lines [expr {$last + 1}]]]} {
         incr last
     }
-    return [join [lreplace $lines $first $last {*}[bharal::pulses::source $deck]] \n]
+    return [join [lreplace $lines $first $last {*}$source] \n]
 }
 
 # COMMAND
-# bharal pulses ?--check?: writes the sources into benches/tia/pulse.sp and walk.sp, or with
-# --check fails where a committed deck differs from what it would write.
+# bharal pulses ?--check?: writes the sources into benches/tia/pulse.sp, walk.sp and jitter.sp, or
+# with --check fails where a committed deck differs from what it would write.
 proc bharal::pulses::main {args} {
     variable decks
+    variable trains
     set check 0
     foreach argument $args {
         switch -- $argument {
@@ -127,7 +149,7 @@ proc bharal::pulses::main {args} {
         }
     }
     set stale {}
-    foreach deck [dict keys $decks] {
+    foreach deck [concat [dict keys $decks] $trains] {
         set path [file join $bharal::root benches tia $deck.sp]
         if {![file readable $path]} {
             error "pulses: cannot read $path"

@@ -68,6 +68,33 @@ foreach point $points {
     }
 }
 
+# SIGNOFF'S JITTER AT TT, 27 C
+# values.csv holds the jitter row, and the run's log every figure of the bench.
+set jitter_names {density_pa amplitude_ua peak_mv snr clean_cross_ps slope_mv_per_ps noise_mv static_mv static_ratio cross_ps jitter_ps}
+set jitter_rows [lsearch -all -inline -regexp [split [bharal::params::slurp $values] \n] {^jitter,}]
+if {[llength $jitter_rows] != 1} {
+    fail "$values holds [llength $jitter_rows] jitter lines, not one at tt, 27 C"
+}
+lassign [split [lindex $jitter_rows 0] ,] row where jitter_value unit netlist
+if {$where ne "tt temp=27" || ![string is double -strict $jitter_value] || $netlist ne "layout"} {
+    fail "cannot read the line \"[lindex $jitter_rows 0]\" of $values"
+}
+set log [file join $signoff spec jitter tt_temp_27 run.log]
+if {![file readable $log]} {
+    fail "cannot read $log"
+}
+set text [bharal::params::slurp $log]
+set jitter [dict create]
+foreach name $jitter_names {
+    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $text -> value]} {
+        fail "$log prints no $name"
+    }
+    dict set jitter $name $value
+}
+if {abs([dict get $jitter jitter_ps] - $jitter_value) > 1e-6} {
+    fail "$log prints a jitter of [dict get $jitter jitter_ps] ps, not the $jitter_value ps of $values"
+}
+
 # SIZER'S PREDICTIONS
 # The schematic's walk from the half circuit alone, the extraction's with the wiring that params.tcl writes.
 set params [file join $root designs tia params.tcl]
@@ -120,6 +147,9 @@ foreach point $points result [lrange $results 0 [expr {[llength $points] - 1}]] 
 set pulse_schematic [lindex $results end-2 1]
 set pulse_extracted [lindex $results end-1 1]
 set written [lindex $results end 1]
+if {[catch {bharal::jitter::check $jitter [dict get $pulse_extracted rise_small_ps]} jitter_checked]} {
+    fail "the jitter at tt, 27 C fails its check: $jitter_checked"
+}
 if {abs([dict get $written walk_ps] - [dict get $extracted {tt 27} walk_ps]) > 0.01} {
     fail "the walk that the plot's run reads, [dict get $written walk_ps] ps, is not signoff's [dict get $extracted {tt 27} walk_ps] ps at tt, 27 C"
 }
@@ -180,3 +210,18 @@ foreach label {schematic extraction} figures [list $pulse_schematic $pulse_extra
     puts [format "| %s | %.3f | %.1f | %.1f | %.1f | %.1f | %.1f |" $label \
         {*}[lmap name {peak_small_mv rise_small_ps fwhm_small_ps peak_large_mv rise_large_ps fwhm_large_ps} {dict get $figures $name}]]
 }
+puts ""
+puts "Jitter bench at tt, 27 C on signoff's extraction, with its static case and the check against the pulse bench's rise on the same netlist:"
+puts ""
+puts "| noise analysis rms (mV) | static rms (mV) | ratio | density per input (pA/sqrt(Hz)) | pulse (uA) | peak (mV) | SNR | jitter (ps) |"
+puts "|---|---|---|---|---|---|---|---|"
+puts [format "| %.4f | %.4f | %.4f | %.3f | %.2f | %.2f | %.2f | %.3f |" {*}[lmap name {noise_mv static_mv static_ratio density_pa amplitude_ua peak_mv snr jitter_ps} {dict get $jitter $name}]]
+puts ""
+puts "| estimate | from | value (ps) | jitter over estimate |"
+puts "|---|---|---|---|"
+puts [format "| t_r / SNR | rise %.1f ps, SNR %.2f | %.3f | %.3f |" [dict get $pulse_extracted rise_small_ps] [dict get $jitter snr] \
+    [dict get $jitter_checked rule_ps] [dict get $jitter_checked rule_ratio]]
+puts [format "| sigma_v / slope | %.4f mV over %.4f mV/ps | %.3f | %.3f |" [dict get $jitter noise_mv] [dict get $jitter slope_mv_per_ps] \
+    [dict get $jitter_checked slope_ps] [dict get $jitter_checked slope_ratio]]
+puts [format "The crossings' mean lies at %+.2f ps from the centre, the noiseless pulse's crossing at %+.2f ps." \
+    [dict get $jitter cross_ps] [dict get $jitter clean_cross_ps]]

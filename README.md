@@ -6,7 +6,7 @@ The tool's first part builds gm/ID tables of sg13_lv_nmos and sg13_lv_pmos with 
 
 Its second part holds the sizing equations (lib/bharal/equations.tcl) and a small-signal solver of the TIA's differential half circuit (lib/bharal/smallsignal.tcl). reports/equations.md gives each equation with its source and the ngspice runs that check it.
 
-The first block is a fully differential shunt-feedback TIA with a Cherry-Hooper core amplifier. The sizer (lib/bharal/size_tia.tcl, with its search in lib/bharal/size_search.tcl) reads the specification in signoff/tia.limits.toml and the tables, searches the topology's design space with tcllib's Nelder-Mead, and writes the sizes and its predicted figures at every corner point to designs/tia/params.tcl. Its layout passes (lib/bharal/size_layout.tcl) draw each design with the layout generator, extract its capacitance with Magic, and search again with that wiring until the sizes settle. From that file the tool writes the schematic (xschem/tia.sch), the netlist (netlist/tia.spice) and the layout (build/layout/tia.gds, from the Magic generator layout/tia.tcl). The benches in benches/tia/ measure it in ngspice, and the prediction check holds the sizer's figures against them. reports/tia/sizing.md gives the sized design and its figures, reports/tia/timing.md its pulse shapes and walk, and reports/tia/first_cut.md the hand-sized first cut that it replaced.
+The first block is a fully differential shunt-feedback TIA with a Cherry-Hooper core amplifier. The sizer (lib/bharal/size_tia.tcl, with its search in lib/bharal/size_search.tcl) reads the specification in signoff/tia.limits.toml and the tables, searches the topology's design space with tcllib's Nelder-Mead, and writes the sizes and its predicted figures at every corner point to designs/tia/params.tcl. Its layout passes (lib/bharal/size_layout.tcl) draw each design with the layout generator, extract its capacitance with Magic, and search again with that wiring until the sizes settle. From that file the tool writes the schematic (xschem/tia.sch), the netlist (netlist/tia.spice) and the layout (build/layout/tia.gds, from the Magic generator layout/tia.tcl). The benches in benches/tia/ measure it in ngspice, and the prediction check holds the sizer's figures against them. reports/tia/sizing.md gives the sized design and its figures, reports/tia/timing.md its pulse shapes, walk and jitter, and reports/tia/first_cut.md the hand-sized first cut that it replaced.
 
 ## Set-up
 
@@ -32,7 +32,7 @@ The project needs these tools on the PATH, with the IHP SG13G2 kit under `$PDK_R
 | `make check` | the test command: the gm/ID tables, the tcltest suite, the netlist and layout from source, the prediction check, and `signoff run signoff/tia.toml` whole; it prints signoff/pending and ends with a line `N passed, N failed` for the tests |
 | `bin/bharal size tia [--limits FILE] [--cin PF] [--out DIR] [--tables DIR] [--no-layout]` | sizes the TIA from a specification and a source capacitance per input (ours by default) and writes designs/tia/params.tcl, or with `--out` a params.tcl, a schematic and a netlist in DIR; it refuses a specification it cannot meet, with the binding row, the point, the best figure, and there the transimpedance limit and the gain-limited bandwidth, and prints a stretch row that it misses as missed. Where the specification has a walk row, it searches once more with the walk as a target and prints what that costs in supply current. Its layout passes need Magic and keep their drawings and extractions in build/size/layout/, one folder for each set of sizes and each state of the generator. `--no-layout` sizes with a fixed wiring estimate instead |
 | `bin/bharal predict tia [--params FILE] [--netlist FILE] [--pending FILE] [--tables DIR] [--jobs N] [--points P] [--extracted]` | forms the predictions afresh from the sizes in the params file and the tables in build/tables/, and holds them against the ac, noise, startup and walk benches at the corner points of the specification that the params file names (with `--extracted`, on signoff's extracted netlist of its last run, build/signoff/tia/netlists/tia.spice, with the wiring that the params file writes); a figure more than 30 % off, or one that cannot be formed, is a miss, and each miss must stand in signoff/pending. It also prints where the fresh predictions differ from those that the params file writes, and each row of the specification at its worst on the schematic, with the powerdown bench, and fails on a binding row that the schematic misses |
-| `bin/bharal pulses [--check]` | writes the Gaussian current pulses of benches/tia/walk.sp and pulse.sp as PWL sources from lib/bharal/pulses.tcl, or with `--check` fails where a committed deck differs |
+| `bin/bharal pulses [--check]` | writes the Gaussian current pulses of benches/tia/walk.sp and pulse.sp as PWL sources, and the pulse train of benches/tia/jitter.sp as a closed form of time, from lib/bharal/pulses.tcl, or with `--check` fails where a committed deck differs |
 | `make tables` | gm/ID tables of both devices for the five corners and three temperatures, in build/tables/ |
 | `make figures` | the tt table and its gm/ID charts in doc/figures/ |
 | `bin/bharal crosscheck` | the tt table in build/tables/ against a second simulation of a single transistor. `make check` runs the same check on a tt table that its test builds |

@@ -21,8 +21,8 @@ namespace eval bharal::pulses {
     variable per_line 6
 
     # Decks whose pulses are a closed form of time, one a period from the deck's own period
-    # parameter. A PWL's breakpoints every 5 ps cost ngspice five time steps each, which made the
-    # 200 pulses of the jitter bench five times slower.
+    # parameter. A PWL's breakpoints every 5 ps cost ngspice about five time steps each, and in a
+    # trial of the jitter bench's static case made 4.4 times as many time points.
     variable trains {jitter}
 
     # The half circuit's pulse response in trapezoidal steps, which stay stable for the fast poles

@@ -223,5 +223,6 @@ puts [format "| t_r / SNR | rise %.1f ps, SNR %.2f | %.3f | %.3f |" [dict get $p
     [dict get $jitter_checked rule_ps] [dict get $jitter_checked rule_ratio]]
 puts [format "| sigma_v / slope | %.4f mV over %.4f mV/ps | %.3f | %.3f |" [dict get $jitter noise_mv] [dict get $jitter slope_mv_per_ps] \
     [dict get $jitter_checked slope_ps] [dict get $jitter_checked slope_ratio]]
+puts ""
 puts [format "The crossings' mean lies at %+.2f ps from the centre, the noiseless pulse's crossing at %+.2f ps." \
     [dict get $jitter cross_ps] [dict get $jitter clean_cross_ps]]

@@ -6,7 +6,7 @@ The TIA of designs/tia/params.tcl is judged for time-of-flight work by its respo
 
 - **CI run.** `.ci/run` on a clean clone of commit 8e7f08b with an empty HOME, held to two cores (`taskset -c 2,3`), on the 8-core machine. It ran the tcltest suite, the prediction check and `signoff run signoff/tia.toml` (signoff 1.6c), whose extraction takes wire resistance and capacitance. The walk after extraction, each pulse's peak and crossing, and the prediction check's table come from this run.
 - **Report run.** `tclsh reports/tia/timing.tcl --signoff DIR`, with DIR that run's build/signoff/tia, read signoff's values.csv and walk logs, formed the sizer's predictions afresh from params.tcl and the built tables, and ran the walk bench on the schematic at the 15 points, the pulse bench at tt, 27 C on the schematic and on signoff's extracted netlist, and a copy of the walk bench on that netlist that writes its output for the plot. Its tables are pasted below as it printed them.
-- **Jitter CI run.** `.ci/run` on a clean clone of commit CIREV with an empty HOME, held to two cores as above. The jitter after extraction and the CI time of section Jitter come from this run.
+- **Jitter CI run.** `.ci/run` on a clean clone of commit 7b539d3 with an empty HOME, held to two cores as above. The jitter after extraction and the CI time of section Jitter come from this run.
 - **Jitter report run.** The same script on that run's build/signoff/tia, which also read signoff's jitter log at tt, 27 C and held it to the pulse bench's rise on the same netlist.
 - **Sizer runs.** `bin/bharal size tia --no-layout` on our specification and on tests/cases/size_limits_walk_free.toml, timed in reports/tia/sizing.md, section Time, and run once each in a clean copy of commit 7c13bdf with the built tables.
 
@@ -121,7 +121,7 @@ The jitter bench drives the TIA as the other timing benches do, with a noise sou
 - **Pulse.** A Gaussian of 300 ps FWHM in every period but the first. `bin/bharal pulses` writes it as a closed form of time rather than a PWL (design review R15). Two noiseless runs of one pulse set its amplitude so that its peak is 100 times the noise analysis' rms, the first at 2 uA, where the amplifier is linear, and the second correcting for the amplifier's compression. A third noiseless run gives the threshold at half the peak, the crossing there, and the slope as the chord from 45 to 55 % of the peak.
 - **Pulse train.** 200 pulses with the noise, 5 ns apart, 1005 ns in all. Each crossing is the first rising crossing of the threshold in the pulse's own period, less its centre. jitter_ps is the crossings' standard deviation over 199 degrees of freedom, and cross_ps their mean.
 
-The run's length is a count of periods, and its transient steps are fixed at 5 ps for output and at most 50 ps. Within a pulse ngspice's own error control keeps the steps shorter. A trial copy with the maximum held to 5 ps read a jitter of 2.5305 ps against the bench's 2.5291 ps on the schematic at tt, 27 C, and the noiseless crossing 0.2 ps later, in 98 s against 46 s.
+The run's length is a count of periods, and its transient steps are fixed at 5 ps for output and at most 50 ps. Within a pulse ngspice's own error control keeps the steps shorter. A trial copy of a draft of the deck with the maximum step held to 5 ps read a jitter of 2.5305 ps on the schematic at tt, 27 C, against 2.5291 ps for the draft and for the committed deck, and the noiseless crossing 0.2 ps later. The trial took 98 s and the draft 46 s.
 
 ### Stand-in
 
@@ -137,23 +137,34 @@ tests/benches_timing.test runs the bench on tests/cases/tia_jitter_pole.spice, t
 | slope, 45 to 55 % | 0.11400 mV/ps | 0.11344 mV/ps |
 | jitter | 2.595 ps | 2.622 ps |
 
-The jitter of 200 pulses carries a statistical error of 1/sqrt(398), 5 %, so the test holds it within 15 %. Two deliberate test bugs, applied to copies of the bench as patches, read the crossings on the falling edge and double the jitter. The check of the next section fails both: the first puts the crossings' mean at +449.1 ps against the noiseless crossing's -53.6 ps, and the second reads 2.0 times both estimates. Copies with the sources scaled to put the static ratio at 0.89 and 1.11 fail their runs, and at 0.91 and 1.09 pass. Two runs of the bench give the same static rms, jitter and mean crossing. A deck of one trnoise source through an RC, tests/cases/jitter_trnoise.sp, gives a different rms on each run. Three runs with bharal::spice::run read 273.9, 254.6 and 284.7 mV.
+The jitter of 200 pulses carries a statistical error of 1/sqrt(398), 5 %, so the test holds it within 15 %. Two deliberate test bugs, applied to copies of the bench as patches, read the crossings on the falling edge and double the jitter. bharal::jitter::check, given under After extraction, fails both: the first puts the crossings' mean at +449.1 ps against the noiseless crossing's -53.6 ps, and the second reads 2.0 times both estimates. Copies with the sources scaled to put the static ratio at 0.89 and 1.11 fail their runs, and at 0.91 and 1.09 pass. Two runs of the bench give the same static rms, jitter and mean crossing. A deck of one trnoise source through an RC, tests/cases/jitter_trnoise.sp, gives a different rms on each run. Three runs with bharal::spice::run read 273.9, 254.6 and 284.7 mV.
 
 ### After extraction
 
 The jitter report run's tables, at tt, 27 C on signoff's extracted netlist:
 
-JITTERTABLES
+| noise analysis rms (mV) | static rms (mV) | ratio | density per input (pA/sqrt(Hz)) | pulse (uA) | peak (mV) | SNR | jitter (ps) |
+|---|---|---|---|---|---|---|---|
+| 0.7686 | 0.7672 | 0.9982 | 8.287 | 28.34 | 76.85 | 99.99 | 2.708 |
 
-The static rms lies within 0.2 % of the noise analysis' rms. That rms over the 10 MHz transimpedance, 0.76860 mV over 3.8012 kOhm, is 202.20 nA, the noise bench's input_noise at the point in the same run. The jitter of 2.708 ps meets the row of at most 10 ps. bharal:stretch:tia:jitter has left signoff/pending.
+| estimate | from | value (ps) | jitter over estimate |
+|---|---|---|---|
+| t_r / SNR | rise 281.0 ps, SNR 99.99 | 2.811 | 0.964 |
+| sigma_v / slope | 0.7686 mV over 0.2675 mV/ps | 2.873 | 0.943 |
 
-bharal::jitter::check (lib/bharal/jitter.tcl) holds the jitter within 30 % of both estimates, and the report script fails where it misses. For a Gaussian both estimates are nearly one: its 10 to 90 % rise is 1.687 sigma and its slope at the half point 0.589 of the peak per sigma, so t_r / SNR = 1.687 sigma / SNR and sigma_v / slope = 1.699 sigma / SNR. tests/jitter.test holds the check just inside and just past 30 % on each side of each estimate, and fails a falling slope, a mean crossing more than one jitter from the noiseless crossing on either side, and missing or garbled figures.
+The crossings' mean lies at +73.48 ps from the centre, the noiseless pulse's crossing at +73.50 ps.
+
+The static rms lies within 0.2 % of the noise analysis' rms. That rms over the 10 MHz transimpedance, 0.76860 mV over 3.8012 kOhm, is 202.20 nA, the noise bench's input_noise at the point in the same run to five digits. The jitter of 2.708 ps meets the row of at most 10 ps. bharal:stretch:tia:jitter has left signoff/pending.
+
+bharal::jitter::check (lib/bharal/jitter.tcl) holds the jitter within 30 % of both estimates, and the report script fails where it misses. For a Gaussian the two estimates nearly agree: its 10 to 90 % rise is 1.687 sigma and its slope at the half point 0.589 of the peak per sigma, so t_r / SNR = 1.687 sigma / SNR and sigma_v / slope = 1.699 sigma / SNR. tests/jitter.test holds the check just inside and just past 30 % on each side of each estimate, and fails a falling slope, a mean crossing more than one jitter from the noiseless crossing on either side, and missing or garbled figures.
 
 ### Time
 
-One run of the bench at the commit of the jitter CI run, with bharal::spice::run on one core held by `taskset`, took ALONEX s on that run's extracted netlist and ALONES s on the schematic. In the jitter CI run signoff's jitter run took SIGNOFFJ s, from its run folder's file times, and the spec check SPECCI s on the two cores.
+One run of the bench from the jitter CI run's clone, with bharal::spice::run on one core held by `taskset`, took 247.5 s on that run's extracted netlist and 42.1 s on the schematic. Two earlier runs of the same deck, on the extracted netlist of a sign-off of the same layout in a copy of the working tree and on the schematic, took 199.9 s and 31.0 s, so the time varies by a fifth or more between runs on this machine. In the jitter CI run signoff's jitter run took 209.6 s, from its run folder's file times, and the spec check 479 s on the two cores.
 
 ## CI time
+
+The jitter CI run took 17 min 18 s of wall time on two cores, 2 min 26 s more than the walk's CI run below. 1031 tests passed and none failed, the two listed misses ran apart, and the verdict was SIGNOFF PASS. Signoff's spec check took 479 s against 309 s, and its fault 220 s. Signoff started the jitter run of 209.6 s last, as the other runs ended, and it ran alone on one core for its last 200 s, by the run folders' file times. The run stays well within the plan's 45 minutes on a two-core machine.
 
 The CI run took 14 min 52 s of wall time on two cores, against 10 min 8 s before the walk bench, the figure that the walk issue gives. 981 tests passed and none failed, the two listed misses ran apart, and the verdict was SIGNOFF PASS. Within the run signoff's spec check took 309 s and its fault 258 s, and the prediction check 60.9 s on 2 jobs.
 

@@ -103,13 +103,13 @@ The design review of the plan, in its section on the sizer search, the predictio
    * - R15
      - 200 jitter pulses at the walk bench's 20 ns spacing make 4 us of transient with 50 ps noise steps, about 9.7 minutes a run on the schematic, before extraction slows it.
      - medium
-     - The pulses come 5 ns apart, 1 us in all, since the output settles within 3 ns of even the 200 uA pulse. The bench also writes its Gaussian as a closed form of time instead of a PWL. A PWL's breakpoints every 5 ps cost ngspice about five steps each. In a trial copy, 40 ns of the static case on signoff's extracted netlist took 17444 time points with the PWL and 3995 with the closed form. The bench is timed on the extracted netlist before it joins signoff.
+     - The pulses come 5 ns apart, 1 us in all, since the output settles within 3 ns of even the 200 uA pulse. The bench also writes its Gaussian as a closed form of time instead of a PWL. A PWL's breakpoints every 5 ps cost ngspice about five steps each. In a trial copy outside the repository, run once each way with bharal::spice::run, 40 ns of the static case on signoff's extracted netlist took 17444 time points with the PWL and 3995 with the closed form. The bench is timed on the extracted netlist before it joins signoff.
      - reports/tia/timing.md, section Jitter, gives the bench's time on one core on signoff's extracted netlist and on the schematic, and CI's time on two cores with the bench in signoff.
    * - R16
      - trnoise does not repeat under a seed: two runs of the same TIA deck gave 20.82 and 21.18 mV rms. A repeatability test that allows "say why not" can never fail.
      - low
      - The gated bench uses Gaussian trrandom sources with a 50 ps step, which repeat, and says why in its deck. trnoise runs once in the characterisation as a cross-check.
-     - tests/benches_timing.test: benches-timing-jitter-2.1 runs the bench twice on its stand-in and gets the same static rms, jitter and mean crossing, and benches-timing-jitter-2.2 runs a trnoise deck twice and gets two figures. The trnoise cross-check belongs to the characterisation, which is not built yet.
+     - tests/benches_timing.test: benches-timing-jitter-2.1 runs the bench twice on its stand-in and gets the same static rms, jitter and mean crossing, and benches-timing-jitter-2.2 runs a trnoise deck twice and gets two different figures. The trnoise cross-check belongs to the characterisation, which is not built yet.
 
 Review of the layout-aware sizing
 ---------------------------------

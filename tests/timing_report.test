@@ -101,6 +101,14 @@ test timing-report-jitter-5 {a jitter log that differs from values.csv fails} -b
     timing_report_test::run --signoff [timing_report_test::signoff jitter_differs {} {} {{jitter_ps = 2.7083372552e+00} {jitter_ps = 2.8083372552e+00}}]
 } -returnCodes error -match glob -result {timing: *prints a jitter of 2.8083372552e+00 ps, not the 2.7083372552 ps of *values.csv*}
 
+test timing-report-jitter-6 {two jitter lines fail} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff jitter_twice {{jitter,tt temp=27,2.7083372552,ps,layout} "jitter,tt temp=27,2.7083372552,ps,layout\njitter,tt temp=27,2.7083372552,ps,layout"}]
+} -returnCodes error -match glob -result {timing: *values.csv holds 2 jitter lines, not one at tt, 27 C*}
+
+test timing-report-jitter-7 {a garbled figure in the jitter log fails} -body {
+    timing_report_test::run --signoff [timing_report_test::signoff jitter_log_garbled {} {} {{slope_mv_per_ps = 2.6749389119e-01} {slope_mv_per_ps = 2.67493x9119e-01}}]
+} -returnCodes error -match glob -result {timing: *jitter/tt_temp_27/run.log prints no slope_mv_per_ps*}
+
 test timing-report-6 {an unknown option fails with the usage} -body {
     timing_report_test::run --corner tt
 } -returnCodes error -match glob -result {usage: tclsh reports/tia/timing.tcl ?--signoff DIR? ?--jobs N?*}

@@ -121,7 +121,7 @@ The jitter bench drives the TIA as the other timing benches do, with a noise sou
 - **Pulse.** A Gaussian of 300 ps FWHM in every period but the first. `bin/bharal pulses` writes it as a closed form of time rather than a PWL (design review R15). Two noiseless runs of one pulse set its amplitude so that its peak is 100 times the noise analysis' rms, the first at 2 uA, where the amplifier is linear, and the second correcting for the amplifier's compression. A third noiseless run gives the threshold at half the peak, the crossing there, and the slope as the chord from 45 to 55 % of the peak.
 - **Pulse train.** 200 pulses with the noise, 5 ns apart, 1005 ns in all. Each crossing is the first rising crossing of the threshold in the pulse's own period, less its centre. jitter_ps is the crossings' standard deviation over 199 degrees of freedom, and cross_ps their mean.
 
-The run's length is a count of periods, and its transient steps are fixed at 5 ps for output and at most 50 ps. Within a pulse ngspice's own error control keeps the steps shorter. A trial copy of a draft of the deck with the maximum step held to 5 ps read a jitter of 2.5305 ps on the schematic at tt, 27 C, against 2.5291 ps for the draft and for the committed deck, and the noiseless crossing 0.2 ps later. The trial took 98 s and the draft 46 s.
+The run's length is a count of periods, and its transient steps are fixed at 5 ps for output and at most 50 ps. Within a pulse ngspice's own error control keeps the steps shorter. A trial copy of a draft of the deck outside the repository, with the maximum step held to 5 ps and run once with bharal::spice::run before 7b539d3, read a jitter of 2.5305 ps on the schematic at tt, 27 C, against 2.5291 ps for the draft and for the committed deck, and the noiseless crossing 0.2 ps later. The trial took 98 s and the draft 46 s.
 
 ### Stand-in
 
@@ -137,7 +137,7 @@ tests/benches_timing.test runs the bench on tests/cases/tia_jitter_pole.spice, t
 | slope, 45 to 55 % | 0.11400 mV/ps | 0.11344 mV/ps |
 | jitter | 2.595 ps | 2.622 ps |
 
-The jitter of 200 pulses carries a statistical error of 1/sqrt(398), 5 %, so the test holds it within 15 %. Two deliberate test bugs, applied to copies of the bench as patches, read the crossings on the falling edge and double the jitter. bharal::jitter::check, given under After extraction, fails both: the first puts the crossings' mean at +449.1 ps against the noiseless crossing's -53.6 ps, and the second reads 2.0 times both estimates. Copies with the sources scaled to put the static ratio at 0.89 and 1.11 fail their runs, and at 0.91 and 1.09 pass. Two runs of the bench give the same static rms, jitter and mean crossing. A deck of one trnoise source through an RC, tests/cases/jitter_trnoise.sp, gives a different rms on each run. Three runs with bharal::spice::run read 273.9, 254.6 and 284.7 mV.
+The jitter of 200 pulses carries a statistical error of 1/sqrt(398), 5 %, so the test holds it within 15 %. Two deliberate test bugs, applied to copies of the bench as patches, read the crossings on the falling edge and double the jitter. bharal::jitter::check, given under After extraction, fails both: the first puts the crossings' mean at +449.1 ps against the noiseless crossing's -53.6 ps, and the second reads 2.0 times both estimates. Copies with the sources scaled to put the static ratio at 0.89 and 1.11 fail their runs, and at 0.91 and 1.09 pass. Two runs of the bench give the same static rms, jitter and mean crossing. A deck of one trnoise source through an RC, tests/cases/jitter_trnoise.sp, gives a different rms on each run. Three runs of it with bharal::spice::run, in the working tree before 7b539d3, read 273.9, 254.6 and 284.7 mV.
 
 ### After extraction
 

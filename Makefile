@@ -12,7 +12,7 @@ BENCHES := ac noise startup powerdown walk jitter
 # their results and does not fail on them.
 LISTED_MISSES := devices.test:devices-simulation-wide-2 size_simulation.test:size-simulation-peaking
 
-.PHONY: all size predict predict-extracted timing netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
+.PHONY: all size predict predict-extracted timing characterise netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
 
 all: size netlist layout benches
 
@@ -32,6 +32,11 @@ predict-extracted:
 # The tables of reports/tia/timing.md and its plot, from signoff's last run.
 timing: netlist/tia.spice
 	tclsh reports/tia/timing.tcl
+
+# The characterisation of reports/tia/characterisation.md on signoff's extracted netlist of its last
+# run, or on the schematic when there is none, with JOBS runs side by side (all cores by default).
+characterise: netlist/tia.spice
+	bin/bharal characterise tia $(if $(JOBS),--jobs $(JOBS))
 
 # SCHEMATIC AND NETLIST
 netlist: netlist/tia.spice

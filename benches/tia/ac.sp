@@ -34,6 +34,8 @@ print out_dc_v x_dc_v tail1_v tail2_v tail3_v
 * DIFFERENTIAL DRIVE
 ac dec 100 1k 10g
 let zt_mag = mag(v(OUTP)-v(OUTN))
+* The curve goes to zt.txt in the run folder for the characterisation's plot.
+wrdata zt.txt zt_mag
 * Measures append their lines to measures.txt in the run folder, since sign-off takes every printed name = value line for a figure.
 meas ac zt_10meg find zt_mag at=10meg >> measures.txt
 let zt_kohm = zt_10meg/1e3

@@ -27,7 +27,8 @@ foreach device m1 m3 m6
   let {$device}_cgd = @n.xdut.x{$device}.nsg13_lv_nmos[cgd] + @n.xdut.x{$device}.nsg13_lv_nmos[cgdol]
   let {$device}_cdd = @n.xdut.x{$device}.nsg13_lv_nmos[cdd] + @n.xdut.x{$device}.nsg13_lv_nmos[cgdol] + @n.xdut.x{$device}.nsg13_lv_nmos[cjd]
   let {$device}_sid = @n.xdut.x{$device}.nsg13_lv_nmos[sid]
-  print {$device}_gm {$device}_gds {$device}_cgg {$device}_cgd {$device}_cdd {$device}_sid
+  let {$device}_id = @n.xdut.x{$device}.nsg13_lv_nmos[ids]
+  print {$device}_gm {$device}_gds {$device}_cgg {$device}_cgd {$device}_cdd {$device}_sid {$device}_id
 end
 
 * HALF CIRCUIT RESISTORS

@@ -4,7 +4,7 @@ namespace eval bharal {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {params spice schematic tables crosscheck equations smallsignal values devices openloop size_tia size_search size_layout predict pulses jitter} {
+foreach part {params spice schematic tables crosscheck equations smallsignal values devices openloop size_tia size_search size_layout predict pulses jitter characterise} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -1,12 +1,12 @@
 # Plots of the TIA's characterisation. bharal characterise tia writes the data and runs this from
-# the project's root with folder, run and limit set.
+# the project's root with folder, figures, run and limit set.
 
 set terminal pngcairo size 800,420 font ",9"
 set grid
 corners = "tt ff ss fs sf"
 
 # TRANSIMPEDANCE AGAINST FREQUENCY
-set output "doc/figures/tia_zt_corners.png"
+set output figures."/tia_zt_corners.png"
 set title "Transimpedance at 27 C, ".run
 set logscale x
 set format x "10^{%T}"
@@ -20,7 +20,7 @@ set format x "%g"
 set xrange [*:*]
 
 # OFFSET HISTOGRAM
-set output "doc/figures/tia_offset_histogram.png"
+set output figures."/tia_offset_histogram.png"
 set title "Output offset of 40 samples at tt, 27 C, input pair alone, ".run
 set xlabel "differential output offset (mV)"
 set ylabel "samples"
@@ -32,7 +32,7 @@ set key off
 plot folder."/offset_tt.txt" using (bin($1)):(1.0) smooth frequency with boxes
 
 # BANDWIDTH OVER THE CROSSED CORNERS
-set output "doc/figures/tia_bandwidth_crossed.png"
+set output figures."/tia_bandwidth_crossed.png"
 set terminal pngcairo size 1000,460 font ",8"
 set title "Bandwidth over the crossed corners (MOS/rppd/cap\\_cmim), ".run
 set xlabel ""

@@ -471,9 +471,13 @@ proc bharal::characterise::worst {values bound} {
 }
 
 # REPORT
-# Writes OUT/tables.md and the plots' data, draws the plots into doc/figures/ and fails on a
-# Monte Carlo sigma away from its hand calculation or a trnoise jitter away from the trrandom one.
-proc bharal::characterise::report {meta runs out} {
+# Writes OUT/tables.md and the plots' data, draws the plots into FIGURES (doc/figures/ unless
+# given), and fails on a Monte Carlo sigma away from its hand calculation or a trnoise jitter away
+# from the trrandom one.
+proc bharal::characterise::report {meta runs out {figures ""}} {
+    if {$figures eq ""} {
+        set figures [file join $bharal::root doc figures]
+    }
     variable crossed_rows
     variable sections
     variable pelgrom_factor
@@ -522,9 +526,9 @@ proc bharal::characterise::report {meta runs out} {
         lappend lines "### $bench" "" "| corner | temp (C) | [join $names { | }] |" "|---|---|[string repeat ---| [llength $names]]"
         foreach corner $corners {
             foreach temp $temps {
-                set figures [apply $get point $bench $corner $temp]
+                set printed [apply $get point $bench $corner $temp]
                 set cells [lmap name $names {
-                    expr {[dict exists $figures $name] ? [bharal::characterise::show [dict get $figures $name]] : "none"}
+                    expr {[dict exists $printed $name] ? [bharal::characterise::show [dict get $printed $name]] : "none"}
                 }]
                 lappend lines "| $corner | $temp | [join $cells { | }] |"
             }
@@ -538,8 +542,8 @@ proc bharal::characterise::report {meta runs out} {
     set cross [bharal::characterise::trnoise_check [dict get $trrandom jitter_ps] [dict get $trnoise jitter_ps] [dict get $meta pulses]]
     lappend lines "## Jitter with trnoise at tt, 27 C" "" \
         "| source | jitter_ps | cross_ps | noise_mv | static_mv | static_ratio |" "|---|---|---|---|---|---|"
-    foreach {name figures} [list trrandom $trrandom trnoise $trnoise] {
-        lappend lines "| $name | [join [lmap figure {jitter_ps cross_ps noise_mv static_mv static_ratio} {bharal::characterise::show [dict get $figures $figure]}] { | }] |"
+    foreach {name printed} [list trrandom $trrandom trnoise $trnoise] {
+        lappend lines "| $name | [join [lmap figure {jitter_ps cross_ps noise_mv static_mv static_ratio} {bharal::characterise::show [dict get $printed $figure]}] { | }] |"
     }
     lappend lines "" [format "The trnoise jitter differs by %s ps. Over %d pulses each jitter has a standard error of jitter / sqrt(2 (%d - 1)), and their difference %s ps, so the limit is %g of them, %s ps." \
         [bharal::characterise::show [dict get $cross difference]] [dict get $meta pulses] [dict get $meta pulses] \
@@ -661,10 +665,10 @@ proc bharal::characterise::report {meta runs out} {
     }
     bharal::characterise::write [file join $plots bandwidth_crossed.txt] [join $rows \n]
     set title [string map {` {} _ {\\\\_}} $run]
-    bharal::characterise::draw $plots $title [dict get $limits rows bandwidth limit]
+    bharal::characterise::draw $plots $figures $title [dict get $limits rows bandwidth limit]
 
     bharal::characterise::write [file join $out tables.md] [join $lines \n]
-    puts "Tables in [file join $bharal::characterise::folder tables.md], plots in doc/figures/"
+    puts "Tables in [file join $out tables.md], plots in $figures"
     if {[llength $misses] > 0} {
         error "characterise: the characterisation fails\n[join $misses \n]"
     }
@@ -696,7 +700,7 @@ proc bharal::characterise::write {path text} {
 }
 
 # PLOTS
-proc bharal::characterise::draw {plots title limit} {
+proc bharal::characterise::draw {plots figures title limit} {
     if {[auto_execok gnuplot] eq ""} {
         error "characterise: gnuplot is not on the path"
     }
@@ -704,7 +708,7 @@ proc bharal::characterise::draw {plots title limit} {
     set here [pwd]
     cd $bharal::root
     try {
-        exec gnuplot -e "folder='$plots'; run='$title'; limit=$limit" $script 2>@1
+        exec gnuplot -e "folder='$plots'; figures='$figures'; run='$title'; limit=$limit" $script 2>@1
     } on error message {
         error "characterise: gnuplot failed ($message)"
     } finally {

@@ -109,7 +109,7 @@ The design review of the plan, in its section on the sizer search, the predictio
      - trnoise does not repeat under a seed: two runs of the same TIA deck gave 20.82 and 21.18 mV rms. A repeatability test that allows "say why not" can never fail.
      - low
      - The gated bench uses Gaussian trrandom sources with a 50 ps step, which repeat, and says why in its deck. trnoise runs once in the characterisation as a cross-check.
-     - tests/benches_timing.test: benches-timing-jitter-2.1 runs the bench twice on its stand-in and gets the same static rms, jitter and mean crossing, and benches-timing-jitter-2.2 runs a trnoise deck twice and gets two different figures. The trnoise cross-check belongs to the characterisation, which is not built yet.
+     - tests/benches_timing.test: benches-timing-jitter-2.1 runs the bench twice on its stand-in and gets the same static rms, jitter and mean crossing, and benches-timing-jitter-2.2 runs a trnoise deck twice and gets two different figures. The characterisation runs the jitter bench once more with trnoise in a deck of its own and holds its jitter to the trrandom one (reports/tia/characterisation.md, section Jitter with trnoise).
 
 Review of the layout-aware sizing
 ---------------------------------

@@ -7,7 +7,7 @@ corners = "tt ff ss fs sf"
 
 # TRANSIMPEDANCE AGAINST FREQUENCY
 set output figures."/tia_zt_corners.png"
-set title "Transimpedance at 27 C, ".run
+set title "Transimpedance at 27 C\n".run
 set logscale x
 set format x "10^{%T}"
 set xrange [1e6:1e10]
@@ -21,12 +21,12 @@ set xrange [*:*]
 
 # OFFSET HISTOGRAM
 set output figures."/tia_offset_histogram.png"
-set title "Output offset of 40 samples at tt, 27 C, input pair alone, ".run
+set title "Output offset of 40 samples at tt, 27 C, input pair alone\n".run
 set xlabel "differential output offset (mV)"
 set ylabel "samples"
 set style fill solid 0.5
-set boxwidth 0.9 relative
 width = 0.5
+set boxwidth 0.9 * width absolute
 bin(x) = width * floor(x / width) + width / 2
 set key off
 plot folder."/offset_tt.txt" using (bin($1)):(1.0) smooth frequency with boxes
@@ -34,11 +34,12 @@ plot folder."/offset_tt.txt" using (bin($1)):(1.0) smooth frequency with boxes
 # BANDWIDTH OVER THE CROSSED CORNERS
 set output figures."/tia_bandwidth_crossed.png"
 set terminal pngcairo size 1000,460 font ",8"
-set title "Bandwidth over the crossed corners (MOS/rppd/cap\\_cmim), ".run
+set title "Bandwidth over the crossed corners (MOS/rppd/cap\\_cmim)\n".run
 set xlabel ""
 set ylabel "bandwidth (MHz)"
 set xtics rotate by 90 right
 set xrange [0:46]
+set yrange [0:*]
 set key top right
 plot folder."/bandwidth_crossed.txt" using 1:6:xtic(2) with linespoints pt 7 ps 0.6 title "85 C", \
      "" using 1:5 with linespoints pt 7 ps 0.6 title "27 C", \

@@ -360,7 +360,7 @@ proc bharal::characterise::kit_mismatch {path} {
 # offset to the output, Zt / (2 RF) with both inputs open.
 proc bharal::characterise::pelgrom {pair kit gmid gain} {
     foreach {name value} [list gm/ID $gmid gain $gain] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![string is double -strict $value] || !($value > 0)} {
             error "characterise: the hand calculation's $name is \"$value\", not a positive number"
         }
     }
@@ -407,7 +407,7 @@ proc bharal::characterise::pelgrom {pair kit gmid gain} {
 proc bharal::characterise::pelgrom_check {sigma hand} {
     variable pelgrom_factor
     foreach {name value} [list "Monte Carlo sigma" $sigma "hand calculation" $hand] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![string is double -strict $value] || !($value > 0)} {
             error "characterise: the $name is \"$value\", not a positive number"
         }
     }
@@ -423,7 +423,7 @@ proc bharal::characterise::pelgrom_check {sigma hand} {
 proc bharal::characterise::trnoise_check {trrandom trnoise pulses} {
     variable trnoise_errors
     foreach {name value} [list "trrandom jitter" $trrandom "trnoise jitter" $trnoise] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![string is double -strict $value] || !($value > 0)} {
             error "characterise: the $name is \"$value\", not a positive number"
         }
     }
@@ -633,13 +633,18 @@ proc bharal::characterise::report {meta runs out {figures ""}} {
 
     # SIGNOFF'S OFFSET ROW
     set values_file [file join $bharal::root build signoff tia spec values.csv]
+    set rows {}
     if {[file readable $values_file]} {
         foreach line [split [bharal::params::slurp $values_file] \n] {
             if {[string match offset_sigma,* $line]} {
-                lappend lines "Signoff's offset row in its last run, with every device mismatched: $line" ""
+                lappend rows "`$line`"
             }
         }
     }
+    if {[llength $rows] == 0} {
+        set rows [list "none, since build/signoff/tia/spec/values.csv is missing or holds no offset_sigma line"]
+    }
+    lappend lines "Signoff's offset row in its last run, with every device mismatched: [join $rows {, }]." ""
 
     # PLOTS
     set plots [file join $out plots]

@@ -299,7 +299,7 @@ proc characterise_test::results {out args} {
         }
         lappend runs $job
     }
-    set meta [dict create netlist netlist/tia.spice kind schematic jobs 2 cores 2 seconds 10.0 commit test \
+    set meta [dict create netlist netlist/tia.spice kind extracted jobs 2 cores 2 seconds 10.0 commit test \
         runs [llength $runs] pair $pair kit $kit pulses 200]
     return [list $meta $runs $hand]
 }
@@ -327,7 +327,7 @@ test characterise-report-1.2 {the pairing row finds the crossed corner below the
     set row
 } -result {| bandwidth | 27 | min 700 | 1000 at tt typ typ | 950 at ss wcs typ | 5.0 % | 0 of 45 |}
 
-test characterise-report-1.3 {the three plots are drawn} -body {
+test characterise-report-1.3 {the three plots are drawn, under a title that names signoff's netlist} -body {
     characterise_test::report
     lmap name {tia_zt_corners tia_offset_histogram tia_bandwidth_crossed} {
         file size [file join $characterise_test::folder figures $name.png]

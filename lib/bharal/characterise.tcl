@@ -669,7 +669,7 @@ proc bharal::characterise::report {meta runs out {figures ""}} {
         }
     }
     bharal::characterise::write [file join $plots bandwidth_crossed.txt] [join $rows \n]
-    set title [string map {` {} _ {\\\\_}} $run]
+    set title [string map {` {} _ {\\\\_} ' ''} $run]
     bharal::characterise::draw $plots $figures $title [dict get $limits rows bandwidth limit]
 
     bharal::characterise::write [file join $out tables.md] [join $lines \n]
@@ -705,6 +705,7 @@ proc bharal::characterise::write {path text} {
 }
 
 # PLOTS
+# TITLE goes into a gnuplot string in single quotes, so each quote in it must be doubled.
 proc bharal::characterise::draw {plots figures title limit} {
     if {[auto_execok gnuplot] eq ""} {
         error "characterise: gnuplot is not on the path"

@@ -363,5 +363,17 @@ test characterise-report-2.5 {a missing curve fails} -body {
     bharal::characterise::report $meta $runs $out [file join $characterise_test::folder figures]
 } -returnCodes error -match glob -result {characterise: the ac run at ss, 27 C left no curve *zt.txt}
 
+# RUNS SIDE BY SIDE
+test characterise-execute-1.1 {a failed run comes back as a failure, the good one with its figures} -body {
+    set out [file join $characterise_test::folder execute]
+    set divider [file join $characterise_test::cases runner_divider.spice]
+    set plan [list \
+        [bharal::characterise::job $out point good [file join $characterise_test::cases runner_good.sp] $divider tt 27] \
+        [bharal::characterise::job $out point error [file join $characterise_test::cases runner_error_line.sp] $divider ss 85]]
+    lassign [bharal::characterise::execute $plan 2] runs failures
+    list [lmap run $runs {dict get $run status}] [dict keys [dict get [lindex $runs 0] value]] [llength $failures] \
+        [string match {point error at ss, 85 C: spice: *} [lindex $failures 0]]
+} -result {{ok error} mid_v 1 1}
+
 file delete -force $characterise_test::folder
 cleanupTests

@@ -3,6 +3,38 @@
 namespace eval bharal::characterise {
     # Input nets, whose gates make the input pair.
     variable inputs {INP INN}
+
+    # Benches at the corner points, longest first so that the cores stay busy to the end.
+    variable benches {jitter walk pulse startup noise ac powerdown offset}
+
+    # Crossed passive sections and the benches that run at each.
+    variable sections {typ bcs wcs}
+    variable crossed_benches {ac noise}
+
+    # Monte Carlo seeds.
+    variable seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40}
+    variable mismatch_temp 27
+
+    # signoff's extracted netlist of its last run, and the schematic.
+    variable extracted_netlist build/signoff/tia/netlists/tia.spice
+    variable schematic_netlist netlist/tia.spice
+    variable folder build/characterise/tia
+
+    # The kit's mismatch parameters of the MOS devices.
+    variable mismatch_file libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib
+
+    # The Monte Carlo's sigma must lie within this factor of the hand calculation either way.
+    variable pelgrom_factor 1.4
+
+    # The trnoise jitter must lie within this many standard errors of the difference.
+    variable trnoise_errors 3
+
+    # Rows that the crossed corners bear on, as figure, row and bound.
+    variable crossed_rows {
+        ac.zt_kohm transimpedance min
+        ac.bw_mhz bandwidth min
+        noise.in_na input_noise max
+    }
 }
 
 # INPUT PAIR ALONE
@@ -75,32 +107,12 @@ proc bharal::characterise::number {text} {
     error "characterise: \"$text\" is not a number"
 }
 
-namespace eval bharal::characterise {
-    # Benches at the corner points, longest first so that the cores stay busy to the end.
-    variable benches {jitter walk pulse startup noise ac powerdown offset}
-
-    # Crossed passive sections and the benches that run at each.
-    variable sections {typ bcs wcs}
-    variable crossed_benches {ac noise}
-
-    # Monte Carlo seeds.
-    variable seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40}
-    variable mismatch_temp 27
-
-    # signoff's extracted netlist of its last run, and the schematic.
-    variable extracted_netlist build/signoff/tia/netlists/tia.spice
-    variable schematic_netlist netlist/tia.spice
-    variable folder build/characterise/tia
-
-    # The kit's mismatch parameters of the MOS devices.
-    variable mismatch_file libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib
-}
-
 # COMMAND
 proc bharal::characterise::main {args} {
     variable extracted_netlist
     variable schematic_netlist
     variable folder
+    variable mismatch_file
     set usage "usage: bharal characterise tia ?--jobs N? ?--schematic? ?--report?"
     set report_only [expr {"--report" in $args}]
     set schematic [expr {"--schematic" in $args}]
@@ -142,28 +154,18 @@ proc bharal::characterise::main {args} {
             set kind schematic
             puts "Characterising the schematic's netlist $netlist, since there is no extracted netlist $extracted_netlist from a sign-off"
         }
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "characterise: PDK_ROOT is not set"
+        }
         file delete -force $out
         file mkdir $out
         set limits [bharal::size::limits [file join $bharal::root signoff tia.limits.toml]]
         lassign [bharal::characterise::plan $limits [file join $bharal::root $netlist] $out] plan pair
-        variable mismatch_file
         set kit [bharal::characterise::kit_mismatch [file join $::env(PDK_ROOT) $bharal::spice::kit $mismatch_file]]
         puts "[llength $plan] runs on $jobs jobs"
         set start [clock milliseconds]
-        set outcomes [bharal::spice::run_side_by_side [lmap job $plan {dict get $job run}] $jobs]
+        lassign [bharal::characterise::execute $plan $jobs] runs failures
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-        set runs {}
-        set failures {}
-        foreach job $plan outcome $outcomes {
-            lassign $outcome status value
-            dict unset job run
-            dict set job status $status
-            dict set job value $value
-            lappend runs $job
-            if {$status ne "ok"} {
-                lappend failures "[bharal::characterise::describe $job]: $value"
-            }
-        }
         set meta [dict create netlist $netlist kind $kind jobs $jobs cores [bharal::tables::cores] \
             seconds $seconds commit [bharal::characterise::commit] runs [llength $runs] pair $pair \
             kit $kit pulses [bharal::characterise::pulses [file join $bharal::root benches tia jitter.sp]]]
@@ -182,6 +184,26 @@ proc bharal::characterise::main {args} {
     }
     lassign [bharal::params::slurp $results_file] meta runs
     bharal::characterise::report $meta $runs $out
+}
+
+# RUNS SIDE BY SIDE
+# Returns each job of PLAN with its status and value in place of its run, and a line for each
+# run that failed.
+proc bharal::characterise::execute {plan jobs} {
+    set outcomes [bharal::spice::run_side_by_side [lmap job $plan {dict get $job run}] $jobs]
+    set runs {}
+    set failures {}
+    foreach job $plan outcome $outcomes {
+        lassign $outcome status value
+        dict unset job run
+        dict set job status $status
+        dict set job value $value
+        lappend runs $job
+        if {$status ne "ok"} {
+            lappend failures "[bharal::characterise::describe $job]: $value"
+        }
+    }
+    return [list $runs $failures]
 }
 
 # COMMIT OF THE RUN
@@ -292,21 +314,6 @@ proc bharal::characterise::trnoise_deck {deck path} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-namespace eval bharal::characterise {
-    # The Monte Carlo's sigma must lie within this factor of the hand calculation either way.
-    variable pelgrom_factor 1.4
-
-    # The trnoise jitter must lie within this many standard errors of the difference.
-    variable trnoise_errors 3
-
-    # Rows that the crossed corners bear on, as figure, row and bound.
-    variable crossed_rows {
-        ac.zt_kohm transimpedance min
-        ac.bw_mhz bandwidth min
-        noise.in_na input_noise max
-    }
 }
 
 # STATISTICS

@@ -15,7 +15,7 @@ The TIA of designs/tia/params.tcl is judged for time-of-flight work by its respo
 Both benches drive the floating source from INN to INP with 0.5 pF per input and 50 fF per output, as the other benches do, and start from the operating point.
 
 - **Pulses.** Each pulse is a Gaussian of sigma = 300 ps / (2 sqrt(2 ln 2)) = 127.40 ps. `bin/bharal pulses` writes it into each deck as a PWL from lib/bharal/pulses.tcl, sampled every 5 ps within 640 ps (5 sigma) of its centre, and zero one step beyond and between pulses. The breakpoints hold ngspice to 5 ps steps through each pulse, and between pulses it steps up to 200 ps. Two trial copies of the deck outside the repository, one with the Gaussians as a B source and ngspice's steps held to 5 ps throughout and one with this PWL, read the same walk within 0.07 ps on the schematic at tt, 27 C, and took 8.2 s and 1.9 s. `bin/bharal pulses --check` fails when a committed deck differs from what the generator writes, and tests/benches_timing.test runs it.
-- **Pulse bench.** A 2 uA pulse at 5 ns and a 200 uA pulse at 25 ns. It prints each one's output peak, 10 to 90 % rise time and FWHM, all from the differential output less its value at 2 ns. Signoff runs only the benches that a row reads, so this bench runs in the report run and in `make characterise` when it is built, not in signoff.
+- **Pulse bench.** A 2 uA pulse at 5 ns and a 200 uA pulse at 25 ns. It prints each one's output peak, 10 to 90 % rise time and FWHM, all from the differential output less its value at 2 ns. Signoff runs only the benches that a row reads, so this bench runs in the report run and in `make characterise`, not in signoff.
 - **Walk bench.** Pulses of 2, 6.3, 20, 63 and 200 uA peak at 5, 25, 45, 65 and 85 ns. The threshold is half the output peak of the 2 uA pulse. Each pulse's crossing is its first rising-edge crossing of the threshold within its own 20 ns window, less its centre, and walk_ps is the greatest crossing less the least. The bench prints each pulse's output peak beside its crossing. A 2 uA pulse that goes negative at the output prints no walk, and its echoed line fails the run.
 
 The Gaussian alone crosses A1 / (2 A) of its peak sqrt(2 ln(2 A / A1)) sigma before its centre, so over these pulses it walks (3.2552 - 1.1774) sigma = 264.71 ps. That leaves the amplifier 35.29 ps of the 300 ps row.
@@ -174,5 +174,5 @@ The walk bench adds 15 runs on the extracted netlist to the spec check, which to
 
 - The walk row misses at all 15 points after extraction, by 12.1 to 28.0 ps (section Walk after extraction).
 - The pulse bench is not in signoff's configuration, since signoff runs only the benches that a row reads. Its figures here are at tt, 27 C only.
-- The jitter is measured at tt, 27 C only, the one point that the specification names. The characterisation will run it at every corner, with the trnoise cross-check. Neither is built yet.
+- Signoff measures the jitter at tt, 27 C only, the one point that the specification names. reports/tia/characterisation.md gives it at all 15 points, and the trnoise cross-check at tt, 27 C.
 - The sizer's walk search costs a second search in the first sizing of a specification with a walk row, and that search is not repeated in the layout passes, so the cost above holds for the fixed wiring estimate.

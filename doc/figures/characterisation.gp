@@ -40,7 +40,7 @@ set ylabel "bandwidth (MHz)"
 set xtics rotate by 90 right
 set xrange [0:46]
 set yrange [0:*]
-set key top right
+set key bottom right
 plot folder."/bandwidth_crossed.txt" using 1:6:xtic(2) with linespoints pt 7 ps 0.6 title "85 C", \
      "" using 1:5 with linespoints pt 7 ps 0.6 title "27 C", \
      "" using 1:4 with linespoints pt 7 ps 0.6 title "-40 C", \

@@ -4,7 +4,7 @@ Signoff holds the TIA of designs/tia/params.tcl to its rows at the five paired c
 
 ## The runs
 
-- **Characterisation run.** `taskset -c 2,3 make characterise JOBS=2` on a clean clone of commit c308d7a on the 8-core machine. The clone held build/signoff/tia from the CI run below, so the command ran on that sign-off's extracted netlist. Every table and plot in this note comes from this run unless it names another.
+- **Characterisation run.** `taskset -c 2,3 make characterise JOBS=2` on a clean clone of commit c308d7a on the 8-core machine. The clone held build/signoff/tia from the CI run below, so the command ran on that sign-off's extracted netlist. Every table and plot in this note comes from this run unless it names another. The plots were drawn again from the run's results by `bin/bharal characterise tia --report` at commit cb3d747, which moves the bandwidth plot's key below the curves.
 - **CI run.** `.ci/run` on a clean clone of commit dadbd7b with an empty HOME, held to six cores (`taskset -c 0,1,4-7`). It was green, with 1091 tests passed, none failed and SIGNOFF PASS, in 893 s. Its sign-off measured the offset row after extraction, and its extracted netlist is the one that the characterisation run read. The layout, the params file and the netlist are the same at c308d7a.
 - **Schematic run.** `bin/bharal characterise tia --schematic --jobs 4` on a clean clone of commit c308d7a, held to four cores. It gives the input pair's Monte Carlo on the schematic.
 - **Offset runs on the schematic.** `signoff sim signoff/tia.toml offset --schematic --corner tt --samples 40`, once in the CI run's clone and once in a worktree of commit e483dad to which we added benches/tia/offset.sp and its `[[bench]]` entry.

@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 
 BLOCKS := tia
-BENCHES := ac noise startup powerdown walk jitter
+BENCHES := ac noise startup powerdown walk jitter offset
 
 # Tests that fail and stay in as listed misses, as FILE:TEST. make check runs them apart, prints
 # their results and does not fail on them.

@@ -173,6 +173,6 @@ The walk bench adds 15 runs on the extracted netlist to the spec check, which to
 ## Known misses and limits
 
 - The walk row misses at all 15 points after extraction, by 12.1 to 28.0 ps (section Walk after extraction).
-- The pulse bench is not in signoff's configuration, since signoff runs only the benches that a row reads. Its figures here are at tt, 27 C only.
+- The pulse bench is not in signoff's configuration, since signoff runs only the benches that a row reads. Its figures here are at tt, 27 C only, and reports/tia/characterisation.md gives them at all 15 points after extraction.
 - Signoff measures the jitter at tt, 27 C only, the one point that the specification names. reports/tia/characterisation.md gives it at all 15 points, and the trnoise cross-check at tt, 27 C.
 - The sizer's walk search costs a second search in the first sizing of a specification with a walk row, and that search is not repeated in the layout passes, so the cost above holds for the fixed wiring estimate.

@@ -257,8 +257,9 @@ test characterise-statistics-1.2 {a sigma of one value fails} -body {
 
 # REPORT ON MADE-UP RESULTS
 # Every run of the plan on the schematic, with figures made up so that the hand calculation, the
-# trnoise check and the pairing each give a known answer. The crossed corner ss with rppd wcs and
-# cap_cmim typ reads 5 % less bandwidth than the paired ss.
+# trnoise check and the pairing each give a known answer. Among the crossed corners ss with rppd
+# wcs and cap_cmim typ reads 5 % less bandwidth than the paired corners, sf with bcs and wcs 5 %
+# more noise, and ff with wcs and bcs a transimpedance of 2.9 kOhm, below the 3.0 kOhm limit.
 proc characterise_test::results {out args} {
     set options [dict merge {sigma_scale 1.0 trnoise 2.5 fail ""} $args]
     file delete -force $out
@@ -285,10 +286,14 @@ proc characterise_test::results {out args} {
             mismatch,offset { set value [list vos_mv [expr {[dict get $job seed] % 2 ? $spread : -$spread}]] }
             op,op { set value {m1_gm 0.01 m1_id 0.001 rf_ohm 2000.0} }
             crossed,ac {
-                set bandwidth [expr {[dict get $job corner] eq "ss" && [dict get $job res] eq "wcs" && [dict get $job cap] eq "typ" ? 950.0 : 1000.0}]
-                set value [list zt_kohm 3.5 bw_mhz $bandwidth]
+                set place "[dict get $job corner] [dict get $job res] [dict get $job cap]"
+                set bandwidth [expr {$place eq "ss wcs typ" ? 950.0 : 1000.0}]
+                set transimpedance [expr {$place eq "ff wcs bcs" ? 2.9 : 3.5}]
+                set value [list zt_kohm $transimpedance bw_mhz $bandwidth]
             }
-            crossed,noise { set value {in_na 200.0} }
+            crossed,noise {
+                set value [list in_na [expr {"[dict get $job corner] [dict get $job res] [dict get $job cap]" eq "sf bcs wcs" ? 210.0 : 200.0}]]
+            }
             default { set value {x_unit 1.0} }
         }
         dict set job status ok
@@ -326,6 +331,18 @@ test characterise-report-1.2 {the pairing row finds the crossed corner below the
     regexp -line {^\| bandwidth \| 27 \|.*$} $tables row
     set row
 } -result {| bandwidth | 27 | min 700 | 1000 at tt typ typ | 950 at ss wcs typ | 5.0 % | 0 of 45 |}
+
+test characterise-report-1.4 {the pairing row finds the crossed corner above the paired one for a greatest} -body {
+    set tables [characterise_test::report]
+    regexp -line {^\| input_noise \| 85 \|.*$} $tables row
+    set row
+} -result {| input_noise | 85 | max 300 | 200 at tt typ typ | 210 at sf bcs wcs | 5.0 % | 0 of 45 |}
+
+test characterise-report-1.5 {the pairing row counts a crossed corner that misses the limit} -body {
+    set tables [characterise_test::report]
+    regexp -line {^\| transimpedance \| -40 \|.*$} $tables row
+    set row
+} -result {| transimpedance | -40 | min 3.0 | 3.5 at tt typ typ | 2.9 at ff wcs bcs | 17.1 % | 1 of 45 |}
 
 test characterise-report-1.3 {the three plots are drawn, under a title that names signoff's netlist} -body {
     characterise_test::report

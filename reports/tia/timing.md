@@ -47,7 +47,7 @@ The plot shows the walk bench's output on signoff's extracted netlist at tt, 27 
 
 ![Output of the walk bench's five pulses at tt, 27 C after extraction](timing_pulses.png)
 
-The amplifier leaves its linear range between the 20 and the 63 uA pulse. At tt, 27 C after extraction the 20 uA pulse peaks at 54.62 mV, 9.96 times the 2 uA pulse's 5.486 mV, and the 63 uA pulse at 165.0 mV, 30.1 times against 31.5 for a linear amplifier, 4.5 % short. The 200 uA pulse peaks at 310.7 mV, 57 times, so the outputs limit there. Over the 15 points (table in section Walk after extraction) the 20 uA pulse stays within 0.9 % of linear, the 63 uA pulse falls 3.0 to 8.2 % short, most at ss, -40 C, and the 200 uA pulse reaches 43 to 69 % of its linear peak. Every crossing lies on the leading edge at 2.6 to 3.1 mV, where all five pulses are still linear, so the walk is that of the linear response.
+The amplifier leaves its linear range between the 20 and the 63 uA pulse. At tt, 27 C after extraction the 20 uA pulse peaks at 54.62 mV, 9.96 times the 2 uA pulse's 5.486 mV, and the 63 uA pulse at 165.0 mV, 30.1 times against 31.5 for a linear amplifier, 4.5 % short. The 200 uA pulse peaks at 310.7 mV, 57 times, so the outputs limit there. Over the 15 points (table in section Walk after extraction) the 20 uA pulse stays within 0.9 % of linear, the 63 uA pulse falls 3.0 to 8.2 % short, most at ss, -40 C, and the 200 uA pulse reaches 43 to 69 % of its linear peak. Each pulse's first crossing lies on the leading edge at 2.6 to 3.1 mV, where all five pulses are still linear, so the walk is that of the linear response. After extraction the 200 uA pulse's response rings back above the threshold after its first crossing at every corner at -40 C and at ff and fs at 27 C, so only the first crossing of a shot marks its arrival.
 
 ## Walk after extraction
 

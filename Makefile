@@ -12,7 +12,7 @@ BENCHES := ac noise startup powerdown walk jitter offset
 # their results and does not fail on them.
 LISTED_MISSES := devices.test:devices-simulation-wide-2 size_simulation.test:size-simulation-peaking
 
-.PHONY: all size predict predict-extracted timing characterise netlist schematic layout layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
+.PHONY: all size predict predict-extracted timing characterise netlist schematic layout wide-space layout-sweep benches tables short-table figures tests check signoff listed-misses pending clean
 
 all: size netlist layout benches
 
@@ -55,8 +55,12 @@ include layout/layout.mk
 
 layout: build/layout/tia.gds
 
-# The committed design and each tests/cases/layout_variant_*.tcl through DRC and LVS, each in a
-# copy of the project under build/sweep.
+# Space beside wide lines, which signoff's DRC does not see between two wide lines.
+wide-space: build/layout/tia.gds
+	$(PYTHON_EXE) layout/wide_space.py build/layout/tia.gds
+
+# The committed design and each tests/cases/layout_variant_*.tcl through DRC, LVS and the space
+# beside wide lines, each in a copy of the project under build/sweep.
 layout-sweep:
 	bash layout/sweep.sh
 
@@ -110,6 +114,7 @@ check:
 	cat build/tests.txt; \
 	$(MAKE) --no-print-directory listed-misses; \
 	$(MAKE) --no-print-directory build/views/netlist/tia.spice build/layout/tia.gds || status=1; \
+	$(MAKE) --no-print-directory wide-space || status=1; \
 	bin/bharal predict tia || status=1; \
 	signoff run signoff/tia.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# DRC and LVS of the committed design and of every layout test variant, each in a copy of the project.
+# DRC, LVS and the space beside wide lines of the committed design and of every layout test variant, each in a copy of the project.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -38,13 +38,26 @@ run_variant() {
         *) step="no report" ;;
     esac
 
+    # Space beside wide lines
+    local wide
+    if [ -f "$dir/build/layout/tia.gds" ]; then
+        "$PYTHON_EXE" "$dir/layout/wide_space.py" "$dir/build/layout/tia.gds" > "$dir/wide_space.log" 2>&1
+        case $? in
+            0) wide=pass ;;
+            1) wide=fail ;;
+            *) wide=unread ;;
+        esac
+    else
+        wide="no layout"
+    fi
+
     # Verdicts and area
     # A check that report.json does not hold, or a report that cannot be read, is a failure.
-    "$PYTHON_EXE" - "$dir" "$name" "$step" $((SECONDS - start)) > "$dir/result" <<'EOF'
+    "$PYTHON_EXE" - "$dir" "$name" "$step" "$wide" $((SECONDS - start)) > "$dir/result" <<'EOF'
 import json
 import sys
 
-directory, name, step, seconds = sys.argv[1:]
+directory, name, step, wide, seconds = sys.argv[1:]
 verdicts = {}
 try:
     with open(f"{directory}/build/signoff/tia/report.json") as channel:
@@ -64,7 +77,7 @@ try:
 except Exception as problem:
     area = f"none ({type(problem).__name__})"
 
-print("\t".join([name, verdicts["drc"], verdicts["lvs"], area, seconds]))
+print("\t".join([name, verdicts["drc"], verdicts["lvs"], wide, area, seconds]))
 EOF
 }
 export -f run_variant
@@ -89,16 +102,16 @@ seconds=$((SECONDS - start))
 
 # TABLE
 failed=0
-printf '%-18s %-8s %-8s %s\n' variant drc lvs area
+printf '%-18s %-8s %-8s %-11s %s\n' variant drc lvs "wide space" area
 for ((k = 0; k < ${#variants[@]}; k += 2)); do
     name=${variants[k]}
     if [ -s "$out/$name/result" ]; then
-        IFS=$'\t' read -r _ drc lvs area _ < "$out/$name/result"
+        IFS=$'\t' read -r _ drc lvs wide area _ < "$out/$name/result"
     else
-        drc="no result" lvs="no result" area=none
+        drc="no result" lvs="no result" wide="no result" area=none
     fi
-    printf '%-18s %-8s %-8s %s\n' "$name" "$drc" "$lvs" "$area"
-    if [ "$drc" != pass ] || [ "$lvs" != pass ]; then
+    printf '%-18s %-8s %-8s %-11s %s\n' "$name" "$drc" "$lvs" "$wide" "$area"
+    if [ "$drc" != pass ] || [ "$lvs" != pass ] || [ "$wide" != pass ]; then
         failed=$((failed + 1))
     fi
 done
@@ -109,10 +122,10 @@ echo "layout sweep: $((${#variants[@]} / 2)) variants, $failed failed, $seconds 
 {
     echo "## Layout sweep"
     echo
-    echo "We drew the committed design and each layout test variant in a copy of the project of its own, and ran signoff's DRC and LVS on each. The area is the GDS bounding box of the top cell."
+    echo "We drew the committed design and each layout test variant in a copy of the project of its own, and ran signoff's DRC and LVS and layout/wide_space.py on each. The area is the GDS bounding box of the top cell."
     echo
-    echo "| variant | what it varies | area, um x um = um² | DRC | LVS |"
-    echo "|---|---|---|---|---|"
+    echo "| variant | what it varies | area, um x um = um² | DRC | LVS | wide space |"
+    echo "|---|---|---|---|---|---|"
     for ((k = 0; k < ${#variants[@]}; k += 2)); do
         name=${variants[k]} file=${variants[k + 1]}
         if [ "$name" = committed ]; then
@@ -121,11 +134,11 @@ echo "layout sweep: $((${#variants[@]} / 2)) variants, $failed failed, $seconds 
             varies=$(head -n 1 "$file" | sed -e 's/^# Layout test variant: //' -e 's/\.$//')
         fi
         if [ -s "$out/$name/result" ]; then
-            IFS=$'\t' read -r _ drc lvs area _ < "$out/$name/result"
+            IFS=$'\t' read -r _ drc lvs wide area _ < "$out/$name/result"
         else
-            drc="no result" lvs="no result" area=none
+            drc="no result" lvs="no result" wide="no result" area=none
         fi
-        echo "| $name | $varies | $area | $drc | $lvs |"
+        echo "| $name | $varies | $area | $drc | $lvs | $wide |"
     done
     echo
     echo "The sweep took $seconds s on the cores $cores, four variants at a time. Command, from the project's root:"

@@ -607,12 +607,13 @@ proc main {} {
     # Outer units (positions 1 and 4) reach the other row's bus on Metal3.
     # The jogs sit 0.1 um inside the units. Units of two short fingers are too
     # narrow for that, so there the jogs move out until their Metal3, which the
-    # vias grow by 0.06 um, keeps the 0.21 um of M3.b.
+    # vias grow by 0.06 um, keeps 0.24 um. The jogs are 0.4 um wide and longer
+    # than 1 um, so M3.e asks that space and not the 0.21 um of M3.b.
     foreach position {1 4} {
         set u1 [dict get $pair 1 $position unit]
         set u2 [dict get $pair 2 $position unit]
         set w_narrow [expr {min([unit_get $u1 width], [unit_get $u2 width])}]
-        set inset [expr {min(0.1, floor(($w_narrow - 1.14) * 100.0 + 1e-6) / 200.0)}]
+        set inset [expr {min(0.1, floor(($w_narrow - 1.16) * 100.0 + 1e-6) / 200.0)}]
         if {$position == 1} {
             set xn [list [expr {[unit_left $u1] + $inset}] [expr {[unit_left $u1] + $inset + 0.4}]]
             set xp [list [expr {[unit_right $u2] - $inset - 0.4}] [expr {[unit_right $u2] - $inset}]]
@@ -621,7 +622,7 @@ proc main {} {
             set xp [list [expr {[unit_left $u2] + $inset}] [expr {[unit_left $u2] + $inset + 0.4}]]
         }
         clear_or_fail "pair jogs" [expr {[lindex $xn 0] - 0.06}] [expr {[lindex $xn 1] + 0.06}] \
-            [expr {[lindex $xp 0] - 0.06}] [expr {[lindex $xp 1] + 0.06}] 0.21
+            [expr {[lindex $xp 0] - 0.06}] [expr {[lindex $xp 1] + 0.06}] 0.24
         # row 1 A drain down to XN
         band_via 2 {*}$xn $y_drain_row1
         rect m3 [lindex $xn 0] [lindex $y_drain_row2 0] [lindex $xn 1] [lindex $y_drain_row1 1]

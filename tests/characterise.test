@@ -29,7 +29,7 @@ proc characterise_test::only {name} {
 # INPUT PAIR ALONE
 test characterise-pair-1.1 {the schematic's pair is XM1 and XM2 at their sizes} -body {
     bharal::characterise::pair_only [file join $bharal::root netlist tia.spice] [file join $characterise_test::folder pair.spice]
-} -result {INP {{XM1 3.2e-5 1.3e-7 1.0 sg13_lv_nmos}} INN {{XM2 3.2e-5 1.3e-7 1.0 sg13_lv_nmos}}}
+} -result {INP {{XM1 2.96e-5 1.3e-7 1.0 sg13_lv_nmos}} INN {{XM2 2.96e-5 1.3e-7 1.0 sg13_lv_nmos}}}
 
 test characterise-pair-1.2 {every other MOS of the schematic carries mm_ok=0, and nothing else changes} -body {
     set copy [file join $characterise_test::folder pair.spice]
@@ -322,9 +322,9 @@ test characterise-report-1.1 {the Monte Carlo row holds its hand calculation} -b
     set tables [characterise_test::report]
     regexp -line {^\| tt \| 40 \| .*$} $tables row
     lrange [split $row |] end-4 end-1
-} -result {{ 10 } { 0.75 } { 2.616 } { 1 }}
-# The kit's terms over XM1 and XM2 at gm/ID 10: sqrt(2.70416^2 + 2.17571^2 + 0.34669^2 + 0.01768^2)
-# x 0.75 = 2.616 mV, the made-up values' sigma.
+} -result {{ 10 } { 0.75 } { 2.68 } { 1 }}
+# The kit's terms over XM1 and XM2 of 29.6 x 0.13 um at gm/ID 10, for delvto, dl, factuo and dw:
+# sqrt(2.81166^2 + 2.17571^2 + 0.36047^2 + 0.01911^2) x 0.75 = 2.680 mV, the made-up values' sigma.
 
 test characterise-report-1.2 {the pairing row finds the crossed corner below the paired one} -body {
     set tables [characterise_test::report]

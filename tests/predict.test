@@ -770,13 +770,13 @@ cleanupTests
 
 # THE AMPLIFIER'S OWN WALK
 # Design review R14: on the walk itself a predictor that ignores the amplifier passes, so the check
-# compares the walk less the Gaussian's own 264.7 ps. The walk bench reads 307.19 ps on the committed
-# schematic at tt, 27 C (reports/tia/timing.md, section Walk), an own walk of 42.48 ps.
+# compares the walk less the Gaussian's own 264.7 ps. The walk bench reads 307.58 ps on the committed
+# schematic at tt, 27 C (reports/tia/timing.md, section Walk), an own walk of 42.87 ps.
 proc predict_test::walk_against_bench {} {
     variable limits
     set formed [predict_test::form $limits [bharal::tables::load [file join $bharal::root build tables tt.tsv]]]
     set predicted [dict get $formed predictions {tt 27}]
-    set simulated [dict create {tt 27} [dict merge $predicted {own_walk_ps 42.476}]]
+    set simulated [dict create {tt 27} [dict merge $predicted {own_walk_ps 42.867}]]
     set comparison [bharal::predict::compare [dict create {tt 27} $predicted] $simulated {} {{tt 27}} {{tt 27}}]
     return [lmap row [dict get $comparison rows] {
         expr {[lindex $row 1] eq "own_walk_ps" ? [list [format %.1f [lindex $row 2]] [lindex $row 5]] : [continue]}
@@ -785,8 +785,8 @@ proc predict_test::walk_against_bench {} {
 
 test predict-walk-1 {the sizer's own walk meets the bench's at tt, 27 C} -body {
     predict_test::walk_against_bench
-} -result {{43.9 met}}
-# params.tcl writes 43.94 ps at tt, 27 C, 3.4 % above the bench's 42.48 ps.
+} -result {{44.3 met}}
+# params.tcl writes 44.27 ps at tt, 27 C, 3.3 % above the bench's 42.87 ps.
 
 test predict-walk-2 {a predictor that returns the Gaussian's 264.7 ps misses} -body {
     rename ::bharal::pulses::walk_ps ::predict_test::sizer_walk
@@ -800,8 +800,8 @@ test predict-walk-2 {a predictor that returns the Gaussian's 264.7 ps misses} -b
         rename ::predict_test::sizer_walk ::bharal::pulses::walk_ps
     }
 } -result {{0.0 miss}}
-# Its own walk is 0 against 42.48 ps, an error of -100 %. On the walk itself it would read
-# 264.7 against 307.2 ps, -13.8 %, inside the 30 %.
+# Its own walk is 0 against 42.87 ps, an error of -100 %. On the walk itself it would read
+# 264.7 against 307.6 ps, -13.9 %, inside the 30 %.
 
 test predict-walk-3 {the bench's walk less the Gaussian's is the simulated own walk} -body {
     set plan [bharal::predict::plan {{tt 27}} netlist.spice]

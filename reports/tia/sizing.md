@@ -221,24 +221,24 @@ A fifth case, size_limits_unreachable, asks for 10 kOhm over 1.5 GHz from 1 pF. 
 
 ## Layout sweep
 
-`make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl in a copy of the project of its own, and runs signoff's DRC and LVS on each. The variants high_gain and large_source now hold the layout-aware sizings of the two 1 pF specifications above. It ran with the layout generator and the variants of commit 8c99142, on 4 cores, in 198 s. The area is the GDS bounding box of the top cell.
+`make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl in a copy of the project of its own, and runs signoff's DRC and LVS and layout/wide_space.py on each. The variants high_gain and large_source now hold the layout-aware sizings of the two 1 pF specifications above. It ran with the layout generator and the variants of the commit that adds layout/wide_space.py, on 4 cores, in 92 s. The area is the GDS bounding box of the top cell.
 
-| variant | what it varies | area, um x um = um^2 | DRC | LVS |
-|---|---|---|---|---|
-| committed | the committed design | 64.63 x 52.49 = 3392 | pass | pass |
-| fewest_fingers | the fewest fingers and the shortest resistors | 60.56 x 37.62 = 2278 | pass | pass |
-| high_gain | the sizing of size_limits_high_gain at 1 pF | 98.60 x 86.90 = 8568 | pass | pass |
-| large | a large design with tails of up to 64 fingers | 128.79 x 162.80 = 20966 | pass | pass |
-| large_source | the sizing of size_limits_large_source at 1.5 pF | 100.16 x 87.31 = 8744 | pass | pass |
-| largest | every MOS of M1 to M9 in its most fingers of 5 um | 151.38 x 236.87 = 35857 | pass | pass |
-| long_pairs | M1/M2 at 0.25 um, M3/M4 at 0.2 um, M5/M6 at 0.36 um | 71.90 x 49.66 = 3570 | pass | pass |
-| longest_smallest | the largest lengths with the smallest widths | 66.48 x 88.62 = 5891 | pass | pass |
-| most_fingers | the most fingers and the widest, shortest resistors | 144.69 x 65.85 = 9528 | pass | pass |
-| odd_fingers | odd finger counts where the ranges allow them | 75.66 x 51.48 = 3895 | pass | pass |
-| pair_8_fingers | the input pair in 8 fingers of 4 um | 64.64 x 53.66 = 3468 | pass | pass |
-| source_1pf | shaped like a sizing for a 1 pF source | 86.95 x 86.28 = 7502 | pass | pass |
-| wide_core_tail | M8 256 um in 64 fingers of 4 um | 97.15 x 108.50 = 10541 | pass | pass |
-| wide_short_loads | RL2 2 x 4.5 um, RL1 4 x 5.4 um | 72.46 x 48.76 = 3533 | pass | pass |
+| variant | what it varies | area, um x um = um^2 | DRC | LVS | wide space |
+|---|---|---|---|---|---|
+| committed | the committed design | 64.63 x 52.49 = 3392 | pass | pass | pass |
+| fewest_fingers | the fewest fingers and the shortest resistors | 60.56 x 37.62 = 2278 | pass | pass | pass |
+| high_gain | the sizing of size_limits_high_gain at 1 pF | 98.60 x 86.90 = 8568 | pass | pass | pass |
+| large | a large design with tails of up to 64 fingers | 128.79 x 162.80 = 20966 | pass | pass | pass |
+| large_source | the sizing of size_limits_large_source at 1.5 pF | 100.16 x 87.31 = 8744 | pass | pass | pass |
+| largest | every MOS of M1 to M9 in its most fingers of 5 um | 151.38 x 236.87 = 35857 | pass | pass | pass |
+| long_pairs | M1/M2 at 0.25 um, M3/M4 at 0.2 um, M5/M6 at 0.36 um | 71.90 x 49.66 = 3570 | pass | pass | pass |
+| longest_smallest | the largest lengths with the smallest widths | 66.48 x 88.62 = 5891 | pass | pass | pass |
+| most_fingers | the most fingers and the widest, shortest resistors | 144.69 x 65.85 = 9528 | pass | pass | pass |
+| odd_fingers | odd finger counts where the ranges allow them | 75.66 x 51.48 = 3895 | pass | pass | pass |
+| pair_8_fingers | the input pair in 8 fingers of 4 um | 64.64 x 53.66 = 3468 | pass | pass | pass |
+| source_1pf | shaped like a sizing for a 1 pF source | 86.95 x 86.28 = 7502 | pass | pass | pass |
+| wide_core_tail | M8 256 um in 64 fingers of 4 um | 97.15 x 108.50 = 10541 | pass | pass | pass |
+| wide_short_loads | RL2 2 x 4.5 um, RL1 4 x 5.4 um | 72.46 x 48.76 = 3533 | pass | pass | pass |
 
 The generator refuses a wire over 29 um wide, since it draws no slits. With the earlier committed design's other sizes it drew M8 up to 256 um and refused 288 um, in Magic runs outside the sweep, of which only the 256 um case went through DRC and LVS.
 

@@ -94,12 +94,12 @@ The design review of the plan, in its section on the sizer search, the predictio
      - The plan held the outputs' window of 0.85 to 0.95 V at all 15 points. The drop on RL2 follows the reference current and spreads by about 1.4 over the points, where the window allows 1.4 at most, so a continuous search would refuse designs that sign off. The drop's range also started at 0.2 V, which puts the outputs at 1.0 V.
      - high
      - The search holds the window at ss, -40 C only. Its variable for the drop on RL2 runs over the window there, from outputs at 0.95 V to outputs at 0.85 V. At every point that it reads, each tail keeps the sizer's 0.25 V and a further 15 mV, and both pairs stay saturated, with VGS from the tables. The acceptance then checks the tails and the pairs at all 15 points, and a point that misses joins the points of a second search.
-     - tests/size.test holds the window at ss, -40 C (size-headroom-3 and 4) and passes outputs above 0.95 V at ff, 85 C (size-headroom-7). The TIA of the layout-aware sizing puts its outputs at 0.815 V at ff, 85 C and 0.929 V at ss, -40 C in the sizer's predictions, formed from the committed params.tcl and the built tables with bharal::size::predict_point, and the design signs off in the CI run named in reports/tia/sizing.md. The layout-aware sizing for tests/cases/size_limits_high_gain.toml of the timing runs in that note puts its outputs at 0.826 to 0.935 V in the same way, and meets every row at the 15 points on its schematic (reports/tia/sizing.md, section Other specifications).
+     - tests/size.test holds the window at ss, -40 C (size-headroom-3 and 4) and passes outputs above 0.95 V at ff, 85 C (size-headroom-7). The TIA of the layout-aware sizing puts its outputs at 0.810 V at ff, 85 C and 0.927 V at ss, -40 C in the sizer's predictions, formed from the committed params.tcl and the built tables with bharal::size::predict_point, and the design signs off in the CI run named in reports/tia/sizing.md. The layout-aware sizing for tests/cases/size_limits_high_gain.toml of the timing runs in that note puts its outputs at 0.826 to 0.935 V in the same way, and meets every row at the 15 points on its schematic (reports/tia/sizing.md, section Other specifications).
    * - R14
-     - The walk prediction within 30 % cannot fail. The schematic walks 300.4 to 313.5 ps, and a predictor that ignores the amplifier and prints the Gaussian's own 264.7 ps is off by only 12 to 16 %.
+     - The walk prediction within 30 % cannot fail. The schematic walks 300.6 to 313.5 ps, and a predictor that ignores the amplifier and prints the Gaussian's own 264.7 ps is off by only 12 to 16 %.
      - medium
      - The prediction check compares the amplifier's own walk, the walk less the 264.7 ps that the Gaussian input walks alone, as its fifth figure. The sizer predicts the walk from its half circuit's response to the walk bench's pulses (lib/bharal/pulses.tcl).
-     - tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.7 ps and misses by -100 % at tt, 27 C, where predict-walk-1 meets the bench's 42.48 ps with the sizer's 43.94 ps. `bin/bharal predict tia` compares the own walk at all 15 points in every CI run (reports/tia/timing.md, section Prediction check).
+     - tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.7 ps and misses by -100 % at tt, 27 C, where predict-walk-1 meets the bench's 42.87 ps with the sizer's 44.27 ps. `bin/bharal predict tia` compares the own walk at all 15 points in every CI run (reports/tia/timing.md, section Prediction check).
    * - R15
      - 200 jitter pulses at the walk bench's 20 ns spacing make 4 us of transient with 50 ps noise steps, about 9.7 minutes a run on the schematic, before extraction slows it.
      - medium
@@ -129,17 +129,17 @@ The same review's findings R17 to R21 concern the sizer's acceptance, which foll
      - Fed back as absolute femtofarads, the extraction made the sizer widen the input pair pass after pass until the generator failed. With the margins kept, the first pass refused on the stretch peaking row, and the refusal crashed.
      - high
      - Each pass draws the design and a twin one finger step wider in every signal device, and fits capacitance per um of the devices on each node plus a wire part from the two extractions. Passes after the first search start from the last design with a small step. They stop when no width moves by more than one finger step and no length by more than 5 %, within 4 passes, and a sizing that does not settle refuses. A generator failure refuses with the pass. Stretch rows never refuse, in the search or in the acceptance.
-     - tests/size_layout.test: size-layout-passes-settle and size-layout-passes-past-count (a count just past the passes), size-layout-generator-design and -twin, size-layout-stretch-miss. tests/size.test size-refuse-peaking, and tests/size_simulation.test size-simulation-stretch-miss, a stretch row that no design meets, printed as missed. The sizings of our specification and of the 1 and 1.5 pF specifications settle in 3, 3 and 4 passes.
+     - tests/size_layout.test: size-layout-passes-settle and size-layout-passes-past-count (a count just past the passes), size-layout-generator-design and -twin, size-layout-stretch-miss. tests/size.test size-refuse-peaking, and tests/size_simulation.test size-simulation-stretch-miss, a stretch row that no design meets, printed as missed. The sizings of our specification and of the 1 and 1.5 pF specifications settle in 2, 3 and 4 passes.
    * - R18
      - The half circuit reads peaking about 0.4 dB low against ngspice with the same capacitance.
      - medium
-     - At ss and ff, -40 C the final acceptance runs the ac bench on the sizer's own extraction, and the bench's transimpedance, bandwidth and peaking stand for the half circuit's there. The half circuit still reads peaking low, 0.38 and 0.43 dB below that bench for our design.
+     - At ss and ff, -40 C the final acceptance runs the ac bench on the sizer's own extraction, and the bench's transimpedance, bandwidth and peaking stand for the half circuit's there. The half circuit still reads peaking low, 0.37 and 0.41 dB below that bench for our design.
      - tests/size_simulation.test size-simulation-ours-layout holds the half circuit's peaking within 0.6 dB of that bench at both points.
    * - R19
      - Magic's C-only extraction and signoff's rc netlist differ, and the solver reads different peaking from them.
      - medium
      - The sizer's extraction is C-only and says so. Its MOS devices take pre_layout=0 on the bench, as signoff's do.
-     - reports/tia/sizing.md compares the node totals of the two for the committed layout with reports/tia/wiring_totals.tcl. They agree within 0.04 fF. The bench on the sizer's extraction reads 0.64 dB of peaking at ss, -40 C and signoff 0.59 dB, a difference that lies mainly in signoff's wire resistors. Without pre_layout=0 the bench read 0.79 dB.
+     - reports/tia/sizing.md compares the node totals of the two for the committed layout with reports/tia/wiring_totals.tcl. They agree within 0.01 fF. The bench on the sizer's extraction reads 0.60 dB of peaking at ff, -40 C and signoff 0.55 dB, a difference that lies mainly in signoff's wire resistors. Without pre_layout=0 the bench read 0.79 dB on the design of 3dc3467.
    * - R20
      - Lumping each net at one node loses the couplings between X, the outputs and the inputs.
      - medium-low

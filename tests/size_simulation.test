@@ -90,7 +90,7 @@ test size-simulation-ours-2 {the sizer prints every binding row met with its mar
 # sizer's extraction at ss and ff, -40 C stands beside the half circuit with the fitted wiring.
 # The half circuit reads peaking low (design review R18), and we hold it within 0.6 dB of the
 # bench, as the fast design's peaking below. The run for our specification that reports/tia/sizing.md
-# names read 0.38 and 0.43 dB apart.
+# names read 0.37 and 0.41 dB apart.
 test size-simulation-ours-layout {the passes settle and the fitted half circuit's peaking is within 0.6 dB of the bench on the extraction} -body {
     lassign [size_simulation_test::size ours] status output
     set rows [size_simulation_test::bench_rows $output]

@@ -4,9 +4,9 @@ The TIA in designs/tia/params.tcl is the sizer's output. `bin/bharal size tia` r
 
 ## The runs
 
-Unless a section names another run, the figures come from the `.ci/run` on a clean clone of commit 3dc3467 with an empty HOME, on the 8 cores of the machine. The design at that commit is the one committed now. `.ci/run` calls `make check`, which builds the tables, runs the tcltest suite, writes the netlist and the layout, runs `bin/bharal predict tia`, and then `signoff run signoff/tia.toml` (signoff 1.6c). Signoff's extraction takes wire resistance and capacitance. The run had 890 tests passed and none failed, with the two listed misses run apart, and the sign-off verdict was SIGNOFF PASS. A second `.ci/run`, on the commit that adds this note, is named in the issue's closing note.
+Unless a section names another run, the figures come from the `.ci/run` on a clean clone of commit e06107f with an empty HOME, held to six cores (`taskset -c 0,1,4-7`) of the 8-core machine. The design at that commit is the one committed now. `.ci/run` calls `make check`, which builds the tables, runs the tcltest suite, writes the netlist and the layout, checks the space beside wide lines, runs `bin/bharal predict tia`, and then `signoff run signoff/tia.toml` (signoff 1.6c). Signoff's extraction takes wire resistance and capacitance. The run had 1114 tests passed and none failed, with the two listed misses run apart, and the sign-off verdict was SIGNOFF PASS.
 
-After 3dc3467 the sizer's code changed in the netlist that its own bench reads (section Layout passes), and in ways that change none of the sizes it writes. Figures of that bench, of the sizer's time and of the other specifications come from the timing runs: `bin/bharal size tia` for each specification, one after another, in a clean copy of the project with the code of commit 8c99142 and the built tables, on the otherwise idle machine (load average 0.53 before them).
+Our specification's layout passes, the ac bench on the sizer's extraction and the sizer's figures at ss, 85 C come from the sizing run, one run of `bin/bharal size tia` with the code of e06107f and the built tables. The sizer's time and the other specifications come from the timing runs: `bin/bharal size tia` for each specification, one after another, in a clean copy of the project with the code of commit 8c99142 and the built tables, on the otherwise idle machine (load average 0.53 before them). The layout generator of 8c99142 drew the input pair's outer jogs 0.01 um further in than today's, which keeps 0.24 um between them for M3.e. We did not size the other specifications again with today's generator.
 
 ## How the sizer searches
 
@@ -34,140 +34,142 @@ lib/bharal/size_layout.tcl folds the layout into the acceptance (design review R
 - **Settling.** The passes stop when no width moves by more than one finger step of its device, no resistor's width by more than 0.5 um and no length by more than 5 %, within 4 passes. A sizing that does not settle refuses, and a generator that fails refuses with the pass.
 - **Final acceptance.** The settled design is drawn once more with its twin, and its predictions take its own fit. At ss and ff, -40 C, the points of most peaking, the sizer runs the ac bench on its own extraction, with its nets named and each MOS device at pre_layout=0 as signoff's extracted netlist has it. The bench's transimpedance, bandwidth and peaking stand for the half circuit's at those points.
 
-Our specification's passes, from the sizer's printout in the timing run. Each row gives the extraction of the design that the pass starts from, and the supply current of the design that its search finds.
+Our specification's passes, from the sizer's printout in the sizing run. Each row gives the extraction of the design that the pass starts from, and the supply current of the design that its search finds.
 
 | pass | input (fF) | X (fF) | output (fF) | supply at ff, 85 C (mA) | sizes moved by more than a step |
 |---|---|---|---|---|---|
-| 1 | 6.3 | 25.4 | 8.2 | 1.058 | M3/M4 14.8/0.14 to 14/0.13 um, M5/M6 0.5/0.18 to 0.5/0.19 um |
-| 2 | 6.4 | 27.3 | 8.3 | 1.055 | M1/M2 31.2/0.14 to 32/0.13 um, M5/M6 0.5/0.19 to 0.5/0.2 um |
-| 3 | 6.4 | 27.8 | 8.3 | 1.045 | none |
+| 1 | 6.3 | 25.1 | 8.2 | 1.025 | M1/M2 27.2/0.14 to 30.4/0.13 um, M3/M4 14.8/0.14 to 14/0.13 um |
+| 2 | 6.3 | 26.5 | 8.2 | 1.036 | none |
 
-The final fit puts 27.6 fF on X, all of it wire, and 6.4 and 8.2 fF on the input and the output with slopes of 0.075 and 0.167 fF per um. The couplings are 2.32 fF from X to its own output, 0.87 fF to the other output, 1.07 fF from the input to X and 0.41 fF to the other X.
+The final fit puts 26.3 fF on X, all of it wire, and 6.3 and 8.3 fF on the input and the output with slopes of 0.080 and 0.167 fF per um. The couplings are 2.28 fF from X to its own output, 0.84 fF to the other output, 1.04 fF from the input to X and 0.40 fF to the other X.
 
-The ac bench on the sizer's extraction against the half circuit with the fitted wiring, in the timing run:
+The ac bench on the sizer's extraction against the half circuit with the fitted wiring, in the sizing run:
 
 | point | transimpedance (kOhm), predicted / bench | bandwidth (MHz), predicted / bench | peaking (dB), predicted / bench |
 |---|---|---|---|
-| ff, -40 C | 3.415 / 3.473 | 1314 / 1396 | 0.259 / 0.635 |
-| ss, -40 C | 4.104 / 4.186 | 1034 / 1104 | 0.208 / 0.639 |
+| ff, -40 C | 3.402 / 3.461 | 1303 / 1386 | 0.232 / 0.601 |
+| ss, -40 C | 4.087 / 4.169 | 1024 / 1094 | 0.177 / 0.591 |
 
-The half circuit still reads peaking 0.38 and 0.43 dB low against the bench with the same wiring (design review R18). tests/size_simulation.test, size-simulation-ours-layout, holds it within 0.6 dB. In the CI run at 3dc3467 the bench still ran with the kit's pre-layout default and read 0.795 and 0.787 dB. That default adds gate overlap and fringe for wiring that the extraction holds itself, so we now set pre_layout=0.
+The half circuit still reads peaking 0.37 and 0.41 dB low against the bench with the same wiring (design review R18). tests/size_simulation.test, size-simulation-ours-layout, holds it within 0.6 dB. In the CI run at 3dc3467, on the design of that commit, the bench still ran with the kit's pre-layout default and read 0.795 and 0.787 dB. That default adds gate overlap and fringe for wiring that the extraction holds itself, so we now set pre_layout=0.
 
-**Against signoff's extraction of the same layout.** reports/tia/wiring_totals.tcl folds both netlists into the half circuit's nodes. Signoff's netlist is the one of the CI run at 3dc3467. The node totals agree within 0.04 fF (design review R19):
+**Against signoff's extraction of the same layout.** reports/tia/wiring_totals.tcl folds both netlists into the half circuit's nodes. Signoff's netlist is the one of the CI run. The node totals agree within 0.01 fF (design review R19):
 
 | node of the half circuit | sizer's C-only extraction (fF) | signoff's extracted netlist (fF) |
 |---|---|---|
-| input to ground | 6.37 | 6.37 |
-| X to ground | 27.62 | 27.58 |
-| output to ground | 8.16 | 8.16 |
-| input to the other X | 0.41 | 0.41 |
+| input to ground | 6.28 | 6.28 |
+| X to ground | 26.25 | 26.24 |
+| output to ground | 8.32 | 8.32 |
+| input to the other X | 0.40 | 0.40 |
 | input to the other output | 0.26 | 0.26 |
-| input to X | 1.07 | 1.07 |
+| input to X | 1.04 | 1.04 |
 | input to the output | 0.01 | 0.01 |
-| X to the other output | 0.87 | 0.87 |
-| X to its own output | 2.32 | 2.32 |
+| X to the other output | 0.84 | 0.84 |
+| X to its own output | 2.28 | 2.28 |
 
-Signoff read 0.579 and 0.592 dB of peaking at ff and ss, -40 C, and 1357 and 1081 MHz, against 0.635 and 0.639 dB and 1396 and 1104 MHz on the sizer's extraction. The capacitance is equal and both netlists hold their MOS devices at pre_layout=0, so what remains between them is mainly signoff's 583 wire resistors, about 0.05 dB of peaking. We did not run signoff's netlist without its resistors.
+Signoff read 0.547 and 0.546 dB of peaking at ff and ss, -40 C, and 1348 and 1071 MHz, against 0.601 and 0.591 dB and 1386 and 1094 MHz on the sizer's extraction. The capacitance is equal and both netlists hold their MOS devices at pre_layout=0, so what remains between them is mainly signoff's 561 wire resistors, about 0.05 dB of peaking. We did not run signoff's netlist without its resistors.
 
 ## Sizes
 
 | part | devices | size |
 |---|---|---|
-| input pair | M1, M2 | 32/0.13 um each, 8 fingers of 4 um |
-| Cherry-Hooper pair | M3, M4 | 13.2/0.13 um, 4 fingers |
-| active feedback pair | M5, M6 | 0.5/0.2 um |
-| tails | M7, M8, M9 | 40 um in 10 fingers, 30.4 um in 8 fingers, 1.2 um, all 0.13 um long |
+| input pair | M1, M2 | 29.6/0.13 um each, 8 fingers of 3.7 um |
+| Cherry-Hooper pair | M3, M4 | 14.4/0.13 um, 4 fingers |
+| active feedback pair | M5, M6 | 0.5/0.18 um |
+| tails | M7, M8, M9 | 39 um in 10 fingers, 30.4 um in 8 fingers, 1.3 um, all 0.13 um long |
 | bias | MB, RB | 8/0.13 um diode in 2 fingers, rppd 1 x 23.6 um |
-| loads | RL1P/N, RL2P/N | rppd 1 x 5.45 um, 1 x 8.15 um |
+| loads | RL1P/N, RL2P/N | rppd 1 x 5.4 um, 1 x 8.15 um |
 | feedback | RFP, RFN | rppd 1 x 8.55 um |
 | VBN decoupling | CB | cap_cmim 10 x 10 um |
 | power-down | MPD, MDN, buffer | as the first cut |
 
-The layout is 3392 um^2 in the CI run's sign-off, against 3402 um^2 for the design committed before, which the sizer of 59d3078 sized with the fixed estimate.
+The layout is 3335 um^2 in the CI run's sign-off, against 3392 um^2 for the design of 0c24abb, which the layout passes sized with the generator before, and 3402 um^2 for the one that the sizer of 59d3078 sized with the fixed estimate.
 
 ## Predictions against the benches
 
-`bin/bharal predict tia` forms the predictions afresh from the sizes in params.tcl, the tables and the sizer's equations, at the points of the specification that params.tcl names. It runs the ac, noise, startup and powerdown benches on netlist/tia.spice at those points and compares transimpedance, bandwidth, noise and settling, and it prints each row of the specification at its worst on the schematic. In the CI run it took 14.1 s on 8 jobs, all 60 figures were within 30 %, the fresh predictions equalled those written, and every row was met on the schematic. Each cell is predicted / simulated (error), regrouped by point from the command's table with reports/tia/predictions.tcl. Since the walk issue the check also runs the walk bench and compares the amplifier's own walk as a fifth figure (reports/tia/timing.md, section Prediction check).
+`bin/bharal predict tia` forms the predictions afresh from the sizes in params.tcl, the tables and the sizer's equations, at the points of the specification that params.tcl names. It runs the ac, noise, startup and powerdown benches on netlist/tia.spice at those points and compares transimpedance, bandwidth, noise and settling, and it prints each row of the specification at its worst on the schematic. In the CI run it took 14.2 s on 6 jobs, all 75 figures were within 30 %, the fresh predictions equalled those written, and every binding row was met on the schematic. Each cell is predicted / simulated (error), regrouped by point from the command's table with reports/tia/predictions.tcl. The fifth figure is the amplifier's own walk, the walk bench's walk less the Gaussian's own (reports/tia/timing.md, section Prediction check).
 
-| point | transimpedance (kOhm) | bandwidth (MHz) | input noise (nA) | settling (ns) |
-|---|---|---|---|---|
-| tt, -40 C | 3.727 / 3.798 (-1.88 %) | 1088 / 1211 (-10.17 %) | 186.6 / 194.8 (-4.21 %) | 6.347 / 6.718 (-5.51 %) |
-| tt, 27 C | 3.714 / 3.773 (-1.56 %) | 994.3 / 1099 (-9.53 %) | 202.6 / 209.8 (-3.45 %) | 6.524 / 6.959 (-6.25 %) |
-| tt, 85 C | 3.7 / 3.748 (-1.30 %) | 901.9 / 990.4 (-8.94 %) | 212.2 / 218.3 (-2.81 %) | 6.742 / 7.212 (-6.52 %) |
-| ff, -40 C | 3.415 / 3.473 (-1.68 %) | 1306 / 1441 (-9.35 %) | 199.5 / 206.6 (-3.44 %) | 5.923 / 6.314 (-6.19 %) |
-| ff, 27 C | 3.405 / 3.452 (-1.36 %) | 1194 / 1312 (-9.01 %) | 216.4 / 223.3 (-3.09 %) | 6.094 / 6.554 (-7.02 %) |
-| ff, 85 C | 3.39 / 3.429 (-1.15 %) | 1074 / 1178 (-8.88 %) | 226.2 / 232.7 (-2.82 %) | 6.291 / 6.805 (-7.56 %) |
-| ss, -40 C | 4.103 / 4.186 (-1.96 %) | 1021 / 1143 (-10.70 %) | 180.4 / 189.4 (-4.76 %) | 6.82 / 7.129 (-4.34 %) |
-| ss, 27 C | 4.069 / 4.144 (-1.82 %) | 907.8 / 1017 (-10.70 %) | 194.6 / 202.4 (-3.89 %) | 6.955 / 7.346 (-5.32 %) |
-| ss, 85 C | 4.047 / 4.11 (-1.53 %) | 817.6 / 906.6 (-9.82 %) | 203.1 / 209.5 (-3.07 %) | 7.167 / 7.598 (-5.67 %) |
-| fs, -40 C | 3.765 / 3.833 (-1.77 %) | 1152 / 1279 (-9.89 %) | 189 / 196.9 (-4.03 %) | 6.483 / 6.887 (-5.87 %) |
-| fs, 27 C | 3.753 / 3.809 (-1.47 %) | 1053 / 1162 (-9.38 %) | 204.9 / 212 (-3.33 %) | 6.663 / 7.144 (-6.73 %) |
-| fs, 85 C | 3.74 / 3.786 (-1.23 %) | 952.1 / 1046 (-8.99 %) | 214.2 / 220.3 (-2.78 %) | 6.883 / 7.411 (-7.12 %) |
-| sf, -40 C | 3.724 / 3.797 (-1.91 %) | 1087 / 1212 (-10.28 %) | 187.7 / 196.2 (-4.34 %) | 6.246 / 6.564 (-4.84 %) |
-| sf, 27 C | 3.703 / 3.764 (-1.63 %) | 982.6 / 1089 (-9.76 %) | 203.4 / 211 (-3.61 %) | 6.4 / 6.788 (-5.72 %) |
-| sf, 85 C | 3.684 / 3.735 (-1.36 %) | 886.9 / 975.6 (-9.09 %) | 212.9 / 219.3 (-2.93 %) | 6.613 / 7.031 (-5.94 %) |
+| point | transimpedance (kOhm) | bandwidth (MHz) | input noise (nA) | settling (ns) | amplifier's own walk (ps) |
+|---|---|---|---|---|---|
+| tt, -40 C | 3.711 / 3.784 (-1.91 %) | 1077 / 1200 (-10.21 %) | 188.5 / 198 (-4.82 %) | 6.361 / 6.759 (-5.89 %) | 43.37 / 41.87 (+3.58 %) |
+| tt, 27 C | 3.699 / 3.759 (-1.59 %) | 986.8 / 1092 (-9.59 %) | 204.8 / 213.6 (-4.10 %) | 6.553 / 7.003 (-6.43 %) | 44.27 / 42.87 (+3.28 %) |
+| tt, 85 C | 3.685 / 3.735 (-1.35 %) | 896.9 / 987.1 (-9.13 %) | 214.8 / 222.5 (-3.47 %) | 6.776 / 7.261 (-6.68 %) | 45.46 / 44.1 (+3.08 %) |
+| ff, -40 C | 3.402 / 3.461 (-1.70 %) | 1295 / 1428 (-9.32 %) | 201.6 / 210.2 (-4.09 %) | 5.936 / 6.346 (-6.46 %) | 37.37 / 35.93 (+4.01 %) |
+| ff, 27 C | 3.392 / 3.44 (-1.40 %) | 1185 / 1304 (-9.08 %) | 219 / 227.5 (-3.75 %) | 6.113 / 6.592 (-7.27 %) | 38.44 / 37.05 (+3.76 %) |
+| ff, 85 C | 3.378 / 3.418 (-1.18 %) | 1069 / 1175 (-8.98 %) | 229 / 237.3 (-3.48 %) | 6.315 / 6.844 (-7.74 %) | 39.85 / 38.48 (+3.55 %) |
+| ss, -40 C | 4.086 / 4.168 (-1.97 %) | 1010 / 1129 (-10.59 %) | 182.1 / 192.2 (-5.28 %) | 6.832 / 7.174 (-4.77 %) | 47.51 / 46.1 (+3.06 %) |
+| ss, 27 C | 4.052 / 4.127 (-1.84 %) | 899.3 / 1007 (-10.71 %) | 196.5 / 205.8 (-4.54 %) | 6.973 / 7.397 (-5.73 %) | 48.97 / 47.45 (+3.22 %) |
+| ss, 85 C | 4.029 / 4.095 (-1.59 %) | 811.2 / 901.4 (-10.02 %) | 205.4 / 213.3 (-3.69 %) | 7.201 / 7.651 (-5.87 %) | 50.29 / 48.81 (+3.04 %) |
+| fs, -40 C | 3.75 / 3.819 (-1.81 %) | 1141 / 1267 (-9.91 %) | 190.9 / 200.2 (-4.63 %) | 6.498 / 6.926 (-6.18 %) | 42.15 / 40.68 (+3.61 %) |
+| fs, 27 C | 3.739 / 3.796 (-1.50 %) | 1045 / 1154 (-9.45 %) | 207.1 / 215.8 (-4.00 %) | 6.684 / 7.185 (-6.98 %) | 43.12 / 41.72 (+3.35 %) |
+| fs, 85 C | 3.726 / 3.774 (-1.28 %) | 947.2 / 1043 (-9.16 %) | 216.7 / 224.5 (-3.45 %) | 6.909 / 7.456 (-7.34 %) | 44.44 / 43.03 (+3.29 %) |
+| sf, -40 C | 3.708 / 3.782 (-1.93 %) | 1076 / 1199 (-10.25 %) | 189.5 / 199.3 (-4.91 %) | 6.259 / 6.606 (-5.26 %) | 43.64 / 42.19 (+3.44 %) |
+| sf, 27 C | 3.687 / 3.749 (-1.66 %) | 974.4 / 1080 (-9.80 %) | 205.7 / 214.7 (-4.23 %) | 6.427 / 6.833 (-5.95 %) | 44.77 / 43.37 (+3.22 %) |
+| sf, 85 C | 3.669 / 3.721 (-1.41 %) | 881.4 / 971.2 (-9.24 %) | 215.5 / 223.4 (-3.57 %) | 6.635 / 7.078 (-6.27 %) | 46.05 / 44.69 (+3.05 %) |
 
 | figure | worst error | where |
 |---|---|---|
-| transimpedance | -1.96 % | ss, -40 C |
-| bandwidth | -10.70 % | ss, 27 C |
-| input noise | -4.76 % | ss, -40 C |
-| settling | -7.56 % | ff, 85 C |
+| transimpedance | -1.97 % | ss, -40 C |
+| bandwidth | -10.71 % | ss, 27 C |
+| input noise | -5.28 % | ss, -40 C |
+| settling | -7.74 % | ff, 85 C |
+| amplifier's own walk | +4.01 % | ff, -40 C |
 
-Every prediction falls on the low side, as for the earlier designs.
+Every prediction of the first four figures falls on the low side, as for the earlier designs, and every prediction of the own walk on the high side.
 
 The rows on the schematic in the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| transimpedance | at least 3 kOhm | 3.429 | ff, 85 C |
-| bandwidth | at least 700 MHz | 906.6 | ss, 85 C |
-| input noise | at most 300 nA | 232.7 | ff, 85 C |
-| supply current | at most 10 mA | 1.074 | ff, 85 C |
-| settling | at most 300 ns | 7.598 | ss, 85 C |
-| power-down current | at most 5 uA | 0.1778 | ff, 85 C |
-| peaking (stretch) | at most 1 dB | 0 | every point |
+| transimpedance | at least 3 kOhm | 3.418 | ff, 85 C |
+| bandwidth | at least 700 MHz | 901.4 | ss, 85 C |
+| input noise | at most 300 nA | 237.3 | ff, 85 C |
+| supply current | at most 10 mA | 1.062 | ff, 85 C |
+| settling | at most 300 ns | 7.651 | ss, 85 C |
+| power-down current | at most 5 uA | 0.1751 | ff, 85 C |
+| walk (stretch, missed) | at most 300 ps | 313.5 | ss, 85 C |
+| peaking (stretch) | at most 1 dB | 1.069e-06 | ff, -40 C |
 
-tests/size_simulation.test holds the two currents at ff, 85 C to the ac and powerdown benches on the committed netlist. In the CI run it read 1.045 mA predicted against 1.074 mA (-2.7 %), and 0.1773 uA against 0.1778 uA (-0.3 %).
+tests/size_simulation.test holds the two currents at ff, 85 C to the ac and powerdown benches on the committed netlist. In the CI run it read 1.036 mA predicted against 1.062 mA (-2.4 %), and 0.1754 uA against 0.1751 uA (+0.2 %).
 
-**After extraction.** `bin/bharal predict tia --extracted` forms transimpedance, bandwidth, peaking and noise from the half circuit with the wiring that params.tcl writes, and runs the benches on signoff's extracted netlist of its last run, without the ac bench's headroom prints, whose internal nets that netlist does not name. We ran it in the CI run's clone after the CI run, on its extracted netlist. It took 145.7 s on 8 jobs, all 60 figures were within 30 %, and its rows at their worst equal the sign-off's below. In the same form as the schematic's table:
+**After extraction.** `bin/bharal predict tia --extracted` forms transimpedance, bandwidth, peaking and noise from the half circuit with the wiring that params.tcl writes, and runs the benches on signoff's extracted netlist of its last run, without the ac bench's headroom prints, whose internal nets that netlist does not name. We ran it in a copy of the CI run's clone after the CI run, on its extracted netlist, held to two cores. It took 190.8 s on 2 jobs, all 75 figures were within 30 %, and its rows at their worst equal the sign-off's below. In the same form as the schematic's table:
 
-| point | transimpedance (kOhm) | bandwidth (MHz) | input noise (nA) | settling (ns) |
-|---|---|---|---|---|
-| tt, -40 C | 3.727 / 3.827 (-2.62 %) | 1110 / 1158 (-4.13 %) | 183.8 / 188.1 (-2.29 %) | 6.347 / 7.02 (-9.58 %) |
-| tt, 27 C | 3.714 / 3.801 (-2.30 %) | 1033 / 1077 (-4.06 %) | 199 / 202.2 (-1.60 %) | 6.524 / 7.261 (-10.15 %) |
-| tt, 85 C | 3.7 / 3.776 (-2.03 %) | 951.2 / 992.1 (-4.12 %) | 207.6 / 209.8 (-1.01 %) | 6.742 / 7.517 (-10.32 %) |
-| ff, -40 C | 3.415 / 3.502 (-2.51 %) | 1314 / 1357 (-3.19 %) | 201.3 / 205.3 (-1.96 %) | 5.923 / 6.578 (-9.96 %) |
-| ff, 27 C | 3.405 / 3.481 (-2.19 %) | 1225 / 1266 (-3.22 %) | 217.4 / 221 (-1.61 %) | 6.094 / 6.816 (-10.60 %) |
-| ff, 85 C | 3.39 / 3.458 (-1.97 %) | 1122 / 1163 (-3.60 %) | 225.9 / 229 (-1.36 %) | 6.291 / 7.059 (-10.89 %) |
-| ss, -40 C | 4.104 / 4.215 (-2.65 %) | 1034 / 1081 (-4.35 %) | 174.9 / 179.3 (-2.48 %) | 6.82 / 7.49 (-8.94 %) |
-| ss, 27 C | 4.069 / 4.173 (-2.51 %) | 940.7 / 990.4 (-5.02 %) | 187.9 / 191.3 (-1.75 %) | 6.955 / 7.706 (-9.74 %) |
-| ss, 85 C | 4.047 / 4.139 (-2.22 %) | 861.4 / 906.1 (-4.93 %) | 195.6 / 197.5 (-0.98 %) | 7.167 / 7.954 (-9.90 %) |
-| fs, -40 C | 3.765 / 3.862 (-2.52 %) | 1165 / 1212 (-3.84 %) | 187 / 191.3 (-2.22 %) | 6.483 / 7.188 (-9.81 %) |
-| fs, 27 C | 3.754 / 3.839 (-2.21 %) | 1086 / 1129 (-3.81 %) | 202.1 / 205.3 (-1.57 %) | 6.663 / 7.443 (-10.48 %) |
-| fs, 85 C | 3.74 / 3.815 (-1.98 %) | 998.2 / 1040 (-4.00 %) | 210.4 / 212.7 (-1.07 %) | 6.883 / 7.708 (-10.70 %) |
-| sf, -40 C | 3.724 / 3.826 (-2.66 %) | 1107 / 1154 (-4.06 %) | 184.5 / 188.9 (-2.32 %) | 6.246 / 6.879 (-9.20 %) |
-| sf, 27 C | 3.703 / 3.793 (-2.38 %) | 1021 / 1065 (-4.19 %) | 199.3 / 202.7 (-1.66 %) | 6.4 / 7.097 (-9.82 %) |
-| sf, 85 C | 3.684 / 3.763 (-2.10 %) | 935.8 / 977.2 (-4.23 %) | 207.8 / 210 (-1.04 %) | 6.613 / 7.337 (-9.86 %) |
+| point | transimpedance (kOhm) | bandwidth (MHz) | input noise (nA) | settling (ns) | amplifier's own walk (ps) |
+|---|---|---|---|---|---|
+| tt, -40 C | 3.711 / 3.812 (-2.64 %) | 1099 / 1149 (-4.30 %) | 185.5 / 191 (-2.87 %) | 6.361 / 7.062 (-9.93 %) | 54.28 / 54.92 (-1.18 %) |
+| tt, 27 C | 3.699 / 3.787 (-2.32 %) | 1024 / 1070 (-4.23 %) | 201.1 / 205.6 (-2.20 %) | 6.553 / 7.307 (-10.32 %) | 55.02 / 55.74 (-1.29 %) |
+| tt, 85 C | 3.685 / 3.763 (-2.08 %) | 944.1 / 987.4 (-4.39 %) | 210.1 / 213.6 (-1.61 %) | 6.776 / 7.565 (-10.44 %) | 56.11 / 56.83 (-1.26 %) |
+| ff, -40 C | 3.402 / 3.49 (-2.52 %) | 1303 / 1348 (-3.27 %) | 203.1 / 208.4 (-2.53 %) | 5.936 / 6.614 (-10.24 %) | 46.79 / 47.39 (-1.27 %) |
+| ff, 27 C | 3.392 / 3.469 (-2.22 %) | 1215 / 1258 (-3.38 %) | 219.7 / 224.6 (-2.21 %) | 6.113 / 6.854 (-10.81 %) | 47.74 / 48.39 (-1.36 %) |
+| ff, 85 C | 3.378 / 3.447 (-1.99 %) | 1115 / 1158 (-3.76 %) | 228.5 / 233 (-1.95 %) | 6.315 / 7.099 (-11.05 %) | 49.19 / 49.76 (-1.14 %) |
+| ss, -40 C | 4.087 / 4.198 (-2.65 %) | 1024 / 1071 (-4.42 %) | 176.6 / 182 (-2.97 %) | 6.832 / 7.537 (-9.35 %) | 59.89 / 60.87 (-1.61 %) |
+| ss, 27 C | 4.052 / 4.157 (-2.52 %) | 931.9 / 982.7 (-5.17 %) | 189.9 / 194.4 (-2.36 %) | 6.973 / 7.758 (-10.12 %) | 61.19 / 62.02 (-1.33 %) |
+| ss, 85 C | 4.03 / 4.123 (-2.27 %) | 853.4 / 900.6 (-5.24 %) | 197.9 / 201.1 (-1.56 %) | 7.201 / 8.009 (-10.09 %) | 62.3 / 63.15 (-1.34 %) |
+| fs, -40 C | 3.75 / 3.848 (-2.54 %) | 1155 / 1203 (-3.99 %) | 188.8 / 194.2 (-2.78 %) | 6.498 / 7.229 (-10.12 %) | 52.91 / 53.52 (-1.15 %) |
+| fs, 27 C | 3.739 / 3.825 (-2.24 %) | 1077 / 1121 (-3.98 %) | 204.2 / 208.8 (-2.18 %) | 6.684 / 7.487 (-10.73 %) | 53.68 / 54.42 (-1.35 %) |
+| fs, 85 C | 3.726 / 3.803 (-2.02 %) | 991.2 / 1035 (-4.23 %) | 212.8 / 216.5 (-1.68 %) | 6.909 / 7.755 (-10.92 %) | 54.96 / 55.62 (-1.19 %) |
+| sf, -40 C | 3.709 / 3.81 (-2.67 %) | 1096 / 1144 (-4.18 %) | 186.3 / 191.7 (-2.84 %) | 6.259 / 6.921 (-9.56 %) | 54.72 / 55.51 (-1.43 %) |
+| sf, 27 C | 3.687 / 3.778 (-2.40 %) | 1012 / 1058 (-4.34 %) | 201.5 / 206.1 (-2.23 %) | 6.427 / 7.142 (-10.02 %) | 55.7 / 56.51 (-1.44 %) |
+| sf, 85 C | 3.669 / 3.749 (-2.14 %) | 928.4 / 971.8 (-4.47 %) | 210.3 / 213.8 (-1.63 %) | 6.635 / 7.385 (-10.16 %) | 56.89 / 57.66 (-1.33 %) |
 
 | figure | worst error | where |
 |---|---|---|
-| transimpedance | -2.66 % | sf, -40 C |
-| bandwidth | -5.02 % | ss, 27 C |
-| input noise | -2.48 % | ss, -40 C |
-| settling | -10.89 % | ff, 85 C |
+| transimpedance | -2.67 % | sf, -40 C |
+| bandwidth | -5.24 % | ss, 85 C |
+| input noise | -2.97 % | ss, -40 C |
+| settling | -11.05 % | ff, 85 C |
+| amplifier's own walk | -1.61 % | ss, -40 C |
 
-The bandwidth prediction with the wiring is 3.2 to 5.0 % low after extraction, 861.4 against 906.1 MHz at ss, 85 C, where the prediction without wiring is 8.9 to 10.7 % low on the schematic.
+The bandwidth prediction with the wiring is 3.3 to 5.2 % low after extraction, 853.4 against 900.6 MHz at ss, 85 C, where the prediction without wiring is 9.0 to 10.7 % low on the schematic.
 
 ## Transimpedance limit and active feedback
 
-At ss, 85 C the sizer's half circuit, without wiring and with RF's input end at AC ground, gives the core a gain A0 of 4.51, a -3 dB frequency fA of 1.84 GHz and an input capacitance CT of 0.571 pF per side. The open-loop bench (benches/tia/openloop.sp) on the committed netlist gives 4.913, 1.815 GHz and 0.5724 pF in the CI run, so the sizer reads A0 8.2 % low, fA 1.2 % high and CT 0.2 % low (tests/size_simulation.test).
+At ss, 85 C the sizer's half circuit, without wiring and with RF's input end at AC ground, gives the core a gain A0 of 4.41, a -3 dB frequency fA of 1.82 GHz and an input capacitance CT of 0.565 pF per side. The open-loop bench (benches/tia/openloop.sp) on the committed netlist gives 4.814, 1.796 GHz and 0.5651 pF in the CI run, so the sizer reads A0 8.3 % low, fA 1.5 % high and CT 0.1 % low (tests/size_simulation.test).
 
-The transimpedance limit A0 fA / (2 pi CT f3dB^2), with the solver's 817.6 MHz, is 3.453 kOhm per side. The design's transimpedance per side is 2.023 kOhm, 59 % of the limit. Without M5/M6 the core's gain rises to 5.02 and its fA falls to 1.61 GHz, and the closed loop's bandwidth at ss, 85 C rises from 817.6 to 914.5 MHz. These figures are the sizer's printout in the timing run.
+The transimpedance limit A0 fA / (2 pi CT f3dB^2), with the solver's 811.2 MHz, is 3.447 kOhm per side. The design's transimpedance per side is 2.015 kOhm, 58 % of the limit. Without M5/M6 the core's gain rises to 4.96 and its fA falls to 1.57 GHz, and the closed loop's bandwidth at ss, 85 C rises from 811.2 to 916.7 MHz. These figures are the sizer's printout in the sizing run.
 
 ## Supply current
 
-The sized design draws at most 1.0605 mA, at ff, 85 C after extraction. The sizer predicted 1.045 mA there. The design committed before, which the sizer of 59d3078 sized with the fixed estimate, drew 1.0055 mA after extraction and peaked by 0.889 dB at ss, -40 C in the sign-off of that commit. So the layout-aware sizing spends 5.5 % more current and takes 0.30 dB off the peaking, to 0.592 dB. Today's sizer with --no-layout sizes our specification to 1.035 mA predicted, and that design reads 0.765 dB of peaking at ss, -40 C on its own C-only extraction in the timing run. The row nearest its margin in the sizer's acceptance is bandwidth, 861.4 MHz at ss, 85 C against the sizer's target of 840 MHz.
+The sized design draws at most 1.0480 mA, at ff, 85 C after extraction. The sizer predicted 1.036 mA there. The design that the sizer of 59d3078 sized with the fixed estimate drew 1.0055 mA after extraction and peaked by 0.889 dB at ss, -40 C in the sign-off of that commit. So the layout-aware sizing spends 4.2 % more current and takes 0.34 dB off the peaking, to 0.547 dB at ff, -40 C. Today's sizer with --no-layout sizes our specification to 1.035 mA predicted, and that design reads 0.765 dB of peaking at ss, -40 C on its own C-only extraction in the timing run. The row nearest its margin in the sizer's acceptance is bandwidth, 853.4 MHz at ss, 85 C against the sizer's target of 840 MHz.
 
 The stretch peaking row is met after extraction but not with the sizer's margin of 70 %, whose target is 0.3 dB. The sizer prints it as met, short of its margin.
 
@@ -177,15 +179,15 @@ The search's optimum moves with Nelder-Mead's first step, by up to 9 % for our s
 
 | row | limit | worst | where | least | greatest | status |
 |---|---|---|---|---|---|---|
-| transimpedance | at least 3 kOhm | 3.4578 | ff, 85 C | 3.4578 | 4.2154 | met |
-| bandwidth | at least 700 MHz | 906.07 | ss, 85 C | 906.07 | 1357.5 | met |
-| input noise | at most 300 nA | 228.97 | ff, 85 C | 179.34 | 228.97 | met |
-| supply current | at most 10 mA | 1.0605 | ff, 85 C | 0.64282 | 1.0605 | met |
-| settling | at most 300 ns | 7.954 | ss, 85 C | 6.578 | 7.954 | met |
-| power-down current | at most 5 uA | 0.17771 | ff, 85 C | 0.0010631 | 0.17771 | met |
-| peaking (stretch) | at most 1 dB | 0.59230 | ss, -40 C | 0.043117 | 0.59230 | met |
+| transimpedance | at least 3 kOhm | 3.4465 | ff, 85 C | 3.4465 | 4.1979 | met |
+| bandwidth | at least 700 MHz | 900.60 | ss, 85 C | 900.60 | 1347.5 | met |
+| input noise | at most 300 nA | 233.02 | ff, 85 C | 182.00 | 233.02 | met |
+| supply current | at most 10 mA | 1.0480 | ff, 85 C | 0.63430 | 1.0480 | met |
+| settling | at most 300 ns | 8.0094 | ss, 85 C | 6.6137 | 8.0094 | met |
+| power-down current | at most 5 uA | 0.17499 | ff, 85 C | 0.0010490 | 0.17499 | met |
+| peaking (stretch) | at most 1 dB | 0.54667 | ff, -40 C | 0.037415 | 0.54667 | met |
 
-drc, lvs, pex, rebuilt and faults passed. The walk bench came later, and the stretch walk row misses at every point after extraction, 312.06 to 327.96 ps against at most 300 ps (reports/tia/timing.md, section Walk after extraction).
+drc, lvs, pex, rebuilt and faults passed, and layout/wide_space.py found no violation in the layout. The stretch walk row misses at every point after extraction, 312.11 to 327.86 ps against at most 300 ps (reports/tia/timing.md, section Walk after extraction).
 
 ## Other specifications
 
@@ -221,11 +223,11 @@ A fifth case, size_limits_unreachable, asks for 10 kOhm over 1.5 GHz from 1 pF. 
 
 ## Layout sweep
 
-`make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl in a copy of the project of its own, and runs signoff's DRC and LVS and layout/wide_space.py on each. The variants high_gain and large_source now hold the layout-aware sizings of the two 1 pF specifications above. It ran with the layout generator and the variants of the commit that adds layout/wide_space.py, on 4 cores, in 92 s. The area is the GDS bounding box of the top cell.
+`make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl in a copy of the project of its own, and runs signoff's DRC and LVS and layout/wide_space.py on each. The variants high_gain and large_source now hold the layout-aware sizings of the two 1 pF specifications above. It ran on commit e06107f, on 4 cores, in 69 s. The area is the GDS bounding box of the top cell.
 
 | variant | what it varies | area, um x um = um^2 | DRC | LVS | wide space |
 |---|---|---|---|---|---|
-| committed | the committed design | 64.63 x 52.49 = 3392 | pass | pass | pass |
+| committed | the committed design | 64.52 x 51.69 = 3335 | pass | pass | pass |
 | fewest_fingers | the fewest fingers and the shortest resistors | 60.56 x 37.62 = 2278 | pass | pass | pass |
 | high_gain | the sizing of size_limits_high_gain at 1 pF | 98.60 x 86.90 = 8568 | pass | pass | pass |
 | large | a large design with tails of up to 64 fingers | 128.79 x 162.80 = 20966 | pass | pass | pass |
@@ -244,7 +246,7 @@ The generator refuses a wire over 29 um wide, since it draws no slits. With the 
 
 ## The fault gmid_wl_swapped
 
-tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's instance line. The [[fault]] entry in signoff/tia.toml builds the tables on the patched copy with `bin/bharal tables` and runs `bin/bharal predict tia` alone. It looks for "not in signoff/pending", which only the prediction check's miss table prints. In the CI run the fault passed in 215.3 s: "the command exited with 1 and printed 'not in signoff/pending'".
+tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's instance line. The [[fault]] entry in signoff/tia.toml builds the tables on the patched copy with `bin/bharal tables` and runs `bin/bharal predict tia` alone. It looks for "not in signoff/pending", which only the prediction check's miss table prints. In the CI run the fault passed in 160.8 s: "the command exited with 1 and printed 'not in signoff/pending'".
 
 ## Time
 
@@ -258,12 +260,12 @@ tests/faults/gmid_wl_swapped.patch exchanges W and L in the table driver's insta
 
   The tables took 0.57 to 0.86 s to read besides. A drawing costs 1.3 to 1.6 s of Magic, of which the flat C-only extraction in the generator's session took 0.05 to 0.11 s in runs of a copy of the generator outside the repository. The rest of the layout passes' time is the local searches and the two ac runs of the final acceptance, which were not timed apart. Design review R21 expected about 35 s against 6 s. The aim of sizing in under a second, which applies to --no-layout, stays missed, and bharal:equations:sizer_seconds stands in signoff/pending with these figures.
   The walk's second search came after these runs. Timed once each in a clean copy of commit 7c13bdf with the built tables, on the otherwise idle machine, our specification sized in 58.80 s with the layout passes and the drawings' cache empty (8 drawings in 10.73 s of Magic), in 35.23 s with it full, and in 19.82 s with --no-layout. tests/cases/size_limits_high_gain.toml, which has no walk row, sized in 9.02 s with --no-layout.
-- **CI.** `.ci/run` took 9 min 39 s of wall time on 8 cores in the CI run, with the prediction check at 14.1 s, signoff's spec check at 78 s and the fault at 215.3 s. The layout-aware sizings of three specifications in tests/size_simulation.test draw their layouts afresh in a clean clone.
+- **CI.** `.ci/run` took 9 min 18 s of wall time on six cores in the CI run, with the prediction check at 14.2 s, signoff's spec check at 170 s and the fault at 160.8 s. The layout-aware sizings of three specifications in tests/size_simulation.test draw their layouts afresh in a clean clone.
 
 ## Known misses and limits
 
 - The sizer takes 34 to 59 s with its layout passes and 9 to 20 s with --no-layout, against the aim of under a second.
-- The half circuit reads peaking 0.21 to 0.43 dB low against the ac bench with the same wiring, over the three layout-aware sizings here. The final acceptance uses that bench at ss and ff, -40 C, but the searches steer by the half circuit.
+- The half circuit reads peaking 0.21 to 0.41 dB low against the ac bench with the same wiring, over the three layout-aware sizings here. The final acceptance uses that bench at ss and ff, -40 C, but the searches steer by the half circuit.
 - The stretch peaking row is met after extraction by every layout-aware sizing here, on signoff's extraction for ours and on the sizer's own for the two 1 pF sizings, but none keeps the sizer's margin of 70 %. The sizer does not yet search again with the bench's peaking, so what the margin would cost in current is not known.
 - A single twin one finger step wider can give X less capacitance than the design, as the floorplan steps. The fit then takes a slope of zero, as for our design, and the search sees no cost of width at X.
 - The search's optimum moves by up to 9 % with Nelder-Mead's first step (section Supply current).

@@ -4,10 +4,9 @@ The TIA of designs/tia/params.tcl is judged for time-of-flight work by its respo
 
 ## The runs
 
-- **CI run.** `.ci/run` on a clean clone of commit 8e7f08b with an empty HOME, held to two cores (`taskset -c 2,3`), on the 8-core machine. It ran the tcltest suite, the prediction check and `signoff run signoff/tia.toml` (signoff 1.6c), whose extraction takes wire resistance and capacitance. The walk after extraction, each pulse's peak and crossing, and the prediction check's table come from this run.
-- **Report run.** `tclsh reports/tia/timing.tcl --signoff DIR`, with DIR that run's build/signoff/tia, read signoff's values.csv and walk logs, formed the sizer's predictions afresh from params.tcl and the built tables, and ran the walk bench on the schematic at the 15 points, the pulse bench at tt, 27 C on the schematic and on signoff's extracted netlist, and a copy of the walk bench on that netlist that writes its output for the plot. Its tables are pasted below as it printed them.
-- **Jitter CI run.** `.ci/run` on a clean clone of commit 7b539d3 with an empty HOME, held to two cores as above. The jitter after extraction and the CI time of section Jitter come from this run.
-- **Jitter report run.** The same script on that run's build/signoff/tia, which also read signoff's jitter log at tt, 27 C and held it to the pulse bench's rise on the same netlist.
+- **CI run.** `.ci/run` on a clean clone of commit e06107f with an empty HOME, held to six cores (`taskset -c 0,1,4-7`), on the 8-core machine. It ran the tcltest suite, the prediction check and `signoff run signoff/tia.toml` (signoff 1.6c), whose extraction takes wire resistance and capacitance. The walk and the jitter after extraction, each pulse's peak and crossing, and the prediction check's table come from this run.
+- **Report run.** `tclsh reports/tia/timing.tcl --signoff DIR`, with DIR that run's build/signoff/tia, read signoff's values.csv, walk logs and jitter log, formed the sizer's predictions afresh from params.tcl and the built tables, and ran the walk bench on the schematic at the 15 points, the pulse bench at tt, 27 C on the schematic and on signoff's extracted netlist, and a copy of the walk bench on that netlist that writes its output for the plot. It held the jitter to the pulse bench's rise on the same netlist. Its tables are pasted below as it printed them.
+- **Walk CI run and jitter CI run.** `.ci/run` on clean clones of commits 8e7f08b and 7b539d3 with an empty HOME, held to two cores (`taskset -c 2,3`). The times of sections Jitter and CI time come from these runs, of the design before the re-sizing of e06107f.
 - **Sizer runs.** `bin/bharal size tia --no-layout` on our specification and on tests/cases/size_limits_walk_free.toml, timed in reports/tia/sizing.md, section Time, and run once each in a clean copy of commit 7c13bdf with the built tables.
 
 ## Benches
@@ -20,7 +19,7 @@ Both benches drive the floating source from INN to INP with 0.5 pF per input and
 
 The Gaussian alone crosses A1 / (2 A) of its peak sqrt(2 ln(2 A / A1)) sigma before its centre, so over these pulses it walks (3.2552 - 1.1774) sigma = 264.71 ps. That leaves the amplifier 35.29 ps of the 300 ps row.
 
-tests/benches_timing.test checks both benches on stand-ins of tests/cases. The bench's figures below are from one run of each deck on each stand-in at the commit of the CI run:
+tests/benches_timing.test checks both benches on stand-ins of tests/cases. The bench's figures below are from one run of each deck on each stand-in at commit 8e7f08b:
 
 | stand-in | figure | hand calculation | bench |
 |---|---|---|---|
@@ -40,14 +39,14 @@ The pulse bench in the report run, at tt, 27 C, on the schematic and on signoff'
 
 | netlist | small peak (mV) | small rise (ps) | small FWHM (ps) | large peak (mV) | large rise (ps) | large FWHM (ps) |
 |---|---|---|---|---|---|---|
-| schematic | 5.507 | 263.5 | 419.4 | 312.0 | 253.6 | 711.1 |
-| extraction | 5.486 | 281.0 | 454.2 | 310.7 | 284.4 | 753.0 |
+| schematic | 5.469 | 264.1 | 421.2 | 315.3 | 256.2 | 702.8 |
+| extraction | 5.444 | 281.1 | 455.2 | 313.9 | 286.9 | 743.9 |
 
 The plot shows the walk bench's output on signoff's extracted netlist at tt, 27 C, each pulse from its own centre on a log scale, with the threshold (reports/tia/timing_pulses.png, drawn by reports/tia/timing.gp from the report run).
 
 ![Output of the walk bench's five pulses at tt, 27 C after extraction](timing_pulses.png)
 
-The amplifier leaves its linear range between the 20 and the 63 uA pulse. At tt, 27 C after extraction the 20 uA pulse peaks at 54.62 mV, 9.96 times the 2 uA pulse's 5.486 mV, and the 63 uA pulse at 165.0 mV, 30.1 times against 31.5 for a linear amplifier, 4.5 % short. The 200 uA pulse peaks at 310.7 mV, 57 times, so the outputs limit there. Over the 15 points (table in section Walk after extraction) the 20 uA pulse stays within 0.9 % of linear, the 63 uA pulse falls 3.0 to 8.2 % short, most at ss, -40 C, and the 200 uA pulse reaches 43 to 69 % of its linear peak. Each pulse's first crossing lies on the leading edge at 2.6 to 3.1 mV, where all five pulses are still linear, so the walk is that of the linear response. After extraction the 200 uA pulse's response rings back above the threshold after its first crossing at every corner at -40 C and at ff and fs at 27 C, so only the first crossing of a shot marks its arrival.
+The amplifier leaves its linear range between the 20 and the 63 uA pulse. At tt, 27 C after extraction the 20 uA pulse peaks at 54.21 mV, 9.96 times the 2 uA pulse's 5.444 mV, and the 63 uA pulse at 164.2 mV, 30.2 times against 31.5 for a linear amplifier, 4.2 % short. The 200 uA pulse peaks at 313.9 mV, 58 times, so the outputs limit there. Over the 15 points (table in section Walk after extraction) the 20 uA pulse stays within 0.8 % of linear, the 63 uA pulse falls 2.8 to 7.6 % short, most at ss, -40 C, and the 200 uA pulse reaches 44 to 70 % of its linear peak. Each pulse's first crossing lies on the leading edge at 2.54 to 3.05 mV, where all five pulses are still linear, so the walk is that of the linear response. After extraction the 200 uA pulse's response rings back above the threshold after its first crossing at every corner at -40 C and at ff and fs at 27 C, so only the first crossing of a shot marks its arrival.
 
 ## Walk after extraction
 
@@ -55,53 +54,53 @@ The report run's first table. The extraction's column is signoff's walk_ps, and 
 
 | point | extraction | predicted with wiring | schematic | predicted without wiring | extraction's own walk | predicted own walk |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 319.6 | 319.0 | 306.1 | 307.7 | 54.9 | 54.3 (-1.2 %) |
-| tt, 27 C | 320.5 | 319.8 | 307.2 | 308.7 | 55.8 | 55.1 (-1.3 %) |
-| tt, 85 C | 321.6 | 320.9 | 308.5 | 309.9 | 56.9 | 56.2 (-1.3 %) |
-| ff, -40 C | 312.1 | 311.5 | 300.2 | 301.7 | 47.3 | 46.7 (-1.3 %) |
-| ff, 27 C | 313.1 | 312.4 | 301.4 | 302.8 | 48.4 | 47.7 (-1.3 %) |
-| ff, 85 C | 314.5 | 313.9 | 302.9 | 304.3 | 49.8 | 49.2 (-1.2 %) |
-| ss, -40 C | 325.6 | 324.7 | 310.3 | 311.8 | 60.9 | 60.0 (-1.5 %) |
-| ss, 27 C | 326.8 | 326.0 | 311.7 | 313.3 | 62.1 | 61.3 (-1.3 %) |
-| ss, 85 C | 328.0 | 327.1 | 313.2 | 314.7 | 63.2 | 62.4 (-1.3 %) |
-| fs, -40 C | 318.2 | 317.6 | 304.9 | 306.4 | 53.5 | 52.9 (-1.2 %) |
-| fs, 27 C | 319.1 | 318.4 | 306.0 | 307.5 | 54.4 | 53.7 (-1.3 %) |
-| fs, 85 C | 320.4 | 319.7 | 307.4 | 308.9 | 55.7 | 55.0 (-1.2 %) |
-| sf, -40 C | 320.2 | 319.4 | 306.4 | 308.0 | 55.5 | 54.7 (-1.4 %) |
-| sf, 27 C | 321.3 | 320.5 | 307.7 | 309.2 | 56.6 | 55.7 (-1.4 %) |
-| sf, 85 C | 322.4 | 321.7 | 309.1 | 310.4 | 57.7 | 57.0 (-1.3 %) |
+| tt, -40 C | 319.6 | 319.0 | 306.6 | 308.1 | 54.9 | 54.3 (-1.2 %) |
+| tt, 27 C | 320.5 | 319.7 | 307.6 | 309.0 | 55.7 | 55.0 (-1.3 %) |
+| tt, 85 C | 321.5 | 320.8 | 308.8 | 310.2 | 56.8 | 56.1 (-1.3 %) |
+| ff, -40 C | 312.1 | 311.5 | 300.6 | 302.1 | 47.4 | 46.8 (-1.3 %) |
+| ff, 27 C | 313.1 | 312.4 | 301.8 | 303.2 | 48.4 | 47.7 (-1.4 %) |
+| ff, 85 C | 314.5 | 313.9 | 303.2 | 304.6 | 49.8 | 49.2 (-1.1 %) |
+| ss, -40 C | 325.6 | 324.6 | 310.8 | 312.2 | 60.9 | 59.9 (-1.6 %) |
+| ss, 27 C | 326.7 | 325.9 | 312.2 | 313.7 | 62.0 | 61.2 (-1.3 %) |
+| ss, 85 C | 327.9 | 327.0 | 313.5 | 315.0 | 63.1 | 62.3 (-1.3 %) |
+| fs, -40 C | 318.2 | 317.6 | 305.4 | 306.9 | 53.5 | 52.9 (-1.1 %) |
+| fs, 27 C | 319.1 | 318.4 | 306.4 | 307.8 | 54.4 | 53.7 (-1.3 %) |
+| fs, 85 C | 320.3 | 319.7 | 307.7 | 309.2 | 55.6 | 55.0 (-1.2 %) |
+| sf, -40 C | 320.2 | 319.4 | 306.9 | 308.4 | 55.5 | 54.7 (-1.4 %) |
+| sf, 27 C | 321.2 | 320.4 | 308.1 | 309.5 | 56.5 | 55.7 (-1.4 %) |
+| sf, 85 C | 322.4 | 321.6 | 309.4 | 310.8 | 57.7 | 56.9 (-1.3 %) |
 
-The row holds nowhere. The walk after extraction runs from 312.1 ps at ff, -40 C to 327.96 ps at ss, 85 C, against at most 300 ps. The amplifier's own part is 47.3 to 63.2 ps, where the row leaves it 35.29 ps. The extraction adds 12 to 15 ps to the schematic's walk at every point, and the sizer's half circuit with the wiring of params.tcl predicts the walk after extraction within 1 ps, its own part 1.2 to 1.5 % low.
+The row holds nowhere. The walk after extraction runs from 312.1 ps at ff, -40 C to 327.86 ps at ss, 85 C, against at most 300 ps. The amplifier's own part is 47.4 to 63.1 ps, where the row leaves it 35.29 ps. The extraction adds 11 to 15 ps to the schematic's walk at every point, and the sizer's half circuit with the wiring of params.tcl predicts the walk after extraction within 1.0 ps, its own part 1.1 to 1.6 % low.
 
 Each pulse's output peak (mV) and its crossing from its centre (ps) on signoff's extracted netlist, from the walk logs of the CI run:
 
 | point | 2 uA | 6.3 uA | 20 uA | 63 uA | 200 uA |
 |---|---|---|---|---|---|
-| tt, -40 C | 5.79, +72.8 | 18.23, -46.6 | 57.59, -127.7 | 171.92, -191.9 | 294.31, -246.8 |
-| tt, 27 C | 5.49, +74.4 | 17.28, -45.5 | 54.62, -126.8 | 165.02, -191.1 | 310.72, -246.1 |
-| tt, 85 C | 5.19, +77.3 | 16.33, -43.3 | 51.67, -124.9 | 157.43, -189.2 | 324.39, -244.3 |
-| ff, -40 C | 5.78, +52.2 | 18.20, -63.2 | 57.55, -142.5 | 174.31, -205.6 | 332.80, -259.9 |
-| ff, 27 C | 5.49, +54.1 | 17.30, -62.0 | 54.75, -141.5 | 167.03, -204.7 | 348.31, -259.0 |
-| ff, 85 C | 5.20, +57.4 | 16.36, -59.5 | 51.80, -139.3 | 158.87, -202.7 | 358.13, -257.1 |
-| ss, -40 C | 6.16, +88.5 | 19.38, -34.0 | 61.08, -116.6 | 178.19, -181.6 | 264.08, -237.1 |
-| ss, 27 C | 5.74, +91.5 | 18.06, -31.8 | 57.02, -114.6 | 169.36, -179.7 | 277.59, -235.2 |
-| ss, 85 C | 5.37, +95.1 | 16.91, -29.0 | 53.46, -112.1 | 160.85, -177.3 | 291.43, -232.8 |
-| fs, -40 C | 6.01, +68.4 | 18.92, -50.2 | 59.79, -131.0 | 179.22, -194.9 | 314.37, -249.8 |
-| fs, 27 C | 5.70, +70.1 | 17.95, -49.1 | 56.75, -130.1 | 171.89, -194.2 | 330.91, -249.1 |
-| fs, 85 C | 5.39, +73.1 | 16.96, -46.8 | 53.68, -128.1 | 163.79, -192.3 | 344.00, -247.3 |
-| sf, -40 C | 5.79, +74.7 | 18.22, -45.0 | 57.49, -126.2 | 170.54, -190.5 | 279.07, -245.5 |
-| sf, 27 C | 5.44, +77.1 | 17.14, -43.3 | 54.15, -124.8 | 162.81, -189.1 | 293.98, -244.2 |
-| sf, 85 C | 5.12, +80.4 | 16.13, -40.8 | 51.01, -122.5 | 154.86, -187.0 | 307.46, -242.1 |
+| tt, -40 C | 5.74, +72.5 | 18.07, -47.0 | 57.08, -128.1 | 170.96, -192.2 | 296.65, -247.2 |
+| tt, 27 C | 5.44, +74.0 | 17.14, -46.0 | 54.21, -127.3 | 164.24, -191.5 | 313.92, -246.5 |
+| tt, 85 C | 5.15, +76.8 | 16.23, -43.9 | 51.37, -125.4 | 156.84, -189.7 | 327.93, -244.8 |
+| ff, -40 C | 5.73, +52.0 | 18.05, -63.5 | 57.10, -142.8 | 173.37, -205.9 | 335.78, -260.1 |
+| ff, 27 C | 5.46, +53.7 | 17.18, -62.3 | 54.38, -141.9 | 166.25, -205.1 | 351.82, -259.4 |
+| ff, 85 C | 5.17, +57.0 | 16.27, -59.9 | 51.52, -139.7 | 158.26, -203.1 | 361.38, -257.5 |
+| ss, -40 C | 6.09, +88.0 | 19.18, -34.5 | 60.47, -117.0 | 177.22, -182.0 | 265.60, -237.5 |
+| ss, 27 C | 5.69, +91.0 | 17.90, -32.3 | 56.52, -115.1 | 168.51, -180.2 | 280.00, -235.8 |
+| ss, 85 C | 5.33, +94.4 | 16.79, -29.6 | 53.08, -112.7 | 160.16, -177.9 | 294.53, -233.4 |
+| fs, -40 C | 5.96, +68.1 | 18.76, -50.5 | 59.29, -131.3 | 178.27, -195.3 | 317.01, -250.1 |
+| fs, 27 C | 5.66, +69.7 | 17.81, -49.5 | 56.35, -130.5 | 171.12, -194.6 | 334.38, -249.5 |
+| fs, 85 C | 5.35, +72.6 | 16.86, -47.3 | 53.38, -128.6 | 163.20, -192.8 | 347.69, -247.7 |
+| sf, -40 C | 5.73, +74.4 | 18.04, -45.4 | 56.95, -126.6 | 169.54, -190.9 | 281.05, -245.8 |
+| sf, 27 C | 5.40, +76.6 | 16.99, -43.8 | 53.71, -125.2 | 161.97, -189.6 | 296.82, -244.6 |
+| sf, 85 C | 5.09, +79.8 | 16.02, -41.3 | 50.68, -123.1 | 154.20, -187.5 | 310.76, -242.6 |
 
 ## Prediction check
 
-The prediction check compares the amplifier's own walk, the walk bench's walk less 264.71 ps, as its fifth figure (design review R14). In the CI run it held the sizer's own walk within 3.13 to 4.27 % of the schematic's at all 15 points, for example 43.94 ps against 42.48 ps at tt, 27 C. tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.71 ps, and the check misses by -100 %. On the walk itself it would have read -13.8 %, inside the 30 %.
+The prediction check compares the amplifier's own walk, the walk bench's walk less 264.71 ps, as its fifth figure (design review R14). In the CI run it held the sizer's own walk within 3.04 to 4.01 % of the schematic's at all 15 points, for example 44.27 ps against 42.87 ps at tt, 27 C. tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.71 ps, and the check misses by -100 %. On the walk itself it would have read -13.9 %, inside the 30 %.
 
-The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. Tcl's `time` of five calls at ss, 85 C with the committed design and its wiring gave 2.2 ms a call.
+The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. Tcl's `time` of five calls at ss, 85 C with the committed design and its wiring gave 2.3 ms a call, on one core held by `taskset`.
 
 ## Against the measurement outside the project
 
-A deck with the same definitions, run outside the project on the committed schematic at e483dad, read 307 ps at tt, 27 C and 313 ps at ss, 85 C. The project's walk bench on that commit's netlist/tia.spice, run once each with bharal::spice::run, reads 307.47 ps at tt, 27 C and 313.46 ps at ss, 85 C, within half a picosecond of both. The design has since been re-sized by the layout-aware sizer. On the committed schematic the bench reads 307.2 ps at tt, 27 C and 313.2 ps at ss, 85 C (table above), 0.3 ps less than at e483dad. Signoff's figures are larger, 320.5 and 327.96 ps, because they are taken after extraction, whose wiring slows the amplifier's edge.
+A deck with the same definitions, run outside the project on the committed schematic at e483dad, read 307 ps at tt, 27 C and 313 ps at ss, 85 C. The project's walk bench on that commit's netlist/tia.spice, run once each with bharal::spice::run, reads 307.47 ps at tt, 27 C and 313.46 ps at ss, 85 C, within half a picosecond of both. The design has since been re-sized by the layout-aware sizer, twice. On the committed schematic the bench reads 307.6 ps at tt, 27 C and 313.5 ps at ss, 85 C (table above), within 0.1 ps of its figures at e483dad. Signoff's figures are larger, 320.5 and 327.86 ps, because they are taken after extraction, whose wiring slows the amplifier's edge.
 
 ## What meeting the row would cost
 
@@ -109,7 +108,7 @@ The sizer takes walk_error as a target where the binding rows allow it (reports/
 
 Peaking does not buy it either. On tests/cases/size_limits_walk_free.toml, ours without the stretch peaking row, the search with the walk as a target reached 302.0 ps with 5.622 mA, and the design without the target, sized with no peaking target at all, walks 342.3 ps at ss, -40 C with 0.674 mA.
 
-So within the binding rows the sizer's search finds no design that meets the row with its margin, even at four to five times the current. The extraction adds a further 12 to 15 ps. bharal:stretch:tia:walk_error stays open in signoff/pending with the worst figure after extraction, 327.96 ps at ss, 85 C. These are one search of the sizer each, not the three recorded attempts that would show the row out of reach.
+So within the binding rows the sizer's search finds no design that meets the row with its margin, even at four to five times the current. The extraction adds a further 11 to 15 ps. bharal:stretch:tia:walk_error stays open in signoff/pending with the worst figure after extraction, 327.86 ps at ss, 85 C. These are one search of the sizer each, not the three recorded attempts that would show the row out of reach.
 
 ## Jitter
 
@@ -141,20 +140,20 @@ The jitter of 200 pulses carries a statistical error of 1/sqrt(398), 5 %, so the
 
 ### After extraction
 
-The jitter report run's tables, at tt, 27 C on signoff's extracted netlist:
+The report run's jitter tables, at tt, 27 C on signoff's extracted netlist:
 
 | noise analysis rms (mV) | static rms (mV) | ratio | density per input (pA/sqrt(Hz)) | pulse (uA) | peak (mV) | SNR | jitter (ps) |
 |---|---|---|---|---|---|---|---|
-| 0.7686 | 0.7672 | 0.9982 | 8.287 | 28.34 | 76.85 | 99.99 | 2.708 |
+| 0.7787 | 0.7776 | 0.9985 | 8.460 | 28.94 | 77.86 | 99.99 | 2.709 |
 
 | estimate | from | value (ps) | jitter over estimate |
 |---|---|---|---|
-| t_r / SNR | rise 281.0 ps, SNR 99.99 | 2.811 | 0.964 |
-| sigma_v / slope | 0.7686 mV over 0.2675 mV/ps | 2.873 | 0.943 |
+| t_r / SNR | rise 281.1 ps, SNR 99.99 | 2.811 | 0.964 |
+| sigma_v / slope | 0.7787 mV over 0.2709 mV/ps | 2.874 | 0.942 |
 
-The crossings' mean lies at +73.48 ps from the centre, the noiseless pulse's crossing at +73.50 ps.
+The crossings' mean lies at +73.09 ps from the centre, the noiseless pulse's crossing at +73.11 ps.
 
-The static rms lies within 0.2 % of the noise analysis' rms. That rms over the 10 MHz transimpedance, 0.76860 mV over 3.8012 kOhm, is 202.20 nA, the noise bench's input_noise at the point in the same run to five digits. The jitter of 2.708 ps meets the row of at most 10 ps. bharal:stretch:tia:jitter has left signoff/pending.
+The static rms lies within 0.2 % of the noise analysis' rms. That rms over the 10 MHz transimpedance, 0.77874 mV over 3.7870 kOhm, is 205.63 nA, the noise bench's input_noise at the point in the same run to five digits. The jitter of 2.709 ps meets the row of at most 10 ps. bharal:stretch:tia:jitter has left signoff/pending.
 
 bharal::jitter::check (lib/bharal/jitter.tcl) holds the jitter within 30 % of both estimates, and the report script fails where it misses. For a Gaussian the two estimates nearly agree: its 10 to 90 % rise is 1.687 sigma and its slope at the half point 0.589 of the peak per sigma, so t_r / SNR = 1.687 sigma / SNR and sigma_v / slope = 1.699 sigma / SNR. tests/jitter.test holds the check just inside and just past 30 % on each side of each estimate, and fails a falling slope, a mean crossing more than one jitter from the noiseless crossing on either side, and missing or garbled figures.
 
@@ -164,15 +163,15 @@ One run of the bench from the jitter CI run's clone, with bharal::spice::run on 
 
 ## CI time
 
-The jitter CI run took 17 min 18 s of wall time on two cores, 2 min 26 s more than the walk's CI run below. 1031 tests passed and none failed, the two listed misses ran apart, and the verdict was SIGNOFF PASS. Signoff's spec check took 479 s against 309 s, and its fault 220 s. Signoff started the jitter run of 209.6 s last, as the other runs ended, and it ran alone on one core for its last 200 s, by the run folders' file times. The run stays well within the plan's 45 minutes on a two-core machine.
+The jitter CI run took 17 min 18 s of wall time on two cores, 2 min 26 s more than the walk CI run below. 1031 tests passed and none failed, the two listed misses ran apart, and the verdict was SIGNOFF PASS. Signoff's spec check took 479 s against 309 s, and its fault 220 s. Signoff started the jitter run of 209.6 s last, as the other runs ended, and it ran alone on one core for its last 200 s, by the run folders' file times. The run stays well within the plan's 45 minutes on a two-core machine.
 
-The CI run took 14 min 52 s of wall time on two cores, against 10 min 8 s before the walk bench, the figure that the walk issue gives. 981 tests passed and none failed, the two listed misses ran apart, and the verdict was SIGNOFF PASS. Within the run signoff's spec check took 309 s and its fault 258 s, and the prediction check 60.9 s on 2 jobs.
+The walk CI run took 14 min 52 s of wall time on two cores, against 10 min 8 s before the walk bench, the figure that the walk issue gives. 981 tests passed and none failed, the two listed misses ran apart, and the verdict was SIGNOFF PASS. Within the run signoff's spec check took 309 s and its fault 258 s, and the prediction check 60.9 s on 2 jobs.
 
 The walk bench adds 15 runs on the extracted netlist to the spec check, which took 11.0 s at tt, 27 C and 14.0 s at ss, 85 C on one core, one run each with bharal::spice::run on the extracted netlist of a sign-off of this layout made before 7c13bdf in a copy of the working tree, and 15 runs on the schematic, about 2 to 3 s each, to the prediction check and again to the fault, which runs the prediction check on exchanged tables. The first sizing of our specification now searches twice in tests/size_simulation.test. The run stays well within the plan's 45 minutes on a two-core machine.
 
 ## Known misses and limits
 
-- The walk row misses at all 15 points after extraction, by 12.1 to 28.0 ps (section Walk after extraction).
+- The walk row misses at all 15 points after extraction, by 12.1 to 27.9 ps (section Walk after extraction).
 - The pulse bench is not in signoff's configuration, since signoff runs only the benches that a row reads. Its figures here are at tt, 27 C only, and reports/tia/characterisation.md gives them at all 15 points after extraction.
 - Signoff measures the jitter at tt, 27 C only, the one point that the specification names. reports/tia/characterisation.md gives it at all 15 points, and the trnoise cross-check at tt, 27 C.
 - The sizer's walk search costs a second search in the first sizing of a specification with a walk row, and that search is not repeated in the layout passes, so the cost above holds for the fixed wiring estimate.

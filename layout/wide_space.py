@@ -54,6 +54,7 @@ def run_length(a, b):
 # The kit's deck checks the space from the metal to its wide part with a two-layer separation,
 # which reports nothing where both lines are wide. We take every space on the metal instead and
 # keep those where one side, on its wide part alone, runs along the other for more than the run.
+# A close pair with a slanted side fails the check, since its run is not measured here.
 def violations(top, dbu, rule):
     metal = db.Region(top.begin_shapes_rec(top.layout().layer(*rule["layer"])))
     metal.merge()
@@ -67,7 +68,9 @@ def violations(top, dbu, rule):
         longest = 0
         for side, other in ((pair.first, pair.second), (pair.second, pair.first)):
             if side.dx() != 0 and side.dy() != 0:
-                continue
+                centre = pair.bbox().center()
+                raise Unreadable(f"{rule['name']}: a slanted edge at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) "
+                                 f"lies closer than {rule['space']:g} um to another, and its run is not measured")
             for part in (db.Edges([side]) & wide_edges).each():
                 longest = max(longest, run_length(part, other))
         if longest > run:

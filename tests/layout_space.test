@@ -113,6 +113,22 @@ test layout-space-14 {and 0.6 um passes} -body {
     lindex [layout_space_test::run [layout_space_test::boxes wide_f_060 30/0:0,0,10.5,10.5 30/0:11.1,0,21.6,10.5]] 0
 } -result 0
 
+test layout-space-21 {lines of 10.0 um, not wider than 10 um, may stand 0.59 um apart} -body {
+    layout_space_test::run [layout_space_test::boxes wide_f_1000 30/0:0,0,10,10.5 30/0:10.59,0,20.59,10.5]
+} -result {0 {{no violation of M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e, M5.f}}}
+
+test layout-space-22 {a line of 10.01 um beside one of 10.0 um is wide enough for M3.f} -body {
+    lindex [layout_space_test::run [layout_space_test::boxes wide_f_1001 30/0:0,0,10.01,10.5 30/0:10.6,0,20.6,10.5]] 1 0
+} -result {M3.f: 0.590 um at (10.305, 5.250) over a run of 10.500 um}
+
+test layout-space-23 {a run of 10.0 um, not more, passes M3.f} -body {
+    lindex [layout_space_test::run [layout_space_test::boxes run_f_1000 30/0:0,0,10.5,10 30/0:11.09,0,21.59,10]] 0
+} -result 0
+
+test layout-space-24 {a run of 10.001 um fails M3.f} -body {
+    lindex [layout_space_test::run [layout_space_test::boxes run_f_1001 30/0:0,0,10.5,10.001 30/0:11.09,0,21.59,10.001]] 1 0
+} -result {M3.f: 0.590 um at (10.795, 5.000) over a run of 10.001 um}
+
 # INPUTS THAT CANNOT BE CHECKED
 test layout-space-15 {a missing GDS fails} -body {
     layout_space_test::run [file join $layout_space_test::scratch absent.gds]
@@ -134,6 +150,14 @@ test layout-space-18 {a kit that is not on this machine fails} -body {
     set path [layout_space_test::boxes nokit 30/0:0,0,0.5,2]
     layout_space_test::run $path {PDK=nokit}
 } -match glob -result {2 {{wide_space: cannot read the kit's rule values */nokit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json: *}}}
+
+test layout-space-25 {a GDS of two top cells fails} -body {
+    layout_space_test::run [layout_space_test::boxes two_tops 30/0:0,0,0.5,2 cell:other 30/0:0,0,0.5,2]
+} -match glob -result {2 {{wide_space: */two_tops.gds: 2 top cells, where one is checked}}}
+
+test layout-space-26 {a close pair with a slanted side fails, since its run is not measured} -body {
+    layout_space_test::run [layout_space_test::boxes slanted 30/0:0,0,0.5,2 30/0:0.72,0,1.5,0,1.5,2,0.74,2]
+} -match glob -result {2 {{wide_space: M3.e: a slanted edge at * lies closer than 0.24 um to another, and its run is not measured}}}
 
 # THE GENERATOR'S LAYOUT
 # The planted bug draws the input pair's outer jogs as the generator of commit 0c24abb did, and

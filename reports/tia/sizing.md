@@ -82,7 +82,7 @@ Signoff read 0.547 and 0.546 dB of peaking at ff and ss, -40 C, and 1348 and 107
 | VBN decoupling | CB | cap_cmim 10 x 10 um |
 | power-down | MPD, MDN, buffer | as the first cut |
 
-The layout is 3335 um^2 in the CI run's sign-off, against 3392 um^2 for the design of 0c24abb, which the layout passes sized with the generator before, and 3402 um^2 for the one that the sizer of 59d3078 sized with the fixed estimate.
+The layout is 3335 um^2 in the CI run's sign-off. The design of 0c24abb, which the layout passes sized with the generator before, was 3392 um^2 in a sign-off of a clone of that commit (drc, lvs, pex and spec only), and the one that the sizer of 59d3078 sized with the fixed estimate 3402 um^2.
 
 ## Predictions against the benches
 

@@ -96,7 +96,7 @@ Each pulse's output peak (mV) and its crossing from its centre (ps) on signoff's
 
 The prediction check compares the amplifier's own walk, the walk bench's walk less 264.71 ps, as its fifth figure (design review R14). In the CI run it held the sizer's own walk within 3.04 to 4.01 % of the schematic's at all 15 points, for example 44.27 ps against 42.87 ps at tt, 27 C. tests/predict.test, predict-walk-2, replaces the sizer's walk with the Gaussian's 264.71 ps, and the check misses by -100 %. On the walk itself it would have read -13.9 %, inside the 30 %.
 
-The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. Tcl's `time` of five calls at ss, 85 C with the committed design and its wiring gave 2.3 ms a call, on one core held by `taskset`.
+The sizer forms the walk from its half circuit's transfer, in controllable canonical form, stepped by the trapezoidal rule every 5 ps through the Gaussian, and reads the five crossings on the rising edge as the bench does (lib/bharal/pulses.tcl). tests/pulses.test holds it to the one-pole hand calculation within 0.2 ps. Tcl's `time` of five calls at ss, 85 C with the committed design and its wiring gave 2.3 ms a call in one run at e06107f, on one core held by `taskset`.
 
 ## Against the measurement outside the project
 

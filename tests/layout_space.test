@@ -160,9 +160,9 @@ test layout-space-26 {a close pair with a slanted side fails, since its run is n
 } -match glob -result {2 {{wide_space: M3.e: a slanted edge at * lies closer than 0.24 um to another, and its run is not measured}}}
 
 # THE GENERATOR'S LAYOUT
-# The planted bug draws the input pair's outer jogs as the generator of commit 0c24abb did, and
-# tests/cases/layout_space_0c24abb.tcl holds that commit's sizes. A KLayout run outside the project
-# reported M3.e on that commit's layout at the same four places.
+# tests/cases/layout_space_0c24abb.tcl holds the sizes of commit 0c24abb, whose input pair has
+# units narrow enough that the generator moves the outer jogs out from 0.1 um inside them. The
+# planted bug moves them 0.01 um less far and accepts 0.21 um between them.
 proc layout_space_test::drawn {name params patch} {
     variable scratch
     variable cases
@@ -178,7 +178,7 @@ proc layout_space_test::drawn {name params patch} {
     return $gds
 }
 
-test layout-space-19 {the sizes of 0c24abb as the generator draws them now pass} -body {
+test layout-space-19 {the generator keeps 0.24 um between the jogs of the sizes of 0c24abb} -body {
     lindex [layout_space_test::run [layout_space_test::drawn generator \
         [file join $layout_space_test::cases layout_space_0c24abb.tcl] ""]] 0
 } -result 0

@@ -1,5 +1,5 @@
-# Layout test case: the sizes of the design committed at 0c24abb, on whose layout a KLayout run
-# outside the project reported M3.e at four places.
+# Layout test case: the sizes of the design committed at 0c24abb, whose input pair's outer units
+# are narrow enough that the generator moves their Metal3 jogs out.
 # Lengths and widths in um, w is the total over ng fingers.
 
 set block tia

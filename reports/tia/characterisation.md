@@ -96,9 +96,9 @@ The hand calculation puts the difference between the two netlists in the dl term
 | schematic run | input pair | 3.012 |
 | characterisation run, after extraction | input pair | 2.577 |
 
-On the same schematic, e483dad, our figure is 0.19 mV or 5.6 % above the measurement outside the project. Two sigmas over 40 samples each differ by 16 % at one standard error, so the two agree. Signoff's samples use seeds 1 to 40, as ours do, and the outside deck another seed. The design has since been sized again, and on the schematic of e06107f the figure is 0.6 % higher. The stretch row offset_sigma allows 5 mV. Signoff measures it after extraction at 2.804 mV, so the row has left signoff/pending.
+On the same schematic, e483dad, our figure is 0.19 mV or 5.6 % above the measurement outside the project. Two sigmas over 40 samples each differ by 16 % at one standard error, so the two agree. Signoff's samples use seeds 1 to 40, as ours do, and the outside deck another seed. On the schematic of the committed design, at e06107f, the figure is 0.6 % higher. The stretch row offset_sigma allows 5 mV. Signoff measures it after extraction at 2.804 mV, so the row has left signoff/pending.
 
-With the input pair alone the sigma is 3.012 mV on the schematic against 3.538 mV with every device, so the pair gives 72 % of the variance there. After extraction it gives 84 %. A trial outside the repository, on the design before, ran signoff's sample deck on the schematic with the MOS section without mismatch, over seeds 1 to 40 with ngspice alone. It read 0.668 mV from the rppd and cap_cmim mismatch, 4 % of the variance that the offset run on the schematic at dadbd7b measured. So on that design most of the rest came from the other MOS devices. We have not run the trial again on e06107f.
+With the input pair alone the sigma is 3.012 mV on the schematic against 3.538 mV with every device, so the pair gives 72 % of the variance there. After extraction it gives 84 %. A trial outside the repository, on the design of dadbd7b, ran signoff's sample deck on the schematic with the MOS section without mismatch, over seeds 1 to 40 with ngspice alone. It read 0.668 mV from the rppd and cap_cmim mismatch, 4 % of the variance that the offset run on the schematic at dadbd7b measured. So on that design most of the rest came from the other MOS devices. We have not run the trial again on e06107f.
 
 ## Crossed passive corners
 

@@ -6,7 +6,7 @@ The TIA in designs/tia/params.tcl is the sizer's output. `bin/bharal size tia` r
 
 Unless a section names another run, the figures come from the `.ci/run` on a clean clone of commit e06107f with an empty HOME, held to six cores (`taskset -c 0,1,4-7`) of the 8-core machine. The design at that commit is the one committed now. `.ci/run` calls `make check`, which builds the tables, runs the tcltest suite, writes the netlist and the layout, checks the space beside wide lines, runs `bin/bharal predict tia`, and then `signoff run signoff/tia.toml` (signoff 1.6c). Signoff's extraction takes wire resistance and capacitance. The run had 1114 tests passed and none failed, with the two listed misses run apart, and the sign-off verdict was SIGNOFF PASS.
 
-Our specification's layout passes, the ac bench on the sizer's extraction and the sizer's figures at ss, 85 C come from the sizing run, one run of `bin/bharal size tia` with the code of e06107f and the built tables. The sizer's time and the other specifications come from the timing runs: `bin/bharal size tia` for each specification, one after another, in a clean copy of the project with the code of commit 8c99142 and the built tables, on the otherwise idle machine (load average 0.53 before them). The layout generator of 8c99142 drew the input pair's outer jogs 0.01 um further in than today's, which keeps 0.24 um between them for M3.e. We did not size the other specifications again with today's generator.
+Our specification's layout passes, the ac bench on the sizer's extraction and the sizer's figures at ss, 85 C come from the sizing run, one run of `bin/bharal size tia` with the code of e06107f and the built tables. The sizer's time and the other specifications come from the timing runs: `bin/bharal size tia` for each specification, one after another, in a clean copy of the project with the code of commit 8c99142 and the built tables, on the otherwise idle machine (load average 0.53 before them). For the two 1 pF specifications, one run of `bin/bharal size tia` and one with `--no-layout` for each at commit baf7b4f write the same sizes as the timing runs, and the layout-aware runs print the same passes, fits and ac bench figures. An XOR in KLayout of the drawings of these four designs by the generators of 8c99142 and baf7b4f is empty.
 
 ## How the sizer searches
 
@@ -82,7 +82,7 @@ Signoff read 0.547 and 0.546 dB of peaking at ff and ss, -40 C, and 1348 and 107
 | VBN decoupling | CB | cap_cmim 10 x 10 um |
 | power-down | MPD, MDN, buffer | as the first cut |
 
-The layout is 3335 um^2 in the CI run's sign-off. The design of 0c24abb, which the layout passes sized with the generator before, was 3392 um^2 in a sign-off of a clone of that commit (drc, lvs, pex and spec only), and the one that the sizer of 59d3078 sized with the fixed estimate 3402 um^2.
+The layout is 3335 um^2 in the CI run's sign-off. The design that the sizer of 59d3078 sized with the fixed estimate was 3402 um^2.
 
 ## Predictions against the benches
 
@@ -223,7 +223,7 @@ A fifth case, size_limits_unreachable, asks for 10 kOhm over 1.5 GHz from 1 pF. 
 
 ## Layout sweep
 
-`make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl in a copy of the project of its own, and runs signoff's DRC and LVS and layout/wide_space.py on each. The variants high_gain and large_source now hold the layout-aware sizings of the two 1 pF specifications above. It ran on commit e06107f, on 4 cores, in 69 s. The area is the GDS bounding box of the top cell.
+`make layout-sweep` draws the committed design and each tests/cases/layout_variant_*.tcl in a copy of the project of its own, and runs signoff's DRC and LVS and layout/wide_space.py on each. The variants high_gain and large_source hold the layout-aware sizings of the two 1 pF specifications above. It ran on commit e06107f, on 4 cores, in 69 s. The area is the GDS bounding box of the top cell.
 
 | variant | what it varies | area, um x um = um^2 | DRC | LVS | wide space |
 |---|---|---|---|---|---|

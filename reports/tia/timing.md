@@ -6,7 +6,7 @@ The TIA of designs/tia/params.tcl is judged for time-of-flight work by its respo
 
 - **CI run.** `.ci/run` on a clean clone of commit e06107f with an empty HOME, held to six cores (`taskset -c 0,1,4-7`), on the 8-core machine. It ran the tcltest suite, the prediction check and `signoff run signoff/tia.toml` (signoff 1.6c), whose extraction takes wire resistance and capacitance. The walk and the jitter after extraction, each pulse's peak and crossing, and the prediction check's table come from this run.
 - **Report run.** `tclsh reports/tia/timing.tcl --signoff DIR`, with DIR that run's build/signoff/tia, read signoff's values.csv, walk logs and jitter log, formed the sizer's predictions afresh from params.tcl and the built tables, and ran the walk bench on the schematic at the 15 points, the pulse bench at tt, 27 C on the schematic and on signoff's extracted netlist, and a copy of the walk bench on that netlist that writes its output for the plot. It held the jitter to the pulse bench's rise on the same netlist. Its tables are pasted below as it printed them.
-- **Walk CI run and jitter CI run.** `.ci/run` on clean clones of commits 8e7f08b and 7b539d3 with an empty HOME, held to two cores (`taskset -c 2,3`). The times of sections Jitter and CI time come from these runs, of the design before the re-sizing of e06107f.
+- **Walk CI run and jitter CI run.** `.ci/run` on clean clones of commits 8e7f08b and 7b539d3 with an empty HOME, held to two cores (`taskset -c 2,3`). The times of sections Jitter and CI time come from these runs, on the design that both commits hold, not the one committed now.
 - **Sizer runs.** `bin/bharal size tia --no-layout` on our specification and on tests/cases/size_limits_walk_free.toml, timed in reports/tia/sizing.md, section Time, and run once each in a clean copy of commit 7c13bdf with the built tables.
 
 ## Benches
@@ -100,7 +100,7 @@ The sizer forms the walk from its half circuit's transfer, in controllable canon
 
 ## Against the measurement outside the project
 
-A deck with the same definitions, run outside the project on the committed schematic at e483dad, read 307 ps at tt, 27 C and 313 ps at ss, 85 C. The project's walk bench on that commit's netlist/tia.spice, run once each with bharal::spice::run, reads 307.47 ps at tt, 27 C and 313.46 ps at ss, 85 C, within half a picosecond of both. The design has since been re-sized by the layout-aware sizer, twice. On the committed schematic the bench reads 307.6 ps at tt, 27 C and 313.5 ps at ss, 85 C (table above), within 0.1 ps of its figures at e483dad. Signoff's figures are larger, 320.5 and 327.86 ps, because they are taken after extraction, whose wiring slows the amplifier's edge.
+A deck with the same definitions, run outside the project on the schematic committed at e483dad, read 307 ps at tt, 27 C and 313 ps at ss, 85 C. The project's walk bench on that commit's netlist/tia.spice, run once each with bharal::spice::run, reads 307.47 ps at tt, 27 C and 313.46 ps at ss, 85 C, within half a picosecond of both. The committed design comes from the layout-aware sizer. On its schematic the bench reads 307.6 ps at tt, 27 C and 313.5 ps at ss, 85 C (table above), within 0.1 ps of its figures at e483dad. Signoff's figures are larger, 320.5 and 327.86 ps, because they are taken after extraction, whose wiring slows the amplifier's edge.
 
 ## What meeting the row would cost
 

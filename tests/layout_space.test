@@ -151,6 +151,28 @@ test layout-space-18 {a kit that is not on this machine fails} -body {
     layout_space_test::run $path {PDK=nokit}
 } -match glob -result {2 {{wide_space: cannot read the kit's rule values */nokit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json: *}}}
 
+# A kit folder of our own, named nokit, holding TEXT as its rule values.
+proc layout_space_test::kit {name text} {
+    variable scratch
+    set folder [file join $scratch $name nokit libs.tech klayout tech drc rule_decks]
+    file mkdir $folder
+    set channel [open [file join $folder sg13g2_tech_default.json] w]
+    puts $channel $text
+    close $channel
+    return [file join $scratch $name]
+}
+
+test layout-space-27 {rule values that lack the run of Mn.e fail} -body {
+    set root [layout_space_test::kit kit_short {{"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3, "M1_e_cr": 1.0,
+        "M1_f": 0.6, "M1_f_w": 10.0, "M1_f_cr": 10.0, "Mn_e": 0.24, "Mn_e_w": 0.39}}}]
+    layout_space_test::run [layout_space_test::boxes kit_short 30/0:0,0,0.5,2] [list PDK_ROOT=$root PDK=nokit]
+} -match glob -result {2 {{wide_space: the kit's rule values */sg13g2_tech_default.json lack Mn_e, Mn_e_w or Mn_e_cr}}}
+
+test layout-space-28 {rule values that are not JSON fail} -body {
+    set root [layout_space_test::kit kit_garbled "drc_rules = 0.24"]
+    layout_space_test::run [layout_space_test::boxes kit_garbled 30/0:0,0,0.5,2] [list PDK_ROOT=$root PDK=nokit]
+} -match glob -result {2 {{wide_space: cannot read the kit's rule values */sg13g2_tech_default.json: *}}}
+
 test layout-space-25 {a GDS of two top cells fails} -body {
     layout_space_test::run [layout_space_test::boxes two_tops 30/0:0,0,0.5,2 cell:other 30/0:0,0,0.5,2]
 } -match glob -result {2 {{wide_space: */two_tops.gds: 2 top cells, where one is checked}}}
